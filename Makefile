@@ -1,0 +1,27 @@
+PYTHON ?= python3
+CONFIGS := signoff/cdac8.toml
+
+.PHONY: all gds netlists check test signoff
+
+all: gds netlists
+
+gds:
+	$(PYTHON) -m roltile.build --out build/gds
+
+netlists:
+	$(PYTHON) -m roltile.netlist --out cells
+
+check: gds
+	$(PYTHON) -m roltile.netlist --check cells
+	$(PYTHON) -m pytest -q
+	$(MAKE) --no-print-directory signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# every configuration runs even after one fails, so that each prints its verdict and time
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config || status=1; \
+	  echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
+	done; exit $$status

@@ -1,0 +1,45 @@
+import argparse
+import sys
+from pathlib import Path
+
+from roltile import design, tech
+from roltile.blocks import cdac, switch
+from roltile.layout import DrawError, new_layout
+
+CELLS = {
+    "mim_unit": lambda layout, table, kit: cdac.mim_unit(layout, table, kit),
+    "bp_switch": lambda layout, table, kit: switch.bp_switch(layout, table["bp_switch"], kit=kit),
+    "top_reset": lambda layout, table, kit: switch.top_reset(layout, table["top_reset"], kit=kit),
+}
+
+
+def build(name, table, kit=tech.KIT):
+    layout = new_layout()
+    cell = CELLS[name](layout, table, kit)
+    return layout, cell
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m roltile.build")
+    parser.add_argument("--design", default="designs/cdac8.toml")
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--kit", default=tech.KIT)
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    args = parser.parse_args(argv)
+    try:
+        table = design.cdac8(args.design)
+        out = Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
+        for name in args.cells:
+            if name not in CELLS:
+                raise DrawError(f"cell: unknown cell {name!r}")
+            layout, cell = build(name, table, args.kit)
+            layout.write(str(out / f"{name}.gds"))
+    except (design.DesignError, DrawError, tech.TechError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,56 @@
+import tomllib
+from pathlib import Path
+
+
+class DesignError(ValueError):
+    pass
+
+
+def load(path):
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise DesignError(f"{path}: cannot be read ({error.strerror})") from error
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not a valid design table ({error})") from error
+
+
+def section(table, name):
+    if name not in table or not isinstance(table[name], dict):
+        raise DesignError(f"{name}: missing from the design table")
+    return table[name]
+
+
+def number(table, key, where):
+    if key not in table:
+        raise DesignError(f"{where}.{key}: missing from the design table")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{where}.{key}: {value!r} is not a number")
+    return float(value)
+
+
+def device(table, key, where):
+    """(w, l, fingers) of one transistor entry."""
+    if key not in table or not isinstance(table[key], dict):
+        raise DesignError(f"{where}.{key}: missing from the design table")
+    entry = table[key]
+    fingers = entry.get("fingers")
+    if isinstance(fingers, bool) or not isinstance(fingers, int):
+        raise DesignError(f"{where}.{key}.fingers: {fingers!r} is not a whole number")
+    return (number(entry, "w", f"{where}.{key}"), number(entry, "l", f"{where}.{key}"), fingers)
+
+
+def cdac8(path="designs/cdac8.toml"):
+    table = load(path)
+    unit = section(table, "unit")
+    switch = section(table, "bp_switch")
+    reset = section(table, "top_reset")
+    return {
+        "bits": int(number(table, "bits", "cdac8")),
+        "unit": {key: number(unit, key, "unit") for key in ("size", "strip", "strap")},
+        "bp_switch": {key: device(switch, key, "bp_switch") for key in ("pre_nmos", "pre_pmos", "out_nmos", "out_pmos")},
+        "top_reset": {key: device(reset, key, "top_reset") for key in ("nmos", "pmos")},
+    }

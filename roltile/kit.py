@@ -1,0 +1,93 @@
+import os
+import re
+import tomllib
+from pathlib import Path
+
+from roltile import tech
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("nom", "low", "high")
+
+
+class KitError(ValueError):
+    pass
+
+
+def library(kit=tech.KIT):
+    tech.check_kit(kit)
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT: not set")
+    path = Path(root, kit, "libs.tech", "combined", "sky130.lib.spice")
+    if not path.is_file():
+        raise KitError(f"PDK_ROOT: {path} does not exist")
+    return path
+
+
+def _section(path, name):
+    text = path.read_text()
+    found = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not found:
+        raise KitError(f"process: {path.name} has no section {name!r}")
+    for line in found[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def model_lines(process="tt", passives="nom", mismatch=False, kit=tech.KIT):
+    """The section's files included one by one, which loads in a fraction of the time of `.lib`.
+
+    The kit pairs its passive corners with typical transistors only, so the resistor and
+    capacitor files are swapped in by name.
+    """
+    if process not in PROCESSES:
+        raise KitError(f"process: unknown corner {process!r}")
+    if passives not in PASSIVES:
+        raise KitError(f"passives: unknown corner {passives!r}")
+    lines = list(_section(library(kit), process + ("_mm" if mismatch else "")))
+    if passives != "nom":
+        text = "\n".join(lines)
+        if "res_nom" not in text:
+            raise KitError(f"process: section {process} names no passive corner to replace")
+        text = text.replace("res_nom", f"res_{passives}").replace("cap_nom", f"cap_{passives}")
+        text = text.replace("res_typical__cap_typical", f"res_{passives}__cap_{passives}")
+        lines = text.split("\n")
+    return lines
+
+
+def corners(path="signoff/cdac8.limits.toml"):
+    """The specification's corners, read from a locked limits file."""
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"corners: cannot read {path}: {error}") from error
+    found = {}
+    for entry in table.get("corner", []):
+        try:
+            passives = entry.get("res", "nom")
+            if entry.get("cap", passives) != passives:
+                raise KitError(f"corners: {entry['name']} pairs res {passives} with cap {entry['cap']}")
+            found[entry["name"]] = (entry["process"], passives, float(entry["vdd"]), float(entry["temp"]))
+        except KeyError as error:
+            raise KitError(f"corners: an entry of {path} lacks {error}") from error
+    if not found:
+        raise KitError(f"corners: {path} holds no corner")
+    return found
+
+
+def header(corner, table, mismatch=False, seed=None, kit=tech.KIT):
+    if corner not in table:
+        raise KitError(f"corner: unknown corner {corner!r}")
+    process, passives, vdd, temp = table[corner]
+    lines = model_lines(process, passives, mismatch, kit)
+    lines += [f".option seed={seed or 1}", f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"

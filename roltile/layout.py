@@ -1,0 +1,102 @@
+import klayout.db as db
+
+from roltile import tech
+
+
+class DrawError(ValueError):
+    pass
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    return layout
+
+
+def layer(layout, name):
+    if name not in tech.LAYERS:
+        raise DrawError(f"layer: unknown layer {name!r}")
+    number, datatype = tech.LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+class Box:
+    """A rectangle in um, kept on the 5 nm grid."""
+
+    def __init__(self, left, bottom, right, top):
+        for name, value in (("left", left), ("bottom", bottom), ("right", right), ("top", top)):
+            if not tech.on_grid(value):
+                raise DrawError(f"{name}: {value} um is off the {tech.GRID} um grid")
+        if right <= left or top <= bottom:
+            raise DrawError(f"box: empty rectangle ({left}, {bottom}, {right}, {top})")
+        self.left, self.bottom, self.right, self.top = left, bottom, right, top
+
+    @property
+    def width(self):
+        return self.right - self.left
+
+    @property
+    def height(self):
+        return self.top - self.bottom
+
+    @property
+    def centre(self):
+        return ((self.left + self.right) / 2, (self.bottom + self.top) / 2)
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(round(self.left - dx, 3), round(self.bottom - dy, 3), round(self.right + dx, 3), round(self.top + dy, 3))
+
+    def moved(self, dx, dy):
+        return Box(round(self.left + dx, 3), round(self.bottom + dy, 3), round(self.right + dx, 3), round(self.top + dy, 3))
+
+    def joined(self, other):
+        return Box(min(self.left, other.left), min(self.bottom, other.bottom), max(self.right, other.right), max(self.top, other.top))
+
+    def dbox(self):
+        return db.Box(tech.dbu(self.left), tech.dbu(self.bottom), tech.dbu(self.right), tech.dbu(self.top))
+
+    def __repr__(self):
+        return f"Box({self.left}, {self.bottom}, {self.right}, {self.top})"
+
+
+def add(cell, name, box):
+    cell.shapes(layer(cell.layout(), name)).insert(box.dbox())
+    return box
+
+
+def add_port(cell, metal, name, box):
+    """Pin shape and label on a metal, as Magic and the kit's deck read them."""
+    if metal not in tech.METALS:
+        raise DrawError(f"port {name}: {metal!r} is no routing layer")
+    add(cell, metal, box)
+    add(cell, f"{metal}.pin", box)
+    x, y = box.centre
+    text = db.Text(name, db.Trans(tech.dbu(x), tech.dbu(y)))
+    cell.shapes(layer(cell.layout(), f"{metal}.label")).insert(text)
+    return box
+
+
+def cut_row(start, stop, size, space, enclosure):
+    """Positions of the cuts that fit between start and stop, centred."""
+    room = stop - start - 2 * enclosure
+    if room < size - 1e-9:
+        return []
+    count = int((room - size) // (size + space) + 1e-9) + 1
+    span = count * size + (count - 1) * space
+    margin = int((stop - start - span) / 2 / tech.GRID + 1e-6) * tech.GRID
+    first = round(start + margin, 3)
+    return [round(first + index * (size + space), 3) for index in range(count)]
+
+
+def cut_array(cell, name, area, size, space, enclosure_x, enclosure_y=None):
+    enclosure_y = enclosure_x if enclosure_y is None else enclosure_y
+    xs = cut_row(area.left, area.right, size, space, enclosure_x)
+    ys = cut_row(area.bottom, area.top, size, space, enclosure_y)
+    if not xs or not ys:
+        raise DrawError(f"{name}: no cut fits in {area}")
+    cuts = []
+    for x in xs:
+        for y in ys:
+            cuts.append(add(cell, name, Box(x, y, round(x + size, 3), round(y + size, 3))))
+    return cuts
