@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := signoff/cdac8.toml
 
-.PHONY: all gds netlists check test signoff
+.PHONY: all gds netlists cells check signoff
 
 all: gds netlists
 
@@ -9,6 +9,10 @@ gds:
 	$(PYTHON) -m roltile.build --out build/gds
 
 netlists:
+	$(PYTHON) -m roltile.netlist --out build/cells
+
+# the committed schematics, after a change of designs/*.toml
+cells:
 	$(PYTHON) -m roltile.netlist --out cells
 
 check: gds

@@ -51,6 +51,10 @@ def cdac8(path="designs/cdac8.toml"):
     return {
         "bits": int(number(table, "bits", "cdac8")),
         "unit": {key: number(unit, key, "unit") for key in ("size", "strip", "strap")},
-        "bp_switch": {key: device(switch, key, "bp_switch") for key in ("pre_nmos", "pre_pmos", "out_nmos", "out_pmos")},
+        "bp_switch": {
+            **{key: device(switch, key, "bp_switch") for key in ("pre_nmos", "pre_pmos", "out_nmos", "out_pmos")},
+            **{key: number(switch, key, "bp_switch") for key in ("tau_ns", "unit_cap_high_ff", "ohm_um_nmos", "ohm_um_pmos")},
+            "bits": int(number(table, "bits", "cdac8")),
+        },
         "top_reset": {key: device(reset, key, "top_reset") for key in ("nmos", "pmos")},
     }

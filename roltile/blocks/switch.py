@@ -15,6 +15,17 @@ COLUMN_GAP = round(tech.rule("nwell_space_hv") + 2 * tech.rule("nwell_enclose_mv
 STRAP = 0.32
 
 
+def least_widths(sizes):
+    """Output widths that meet the msb time constant at ss_hot with cap high, bit line excluded.
+
+    The msb drives 2^(bits-1) units through its own switch, and each output device must reach
+    R = tau / C_msb on its own, because the plate is pulled up by one and down by the other.
+    """
+    capacitance = 2 ** (sizes["bits"] - 1) * sizes["unit_cap_high_ff"] * 1e-15
+    resistance = sizes["tau_ns"] * 1e-9 / capacitance
+    return {"resistance": resistance, "nmos": sizes["ohm_um_nmos"] / resistance, "pmos": sizes["ohm_um_pmos"] / resistance}
+
+
 @dataclass
 class Column:
     nmos: object

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from roltile import tech
-from roltile.layout import Box, DrawError, add, cut_array, cut_row
+from roltile.layout import Box, DrawError, add, cut_array
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 

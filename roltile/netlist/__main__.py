@@ -23,7 +23,7 @@ def main(argv=None):
         stale = [name for name, text in texts.items()
                  if not (Path(args.check) / f"{name}.spice").is_file() or (Path(args.check) / f"{name}.spice").read_text() != text]
         for name in stale:
-            print(f"error: {args.check}/{name}.spice differs from what {args.design} gives; run make netlists", file=sys.stderr)
+            print(f"error: {args.check}/{name}.spice differs from what {args.design} gives; run make cells", file=sys.stderr)
         return 1 if stale else 0
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

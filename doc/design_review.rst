@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, and the plan was then fixed. A second review of the plan added two cases later. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that cover exists in the project yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Covered yet
+   * - 1
+     - A reset to ``vcm`` with every ``d`` low drives the top plate to 4.49 V at code 255, where the reset gate's PMOS drain diode clamps it, so codes above about 200 are lost.
+     - high
+     - Two stated reset conditions, code 0 with ``vrst`` at 0 V for the ``cdac8`` benches and code 128 with ``vrst`` at ``vcm`` for the tile, which keep the top plate within 0 to 2.99 V.
+     - Every array bench asserts that ``v(top)`` stays below ``vdd`` + 0.3 V. A tile bench converts 0.1 V and 2.9 V.
+     - no, the array benches are not built
+   * - 2
+     - A comparator pair sized for 1.5 mV loads the top plate with 58 to 180 fF that depends on its voltage, which costs up to 2.5 % of gain with 20 fF units and gives up to 0.95 LSB of INL, and the one-hot loop then reports a false DNL.
+     - high
+     - A 4.0 um unit (34.4 fF typical, 29.3 fF at cap low), a pair sized for 2.0 mV, a tile parasitic budget that counts the comparator, and tile linearity taken at the decision point.
+     - Tile ``transfer`` and ``linearity`` benches, and a test of the loop code with a voltage-dependent load.
+     - the unit only (``mim_unit``, 34.4 fF on its schematic at tt)
+   * - 3
+     - About 850 ngspice runs at 5 to 15 s each with the models loaded by ``.lib`` exceed an hour on 2 cores.
+     - high
+     - The models are loaded file by file (0.3 s), every bench is kept short, and CI prints the time of every sign-off run.
+     - ``.ci/run`` prints the wall time of each sign-off run and of the whole run.
+     - yes, for the cells built so far
+   * - 4
+     - A ``via2`` under the MIM's 0.14 um ``met3`` margin breaks Magic's capm.8, which the KLayout deck lacks, so every unit would fail sign-off.
+     - high
+     - Each plate carries a 0.45 um strip beyond ``capm`` for its ``via2``, and the pitch grows to 6.2 um.
+     - ``signoff run signoff/cdac8.toml``, Magic's full deck on ``mim_unit``.
+     - yes
+   * - 5
+     - The MSB switch was sized at ``ss_cold``, but on-resistance rises with temperature, which gives 3.1 ns at ``ss_hot``, 85 % of the settling budget.
+     - medium
+     - Sized at ``ss_hot`` with cap high, both output devices, bit line included, for 350 Ohm.
+     - Rows ``switch_r_nmos`` and ``switch_r_pmos`` at all five corners, a test of ``least_widths`` against R·C, and later the ``settling`` bench.
+     - yes for the switch, no for settling
+   * - 6
+     - The kickback budget allowed 15 fC, which is 0.256 LSB, over the 0.25 LSB limit.
+     - medium
+     - Kickback in LSB is Q/(``vref``·C_u), so the 0.1 LSB target allows 8.8 fC at cap low, and the bench loads the input with the array at cap low.
+     - ``kickback`` stretch row at all five corners.
+     - no, the comparator is not built
+   * - 7
+     - With bit 0's single unit on an even core, its centroid cannot meet the centre, and the checker had been loosened for it.
+     - medium
+     - An odd 17 × 17 core with bit 0 at the centre and the other bits in point-symmetric pairs, held exactly in integer database units.
+     - Layout checker tests.
+     - no, the placer and checker are not built
+   * - 8
+     - A bundle of ten bit lines could not all take a ``via2`` within the plate, and ``vss`` took a line in every column.
+     - medium
+     - Dummy plates are joined to each other, the strip spans 4.28 um, and the placer keeps every column within ten nets.
+     - Layout checker's column count, and ``lvs``.
+     - no, the array is not built
+   * - 9
+     - With the pending list locked, a failing crossing case could not become a new pending row.
+     - medium
+     - A failing crossing is mended, or named in the release's crossings row and in the closing note.
+     - The crossings report of each release.
+     - no, no crossing has been run
+   * - 10
+     - With the MSB one unit short, Netgen merges the parallel units within its 1 % tolerance and LVS passes.
+     - medium
+     - The layout checker's unit count and centroids gate this fault.
+     - The ``msb_short`` fault entry.
+     - no, the checker is not built
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Covered yet
+   * - 11
+     - At ``ss_cold`` with ``top`` and ``vrst`` at 1.5 V, both devices of the reset gate carry 1.5 V of body bias, the PMOS is nearly off, and no sampling time was stated. The review expected several kOhm and hundreds of ns for a gate within its 15 fF budget. The reset-sampling study found 0.8 kOhm and 49 ns for a 10/20 um gate of 12 to 14 fF, so only the missing sampling time held.
+     - medium
+     - The gate is drawn at 10/20 um and the least sampling time is stated as 60 ns.
+     - Row ``reset_time`` in ``signoff/cdac8.toml``, which samples 1.5 V onto the full array at all five corners, and ``studies/reset_sampling``.
+     - yes
+   * - 12
+     - A saturated preamplifier that must reverse from about 0.75 V of overdrive to 6 mV of the opposite sign between two SAR trials can still hold its old output when the clock rises, and the latch repeats the old decision. The ``decision`` bench starts from no overdrive and would not see it. This was found by reasoning and has not been simulated.
+     - high
+     - The ``decision`` bench steps its input from 0.75 V of overdrive to 5.9 mV of the opposite sign a stated time before ``clk``, requires the right decision for both signs, and the datasheet publishes that time as the least wait.
+     - The ``decision`` bench of the comparator.
+     - no, the comparator is not built

@@ -1,0 +1,52 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+from roltile import kit
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def figures(text, names):
+    """The named `name = value` lines of an ngspice log; a missing or unreadable one fails."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match[1] in names:
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise SpiceError(f"{match[1]}: {match[2]!r} is not a number") from None
+            if not math.isfinite(value):
+                raise SpiceError(f"{match[1]}: {match[2]!r} is not a finite number")
+            # meas prints its result and an echo may print it again, at another precision
+            if match[1] in found and not math.isclose(found[match[1]], value, rel_tol=1e-5, abs_tol=1e-30):
+                raise SpiceError(f"{match[1]}: printed twice, as {found[match[1]]} and {value}")
+            found[match[1]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"{', '.join(missing)}: not printed by the run")
+    return found
+
+
+def run(deck, folder, name="run"):
+    """Runs one deck in batch mode, one thread, in its own folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(kit.SPICEINIT)
+    (folder / f"{name}.sp").write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SpiceError("ngspice: not installed") from None
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if line.lower().startswith("error") or "fatal" in line.lower()]
+    if result.returncode != 0 or errors:
+        raise SpiceError(f"{name}: ngspice failed ({errors[0] if errors else f'exit {result.returncode}'}); see {folder / name}.log")
+    return log

@@ -1,0 +1,3 @@
+[[spec]]
+name = "dnl"
+max = 0.5

@@ -1,0 +1,5 @@
+bits = 8
+
+[unit
+size = 4.0
+strip = 0.45
