@@ -13,7 +13,7 @@ def load(path):
             return tomllib.load(handle)
     except OSError as error:
         raise DesignError(f"{path}: cannot be read ({error.strerror})") from error
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise DesignError(f"{path}: not a valid design table ({error})") from error
 
 
@@ -30,6 +30,13 @@ def number(table, key, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise DesignError(f"{where}.{key}: {value!r} is not a number")
     return float(value)
+
+
+def whole(table, key, where):
+    value = number(table, key, where)
+    if value != int(value):
+        raise DesignError(f"{where}.{key}: {table[key]!r} is not a whole number")
+    return int(value)
 
 
 def device(table, key, where):
@@ -49,12 +56,12 @@ def cdac8(path="designs/cdac8.toml"):
     switch = section(table, "bp_switch")
     reset = section(table, "top_reset")
     return {
-        "bits": int(number(table, "bits", "cdac8")),
+        "bits": whole(table, "bits", "cdac8"),
         "unit": {key: number(unit, key, "unit") for key in ("size", "strip", "strap")},
         "bp_switch": {
             **{key: device(switch, key, "bp_switch") for key in ("pre_nmos", "pre_pmos", "out_nmos", "out_pmos")},
             **{key: number(switch, key, "bp_switch") for key in ("tau_ns", "unit_cap_high_ff", "ohm_um_nmos", "ohm_um_pmos")},
-            "bits": int(number(table, "bits", "cdac8")),
+            "bits": whole(table, "bits", "cdac8"),
         },
         "top_reset": {key: device(reset, key, "top_reset") for key in ("nmos", "pmos")},
     }

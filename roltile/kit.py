@@ -60,20 +60,35 @@ def model_lines(process="tt", passives="nom", mismatch=False, kit=tech.KIT):
     return lines
 
 
+def _number(entry, key, name):
+    value = entry[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise KitError(f"corners: {key} of {name} is {value!r}, not a number")
+    return float(value)
+
+
 def corners(path="signoff/cdac8.limits.toml"):
     """The specification's corners, read from a locked limits file."""
     try:
         with open(path, "rb") as handle:
             table = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise KitError(f"corners: cannot read {path}: {error}") from error
+    entries = table.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise KitError(f"corners: {path} must give its corners as [[corner]] tables")
     found = {}
-    for entry in table.get("corner", []):
+    for entry in entries:
         try:
+            name = entry["name"]
             passives = entry.get("res", "nom")
             if entry.get("cap", passives) != passives:
-                raise KitError(f"corners: {entry['name']} pairs res {passives} with cap {entry['cap']}")
-            found[entry["name"]] = (entry["process"], passives, float(entry["vdd"]), float(entry["temp"]))
+                raise KitError(f"corners: {name} pairs res {passives} with cap {entry['cap']}")
+            if entry["process"] not in PROCESSES:
+                raise KitError(f"corners: {name} has unknown process {entry['process']!r}")
+            if passives not in PASSIVES:
+                raise KitError(f"corners: {name} has unknown passive corner {passives!r}")
+            found[name] = (entry["process"], passives, _number(entry, "vdd", name), _number(entry, "temp", name))
         except KeyError as error:
             raise KitError(f"corners: an entry of {path} lacks {error}") from error
     if not found:

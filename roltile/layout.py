@@ -1,3 +1,5 @@
+import math
+
 import klayout.db as db
 
 from roltile import tech
@@ -71,8 +73,10 @@ def add_port(cell, metal, name, box):
         raise DrawError(f"port {name}: {metal!r} is no routing layer")
     add(cell, metal, box)
     add(cell, f"{metal}.pin", box)
-    x, y = box.centre
-    text = db.Text(name, db.Trans(tech.dbu(x), tech.dbu(y)))
+    step = tech.dbu(tech.GRID)
+    x = (tech.dbu(box.left) + tech.dbu(box.right)) // 2 // step * step
+    y = (tech.dbu(box.bottom) + tech.dbu(box.top)) // 2 // step * step
+    text = db.Text(name, db.Trans(x, y))
     cell.shapes(layer(cell.layout(), f"{metal}.label")).insert(text)
     return box
 
@@ -82,7 +86,7 @@ def cut_row(start, stop, size, space, enclosure):
     room = stop - start - 2 * enclosure
     if room < size - 1e-9:
         return []
-    count = int((room - size) // (size + space) + 1e-9) + 1
+    count = math.floor((room - size) / (size + space) + 1e-9) + 1
     span = count * size + (count - 1) * space
     margin = int((stop - start - span) / 2 / tech.GRID + 1e-6) * tech.GRID
     first = round(start + margin, 3)

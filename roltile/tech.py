@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 KIT = "sky130A"
@@ -103,6 +104,7 @@ RULES = _rules(
     ("poly_enclose_licon_end", "licon.8a", 0.08, "magic"),
     ("poly_licon_space_diff", "licon.14", 0.19, "magic"),
     ("poly_licon_space_pdiff", "licon.9", 0.235, "magic"),
+    # licon.6 asks 0.045 um in the core only; 0.1 um is what Magic grows when it writes npc
     ("npc_enclose_poly_licon", "licon.6", 0.1, "magic"),
     ("npc_space_diff_licon", "licon.4", 0.09, "klayout"),
     ("li_width", "li.1", 0.17, "klayout"),
@@ -159,6 +161,8 @@ def rule(key):
 
 
 def on_grid(value):
+    if not math.isfinite(value):
+        return False
     steps = round(value / GRID)
     return abs(steps * GRID - value) < 1e-9
 

@@ -101,7 +101,6 @@ def test_blocks_at_odd_sizes_draw_on_grid(function, sizes):
     assert off_grid(*draw_block(function, sizes), texts=False)[0] == []
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="add_port puts the label at the box centre, half a grid step off when the pin spans an odd number of 5 nm steps")
 @pytest.mark.parametrize("function, sizes", [(switch.bp_switch, ODD_SWITCH), (switch.top_reset, ODD_RESET)], ids=["bp_switch", "top_reset"])
 def test_port_labels_at_odd_sizes_on_grid(function, sizes):
     assert off_grid(*draw_block(function, sizes))[0] == []

@@ -51,7 +51,6 @@ def test_mos_not_a_number(kind, name, width, length):
         mos.draw(new_layout(), kind, width, length)
 
 
-@pytest.mark.xfail(strict=True, raises=OverflowError, reason="tech.on_grid rounds an infinite size and raises OverflowError, not DrawError")
 def test_mos_infinite_width():
     with pytest.raises(DrawError, match=r"^w: "):
         mos.draw(new_layout(), NMOS, float("inf"), 0.5)
@@ -105,9 +104,11 @@ def test_mim_strap_under_met4_width():
         mim.draw(new_layout(), strap=under(tech.rule("met4_width")))
 
 
-@pytest.mark.xfail(strict=True, raises=DrawError, reason="strap is held to m4.1's 0.3 um only, but its via3 row needs 0.33 um, so 0.3 fails later as 'via3: no cut fits'")
 def test_mim_least_strap():
-    mim.draw(new_layout(), strap=tech.rule("met4_width"))
+    least = tech.rule("via3_size") + 2 * tech.rule("met4_enclose_via3")
+    mim.draw(new_layout(), strap=round(least, 3))
+    with pytest.raises(DrawError, match=r"^strap: "):
+        mim.draw(new_layout(), strap=tech.rule("met4_width"))
 
 
 def test_mim_strap_wider_than_capm():
@@ -116,14 +117,12 @@ def test_mim_strap_wider_than_capm():
         mim.draw(new_layout(), size=2.0, strap=2.005)
 
 
-@pytest.mark.xfail(strict=True, reason="mim._check takes a bool for a number, so size=True draws a 1 um unit")
 def test_mim_size_bool():
     with pytest.raises(DrawError, match=r"^size: "):
         mim.draw(new_layout(), size=True, strap=0.5)
 
 
 # a centred unit of an odd number of grid steps has its edges half a step off the grid
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="mim.draw halves size and strap about the origin; an odd number of 5 nm steps fails on the box edge, not on the parameter")
 @pytest.mark.parametrize("name, value", [("size", 1.005), ("strap", 0.505)])
 def test_mim_odd_steps(name, value):
     try:

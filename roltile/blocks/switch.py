@@ -115,9 +115,12 @@ def _hvi(cell, extent):
 
 
 def _extent(cell):
-    box = cell.dbbox()
-    snap = lambda value: round(round(value / tech.GRID) * tech.GRID, 3)
-    return Box(snap(box.left), snap(box.bottom), snap(box.right), snap(box.top))
+    """The cell's outline, rounded outwards to the grid."""
+    box = cell.bbox()
+    step = tech.dbu(tech.GRID)
+    left, bottom = box.left // step * step, box.bottom // step * step
+    right, top = -(-box.right // step) * step, -(-box.top // step) * step
+    return Box(*(round(value * tech.DBU, 3) for value in (left, bottom, right, top)))
 
 
 def bp_switch(layout, design, name="bp_switch", kit=tech.KIT):

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 from roltile import tech
@@ -17,11 +18,13 @@ class MimUnit:
     bitline_width: float
 
 
-def _check(name, value, least):
-    if not isinstance(value, (int, float)) or value != value:
+def _check(name, value, least, centred=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise DrawError(f"{name}: {value!r} is not a number")
     if not tech.on_grid(value):
         raise DrawError(f"{name}: {value} um is off the {tech.GRID} um grid")
+    if centred and not tech.on_grid(value / 2):
+        raise DrawError(f"{name}: {value} um is drawn about the centre, so it must be an even number of {tech.GRID} um steps")
     if value < least - 1e-9:
         raise DrawError(f"{name}: {value} um is under the least {least} um")
 
@@ -33,8 +36,9 @@ def draw(layout, name="mim_unit", size=4.0, strip=0.45, strap=2.0, bitline_x=0.0
     capm (capm.8) and the kit's deck does not.
     """
     tech.check_kit(kit)
-    _check("size", size, tech.rule("capm_width"))
-    _check("strap", strap, tech.rule("met4_width"))
+    _check("size", size, tech.rule("capm_width"), centred=True)
+    least_strap = max(tech.rule("met4_width"), tech.rule("via3_size") + 2 * tech.rule("met4_enclose_via3"))
+    _check("strap", strap, least_strap, centred=True)
     _check("bitline_x", bitline_x, -1e9)
     least_strip = tech.rule("capm_space_via2") + tech.rule("via2_size") + tech.rule("met3_enclose_via2_end") - tech.rule("met3_enclose_capm")
     _check("strip", strip, least_strip)

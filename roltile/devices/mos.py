@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 from roltile import tech
@@ -42,7 +43,7 @@ def check(kind, width, length, fingers, kit=tech.KIT):
     if kind not in MODELS:
         raise DrawError(f"kind: unknown device {kind!r}")
     for name, value in (("w", width), ("l", length)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise DrawError(f"{name}: {value!r} is not a number")
         if not tech.on_grid(value):
             raise DrawError(f"{name}: {value} um is off the {tech.GRID} um grid")

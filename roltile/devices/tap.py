@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 from roltile import tech
@@ -24,7 +25,7 @@ def draw(layout, kind, length, name=None, kit=tech.KIT):
     tech.check_kit(kit)
     if kind not in KINDS:
         raise DrawError(f"kind: unknown tap {kind!r}")
-    if isinstance(length, bool) or not isinstance(length, (int, float)) or length != length:
+    if isinstance(length, bool) or not isinstance(length, (int, float)) or not math.isfinite(length):
         raise DrawError(f"length: {length!r} is not a number")
     if not tech.on_grid(length):
         raise DrawError(f"length: {length} um is off the {tech.GRID} um grid")

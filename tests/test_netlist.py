@@ -1,0 +1,130 @@
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from roltile.devices import mim, mos
+from roltile.netlist import cells
+
+NFET = mos.MODELS["nfet_g5v0d10v5"]
+PFET = mos.MODELS["pfet_g5v0d10v5"]
+NAMES = ["mim_unit", "bp_switch", "top_reset"]
+PORTS = {
+    "mim_unit": ["top", "bot"],
+    "bp_switch": ["d", "out", "vref", "vdd", "vss"],
+    "top_reset": ["top", "vrst", "rst", "rst_n", "vdd", "vss"],
+}
+
+
+def check(root, folder):
+    return subprocess.run([sys.executable, "-m", "roltile.netlist", "--check", str(folder)], cwd=root, capture_output=True, text=True, timeout=60)
+
+
+def instances(text):
+    return [line.split() for line in text.splitlines() if line[:1].upper() in ("X", "M", "C", "R")]
+
+
+def parameters(words):
+    return dict(word.split("=", 1) for word in words if "=" in word)
+
+
+# check mode
+
+def test_committed_cells_current(root):
+    result = check(root, "cells")
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.fixture
+def copy(root, tmp_path):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    for name in NAMES:
+        shutil.copy(root / "cells" / f"{name}.spice", folder)
+    return folder
+
+
+def test_copy_current(root, copy):
+    assert check(root, copy).returncode == 0
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_one_character_changed(root, copy, name):
+    path = copy / f"{name}.spice"
+    text = path.read_text()
+    middle = len(text) // 2
+    path.write_text(text[:middle] + ("y" if text[middle] == "x" else "x") + text[middle + 1:])
+    result = check(root, copy)
+    assert result.returncode != 0
+    assert f"{name}.spice" in result.stderr
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_file_missing(root, copy, name):
+    (copy / f"{name}.spice").unlink()
+    result = check(root, copy)
+    assert result.returncode != 0
+    assert f"{name}.spice" in result.stderr
+
+
+def test_check_writes_nothing(root, copy):
+    before = {path.name: path.read_text() for path in copy.iterdir()}
+    (copy / "bp_switch.spice").unlink()
+    check(root, copy)
+    assert sorted(path.name for path in copy.iterdir()) == sorted(set(before) - {"bp_switch.spice"})
+
+
+# generated subcircuits
+
+@pytest.mark.parametrize("name", NAMES)
+def test_port_order(table, name):
+    text = cells.WRITERS[name](table)
+    header = [line for line in text.splitlines() if line.startswith(".subckt")]
+    assert header == [f".subckt {name} {' '.join(PORTS[name])}"]
+    assert text.rstrip().endswith(f".ends {name}")
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_no_multiplier(table, name):
+    for words in instances(cells.WRITERS[name](table)):
+        assert not any(re.match(r"(m|mult|nf)=", word, re.I) for word in words), words
+
+
+SIZES = {
+    "bp_switch": {"pre_nmos": (1.0, 0.5, 3), "pre_pmos": (2.0, 0.5, 1), "out_nmos": (3.0, 0.5, 5), "out_pmos": (4.0, 0.6, 2)},
+    "top_reset": {"nmos": (5.0, 0.5, 2), "pmos": (6.0, 0.55, 7)},
+}
+MODELS = {"pre_nmos": NFET, "pre_pmos": PFET, "out_nmos": NFET, "out_pmos": PFET, "nmos": NFET, "pmos": PFET}
+
+
+@pytest.mark.parametrize("name", ["bp_switch", "top_reset"])
+def test_one_instance_per_finger(table, name):
+    for sizes in (table[name], SIZES[name]):
+        counted = {}
+        for words in instances(cells.WRITERS[name]({name: sizes})):
+            values = parameters(words)
+            key = (words[5], float(values["w"]), float(values["l"]))
+            counted[key] = counted.get(key, 0) + 1
+        expected = {}
+        for key in ("pre_nmos", "pre_pmos", "out_nmos", "out_pmos", "nmos", "pmos"):
+            if key in sizes:
+                width, length, fingers = sizes[key]
+                device = (MODELS[key], width, length)
+                expected[device] = expected.get(device, 0) + fingers
+        assert counted == expected
+
+
+def test_mim_unit_instance(table):
+    found = instances(cells.mim_unit(table))
+    assert len(found) == 1
+    words = found[0]
+    assert words[1:4] == ["top", "bot", mim.MODEL]
+    assert parameters(words) == {"w": f"{table['unit']['size']:g}", "l": f"{table['unit']['size']:g}"}
+
+
+def test_instance_names_unique(table):
+    for name in NAMES:
+        found = [words[0] for words in instances(cells.WRITERS[name](table))]
+        assert len(found) == len(set(found)), name
