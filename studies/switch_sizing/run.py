@@ -30,6 +30,18 @@ echo "r_pmos = $&r_pmos"
 """
 
 
+def extracted(table, corner):
+    """benches/switch.sp on the netlist that `signoff extract` wrote, outside signoff."""
+    netlist = root / "build/extracted/bp_switch.spice"
+    if not netlist.is_file():
+        raise spice.SpiceError(f"{netlist.relative_to(root)}: missing; run signoff extract signoff/cdac8.toml bp_switch")
+    bench = (root / "benches/switch.sp").read_text()
+    title, body = bench.split("\n", 1)
+    deck = f"{title}\n{kit.header(corner, table)}.include {netlist}\n{body}"
+    log = spice.run(deck, root / "build/studies/switch_sizing/extracted" / corner)
+    return spice.figures(log, ["r_nmos_ohm", "r_pmos_ohm"])
+
+
 def main():
     table = kit.corners(root / "signoff/cdac8.limits.toml")
     sizes = design.cdac8(root / "designs/cdac8.toml")["bp_switch"]
@@ -44,8 +56,13 @@ def main():
             drawn = sizes[f"out_{kind}"][0] * sizes[f"out_{kind}"][2]
             ohm_um = values[f"r_{kind}"] * WIDTH
             print(f"{corner} {kind}: {ohm_um:.0f} Ohm um, so {ohm_um / drawn:.1f} Ohm at {drawn:g} um")
+        values = extracted(table, corner)
+        print(f"{corner} extracted: nmos {values['r_nmos_ohm']:.1f} Ohm, pmos {values['r_pmos_ohm']:.1f} Ohm")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, kit.KitError, design.DesignError) as error:
+        sys.exit(f"error: {error}")

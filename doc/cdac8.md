@@ -43,7 +43,7 @@ The switch is a pre-driver on `vdd` followed by an output inverter between `vref
 
 ### Sizing
 
-The MSB drives C_MSB = 128 × 40.2 fF = 5.15 pF at cap high, and the plan allows a time constant of 1.8 ns, half of what settling to 0.5 LSB in 20 ns permits. Each output device must therefore reach R = 1.8 ns / 5.15 pF = 350 Ohm on its own at `ss_hot`, bit line included. One 10 um device has R·W = 3256 Ohm·um (NMOS) and 9899 Ohm·um (PMOS) at `ss_hot`, so the least widths are 9.3 um and 28.3 um (`python3 studies/switch_sizing/run.py`, which also runs `roltile.blocks.switch.least_widths`). The output stage is drawn at 16 um and 40 um, which leaves room for the bit line of the finished array.
+The MSB drives C_MSB = 128 × 40.2 fF = 5.15 pF at cap high, and the plan allows a time constant of 1.8 ns, half of what settling to 0.5 LSB in 20 ns permits. Each output device must therefore reach R = 1.8 ns / 5.15 pF = 350 Ohm on its own at `ss_hot`, bit line included. One 10 um device has R·W = 3256 Ohm·um (NMOS) and 9899 Ohm·um (PMOS) at `ss_hot`, so the least widths are 9.3 um and 28.3 um (`python3 studies/switch_sizing/run.py`, which also runs `roltile.blocks.switch.least_widths`). The same script runs `benches/switch.sp` on the netlist that `signoff extract signoff/cdac8.toml bp_switch` writes, outside `signoff`, and gives the extracted figures below to the last digit. The output stage is drawn at 16 um and 40 um, which leaves room for the bit line of the finished array.
 
 The on-resistance is measured by `benches/switch.sp` with 50 mV across each output device, the other device off. The hand calculation scales the 10 um device's R·W to the drawn width. Extracted figures come from `signoff run signoff/cdac8.toml` (rows `switch_r_nmos` and `switch_r_pmos`, build/signoff/cdac8/spec/values.csv), with wire resistance extracted (`parasitics = "rc"`). Schematic figures come from `signoff sim signoff/cdac8.toml switch --schematic --corner NAME`.
 
@@ -68,7 +68,7 @@ The reset gate is a transmission gate between `top` and `vrst`, an NMOS on `rst`
 | `vdd` | met1 | PMOS n-well |
 | `vss` | met1 | substrate |
 
-The NMOS is 2 × 5.0 / 0.5 um and the PMOS 4 × 5.0 / 0.5 um, the size that the reset-sampling study chose against the 15 fF budget of the gate's capacitance on the top plate (`studies/reset_sampling/report.md`). Sampling is slowest at mid-rail, where both devices carry a body bias of half the supply. `benches/reset.sp` resets the full array (256 kit MIM units at the corner's capacitance) to a `vrst` of 1.5 V from 0 V and from 3.0 V, and reports the slower of the two, from the 50 % point of `rst` to the last time the top plate is more than 0.5 LSB (5.86 mV) from `vrst`. The figures are from `signoff run signoff/cdac8.toml` (row `reset_time`).
+The NMOS is 2 × 5.0 / 0.5 um and the PMOS 4 × 5.0 / 0.5 um, the size that the study "Reset and sampling gate on the DAC top plate" chose against the 15 fF budget of the gate's capacitance on the top plate (`python3 studies/reset_sampling/run.py`). Sampling is slowest at mid-rail, where both devices carry a body bias of half the supply. `benches/reset.sp` resets the full array (256 kit MIM units at the corner's capacitance) to a `vrst` of 1.5 V from 0 V and from 3.0 V, and reports the slower of the two, from the 50 % point of `rst` to the last time the top plate is more than 0.5 LSB (5.86 mV) from `vrst`. The figures are from `signoff run signoff/cdac8.toml` (row `reset_time`).
 
 | Corner | Reset to 1.5 V within 0.5 LSB (ns) |
 |---|---|
