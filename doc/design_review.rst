@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and the plan was then fixed. A second review of the plan added two cases later. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that cover exists in the project yet.
+The table holds the findings of the design review of the plan, made before design work and carried into the plan, and the two cases of a second review filed later. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that cover exists in the project yet.
 
 First review
 ------------

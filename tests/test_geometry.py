@@ -121,23 +121,17 @@ def test_bp_switch_nwell_space(gds):
 
 
 @pytest.mark.parametrize("name", ["bp_switch", "top_reset"])
-def test_nmos_markers(gds, name):
+@pytest.mark.parametrize("kind, markers, absent", [
+    (0, ("nsdm", "hvntm", "hvi"), "nwell"),
+    (1, ("psdm", "nwell", "hvi"), "hvntm"),
+])
+def test_device_markers(gds, name, kind, markers, absent):
     layout, top = gds[name]
-    nmos, _ = devices(layout, top, "diff")
-    assert not nmos.is_empty()
-    for marker in ("nsdm", "hvntm", "hvi"):
-        assert (nmos - region(layout, top, marker)).is_empty(), marker
-    assert (nmos & region(layout, top, "nwell")).is_empty()
-
-
-@pytest.mark.parametrize("name", ["bp_switch", "top_reset"])
-def test_pmos_markers(gds, name):
-    layout, top = gds[name]
-    _, pmos = devices(layout, top, "diff")
-    assert not pmos.is_empty()
-    for marker in ("psdm", "nwell", "hvi"):
-        assert (pmos - region(layout, top, marker)).is_empty(), marker
-    assert (pmos & region(layout, top, "hvntm")).is_empty()
+    diffusion = devices(layout, top, "diff")[kind]
+    assert not diffusion.is_empty()
+    for marker in markers:
+        assert (diffusion - region(layout, top, marker)).is_empty(), marker
+    assert (diffusion & region(layout, top, absent)).is_empty()
 
 
 @pytest.mark.parametrize("name", ["bp_switch", "top_reset"])

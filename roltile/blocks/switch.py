@@ -130,7 +130,6 @@ def bp_switch(layout, design, name="bp_switch", kit=tech.KIT):
     out = column(layout, cell, round(pre.right + COLUMN_GAP, 3), design["out_nmos"], design["out_pmos"], f"{name}_out", kit)
 
     # substrate tap shared by both columns
-    add(cell, "met1", Box(pre.ptap.left, pre.ptap.bottom, out.ptap.right, pre.ptap.top))
     add(cell, "tap", Box(pre.left, round(-TAP_GAP - tap.HEIGHT, 3), out.right, -TAP_GAP))
     add(cell, "psdm", Box(pre.left, round(-TAP_GAP - tap.HEIGHT, 3), out.right, -TAP_GAP).grown(tech.rule("implant_enclose_diff")))
 

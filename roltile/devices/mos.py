@@ -131,7 +131,7 @@ def draw(layout, kind, width, length=0.5, fingers=1, name=None, kit=tech.KIT):
 
     # sources joined below, on met1
     bar_height = strip_width
-    source_top = round(min(strip.bottom for strip in sources + drains) - tech.rule("met1_space") - 0.06, 3)
+    source_top = round(min(strip.bottom for strip in sources + drains) - tech.rule("met1_space"), 3)
     source = Box(sources[0].left, round(source_top - bar_height, 3), sources[-1].right, source_top)
     add(cell, "met1", source)
     for strip in sources:

@@ -51,10 +51,10 @@ The on-resistance is measured by `benches/switch.sp` with 50 mV across each outp
 |---|---|---|---|---|
 | tt | NMOS | 134.7 | 138.6 | 160.2 |
 | tt | PMOS | 187.7 | 192.0 | 220.6 |
-| ss_hot | NMOS | 203.5 | 214.9 | 236.6 |
+| ss_hot | NMOS | 203.5 | 214.9 | 236.5 |
 | ss_hot | PMOS | 247.5 | 252.1 | 280.8 |
 
-The schematic lies 3 to 6 % above the hand calculation because narrow fingers carry a higher threshold in the kit model. The extracted layout adds 22 to 33 Ohm of wiring. At the other corners the extracted figures are 146 and 195 Ohm (`ss_cold`), 122 and 177 Ohm (`ff_cold`), and 189 and 252 Ohm (`ff_hot`), NMOS first.
+The schematic lies 2 to 6 % above the hand calculation because narrow fingers carry a higher threshold in the kit model. The extracted layout adds 22 to 29 Ohm of wiring. At the other corners the extracted figures are 146 and 195 Ohm (`ss_cold`), 122 and 177 Ohm (`ff_cold`), and 189 and 252 Ohm (`ff_hot`), NMOS first.
 
 ## Reset gate (`top_reset`)
 

@@ -13,7 +13,7 @@ Every figure below comes from these commands, run from the repository root:
 |---|---|---|---|---|
 | tt | NMOS, 16 um | 2156 | 134.7 | 160.2 |
 | tt | PMOS, 40 um | 7509 | 187.7 | 220.6 |
-| ss_hot | NMOS, 16 um | 3256 | 203.5 | 236.6 |
+| ss_hot | NMOS, 16 um | 3256 | 203.5 | 236.5 |
 | ss_hot | PMOS, 40 um | 9899 | 247.5 | 280.8 |
 
 The least widths for 350 Ohm are 9.32 um (NMOS) and 28.30 um (PMOS). The `ss_hot` values of R·W agree with finding 5 of the design review (326 Ohm and 990 Ohm at 10 um). The extracted figures equal those of rows `switch_r_nmos` and `switch_r_pmos` of `signoff run signoff/cdac8.toml` at both corners, so the two ways of running the bench on the extracted netlist agree.
