@@ -11,12 +11,14 @@ gds:
 netlists:
 	$(PYTHON) -m roltile.netlist --out build/cells
 
-# the committed schematics, after a change of designs/*.toml
+# the committed schematics and generated decks, after a change of their sources
 cells:
 	$(PYTHON) -m roltile.netlist --out cells
+	$(PYTHON) benches/reset_deck.py
 
 check: gds
 	$(PYTHON) -m roltile.netlist --check cells
+	$(PYTHON) benches/reset_deck.py --check
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory signoff
 	@echo "signoff/pending:"

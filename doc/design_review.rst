@@ -91,11 +91,11 @@ Second review
      - Covered by
      - Covered yet
    * - 11
-     - At ``ss_cold`` with ``top`` and ``vrst`` at 1.5 V, both devices of the reset gate carry 1.5 V of body bias, the PMOS is nearly off, and no sampling time was stated. The review expected several kOhm and hundreds of ns for a gate within its 15 fF budget. The study "Reset and sampling gate on the DAC top plate" found 0.8 kOhm and 49 ns for a 10/20 um gate of 12 to 14 fF, so only the missing sampling time held.
+     - At ``ss_cold`` with ``top`` and ``vrst`` at 1.5 V, both devices of the reset gate carry 1.5 V of body bias, the PMOS is nearly off, and no sampling time was stated. The review expected several kOhm and hundreds of ns for a gate within its 15 fF budget. The study "Reset and sampling gate on the DAC top plate" found 0.8 kOhm and 49 ns at 1.5 V for a 10/20 um gate. A finer sweep of the extracted gate then found the slowest level at 1.7 V, 62.7 ns at ``ss_cold``, and an off capacitance of 16.3 to 19.0 fF, over the 15 fF share.
      - medium
-     - The gate is drawn at 10/20 um and the least sampling time is stated as 60 ns.
-     - Row ``reset_time`` in ``signoff/cdac8.toml``, which samples 1.5 V onto the full array at all five corners, and the study "Reset and sampling gate on the DAC top plate".
-     - yes
+     - The gate is drawn at 10/20 um, and the least sampling time is stated as 70 ns for any ``vrst`` from 0.5 to 2.9 V. The 15 fF share is not met, and a bootstrapped gate is left for the tile.
+     - Row ``reset_time`` in ``signoff/cdac8.toml``, which samples 19 levels onto the full array at all five corners, and the stretch row ``reset_c_off``.
+     - yes, with ``reset_c_off`` printed as missed
    * - 12
      - A saturated preamplifier that must reverse from about 0.75 V of overdrive to 6 mV of the opposite sign between two SAR trials can still hold its old output when the clock rises, and the latch repeats the old decision. The ``decision`` bench starts from no overdrive and would not see it. This was found by reasoning and has not been simulated.
      - high

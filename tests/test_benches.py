@@ -1,0 +1,50 @@
+import re
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+GENERATOR = ROOT / "benches" / "reset_deck.py"
+
+
+def run(*args, cwd=ROOT):
+    return subprocess.run([sys.executable, str(GENERATOR), *args], cwd=cwd, capture_output=True, text=True)
+
+
+def test_committed_reset_deck_is_current():
+    assert run("--check").returncode == 0
+
+
+def test_a_changed_reset_deck_fails(tmp_path):
+    copy = tmp_path / "benches"
+    copy.mkdir()
+    (copy / "reset_deck.py").write_text(GENERATOR.read_text())
+    text = (GENERATOR.with_name("reset.sp")).read_text()
+    (copy / "reset.sp").write_text(text.replace("m=256", "m=255", 1))
+    result = subprocess.run([sys.executable, str(copy / "reset_deck.py"), "--check"], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "differs" in result.stderr
+
+
+def test_a_missing_reset_deck_fails(tmp_path):
+    copy = tmp_path / "benches"
+    copy.mkdir()
+    (copy / "reset_deck.py").write_text(GENERATOR.read_text())
+    result = subprocess.run([sys.executable, str(copy / "reset_deck.py"), "--check"], capture_output=True, text=True)
+    assert result.returncode == 1
+
+
+def test_every_level_is_measured_from_both_rails():
+    text = GENERATOR.with_name("reset.sp").read_text()
+    levels = [float(value) for value in re.findall(r"^Vlevel\d+ level\d+ 0 (\S+)$", text, re.M)]
+    assert min(levels) == 0.5 and max(levels) == 2.9
+    assert 1.5 in levels
+    for index, level in enumerate(levels, 1):
+        up = re.search(rf"^meas tran up{index}_last when v\(up{index}\)=(\S+) cross=last$", text, re.M)
+        down = re.search(rf"^meas tran down{index}_last when v\(down{index}\)=(\S+) cross=last$", text, re.M)
+        assert float(up[1]) == pytest.approx(level - 3.0 / 512, abs=1e-12)
+        assert float(down[1]) == pytest.approx(level + 3.0 / 512, abs=1e-12)
+        assert f"v(up{index})=0 v(down{index})={{vref}}" in text
+    assert text.count("m=256") == 2 * len(levels)

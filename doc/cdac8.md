@@ -68,17 +68,31 @@ The reset gate is a transmission gate between `top` and `vrst`, an NMOS on `rst`
 | `vdd` | met1 | PMOS n-well |
 | `vss` | met1 | substrate |
 
-The NMOS is 2 × 5.0 / 0.5 um and the PMOS 4 × 5.0 / 0.5 um, the size that the study "Reset and sampling gate on the DAC top plate" chose against the 15 fF budget of the gate's capacitance on the top plate (`python3 studies/reset_sampling/run.py`). Sampling is slowest at mid-rail, where both devices carry a body bias of half the supply. `benches/reset.sp` resets the full array (256 kit MIM units at the corner's capacitance) to a `vrst` of 1.5 V from 0 V and from 3.0 V, and reports the slower of the two, from the 50 % point of `rst` to the last time the top plate is more than 0.5 LSB (5.86 mV) from `vrst`. The figures are from `signoff run signoff/cdac8.toml` (row `reset_time`).
+The NMOS is 2 × 5.0 / 0.5 um and the PMOS 4 × 5.0 / 0.5 um, the size that the study "Reset and sampling gate on the DAC top plate" chose against the 15 fF budget of the gate's capacitance on the top plate (`python3 studies/reset_sampling/run.py`).
 
-| Corner | Reset to 1.5 V within 0.5 LSB (ns) |
-|---|---|
-| tt | 23.9 |
-| ss_cold | 48.4 |
-| ss_hot | 49.0 |
-| ff_cold | 12.4 |
-| ff_hot | 18.0 |
+Sampling is slowest a little above mid-rail, where both devices carry a body bias of about half the supply and neither is far above its threshold. `benches/reset.sp` (typed out by `python3 benches/reset_deck.py`) resets the full array (256 kit MIM units at the corner's capacitance) to `vrst` levels of 0.5, 0.9, 1.1 to 2.5 in steps of 0.1, 2.7 and 2.9 V, from 0 V and from 3.0 V. It reports the slowest case, from the 50 % point of `rst` to the last time the top plate is more than 0.5 LSB (5.86 mV) from `vrst`. The figures are from `signoff run signoff/cdac8.toml` (row `reset_time`), and the slowest levels from the measures that `signoff sim signoff/cdac8.toml reset --corner NAME` writes into its run logs.
 
-The least sampling time is 60 ns, which the `reset_time` row holds at every corner. The array benches reset to 0 V, where the NMOS alone is fully on.
+| Corner | Reset within 0.5 LSB, slowest level (ns) | Slowest level (V) | At 1.5 V (ns) |
+|---|---|---|---|
+| tt | 33.8 | 2.2 | 23.9 |
+| ss_cold | 62.7 | 1.7 | 48.4 |
+| ss_hot | 58.4 | 1.9 | 49.0 |
+| ff_cold | 19.2 | 2.4 to 2.5 | 12.4 |
+| ff_hot | 25.5 | 2.7 | 18.0 |
+
+The least sampling time is 70 ns for any `vrst` from 0.5 to 2.9 V, which the `reset_time` row holds at every corner. The array benches reset to 0 V, where the NMOS alone is fully on.
+
+With the gate off, `benches/reset_cap.sp` measures the capacitance that the gate puts on `top` at a reset level of 0 V and 1.5 V (row `reset_c_off`, a stretch row, from `signoff run signoff/cdac8.toml`). The pex netlist of that run gives the wiring on `top`. The extracted gate misses the plan's 15 fF share of the top-plate parasitic budget. The study's model-only estimate was 12.0 to 14.1 fF, and extraction adds about 5 fF of wiring, 3 fF of it to `vrst`.
+
+| Corner | Off, `top` at 0 V (fF) | Off, `top` at 1.5 V (fF) |
+|---|---|---|
+| tt | 17.1 | 16.6 |
+| ss_cold | 17.1 | 16.8 |
+| ss_hot | 18.8 | 16.9 |
+| ff_cold | 16.6 | 16.3 |
+| ff_hot | 19.0 | 16.3 |
+
+The excess of up to 4 fF is small against the top-plate limit of 232 fF, but it is not yet met. A transmission gate cannot hold both 15 fF and a shorter sampling time, because its speed near mid-rail and its capacitance both follow its width. A bootstrapped NMOS gate would, and it is left for the tile.
 
 ## Not yet built
 

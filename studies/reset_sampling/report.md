@@ -54,17 +54,21 @@ from 3.0 V to 0 V in 26.5 ns at ss_hot. If extraction shows more drain capacitan
 5 / 10 is the fallback (8.20 fF, 52.9 ns to 0 V). Because the PMOS does nothing at 0 V, a gate with more NMOS
 and less PMOS would use the budget better, but it was not simulated.
 
-The sign-off bench for `top_reset` (row reset_time) measures the same 1.5 V sampling on the extracted gate at
-every corner, loaded by 256 MIM units, with `signoff sim signoff/cdac8.toml reset --corner NAME`.
+The sign-off bench for `top_reset` first measured the same 1.5 V sampling on the extracted gate at every
+corner, loaded by 256 MIM units (`signoff sim signoff/cdac8.toml reset --corner NAME`, with the bench's
+1.5 V level).
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
 | Study, schematic 10 / 20 (ns) | 23.8 | 48.1 | 48.8 | 12.4 | 18.0 |
 | Sign-off, extracted `top_reset` (ns) | 23.9 | 48.4 | 49.0 | 12.4 | 18.0 |
 
-The two agree within 0.3 ns at every corner, and both stay below the least sampling time of 60 ns that the
-datasheet gives (cdac8: 8-bit capacitor DAC, section Reset gate). The comparison concerns this one figure only
-and says nothing about the other results of the study.
+The two agree within 0.3 ns at every corner. The study's 0.75 V steps of on-resistance, however, miss the
+worst level. The sign-off bench now sweeps `vrst` in 0.1 V steps near mid-rail and finds the slowest level
+at 1.7 V (62.7 ns at ss_cold) and 1.9 V (58.4 ns at ss_hot), so the datasheet (cdac8: 8-bit capacitor DAC,
+section Reset gate) gives a least sampling time of 70 ns. Its extracted off capacitance is 16.3 to 19.0 fF,
+which misses the 15 fF budget that this study's model-only figures met. The recommendation above rests on
+those model-only figures.
 
 ## Later tile
 
