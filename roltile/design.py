@@ -55,13 +55,14 @@ def cdac8(path="designs/cdac8.toml"):
     unit = section(table, "unit")
     switch = section(table, "bp_switch")
     reset = section(table, "top_reset")
+    bits = whole(table, "bits", "cdac8")
     return {
-        "bits": whole(table, "bits", "cdac8"),
+        "bits": bits,
         "unit": {key: number(unit, key, "unit") for key in ("size", "strip", "strap")},
         "bp_switch": {
             **{key: device(switch, key, "bp_switch") for key in ("pre_nmos", "pre_pmos", "out_nmos", "out_pmos")},
             **{key: number(switch, key, "bp_switch") for key in ("tau_ns", "unit_cap_high_ff", "ohm_um_nmos", "ohm_um_pmos")},
-            "bits": whole(table, "bits", "cdac8"),
+            "bits": bits,
         },
         "top_reset": {key: device(reset, key, "top_reset") for key in ("nmos", "pmos")},
     }

@@ -9,6 +9,15 @@ class DrawError(ValueError):
     pass
 
 
+def check_size(name, value):
+    """A drawn size in um: a finite number on the grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DrawError(f"{name}: {value!r} is not a number")
+    if not tech.on_grid(value):
+        raise DrawError(f"{name}: {value} um is off the {tech.GRID} um grid")
+    return value
+
+
 def new_layout():
     layout = db.Layout()
     layout.dbu = tech.DBU
@@ -40,10 +49,6 @@ class Box:
     @property
     def height(self):
         return self.top - self.bottom
-
-    @property
-    def centre(self):
-        return ((self.left + self.right) / 2, (self.bottom + self.top) / 2)
 
     def grown(self, dx, dy=None):
         dy = dx if dy is None else dy

@@ -167,10 +167,5 @@ def on_grid(value):
     return abs(steps * GRID - value) < 1e-9
 
 
-def snap_up(value):
-    steps = -(-round(value / DBU) // round(GRID / DBU))
-    return steps * GRID
-
-
 def dbu(value):
     return int(round(value / DBU))

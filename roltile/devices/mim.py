@@ -1,8 +1,7 @@
-import math
 from dataclasses import dataclass
 
 from roltile import tech
-from roltile.layout import Box, DrawError, add, cut_array
+from roltile.layout import Box, DrawError, add, check_size, cut_array
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -19,10 +18,7 @@ class MimUnit:
 
 
 def _check(name, value, least, centred=False):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DrawError(f"{name}: {value!r} is not a number")
-    if not tech.on_grid(value):
-        raise DrawError(f"{name}: {value} um is off the {tech.GRID} um grid")
+    check_size(name, value)
     if centred and not tech.on_grid(value / 2):
         raise DrawError(f"{name}: {value} um is drawn about the centre, so it must be an even number of {tech.GRID} um steps")
     if value < least - 1e-9:
@@ -39,7 +35,7 @@ def draw(layout, name="mim_unit", size=4.0, strip=0.45, strap=2.0, bitline_x=0.0
     _check("size", size, tech.rule("capm_width"), centred=True)
     least_strap = max(tech.rule("met4_width"), tech.rule("via3_size") + 2 * tech.rule("met4_enclose_via3"))
     _check("strap", strap, least_strap, centred=True)
-    _check("bitline_x", bitline_x, -1e9)
+    check_size("bitline_x", bitline_x)
     least_strip = tech.rule("capm_space_via2") + tech.rule("via2_size") + tech.rule("met3_enclose_via2_end") - tech.rule("met3_enclose_capm")
     _check("strip", strip, least_strip)
 

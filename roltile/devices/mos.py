@@ -1,8 +1,7 @@
-import math
 from dataclasses import dataclass, field
 
 from roltile import tech
-from roltile.layout import Box, DrawError, add, cut_row
+from roltile.layout import Box, DrawError, add, check_size, cut_row
 
 MODELS = {
     "nfet_g5v0d10v5": "sky130_fd_pr__nfet_g5v0d10v5",
@@ -42,11 +41,8 @@ def check(kind, width, length, fingers, kit=tech.KIT):
     tech.check_kit(kit)
     if kind not in MODELS:
         raise DrawError(f"kind: unknown device {kind!r}")
-    for name, value in (("w", width), ("l", length)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise DrawError(f"{name}: {value!r} is not a number")
-        if not tech.on_grid(value):
-            raise DrawError(f"{name}: {value} um is off the {tech.GRID} um grid")
+    check_size("w", width)
+    check_size("l", length)
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise DrawError(f"fingers: {fingers!r} is not a whole number of at least 1")
     if length < tech.rule("mv_gate_length") - 1e-9:

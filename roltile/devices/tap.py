@@ -1,8 +1,7 @@
-import math
 from dataclasses import dataclass
 
 from roltile import tech
-from roltile.layout import Box, DrawError, add, cut_row
+from roltile.layout import Box, DrawError, add, check_size, cut_row
 
 KINDS = ("ptap", "ntap")
 HEIGHT = 0.41
@@ -25,10 +24,7 @@ def draw(layout, kind, length, name=None, kit=tech.KIT):
     tech.check_kit(kit)
     if kind not in KINDS:
         raise DrawError(f"kind: unknown tap {kind!r}")
-    if isinstance(length, bool) or not isinstance(length, (int, float)) or not math.isfinite(length):
-        raise DrawError(f"length: {length!r} is not a number")
-    if not tech.on_grid(length):
-        raise DrawError(f"length: {length} um is off the {tech.GRID} um grid")
+    check_size("length", length)
     contact = tech.rule("licon_size")
     least = contact + 2 * tech.rule("tap_enclose_licon_end")
     if length < least - 1e-9:
