@@ -141,7 +141,6 @@ def test_header(small_kit, cases):
     assert lines[-3:] == [".option seed=7", ".temp 27.0", ".param vdd=3.3"]
 
 
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set")
 @pytest.mark.parametrize("mismatch", [False, True])
 @pytest.mark.parametrize("passives", kit.PASSIVES)
 @pytest.mark.parametrize("process", kit.PROCESSES)

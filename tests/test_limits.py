@@ -125,10 +125,8 @@ def test_mim_size_bool():
 # a centred unit of an odd number of grid steps has its edges half a step off the grid
 @pytest.mark.parametrize("name, value", [("size", 1.005), ("strap", 0.505)])
 def test_mim_odd_steps(name, value):
-    try:
+    with pytest.raises(DrawError, match=rf"^{name}: .*even number"):
         mim.draw(new_layout(), **{name: value})
-    except DrawError as error:
-        assert str(error).startswith(f"{name}: ")
 
 
 def test_mim_bitline_off_strip():

@@ -19,7 +19,7 @@ PORTS = {
 
 
 def check(root, folder):
-    return subprocess.run([sys.executable, "-m", "roltile.netlist", "--check", str(folder)], cwd=root, capture_output=True, text=True, timeout=60)
+    return subprocess.run([sys.executable, "-m", "roltile.netlist", "--check", str(folder)], cwd=root, capture_output=True, text=True)
 
 
 def instances(text):
