@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the findings of the design review of the plan, made before design work and carried into the plan, and the two cases of a second review filed later. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that cover exists in the project yet.
+The table holds the findings of the design review of the plan, made before design work and carried into the plan, and the two cases of a second review filed later. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that cover exists in the project yet. The figures in the first review's failing cases and fixes are those of the design review of the plan, not of runs in this project. Figures from this project's runs name their command.
 
 First review
 ------------
@@ -27,7 +27,7 @@ First review
      - high
      - A 4.0 um unit (34.4 fF typical, 29.3 fF at cap low), a pair sized for 2.0 mV, a tile parasitic budget that counts the comparator, and tile linearity taken at the decision point.
      - Tile ``transfer`` and ``linearity`` benches, and a test of the loop code with a voltage-dependent load.
-     - the unit only (``mim_unit``, 34.4 fF on its schematic at tt)
+     - the unit only (``mim_unit``, 34.4 fF on its schematic at tt from ``signoff sim signoff/cdac8.toml unit --schematic``)
    * - 3
      - About 850 ngspice runs at 5 to 15 s each with the models loaded by ``.lib`` exceed an hour on 2 cores.
      - high
@@ -91,7 +91,7 @@ Second review
      - Covered by
      - Covered yet
    * - 11
-     - At ``ss_cold`` with ``top`` and ``vrst`` at 1.5 V, both devices of the reset gate carry 1.5 V of body bias, the PMOS is nearly off, and no sampling time was stated. The review expected several kOhm and hundreds of ns for a gate within its 15 fF budget. The study "Reset and sampling gate on the DAC top plate" found 0.8 kOhm and 49 ns at 1.5 V for a 10/20 um gate. A finer sweep of the extracted gate then found the slowest level at 1.7 V, 62.7 ns at ``ss_cold``, and an off capacitance of 16.3 to 19.0 fF, over the 15 fF share.
+     - At ``ss_cold`` with ``top`` and ``vrst`` at 1.5 V, both devices of the reset gate carry 1.5 V of body bias, the PMOS is nearly off, and no sampling time was stated. The review expected several kOhm and hundreds of ns for a gate within its 15 fF budget. The study "Reset and sampling gate on the DAC top plate" found 0.8 kOhm and 49 ns at 1.5 V for a 10/20 um gate. A finer sweep of the extracted gate in ``signoff run signoff/cdac8.toml`` (rows ``reset_time`` and ``reset_c_off``) then found the slowest level at 1.7 V, 62.7 ns at ``ss_cold``, and an off capacitance of 16.3 to 19.0 fF, over the 15 fF share.
      - medium
      - The gate is drawn at 10/20 um, and the least sampling time is stated as 70 ns for any ``vrst`` from 0.5 to 2.9 V. The 15 fF share is not met, and a bootstrapped gate is left for the tile.
      - Row ``reset_time`` in ``signoff/cdac8.toml``, which samples 19 levels onto the full array at all five corners, and the stretch row ``reset_c_off``.
