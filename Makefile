@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := signoff/cdac8.toml
 
-.PHONY: all gds netlists cells check signoff
+.PHONY: all gds netlists cells check signoff studies
 
 all: gds netlists
 
@@ -15,11 +15,14 @@ netlists:
 cells:
 	$(PYTHON) -m roltile.netlist --out cells
 	$(PYTHON) benches/reset_deck.py
+	$(PYTHON) studies/reference_bench/deck.py
 
 check: gds
 	$(PYTHON) -m roltile.netlist --check cells
 	$(PYTHON) benches/reset_deck.py --check
+	$(PYTHON) studies/reference_bench/deck.py --check
 	$(PYTHON) -m pytest -q
+	$(PYTHON) studies/reference_bench/run.py mismatch --samples 40
 	$(MAKE) --no-print-directory signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -31,3 +34,9 @@ signoff:
 	  signoff run $$config || status=1; \
 	  echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
+
+# the studies' figures; needs the studies extra for the plot
+studies:
+	$(PYTHON) studies/reference_bench/run.py reference
+	$(PYTHON) studies/reference_bench/run.py parasitic --plot studies/reference_bench/parasitic.png
+	$(PYTHON) studies/reference_bench/run.py mismatch --samples 500

@@ -27,7 +27,7 @@ First review
      - high
      - A 4.0 um unit (34.4 fF typical, 29.3 fF at cap low), a pair sized for 2.0 mV, a tile parasitic budget that counts the comparator, and tile linearity taken at the decision point.
      - Tile ``transfer`` and ``linearity`` benches, and a test of the loop code with a voltage-dependent load.
-     - the unit only (``mim_unit``, 34.4 fF on its schematic at tt from ``signoff sim signoff/cdac8.toml unit --schematic``)
+     - the unit (``mim_unit``, 34.4 fF on its schematic at tt from ``signoff sim signoff/cdac8.toml unit --schematic``) and the loop test (``tests/test_transfer.py``, where a parasitic of 100 fF that grows by 50 % a volt puts the one-hot loop 0.78 LSB from the settled codes of a 6-bit array); the tile benches are not built
    * - 3
      - About 850 ngspice runs at 5 to 15 s each with the models loaded by ``.lib`` exceed an hour on 2 cores.
      - high

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import tomllib
@@ -60,6 +61,37 @@ def model_lines(process="tt", passives="nom", mismatch=False, kit=tech.KIT):
     return lines
 
 
+_LITERAL = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# a plain value, or a nominal with its corner shift; the process Monte Carlo term is off outside the mc section
+_VALUE = re.compile(
+    rf"^(?:(?P<plain>{_LITERAL})|\{{(?P<base>{_LITERAL})\+corner_factor\*(?P<shift>{_LITERAL})\}})"
+    r"(?:\s*\+\s*process_mc_factor\*MC_PR_SWITCH\*\S+)?\s*(?:;.*)?$"
+)
+
+
+def parameter(name, process="tt", passives="nom", kit=tech.KIT):
+    """A global model parameter's value in a section, read from the files that the section includes."""
+    lines = model_lines(process, passives, kit=kit)
+    if ".param corner_factor=1" not in lines or ".param MC_PR_SWITCH=0" not in lines:
+        raise KitError(f"process: section {process} does not set corner_factor=1 and MC_PR_SWITCH=0")
+    pattern = re.compile(rf"^(?:\.param|\+)\s*{re.escape(name)}\s*=\s*(.*?)\s*$", re.M)
+    found = []
+    for line in lines:
+        if line.startswith(".include "):
+            found += pattern.findall(Path(line.split(None, 1)[1]).read_text())
+    if not found:
+        raise KitError(f"{name}: not defined by section {process}")
+    values = set()
+    for text in found:
+        match = _VALUE.match(text)
+        if not match:
+            raise KitError(f"{name}: cannot read the value {text!r}")
+        values.add(float(match["plain"]) if match["plain"] else float(match["base"]) + float(match["shift"]))
+    if len(values) > 1:
+        raise KitError(f"{name}: defined {len(found)} times with different values")
+    return values.pop()
+
+
 def _number(entry, key, name):
     value = entry[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -106,3 +138,24 @@ def header(corner, table, mismatch=False, seed=None, kit=tech.KIT):
 
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+def mim_capacitance(width, length, process="tt", passives="nom"):
+    """cap_mim_m3_1 of a drawn width and length in um, in F, by the kit's area model."""
+    shift = parameter("sw_cap_mim_dw", process, passives) * 1e6
+    return parameter("sw_cap_mim_ca", process, passives) * (width + shift) * (length + shift)
+
+
+def mim_side(capacitance, process="tt", passives="nom"):
+    """Drawn side in um of a square cap_mim_m3_1 of the given capacitance in F."""
+    shift = parameter("sw_cap_mim_dw", process, passives) * 1e6
+    side = math.sqrt(capacitance / parameter("sw_cap_mim_ca", process, passives)) - shift
+    if not side > 0:
+        raise KitError(f"capacitance: {capacitance!r} F is too small for a cap_mim_m3_1")
+    return side
+
+
+def mim_sigma(width, length, process="tt", passives="nom"):
+    """Relative sigma of one cap_mim_m3_1 from the kit's mismatch coefficient."""
+    shift = parameter("sw_cap_mim_dw", process, passives) * 1e6
+    return parameter("sw_mm_cmim", process, passives) / math.sqrt((width + shift) * (length + shift))

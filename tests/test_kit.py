@@ -150,3 +150,74 @@ def test_kit_files_exist(process, passives, mismatch):
     assert [path for path in included if not path.is_file()] == []
     if passives != "nom":
         assert not any("res_nom" in path.name or "cap_nom" in path.name for path in included)
+
+
+# model parameters and the mim unit
+
+def test_mim_unit_by_hand():
+    # (4.0 + 0.15)^2 um^2 at 2.0 fF/um^2, (4.0 + 0.245)^2 at 2.23 and (4.0 + 0.055)^2 at 1.78
+    assert kit.mim_capacitance(4.0, 4.0) == pytest.approx(2.0e-15 * 4.15 ** 2, rel=1e-9)
+    assert kit.mim_capacitance(4.0, 4.0, "ss", "high") == pytest.approx(2.23e-15 * 4.245 ** 2, rel=1e-9)
+    assert kit.mim_capacitance(4.0, 4.0, "ff", "low") == pytest.approx(1.78e-15 * 4.055 ** 2, rel=1e-9)
+    assert kit.mim_sigma(4.0, 4.0) == pytest.approx(0.0047 / 4.15, rel=1e-9)
+
+
+def test_mim_side_inverts_capacitance():
+    side = kit.mim_side(20e-15)
+    assert side == pytest.approx(10 ** 0.5 - 0.15, rel=1e-9)
+    assert kit.mim_capacitance(side, side) == pytest.approx(20e-15, rel=1e-12)
+    assert kit.mim_sigma(side, side) == pytest.approx(0.0047 / 10 ** 0.5, rel=1e-9)
+    # rectangles count by area
+    assert kit.mim_capacitance(2.0, 8.0) == pytest.approx(2.0e-15 * 2.15 * 8.15, rel=1e-9)
+
+
+def test_mim_side_too_small():
+    with pytest.raises(kit.KitError, match=r"^capacitance: "):
+        kit.mim_side(1e-18)
+
+
+def write_parameter_kit(root, value):
+    combined = root / tech.KIT / "libs.tech" / "combined"
+    (combined / "continuous").mkdir(parents=True)
+    (combined / "sky130.lib.spice").write_text(
+        ".lib tt\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
+        ".include continuous/parameters_cap_nom.spice\n.include continuous/models_global.spice\n.endl tt\n"
+    )
+    (combined / "continuous" / "parameters_cap_nom.spice").write_text(f".param sw_test = {value}\n")
+    (combined / "continuous" / "models_global.spice").write_text(".param\n+ sw_plain = 4.700e-03 ;  comment\n")
+
+
+@pytest.mark.parametrize("value, expected", [
+    ("1.5e-07", 1.5e-07),
+    ("{2e-15+corner_factor*2.3e-16} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.027,1)", 2.23e-15),
+    ("{2e-15+corner_factor*-2.2e-16}", 1.78e-15),
+])
+def test_parameter_forms(monkeypatch, tmp_path, value, expected):
+    write_parameter_kit(tmp_path, value)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert kit.parameter("sw_test") == pytest.approx(expected, rel=1e-12)
+    assert kit.parameter("sw_plain") == pytest.approx(4.7e-3)
+
+
+@pytest.mark.parametrize("value", ["{2e-15*corner_factor}", "1.5e-07x", "", "{2e-15+corner_factor*0.0} + AGAUSS(0,1,1)"])
+def test_garbled_parameter(monkeypatch, tmp_path, value):
+    write_parameter_kit(tmp_path, value)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match=r"^sw_test: "):
+        kit.parameter("sw_test")
+
+
+def test_missing_parameter(monkeypatch, tmp_path):
+    write_parameter_kit(tmp_path, "1.0")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match=r"^sw_absent: "):
+        kit.parameter("sw_absent")
+
+
+def test_parameter_defined_twice(monkeypatch, tmp_path):
+    write_parameter_kit(tmp_path, "1.0")
+    path = tmp_path / tech.KIT / "libs.tech" / "combined" / "continuous" / "models_global.spice"
+    path.write_text(path.read_text() + "+ sw_test = 2.0\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match=r"^sw_test: defined 2 times"):
+        kit.parameter("sw_test")

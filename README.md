@@ -2,7 +2,7 @@
 
 roltile is a Python library on `klayout.db` that draws matched analog layout on SKY130 (sky130A) for 3.3 V SAR front ends. It draws its own devices and assembles them into blocks: an 8-bit charge-redistribution capacitor DAC (`cdac8`), a comparator and the tile that joins them. Every block is signed off on its extracted netlist over the corners of the specification.
 
-This release holds the devices and the central cells of the array. The array, comparator and tile are not built yet, and every open item is listed in `signoff/pending`.
+This release holds the devices, the central cells of the array and the transfer relations of the array as code, with the study that reproduces the reference bench. The array, comparator and tile are not built yet, and every open item is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ On a fresh machine with the EDA tools and the sky130A PDK under `$PDK_ROOT`:
     python3 -m pip install -e ".[test]"
     make check
 
-`make` builds every GDS into `build/gds/` and every schematic into `build/cells/`. `make check` builds the GDS, compares the committed schematics in `cells/` with the design tables, runs the tests, runs `signoff run` on every configuration and prints `signoff/pending`. `make cells` rewrites `cells/` after a design table has changed. CI runs `.ci/run`, which installs what it uses and calls `make check`.
+`make` builds every GDS into `build/gds/` and every schematic into `build/cells/`. `make studies` runs the studies' long forms and redraws their plots, which needs `python3 -m pip install -e ".[studies]"`. `make check` builds the GDS, compares the committed schematics in `cells/` with the design tables, runs the tests, runs `signoff run` on every configuration and prints `signoff/pending`. `make cells` rewrites `cells/` after a design table has changed. CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
 ## Tools
 
@@ -19,7 +19,8 @@ On a fresh machine with the EDA tools and the sky130A PDK under `$PDK_ROOT`:
 |---|---|
 | `signoff` | sign-off of every block: the PDK's KLayout DRC, Magic's full DRC, Magic extraction with Netgen LVS, and the benches in `benches/` on the extracted netlists |
 | ngspice, Magic, Netgen | run by `signoff`, and ngspice by the studies |
-| Python 3.11 with `klayout` and `numpy` | the generators |
+| Python 3.11 with `klayout` and `numpy` | the generators and the model code |
+| matplotlib | the studies' plots, in `make studies` only |
 | pytest | the tests |
 
 `signoff` is a tool that the project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which is printed at the end of `make check`.
@@ -28,7 +29,7 @@ On a fresh machine with the EDA tools and the sky130A PDK under `$PDK_ROOT`:
 
 | Folder | Contents |
 |---|---|
-| `roltile/` | rule values (`tech.py`), device generators (`devices/`), cell and block generators (`blocks/`), schematic writers (`netlist/`), model loading for studies (`kit.py`) |
+| `roltile/` | rule values (`tech.py`), device generators (`devices/`), cell and block generators (`blocks/`), schematic writers (`netlist/`), transfer relations, endpoint DNL and INL and sampling statistics (`model/`), model loading and kit parameters (`kit.py`) |
 | `designs/` | design tables, one a block |
 | `cells/` | schematics generated from the design tables, each naming its generator in its first line |
 | `benches/` | ngspice testbenches that `signoff` runs on the extracted netlists |
