@@ -1,6 +1,10 @@
-import argparse
 import sys
 from pathlib import Path
+
+root = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(root))
+
+from roltile import spice  # noqa: E402
 
 LEVELS = (0.5, 0.9, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 1.9, 2.0, 2.1, 2.2, 2.3, 2.4, 2.5, 2.7, 2.9)
 VREF = 3.0
@@ -49,18 +53,7 @@ def deck():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 benches/reset_deck.py")
-    parser.add_argument("--check", action="store_true", help="compare with benches/reset.sp and write nothing")
-    args = parser.parse_args(argv)
-    path = Path(__file__).with_name("reset.sp")
-    text = deck()
-    if args.check:
-        if not path.is_file() or path.read_text() != text:
-            print(f"error: {path.name} differs from what python3 benches/reset_deck.py gives", file=sys.stderr)
-            return 1
-        return 0
-    path.write_text(text)
-    return 0
+    return spice.generator(argv, "python3 benches/reset_deck.py", Path(__file__).with_name("reset.sp"), deck)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
+import argparse
 import math
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from roltile import kit
@@ -50,3 +52,23 @@ def run(deck, folder, name="run"):
     if result.returncode != 0 or errors:
         raise SpiceError(f"{name}: ngspice failed ({errors[0] if errors else f'exit {result.returncode}'}); see {folder / name}.log")
     return log
+
+
+def generator(argv, prog, path, deck):
+    """Command line of a deck generator: writes the deck, or with --check compares it and writes nothing."""
+    path = Path(path)
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("--check", action="store_true", help=f"compare with {path.name} and write nothing")
+    args = parser.parse_args(argv)
+    try:
+        text = deck()
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    if args.check:
+        if not path.is_file() or path.read_text() != text:
+            print(f"error: {path.name} differs from what {prog} gives", file=sys.stderr)
+            return 1
+        return 0
+    path.write_text(text)
+    return 0

@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import sys
@@ -7,10 +8,12 @@ import pytest
 from conftest import ROOT
 
 GENERATOR = ROOT / "benches" / "reset_deck.py"
+# a copied generator must still import this tree's roltile
+ENV = {**os.environ, "PYTHONPATH": str(ROOT)}
 
 
 def run(*args, cwd=ROOT):
-    return subprocess.run([sys.executable, str(GENERATOR), *args], cwd=cwd, capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(GENERATOR), *args], cwd=cwd, capture_output=True, text=True, env=ENV)
 
 
 def test_committed_reset_deck_is_current():
@@ -23,7 +26,7 @@ def test_a_changed_reset_deck_fails(tmp_path):
     (copy / "reset_deck.py").write_text(GENERATOR.read_text())
     text = (GENERATOR.with_name("reset.sp")).read_text()
     (copy / "reset.sp").write_text(text.replace("m=256", "m=255", 1))
-    result = subprocess.run([sys.executable, str(copy / "reset_deck.py"), "--check"], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, str(copy / "reset_deck.py"), "--check"], capture_output=True, text=True, env=ENV)
     assert result.returncode == 1
     assert "differs" in result.stderr
 
@@ -32,7 +35,7 @@ def test_a_missing_reset_deck_fails(tmp_path):
     copy = tmp_path / "benches"
     copy.mkdir()
     (copy / "reset_deck.py").write_text(GENERATOR.read_text())
-    result = subprocess.run([sys.executable, str(copy / "reset_deck.py"), "--check"], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, str(copy / "reset_deck.py"), "--check"], capture_output=True, text=True, env=ENV)
     assert result.returncode == 1
 
 

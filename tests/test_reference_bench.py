@@ -1,4 +1,5 @@
 import importlib.util
+import os
 import subprocess
 import sys
 
@@ -7,6 +8,8 @@ import pytest
 from conftest import ROOT
 
 STUDY = ROOT / "studies" / "reference_bench"
+# a copied generator must still import this tree's roltile
+ENV = {**os.environ, "PYTHONPATH": str(ROOT)}
 
 
 def load(name):
@@ -26,7 +29,7 @@ def study():
 
 
 def test_committed_deck_is_current():
-    result = subprocess.run([sys.executable, str(STUDY / "deck.py"), "--check"], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, str(STUDY / "deck.py"), "--check"], capture_output=True, text=True, env=ENV)
     assert result.returncode == 0, result.stderr
 
 
@@ -34,8 +37,14 @@ def test_a_changed_deck_fails(tmp_path):
     (tmp_path / "deck.py").write_text((STUDY / "deck.py").read_text())
     text = (STUDY / "reference.sp").read_text()
     (tmp_path / "reference.sp").write_text(text.replace("XB5_31 ", "* XB5_31 ", 1))
-    result = subprocess.run([sys.executable, str(tmp_path / "deck.py"), "--check"], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, str(tmp_path / "deck.py"), "--check"], capture_output=True, text=True, env=ENV)
     assert result.returncode == 1 and "differs" in result.stderr
+
+
+def test_deck_without_the_pdk_fails():
+    env = {key: value for key, value in ENV.items() if key != "PDK_ROOT"}
+    result = subprocess.run([sys.executable, str(STUDY / "deck.py"), "--check"], capture_output=True, text=True, env=env)
+    assert result.returncode == 1 and "PDK_ROOT" in result.stderr
 
 
 def test_deck_has_every_unit_once():

@@ -1,11 +1,10 @@
-import argparse
 import sys
 from pathlib import Path
 
 root = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(root))
 
-from roltile import kit  # noqa: E402
+from roltile import kit, spice  # noqa: E402
 
 BITS = 6
 VREF = 1.2
@@ -56,22 +55,7 @@ def deck():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 studies/reference_bench/deck.py")
-    parser.add_argument("--check", action="store_true", help="compare with reference.sp and write nothing")
-    args = parser.parse_args(argv)
-    path = Path(__file__).with_name("reference.sp")
-    try:
-        text = deck()
-    except kit.KitError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    if args.check:
-        if not path.is_file() or path.read_text() != text:
-            print(f"error: {path.name} differs from what python3 studies/reference_bench/deck.py gives", file=sys.stderr)
-            return 1
-        return 0
-    path.write_text(text)
-    return 0
+    return spice.generator(argv, "python3 studies/reference_bench/deck.py", Path(__file__).with_name("reference.sp"), deck)
 
 
 if __name__ == "__main__":
