@@ -71,6 +71,8 @@ _VALUE = re.compile(
 
 def parameter(name, process="tt", passives="nom", kit=tech.KIT):
     """A global model parameter's value in a section, read from the files that the section includes."""
+    if not isinstance(name, str) or not re.fullmatch(r"\w+", name):
+        raise KitError(f"parameter: {name!r} is not a parameter name")
     lines = model_lines(process, passives, kit=kit)
     if ".param corner_factor=1" not in lines or ".param MC_PR_SWITCH=0" not in lines:
         raise KitError(f"process: section {process} does not set corner_factor=1 and MC_PR_SWITCH=0")
@@ -140,14 +142,22 @@ def header(corner, table, mismatch=False, seed=None, kit=tech.KIT):
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
+def _size(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise KitError(f"{name}: {value!r} is not a positive finite number")
+    return float(value)
+
+
 def mim_capacitance(width, length, process="tt", passives="nom"):
     """cap_mim_m3_1 of a drawn width and length in um, in F, by the kit's area model."""
+    width, length = _size(width, "width"), _size(length, "length")
     shift = parameter("sw_cap_mim_dw", process, passives) * 1e6
     return parameter("sw_cap_mim_ca", process, passives) * (width + shift) * (length + shift)
 
 
 def mim_side(capacitance, process="tt", passives="nom"):
     """Drawn side in um of a square cap_mim_m3_1 of the given capacitance in F."""
+    capacitance = _size(capacitance, "capacitance")
     shift = parameter("sw_cap_mim_dw", process, passives) * 1e6
     side = math.sqrt(capacitance / parameter("sw_cap_mim_ca", process, passives)) - shift
     if not side > 0:
@@ -157,5 +167,6 @@ def mim_side(capacitance, process="tt", passives="nom"):
 
 def mim_sigma(width, length, process="tt", passives="nom"):
     """Relative sigma of one cap_mim_m3_1 from the kit's mismatch coefficient."""
+    width, length = _size(width, "width"), _size(length, "length")
     shift = parameter("sw_cap_mim_dw", process, passives) * 1e6
     return parameter("sw_mm_cmim", process, passives) / math.sqrt((width + shift) * (length + shift))

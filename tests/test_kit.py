@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import pytest
@@ -221,3 +222,24 @@ def test_parameter_defined_twice(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kit.KitError, match=r"^sw_test: defined 2 times"):
         kit.parameter("sw_test")
+
+
+@pytest.mark.parametrize("call, words", [
+    (lambda: kit.mim_capacitance(-3, 5), "width"),
+    (lambda: kit.mim_capacitance(5, -5), "length"),
+    (lambda: kit.mim_capacitance(math.nan, 5), "width"),
+    (lambda: kit.mim_capacitance(math.inf, 5), "width"),
+    (lambda: kit.mim_capacitance(True, 5), "width"),
+    (lambda: kit.mim_capacitance("3", 5), "width"),
+    (lambda: kit.mim_side(-1e-15), "capacitance"),
+    (lambda: kit.mim_side(math.inf), "capacitance"),
+    (lambda: kit.mim_side("2e-14"), "capacitance"),
+    (lambda: kit.mim_sigma(-0.15, 5), "width"),
+    (lambda: kit.mim_sigma(5, math.inf), "length"),
+    (lambda: kit.parameter(None), "parameter"),
+    (lambda: kit.parameter(123), "parameter"),
+    (lambda: kit.parameter("sw mm"), "parameter"),
+])
+def test_bad_mim_and_parameter_inputs(call, words):
+    with pytest.raises(kit.KitError, match=rf"^{words}: "):
+        call()

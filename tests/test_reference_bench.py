@@ -120,3 +120,15 @@ def test_a_shifted_sample_time_fails(study, tmp_path, monkeypatch):
     monkeypatch.setattr(study, "BENCH", shifted)
     with pytest.raises(study.StudyError, match="63.4"):
         study.walk(tmp_path / "run")
+
+
+@pytest.mark.parametrize("samples, workers, words", [(1, 2, "samples"), (40, 0, "workers"), (40, 1.5, "workers")])
+def test_bad_counts_fail_before_any_run(study, tmp_path, samples, workers, words):
+    with pytest.raises(study.StudyError, match=rf"^{words}: "):
+        study.mismatch(samples, tmp_path, workers)
+    assert not any(tmp_path.iterdir())
+
+
+def test_bad_workers_on_the_command_line(study, capsys):
+    assert study.main(["mismatch", "--samples", "3", "--workers", "0"]) == 2
+    assert "workers" in capsys.readouterr().err

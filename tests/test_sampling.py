@@ -15,7 +15,7 @@ def integrated_quantile(probability, dof):
     return float(numpy.interp(probability, cumulative, x))
 
 
-@pytest.mark.parametrize("dof", [4, 39, 499])
+@pytest.mark.parametrize("dof", [4, 39, 499, 1165, 4999])
 @pytest.mark.parametrize("probability", [0.025, 0.975])
 def test_quantile_against_the_integrated_density(dof, probability):
     assert sampling.chi2_quantile(probability, dof) == pytest.approx(integrated_quantile(probability, dof), rel=1e-4)
@@ -85,3 +85,15 @@ def test_bad_samples(values, words):
 def test_bad_arguments(call, words):
     with pytest.raises(ModelError, match=words):
         call()
+
+
+def test_interval_of_many_samples():
+    # 1166 samples took the series past its former 200 terms
+    low, high = sampling.sigma_interval(1.0, 5000)
+    assert low == pytest.approx(math.sqrt(4999 / integrated_quantile(0.975, 4999)), rel=1e-4)
+    assert high == pytest.approx(math.sqrt(4999 / integrated_quantile(0.025, 4999)), rel=1e-4)
+
+
+def test_sigma_of_a_mapping_fails():
+    with pytest.raises(ModelError, match="not a list"):
+        sampling.sigma({1: 5.0, 2: 9.0})

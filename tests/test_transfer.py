@@ -274,3 +274,29 @@ def test_a_garbled_weight_is_named():
         transfer.loop([0.1, "x"])
     with pytest.raises(ModelError, match=r"^bits: "):
         transfer.loop([])
+
+
+@pytest.mark.parametrize("call", [
+    lambda: transfer.dnl({0: 0.0, 1: 1.0, 2: 2.5, 3: 3.0}),
+    lambda: transfer.worst({1: 2.0, 3: -4.0}),
+    lambda: transfer.v_top(1, 1.0, {1e-15: 5e-15}, 1e-15),
+    lambda: transfer.loop({0: 5.0}),
+    lambda: transfer.inl({0.0, 1.0}),
+    lambda: transfer.dnl(range(4)),
+    lambda: transfer.dnl(numpy.zeros((2, 2))),
+])
+def test_a_mapping_or_set_is_not_a_list(call):
+    # their keys would stand in for the values
+    with pytest.raises(ModelError, match="is not a list"):
+        call()
+
+
+def test_an_array_is_a_list():
+    assert transfer.dnl(numpy.array([0.0, 1.5, 2.0, 3.0])) == pytest.approx([0.5, -0.5, 0.0])
+
+
+def test_an_overflowing_span_fails():
+    with pytest.raises(ModelError, match="overflows"):
+        transfer.dnl([-1e308, 0.0, 1e308, 1.5e308])
+    with pytest.raises(ModelError, match="overflows"):
+        transfer.inl([-1e308, 1e308, -1e308, 0.0])

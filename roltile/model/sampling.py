@@ -1,8 +1,11 @@
 import math
 
-from roltile.model.transfer import ModelError, _number
+from roltile.model.transfer import ModelError, _number, _sequence
 
-ITERATIONS = 200
+# the series needs about sqrt(70·a) terms near x = a, so this reaches some 10^8 degrees of freedom
+TERMS = 100000
+BISECTIONS = 200
+DOUBLINGS = 64
 TOLERANCE = 1e-15
 
 
@@ -26,7 +29,7 @@ def _gamma_lower(a, x):
     scale = math.exp(-x + a * math.log(x) - math.lgamma(a))
     if x < a + 1:
         term = total = 1 / a
-        for n in range(1, ITERATIONS + 1):
+        for n in range(1, TERMS + 1):
             term *= x / (a + n)
             total += term
             if abs(term) < abs(total) * TOLERANCE:
@@ -37,7 +40,7 @@ def _gamma_lower(a, x):
         c = 1 / tiny
         d = 1 / b
         fraction = d
-        for n in range(1, ITERATIONS + 1):
+        for n in range(1, TERMS + 1):
             an = -n * (n - a)
             b += 2
             d = an * d + b
@@ -49,7 +52,7 @@ def _gamma_lower(a, x):
             fraction *= delta
             if abs(delta - 1) < TOLERANCE:
                 return 1 - scale * fraction
-    raise ModelError(f"chi-square: no convergence for a = {a}, x = {x} in {ITERATIONS} terms")
+    raise ModelError(f"chi-square: no convergence for a = {a}, x = {x} in {TERMS} terms")
 
 
 def chi2_cdf(x, dof):
@@ -62,9 +65,13 @@ def chi2_quantile(probability, dof):
     probability = _probability(probability, "probability")
     dof = _count(dof, "dof", 1)
     low, high = 0.0, float(dof)
-    while chi2_cdf(high, dof) < probability:
+    for _ in range(DOUBLINGS):
+        if chi2_cdf(high, dof) >= probability:
+            break
         high *= 2
-    for _ in range(ITERATIONS):
+    else:
+        raise ModelError(f"probability: {probability!r} lies beyond {high:g} for {dof} degrees of freedom")
+    for _ in range(BISECTIONS):
         middle = (low + high) / 2
         if chi2_cdf(middle, dof) < probability:
             low = middle
@@ -77,8 +84,7 @@ def chi2_quantile(probability, dof):
 
 def sigma(values, name="values"):
     """Sample standard deviation about the sample mean."""
-    if isinstance(values, (str, bytes)) or not hasattr(values, "__len__"):
-        raise ModelError(f"{name}: {values!r} is not a list of samples")
+    values = _sequence(values, name, "samples")
     values = [_number(value, f"{name}[{index}]") for index, value in enumerate(values)]
     _count(len(values), f"{name}: sample count", 2)
     mean = sum(values) / len(values)

@@ -1,6 +1,8 @@
 import math
 from numbers import Real
 
+import numpy
+
 LEAST_BITS = 1
 MOST_BITS = 16
 
@@ -45,17 +47,21 @@ def _bits(bits):
     return bits
 
 
+def _sequence(values, name, what):
+    # a dict or set has a length too, but its keys are not an ordered list of values
+    if not isinstance(values, (list, tuple, numpy.ndarray)) or isinstance(values, numpy.ndarray) and values.ndim != 1:
+        raise ModelError(f"{name}: {values!r} is not a list of {what}")
+    return values
+
+
 def _capacitances(values, name):
-    if isinstance(values, (str, bytes)) or not hasattr(values, "__len__"):
-        raise ModelError(f"{name}: {values!r} is not a list of capacitances")
+    values = _sequence(values, name, "capacitances")
     return [_capacitance(value, f"{name}[{index}]") for index, value in enumerate(values)]
 
 
 def voltages(values, name="voltages"):
     """The code voltages as floats, one a code, for 2^N codes with N from 1 to 16."""
-    if isinstance(values, (str, bytes)) or not hasattr(values, "__len__"):
-        raise ModelError(f"{name}: {values!r} is not a list of code voltages")
-    count = len(values)
+    count = len(_sequence(values, name, "code voltages"))
     if count < 2 ** LEAST_BITS or count > 2 ** MOST_BITS or count & (count - 1):
         raise ModelError(f"{name}: {count} code voltages, not 2^N for N from {LEAST_BITS} to {MOST_BITS}")
     return [_number(value, f"{name}[{index}]") for index, value in enumerate(values)]
@@ -100,8 +106,7 @@ def loop(weights, start=0.0):
 
     This holds only while the top plate's load is linear, since superposition is assumed.
     """
-    if isinstance(weights, (str, bytes)) or not hasattr(weights, "__len__"):
-        raise ModelError(f"weights: {weights!r} is not a list of bit weights")
+    weights = _sequence(weights, "weights", "bit weights")
     weights = [_number(value, f"weights[{index}]") for index, value in enumerate(weights)]
     _bits(len(weights))
     codes = [_number(start, "start")]
@@ -117,9 +122,17 @@ def weights(codes):
     return [codes[2 ** k] - codes[0] for k in range(bits)]
 
 
+def _finite(errors, name):
+    if not all(math.isfinite(value) for value in errors):
+        raise ModelError(f"codes: the {name} overflows")
+    return errors
+
+
 def endpoint_lsb(codes):
     codes = voltages(codes, "codes")
     step = (codes[-1] - codes[0]) / (len(codes) - 1)
+    if not math.isfinite(step):
+        raise ModelError("codes: the span from the first to the last code overflows")
     if step == 0:
         raise ModelError("codes: the first and last code voltages are equal, so no endpoint fit exists")
     return step
@@ -129,19 +142,19 @@ def dnl(codes):
     """Endpoint DNL in LSB, one value a transition, from code i to i + 1."""
     codes = voltages(codes, "codes")
     step = endpoint_lsb(codes)
-    return [(high - low) / step - 1 for low, high in zip(codes, codes[1:])]
+    return _finite([(high - low) / step - 1 for low, high in zip(codes, codes[1:])], "dnl")
 
 
 def inl(codes):
     """Endpoint INL in LSB, one value a code."""
     codes = voltages(codes, "codes")
     step = endpoint_lsb(codes)
-    return [(value - codes[0]) / step - index for index, value in enumerate(codes)]
+    return _finite([(value - codes[0]) / step - index for index, value in enumerate(codes)], "inl")
 
 
 def worst(errors, name="errors"):
     """The largest magnitude, never a signed value."""
-    if isinstance(errors, (str, bytes)) or not hasattr(errors, "__len__") or not len(errors):
+    if not len(_sequence(errors, name, "errors")):
         raise ModelError(f"{name}: {errors!r} holds no values")
     return max(abs(_number(value, f"{name}[{index}]")) for index, value in enumerate(errors))
 

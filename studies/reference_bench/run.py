@@ -124,6 +124,10 @@ def predicted_sigma(k, sigma_unit):
 
 def mismatch(samples, out=OUT / "mismatch", workers=2):
     """sigma of DNL at the major transitions over samples with seeds from FIRST_SEED, against the unit's sigma."""
+    # checked before any run, so that a bad count fails at once and not after every sample
+    for name, value, least in (("samples", samples, 2), ("workers", workers, 1)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < least:
+            raise StudyError(f"{name}: {value!r} is not a whole number of at least {least}")
     side = kit.mim_side(deck.C_UNIT)
     sigma_unit = kit.mim_sigma(side, side)
     seeds = range(FIRST_SEED, FIRST_SEED + samples)
