@@ -11,7 +11,7 @@ On a fresh machine with the EDA tools and the sky130A PDK under `$PDK_ROOT`:
     python3 -m pip install -e ".[test]"
     make check
 
-`make` builds every GDS into `build/gds/` and every schematic into `build/cells/`. `make studies` runs the reference-bench study in full, with 500 mismatch samples, and redraws its plot, which needs `python3 -m pip install -e ".[studies]"`. The other studies are run by the commands that their reports name. `make check` builds the GDS, compares the committed schematics in `cells/` with the design tables, runs the tests, runs `signoff run` on every configuration and prints `signoff/pending`. `make cells` rewrites `cells/` after a design table has changed. CI runs `.ci/run`, which installs what it uses and calls `make check`.
+`make` builds every GDS into `build/gds/` and every schematic into `build/cells/`. `make studies` runs the reference-bench study in full, with 500 mismatch samples, and redraws its plot, which needs `python3 -m pip install -e ".[studies]"`. The other studies are run by the commands that their reports name. `make check` builds the GDS, compares the committed schematics and generated decks with their sources, runs the tests and the 40-sample form of the mismatch study, runs `signoff run` on every configuration and prints `signoff/pending`. `make cells` rewrites `cells/` after a design table has changed. CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
 ## Tools
 
