@@ -4,11 +4,12 @@ from pathlib import Path
 root = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(root))
 
-from roltile import spice  # noqa: E402
+from roltile import design, spice  # noqa: E402
+
+DESIGN = root / "designs" / "cdac8.toml"
 
 LEVELS = (0.5, 0.9, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 1.9, 2.0, 2.1, 2.2, 2.3, 2.4, 2.5, 2.7, 2.9)
 VREF = 3.0
-HALF_LSB = VREF / 256 / 2
 EDGE = 1e-9
 RISE = 100e-12
 STOP = "600n"
@@ -20,26 +21,30 @@ Vdd vdd 0 {{vdd}}
 Vrst_on rst 0 pulse(0 {{vdd}} {{edge}} 100p 100p 1 2)
 Vrst_off rst_n 0 pulse({{vdd}} 0 {{edge}} 100p 100p 1 2)
 
-* each level from 0 V (up) and from vref (down), loaded by 256 units at the corner's capacitance
+* each level from 0 V (up) and from vref (down), loaded by {units} units at the corner's capacitance
 """
 
 
 def deck():
-    lines = [HEAD.format(vref=VREF).rstrip("\n")]
+    table = design.cdac8(DESIGN)
+    units, side = 2 ** table["bits"], table["unit"]["size"]
+    half_lsb = VREF / units / 2
+    load = f"sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g} m={units}"
+    lines = [HEAD.format(vref=VREF, units=units).rstrip("\n")]
     for index, level in enumerate(LEVELS, 1):
         lines += [
             f"Vlevel{index} level{index} 0 {level}",
             f"Xup{index} up{index} level{index} rst rst_n vdd 0 top_reset",
-            f"Xcapup{index} up{index} 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=256",
+            f"Xcapup{index} up{index} 0 {load}",
             f"Xdown{index} down{index} level{index} rst rst_n vdd 0 top_reset",
-            f"Xcapdown{index} down{index} 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=256",
+            f"Xcapdown{index} down{index} 0 {load}",
         ]
     lines += [".ic " + " ".join(f"v(up{index})=0 v(down{index})={{vref}}" for index in range(1, len(LEVELS) + 1))]
     lines += ["", ".control", f"tran 0.1n {STOP} uic", "* last time outside half an LSB of the level"]
     names = []
     for index, level in enumerate(LEVELS, 1):
-        lines.append(f"meas tran up{index}_last when v(up{index})={level - HALF_LSB:.12g} cross=last")
-        lines.append(f"meas tran down{index}_last when v(down{index})={level + HALF_LSB:.12g} cross=last")
+        lines.append(f"meas tran up{index}_last when v(up{index})={level - half_lsb:.12g} cross=last")
+        lines.append(f"meas tran down{index}_last when v(down{index})={level + half_lsb:.12g} cross=last")
         names += [f"up{index}_last", f"down{index}_last"]
     lines += [
         "compose times values " + " ".join(names),

@@ -20,10 +20,21 @@ def test_committed_reset_deck_is_current():
     assert run("--check").returncode == 0
 
 
-def test_a_changed_reset_deck_fails(tmp_path):
+def copy_generator(tmp_path, unit_size=None):
+    """The generator and the design table that it reads, in a tree of their own."""
     copy = tmp_path / "benches"
     copy.mkdir()
     (copy / "reset_deck.py").write_text(GENERATOR.read_text())
+    (tmp_path / "designs").mkdir()
+    table = (ROOT / "designs" / "cdac8.toml").read_text()
+    if unit_size is not None:
+        table = table.replace("size = 4.0", f"size = {unit_size}", 1)
+    (tmp_path / "designs" / "cdac8.toml").write_text(table)
+    return copy
+
+
+def test_a_changed_reset_deck_fails(tmp_path):
+    copy = copy_generator(tmp_path)
     text = (GENERATOR.with_name("reset.sp")).read_text()
     (copy / "reset.sp").write_text(text.replace("m=256", "m=255", 1))
     result = subprocess.run([sys.executable, str(copy / "reset_deck.py"), "--check"], capture_output=True, text=True, env=ENV)
@@ -32,11 +43,25 @@ def test_a_changed_reset_deck_fails(tmp_path):
 
 
 def test_a_missing_reset_deck_fails(tmp_path):
-    copy = tmp_path / "benches"
-    copy.mkdir()
-    (copy / "reset_deck.py").write_text(GENERATOR.read_text())
+    copy = copy_generator(tmp_path)
     result = subprocess.run([sys.executable, str(copy / "reset_deck.py"), "--check"], capture_output=True, text=True, env=ENV)
     assert result.returncode == 1
+
+
+def test_the_load_follows_the_design_table(tmp_path):
+    copy = copy_generator(tmp_path, unit_size=5.0)
+    result = subprocess.run([sys.executable, str(copy / "reset_deck.py")], capture_output=True, text=True, env=ENV)
+    assert result.returncode == 0, result.stderr
+    text = (copy / "reset.sp").read_text()
+    assert "w=5 l=5 m=256" in text and "w=4" not in text
+
+
+def test_a_missing_design_table_fails(tmp_path):
+    copy = copy_generator(tmp_path)
+    (tmp_path / "designs" / "cdac8.toml").unlink()
+    result = subprocess.run([sys.executable, str(copy / "reset_deck.py")], capture_output=True, text=True, env=ENV)
+    assert result.returncode == 1
+    assert "cdac8.toml" in result.stderr and not (copy / "reset.sp").exists()
 
 
 def test_every_level_is_measured_from_both_rails():

@@ -1,6 +1,6 @@
 import pytest
 
-from roltile import design
+from roltile import design, kit
 from roltile.blocks import switch
 
 
@@ -46,3 +46,13 @@ def test_missing_sizing_input_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(design.DesignError, match="bp_switch.tau_ns"):
         design.cdac8(path)
+
+
+def test_unit_at_cap_high_is_the_kit_model():
+    # the table's unit_cap_high_ff is rounded to 0.1 fF; a wrong corner or side is off by over 1 fF
+    tables = design.cdac8("designs/cdac8.toml")
+    process, passives, _, _ = kit.corners("signoff/cdac8.limits.toml")["ss_hot"]
+    side = tables["unit"]["size"]
+    model = kit.mim_capacitance(side, side, process, passives) * 1e15
+    assert tables["bp_switch"]["unit_cap_high_ff"] == pytest.approx(model, abs=0.05)
+    assert kit.mim_capacitance(side, side, "tt", "nom") * 1e15 < model - 1
