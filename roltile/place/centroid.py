@@ -1,0 +1,59 @@
+import math
+
+from roltile.place.grid import PlaceError, bit_label, check_columns, frame
+
+GOLDEN_ANGLE = math.pi * (3 - math.sqrt(5))
+
+
+def pairs(size):
+    """Point-symmetric site pairs of the middle rows, nearest the centre first.
+
+    Each ring of equal distance starts at an angle a golden angle on from the last, because
+    starting every ring at 0 rad lines up the dealt bits along the centre row.
+    """
+    centre = size // 2
+    rings = {}
+    for row in range(2, size - 2):
+        for column in range(1, size - 1):
+            if (row, column) <= (centre, centre):
+                continue
+            dy, dx = row - centre, column - centre
+            rings.setdefault(dx * dx + dy * dy, []).append((math.atan2(dy, dx), (row, column), (size - 1 - row, size - 1 - column)))
+    found = []
+    for index, distance in enumerate(sorted(rings)):
+        start = index * GOLDEN_ANGLE
+        ring = sorted(rings[distance], key=lambda entry: ((entry[0] - start) % (2 * math.pi), entry[1]))
+        found += [(first, second) for _, first, second in ring]
+    return found
+
+
+def deal(counts):
+    """Order of owners for len(sum(counts)) slots, each owner spread evenly over the sequence.
+
+    Owner i takes slots near (j + 1/2) · total / counts[i]; ties go to the larger owner.
+    """
+    total = sum(counts.values())
+    taken = {owner: 0 for owner in counts}
+    order = []
+    for _ in range(total):
+        def due(owner):
+            return ((taken[owner] + 0.5) / counts[owner], -counts[owner], owner)
+        owner = min((owner for owner in counts if taken[owner] < counts[owner]), key=due)
+        taken[owner] += 1
+        order.append(owner)
+    return order
+
+
+def place(bits, core=17, max_nets=10):
+    """Common-centroid placement: bit 0 on the centre, bits 1 to N-1 in point-symmetric pairs."""
+    placement = frame(bits, core)
+    centre = placement.centre
+    placement.sites[(centre, centre)] = bit_label(0)
+    counts = {bit: 2 ** (bit - 1) for bit in range(1, bits)}
+    site_pairs = pairs(placement.size)
+    if len(site_pairs) != sum(counts.values()):
+        raise PlaceError(f"N = {bits}: {len(site_pairs)} site pairs for {sum(counts.values())} pairs of units")
+    for (first, second), bit in zip(site_pairs, deal(counts)):
+        placement.sites[first] = placement.sites[second] = bit_label(bit)
+    check_columns(placement, max_nets)
+    return placement
