@@ -1,0 +1,169 @@
+import math
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from roltile import tech
+from roltile.layout import Box, add
+
+# cut layer: lower metal, upper metal, cut size, cut space, lower enclosure, upper enclosure
+VIAS = {
+    "via": ("met1", "met2", "via_size", "via_space", "met1_enclose_via_end", "met2_enclose_via_end"),
+    "via2": ("met2", "met3", "via2_size", "via2_space", "met2_enclose_via2_end", "met3_enclose_via2_end"),
+    "via3": ("met3", "met4", "via3_size", "via3_space", "met3_enclose_via3_end", "met4_enclose_via3"),
+}
+SPACING = {"met1": "met1_space", "met2": "met2_space", "met3": "met3_space", "met4": "met4_space"}
+WIDTH = {"met1": "met1_width", "met2": "met2_width", "met3": "met3_width", "met4": "met4_width"}
+AREA = {"met1": "met1_area", "met2": "met2_area", "met3": "met3_area", "met4": "met4_area"}
+
+
+class RouteError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Request:
+    net: str
+    layer: str
+    width: float
+    space: float
+
+
+def _snap(value):
+    return round(round(value / tech.GRID) * tech.GRID, 3)
+
+
+class Router:
+    """A track router: each layer has a fixed track pitch, and every wire's centre line sits on a track.
+
+    Wires are checked against every shape of another net on the same layer, grown by the
+    request's spacing, so a request that cannot be drawn raises RouteError naming its net.
+    """
+
+    def __init__(self, cell, pitches):
+        for layer, pitch in pitches.items():
+            if layer not in SPACING:
+                raise RouteError(f"layer: {layer!r} is no routing layer")
+            if not tech.on_grid(pitch) or pitch <= 0:
+                raise RouteError(f"{layer}: track pitch {pitch} um is off the {tech.GRID} um grid")
+        self.cell = cell
+        self.pitches = dict(pitches)
+        self.shapes = {layer: {} for layer in SPACING}
+
+    def _region(self, layer, net):
+        return self.shapes[layer].setdefault(net, db.Region())
+
+    def obstacle(self, net, layer, box):
+        """A shape drawn by someone else that the router must respect."""
+        self._region(layer, net).insert(box.dbox())
+
+    def _check(self, request, box):
+        space = tech.dbu(request.space)
+        shape = db.Region(box.dbox())
+        for other, region in self.shapes[request.layer].items():
+            if other == request.net:
+                continue
+            if not (region.sized(space) & shape).is_empty():
+                raise RouteError(f"{request.net}: {request.layer} wire {box} comes within {request.space} um of net {other}")
+
+    def _draw(self, request, box):
+        self._check(request, box)
+        add(self.cell, request.layer, box)
+        self._region(request.layer, request.net).insert(box.dbox())
+        return box
+
+    def _request(self, net, layer, width, space):
+        if layer not in SPACING:
+            raise RouteError(f"{net}: {layer!r} is no routing layer")
+        space = tech.rule(SPACING[layer]) if space is None else space
+        if width < tech.rule(WIDTH[layer]) - 1e-9:
+            raise RouteError(f"{net}: {layer} width {width} um is under {tech.RULES[WIDTH[layer]].name}")
+        if space < tech.rule(SPACING[layer]) - 1e-9:
+            raise RouteError(f"{net}: {layer} spacing {space} um is under {tech.RULES[SPACING[layer]].name}")
+        if not tech.on_grid(width / 2):
+            raise RouteError(f"{net}: {layer} width {width} um is not drawn about a grid centre line")
+        return Request(net, layer, width, space)
+
+    def _on_track(self, request, value):
+        pitch = self.pitches.get(request.layer, tech.GRID)
+        steps = value / pitch
+        if abs(steps - round(steps)) > 1e-6:
+            raise RouteError(f"{request.net}: {request.layer} centre line at {value} um is off its {pitch} um tracks")
+
+    def path(self, net, layer, points, width, space=None):
+        """Point-to-point wire through Manhattan points; the ends are squared by half the width."""
+        request = self._request(net, layer, width, space)
+        if len(points) < 2:
+            raise RouteError(f"{net}: a path needs two points")
+        half = width / 2
+        boxes = []
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            if x0 != x1 and y0 != y1:
+                raise RouteError(f"{net}: segment ({x0}, {y0}) to ({x1}, {y1}) is not Manhattan")
+            if x0 == x1:
+                self._on_track(request, x0)
+            else:
+                self._on_track(request, y0)
+            box = Box(round(min(x0, x1) - half, 3), round(min(y0, y1) - half, 3), round(max(x0, x1) + half, 3), round(max(y0, y1) + half, 3))
+            boxes.append(box)
+        for box in boxes:
+            self._check(request, box)
+        return [self._draw(request, box) for box in boxes]
+
+    def bundle(self, nets, layer, axis, positions, spans, width, space=None):
+        """Parallel lines, one a net, along axis "x" or "y" at the given track positions.
+
+        spans holds each line's (start, end) along the axis. Lines of one bundle must keep the
+        request's spacing to each other, and every line is checked like a path.
+        """
+        if axis not in ("x", "y"):
+            raise RouteError(f"{', '.join(nets)}: axis {axis!r} is neither x nor y")
+        if not (len(nets) == len(positions) == len(spans)):
+            raise RouteError(f"{', '.join(nets)}: {len(nets)} nets, {len(positions)} positions and {len(spans)} spans")
+        request = self._request(nets[0] if nets else "?", layer, width, space)
+        ordered = sorted(zip(positions, nets))
+        for (first, net_a), (second, net_b) in zip(ordered, ordered[1:]):
+            if second - first < width + request.space - 1e-9:
+                raise RouteError(f"{net_b}: {layer} line at {second} um is within {request.space} um of {net_a}")
+        boxes = []
+        for net, position, (start, end) in zip(nets, positions, spans):
+            if axis == "y":
+                points = [(position, start), (position, end)]
+            else:
+                points = [(start, position), (end, position)]
+            boxes.append(self.path(net, layer, points, width, space))
+        return boxes
+
+    def via(self, net, cut, x, y, columns=1, rows=1, lower=None, upper=None):
+        """An array of cuts centred on (x, y) with its landings, which join the net on both metals."""
+        if cut not in VIAS:
+            raise RouteError(f"{net}: {cut!r} is no via layer")
+        bottom, top, size, space, lower_end, upper_end = VIAS[cut]
+        size, space = tech.rule(size), tech.rule(space)
+        span_x = columns * size + (columns - 1) * space
+        span_y = rows * size + (rows - 1) * space
+        left, base = _snap(x - span_x / 2), _snap(y - span_y / 2)
+        cuts = Box(left, base, round(left + span_x, 3), round(base + span_y, 3))
+        for column in range(columns):
+            for row in range(rows):
+                cx = round(left + column * (size + space), 3)
+                cy = round(base + row * (size + space), 3)
+                add(self.cell, cut, Box(cx, cy, round(cx + size, 3), round(cy + size, 3)))
+        landings = []
+        for metal, enclosure, given in ((bottom, lower_end, lower), (top, upper_end, upper)):
+            landing = given or _least_area(metal, cuts.grown(tech.rule(enclosure)))
+            request = Request(net, metal, landing.width, tech.rule(SPACING[metal]))
+            landings.append(self._draw(request, landing))
+        return cuts, landings
+
+
+def _least_area(metal, box):
+    """A landing grown evenly until it holds the metal's least area."""
+    while box.width * box.height < tech.rule(AREA[metal]) - 1e-9:
+        box = box.grown(tech.GRID)
+    return box
+
+
+def least_pitch(layer, width, space=None):
+    space = tech.rule(SPACING[layer]) if space is None else space
+    return round(math.ceil((width + space) / tech.GRID - 1e-6) * tech.GRID, 3)
