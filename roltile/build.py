@@ -10,6 +10,7 @@ CELLS = {
     "mim_unit": lambda layout, table, kit: cdac.mim_unit(layout, table, kit),
     "bp_switch": lambda layout, table, kit: switch.bp_switch(layout, table["bp_switch"], kit=kit),
     "top_reset": lambda layout, table, kit: switch.top_reset(layout, table["top_reset"], kit=kit),
+    "cdac8": lambda layout, table, kit: cdac.cdac8(layout, table, kit=kit),
 }
 
 

@@ -1,6 +1,9 @@
 import tomllib
 from pathlib import Path
 
+from roltile.devices.mos import LEAST_WIDTH
+from roltile.tech import GRID
+
 
 class DesignError(ValueError):
     pass
@@ -55,10 +58,16 @@ def cdac8(path="designs/cdac8.toml"):
     unit = section(table, "unit")
     switch = section(table, "bp_switch")
     reset = section(table, "top_reset")
+    array = section(table, "array")
     bits = whole(table, "bits", "cdac8")
     return {
         "bits": bits,
         "unit": {key: number(unit, key, "unit") for key in ("size", "strip", "strap")},
+        "array": {
+            "core": whole(array, "core", "array"),
+            "max_nets": whole(array, "max_nets", "array"),
+            **{key: number(array, key, "array") for key in ("pitch", "bitline_width", "bitline_pitch")},
+        },
         "bp_switch": {
             **{key: device(switch, key, "bp_switch") for key in ("pre_nmos", "pre_pmos", "out_nmos", "out_pmos")},
             **{key: number(switch, key, "bp_switch") for key in ("tau_ns", "unit_cap_high_ff", "ohm_um_nmos", "ohm_um_pmos")},
@@ -66,3 +75,18 @@ def cdac8(path="designs/cdac8.toml"):
         },
         "top_reset": {key: device(reset, key, "top_reset") for key in ("nmos", "pmos")},
     }
+
+
+def switch_sizes(table, bit):
+    """Bit k's switch: the MSB's output stage scaled by 2^(k - N + 1), one finger of the least width below that."""
+    sizes = dict(table["bp_switch"])
+    share = 2.0 ** (bit - (table["bits"] - 1))
+    for key in ("out_nmos", "out_pmos"):
+        width, length, fingers = sizes[key]
+        scaled = fingers * share
+        if scaled >= 1:
+            sizes[key] = (width, length, int(scaled))
+        else:
+            steps = round(width * scaled / GRID)
+            sizes[key] = (max(round(steps * GRID, 3), LEAST_WIDTH), length, 1)
+    return sizes

@@ -109,3 +109,29 @@ def cut_array(cell, name, area, size, space, enclosure_x, enclosure_y=None):
         for y in ys:
             cuts.append(add(cell, name, Box(x, y, round(x + size, 3), round(y + size, 3))))
     return cuts
+
+
+def take_ports(cell):
+    """The ports of a cell as {name: (metal, Box)}, its pins and labels then removed.
+
+    A cell placed inside a block keeps no labels of its own, because its flattened
+    copies would give several nets one name.
+    """
+    layout = cell.layout()
+    found = {}
+    for metal in tech.METALS:
+        pins = layer(layout, f"{metal}.pin")
+        labels = layer(layout, f"{metal}.label")
+        boxes = [shape.box for shape in cell.shapes(pins).each() if shape.is_box()]
+        for shape in cell.shapes(labels).each():
+            if not shape.is_text():
+                continue
+            point = shape.text.trans.disp
+            owner = [box for box in boxes if box.contains(point)]
+            if len(owner) != 1:
+                raise DrawError(f"port {shape.text.string}: no single pin under its label")
+            box = owner[0]
+            found[shape.text.string] = (metal, Box(*(round(value * tech.DBU, 3) for value in (box.left, box.bottom, box.right, box.top))))
+        cell.shapes(pins).clear()
+        cell.shapes(labels).clear()
+    return found

@@ -137,6 +137,7 @@ RULES = _rules(
     ("met3_width", "m3.1", 0.3, "klayout"),
     ("met3_space", "m3.2", 0.3, "klayout"),
     ("met3_area", "m3.6", 0.24, "klayout"),
+    ("met3_space_wide", "met3.3d", 0.4, "magic"),
     ("via3_size", "via3.1_a", 0.2, "klayout"),
     ("via3_space", "via3.2", 0.2, "klayout"),
     ("met3_enclose_via3", "via3.4", 0.06, "klayout"),
@@ -152,6 +153,7 @@ RULES = _rules(
     ("met3_enclose_capm", "capm.3", 0.14, "klayout"),
     ("capm_enclose_via3", "capm.4", 0.14, "klayout"),
     ("capm_space_via2", "capm.8", 0.14, "magic"),
+    ("capm_space_via3", "capm.5", 0.08, "magic"),
     ("capm_space_met3", "capm.11", 1.34, "magic"),
 )
 

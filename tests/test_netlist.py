@@ -10,11 +10,12 @@ from roltile.netlist import cells
 
 NFET = mos.MODELS["nfet_g5v0d10v5"]
 PFET = mos.MODELS["pfet_g5v0d10v5"]
-NAMES = ["mim_unit", "bp_switch", "top_reset"]
+NAMES = ["mim_unit", "bp_switch", "top_reset", "cdac8"]
 PORTS = {
     "mim_unit": ["top", "bot"],
     "bp_switch": ["d", "out", "vref", "vdd", "vss"],
     "top_reset": ["top", "vrst", "rst", "rst_n", "vdd", "vss"],
+    "cdac8": [f"d{bit}" for bit in range(8)] + ["rst", "rst_n", "vrst", "top", "vref", "vdd", "vss"],
 }
 
 

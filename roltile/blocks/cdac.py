@@ -1,8 +1,19 @@
 import klayout.db as db
 
-from roltile import tech
+from roltile import design, tech
+from roltile.blocks import switch
 from roltile.devices import mim
-from roltile.layout import Box, add, add_port
+from roltile.layout import Box, DrawError, add, add_port, take_ports
+from roltile.place import centroid
+from roltile.primitives import cap_array
+from roltile.route import shield
+from roltile.route.router import Router
+
+RAIL_WIDTH = 0.4
+RAIL_PITCH = 0.8
+DROP_WIDTH = 0.32
+SUPPLY_WIDTH = 1.0
+SWITCH_GAP = 0.5
 
 
 def mim_unit(layout, design, kit=tech.KIT):
@@ -19,4 +30,144 @@ def mim_unit(layout, design, kit=tech.KIT):
     add(cell, "met2", stub)
     add_port(cell, "met2", "bot", Box(stub.left, stub.bottom, stub.right, round(stub.bottom + 0.5, 3)))
     add_port(cell, "met4", "top", unit.strap)
+    return cell
+
+
+def _grid(value, pitch):
+    return round(round(value / pitch) * pitch, 3)
+
+
+def _tap_via(tap):
+    """Height of a via1 on a tap strip; its landing stands out above the strip, where nothing else is drawn."""
+    return round(tap.bottom + tech.rule("via_size") / 2 + tech.rule("met1_enclose_via_end"), 3)
+
+
+def _place(cell, child, x, y):
+    cell.insert(db.CellInstArray(child.cell_index(), db.Trans(tech.dbu(x), tech.dbu(y))))
+
+
+def _moved(port, x, y):
+    metal, box = port
+    return metal, box.moved(x, y)
+
+
+def cdac8(layout, table, name="cdac8", kit=tech.KIT, placer=centroid.place):
+    """The 8-bit array with its switches below, the reset gate at the right and the shielded top track."""
+    tech.check_kit(kit)
+    bits = table["bits"]
+    array = table["array"]
+    cell = layout.create_cell(name)
+    router = Router(cell, {"met2": array["bitline_pitch"]})
+    placement = placer(bits, array["core"], array["max_nets"])
+    caps = cap_array.draw(layout, router, placement, table["unit"], array, name=f"{name}_array", kit=kit)
+    pitch = array["pitch"]
+    line_width = array["bitline_width"]
+    line_pitch = array["bitline_pitch"]
+
+    # bit rails below the array, b0 nearest
+    rails = {bit: round(caps.bottom - RAIL_PITCH * bit, 3) for bit in range(bits)}
+    drops = [_grid((column + 0.5) * pitch, line_pitch) for column in range(caps.size - 2)]
+
+    # switches in a row, each output under a gap between columns
+    switches = {}
+    left_edge = round(-pitch / 2 + 1.0, 3)
+    for bit in range(bits - 1, -1, -1):
+        sw = switch.bp_switch(layout, design.switch_sizes(table, bit), name=f"{name}_switch_b{bit}", kit=kit)
+        ports = take_ports(sw)
+        box = sw.dbbox()
+        out = ports["out"][1]
+        out_x = (out.left + out.right) / 2
+        x = next((drop for drop in drops if drop - out_x + box.left >= left_edge), None)
+        if x is None:
+            raise DrawError(f"b{bit}: the switch row runs out of column gaps")
+        drops.remove(x)
+        drops = [drop for drop in drops if drop > x]
+        origin = round(x - out_x, 3)
+        switches[bit] = (sw, origin, ports)
+        left_edge = round(origin + box.right + SWITCH_GAP, 3)
+    tallest = max(sw.dbbox().top for sw, _, _ in switches.values())
+    supply_vdd = round(rails[bits - 1] - 1.6, 3)
+    supply_vref = round(supply_vdd - 1.5, 3)
+    row_y = round(supply_vref - SUPPLY_WIDTH - tallest, 3)
+
+    for bit, (sw, origin, ports) in switches.items():
+        _place(cell, sw, origin, row_y)
+        switches[bit] = (sw, origin, {key: _moved(port, origin, row_y) for key, port in ports.items()})
+
+    # bit lines down to their rails, rails across to the drops
+    for bit in range(bits):
+        net = f"b{bit}"
+        y = rails[bit]
+        sw, origin, ports = switches[bit]
+        out = ports["out"][1]
+        drop_x = round((out.left + out.right) / 2, 3)
+        xs = [x for x, _ in caps.bitlines.get(net, [])] + [drop_x]
+        half = RAIL_WIDTH / 2
+        rail = router.path(net, "met1", [(round(min(xs) - half, 3), y), (round(max(xs) + half, 3), y)], RAIL_WIDTH)[0]
+        cell.shapes(cell.layout().layer(*tech.LAYERS["met1.label"])).insert(db.Text(net, db.Trans(tech.dbu(rail.left + 0.2), tech.dbu(y))))
+        end = round(tech.rule("via_size") / 2 + tech.rule("met2_enclose_via_end"), 3)
+        for x, top in caps.bitlines.get(net, []):
+            line = router.path(net, "met2", [(x, round(y - end + line_width / 2, 3)), (x, round(top - line_width / 2, 3))], line_width)[0]
+            router.via(net, "via", x, y, lower=Box(round(x - 0.16, 3), rail.bottom, round(x + 0.16, 3), rail.top),
+                       upper=Box(line.left, line.bottom, line.right, round(line.bottom + 2 * end, 3)))
+        router.path(net, "met2", [(drop_x, y), (drop_x, round(out.top - DROP_WIDTH, 3))], DROP_WIDTH)
+        router.via(net, "via", drop_x, y, lower=Box(round(drop_x - 0.16, 3), rail.bottom, round(drop_x + 0.16, 3), rail.top))
+
+    # supplies of the switch row: vdd on met3, vref on met4, vss on met1 along the substrate taps
+    lefts = [ports["vss"][1].left for _, _, ports in switches.values()]
+    rights = [ports["vss"][1].right for _, _, ports in switches.values()]
+    for bit, (sw, origin, ports) in switches.items():
+        vdd = ports["vdd"][1]
+        x, y = _grid((vdd.left + vdd.right) / 2, tech.GRID), _tap_via(vdd)
+        router.via("vdd", "via", x, y)
+        router.via("vdd", "via2", x, y)
+        router.path("vdd", "met3", [(x, y), (x, supply_vdd)], 0.5)
+        vref = ports["vref"][1]
+        x, y = _grid(vref.left + 0.2, tech.GRID), _tap_via(vref)
+        router.via("vref", "via", x, y)
+        router.via("vref", "via2", x, y)
+        router.via("vref", "via3", x, y)
+        router.path("vref", "met4", [(x, y), (x, supply_vref)], 0.5)
+
+    # reset gate under the end of the top track
+    reset = switch.top_reset(layout, table["top_reset"], name=f"{name}_top_reset", kit=kit)
+    reset_ports = take_ports(reset)
+    strap = reset_ports["top"][1]
+    track_x = _grid(caps.spine_x, line_pitch)
+    reset_x = round(track_x - (strap.left + strap.right) / 2, 3)
+    if reset_x + reset.dbbox().left < left_edge:
+        raise DrawError(f"{name}: the reset gate overlaps the switch row")
+    _place(cell, reset, reset_x, row_y)
+    reset_ports = {key: _moved(port, reset_x, row_y) for key, port in reset_ports.items()}
+    vdd = reset_ports["vdd"][1]
+    x, y = _grid(vdd.left + 0.2, tech.GRID), _tap_via(vdd)
+    router.via("vdd", "via", x, y)
+    router.via("vdd", "via2", x, y)
+    router.path("vdd", "met3", [(x, y), (x, supply_vdd)], 0.5)
+
+    first = min(lefts)
+    mesh_x = _grid(-1.6, line_pitch)
+    vss_rail = Box(round(min(first, mesh_x) - 0.5, 3), ports["vss"][1].bottom, reset_ports["vss"][1].right, ports["vss"][1].top)
+    add_port(cell, "met1", "vss", vss_rail)
+    vdd_right = round(x + 0.25, 3)
+    add_port(cell, "met3", "vdd", Box(round(first, 3), round(supply_vdd - SUPPLY_WIDTH / 2, 3), vdd_right, round(supply_vdd + SUPPLY_WIDTH / 2, 3)))
+    add_port(cell, "met4", "vref", Box(round(first, 3), round(supply_vref - SUPPLY_WIDTH / 2, 3), round(max(rights), 3), round(supply_vref + SUPPLY_WIDTH / 2, 3)))
+
+    # dummy mesh to the vss rail on met2 down the left side
+    x = mesh_x
+    y = round(caps.plate_bottom + tech.rule("met3_enclose_via2_end") + tech.rule("via2_size") / 2, 3)
+    router.via("vss", "via2", x, y)
+    router.path("vss", "met2", [(x, y), (x, round((vss_rail.bottom + vss_rail.top) / 2, 3))], 0.32)
+    router.via("vss", "via", x, round((vss_rail.bottom + vss_rail.top) / 2, 3))
+
+    # shielded top track from the spine to the reset gate
+    track = shield.track(router, caps, track_x, round(caps.bottom - 4.4, 3))
+    router.path("top", "met2", [(track_x, track.via2_y), (track_x, round(reset_ports["top"][1].top - DROP_WIDTH, 3))], DROP_WIDTH)
+    add_port(cell, "met4", "top", track.pin)
+
+    # ports of the switches and the reset gate
+    for bit, (sw, origin, ports) in switches.items():
+        add_port(cell, "met1", f"d{bit}", ports["d"][1])
+    for key in ("rst", "rst_n", "vrst"):
+        add_port(cell, "met1", key, reset_ports[key][1])
     return cell

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -135,8 +136,9 @@ def bp_switch(layout, design, name="bp_switch", kit=tech.KIT):
 
     for col in (pre, out):
         # sources to their taps, gates across the channel
-        add(cell, "met1", Box(col.nmos_source.left, col.ptap.top - 0.05, col.nmos_source.right, col.nmos_source.top))
-        add(cell, "met1", Box(col.pmos_source.left, col.pmos_source.bottom, col.pmos_source.right, col.ntap.bottom + 0.05))
+        # source bars cover the whole tap strip; a short overlap leaves a met1.1 notch on narrow columns
+        add(cell, "met1", Box(col.nmos_source.left, col.ptap.bottom, col.nmos_source.right, col.nmos_source.top))
+        add(cell, "met1", Box(col.pmos_source.left, col.pmos_source.bottom, col.pmos_source.right, col.ntap.top))
         gate_left = max(col.nmos_gate.left, col.pmos_gate.left)
         gate_right = min(col.nmos_gate.right, col.pmos_gate.right)
         add(cell, "met1", Box(gate_left, col.nmos_gate.bottom, gate_right, col.pmos_gate.top))
@@ -146,12 +148,18 @@ def bp_switch(layout, design, name="bp_switch", kit=tech.KIT):
     # pre-driver output to the output gates on met2
     gate_left = max(out.nmos_gate.left, out.pmos_gate.left)
     via_x = round(gate_left + tech.rule("met1_enclose_via_end") + tech.rule("via_size") / 2, 3)
+    # two fingers put the drain strap over the gate bar, so the via steps out to the left
+    room = out_strap.left - tech.rule("met2_space") - tech.rule("met2_enclose_via_end") - tech.rule("via_size") / 2
+    if via_x > room:
+        via_x = round(math.floor(room / tech.GRID + 1e-6) * tech.GRID, 3)
+        if via_x + tech.rule("via_size") / 2 + tech.rule("met1_enclose_via_end") < gate_left:
+            raise DrawError(f"{name}: output gate via cannot reach the gate bar")
     via_y = round((out.nmos_gate.bottom + out.pmos_gate.top) / 2, 3)
     via_y = round(round(via_y / tech.GRID) * tech.GRID, 3)
     _via(cell, via_x, via_y)
     half = STRAP / 2
     add(cell, "met2", Box(pre_strap.left, round(via_y - half, 3), via_x, round(via_y + half, 3)))
-    if out_strap.left - (via_x + tech.rule("via_size") / 2 + tech.rule("met2_enclose_via_end")) < tech.rule("met2_space"):
+    if out_strap.left - (via_x + tech.rule("via_size") / 2 + tech.rule("met2_enclose_via_end")) < tech.rule("met2_space") - 1e-9:
         raise DrawError(f"{name}: output gate via crowds the output strap")
 
     # ports

@@ -1,3 +1,4 @@
+from roltile import design as tables
 from roltile.devices import mim, mos
 
 NFET = mos.MODELS["nfet_g5v0d10v5"]
@@ -36,4 +37,32 @@ def top_reset(design):
     return _subckt("top_reset", ["top", "vrst", "rst", "rst_n", "vdd", "vss"], body)
 
 
-WRITERS = {"mim_unit": mim_unit, "bp_switch": bp_switch, "top_reset": top_reset}
+def cdac8(design):
+    """The whole array flat: every unit its own instance, one switch a bit, the reset gate."""
+    bits = design["bits"]
+    sites = (design["array"]["core"] + 2) ** 2
+    size = design["unit"]["size"]
+    cap = f"{mim.MODEL} w={size:g} l={size:g}"
+    ports = [f"d{bit}" for bit in range(bits)] + ["rst", "rst_n", "vrst", "top", "vref", "vdd", "vss"]
+    body = []
+    for bit in range(bits - 1, -1, -1):
+        body.append(f"* bit {bit}")
+        body += [f"XC{bit}_{index} top b{bit} {cap}" for index in range(2 ** bit)]
+    body += ["* termination", f"XCT top vss {cap}"]
+    body += ["* dummies, both plates on vss"]
+    body += [f"XCD{index} vss vss {cap}" for index in range(sites - 2 ** bits)]
+    for bit in range(bits - 1, -1, -1):
+        sizes = tables.switch_sizes(design, bit)
+        body.append(f"* switch of bit {bit}")
+        body += _mos(f"MPN{bit}_", NFET, f"dn{bit}", f"d{bit}", "vss", "vss", sizes["pre_nmos"])
+        body += _mos(f"MPP{bit}_", PFET, f"dn{bit}", f"d{bit}", "vdd", "vdd", sizes["pre_pmos"])
+        body += _mos(f"MON{bit}_", NFET, f"b{bit}", f"dn{bit}", "vss", "vss", sizes["out_nmos"])
+        body += _mos(f"MOP{bit}_", PFET, f"b{bit}", f"dn{bit}", "vref", "vref", sizes["out_pmos"])
+    sizes = design["top_reset"]
+    body.append("* top-plate reset")
+    body += _mos("MRN", NFET, "top", "rst", "vrst", "vss", sizes["nmos"])
+    body += _mos("MRP", PFET, "top", "rst_n", "vrst", "vdd", sizes["pmos"])
+    return _subckt("cdac8", ports, body)
+
+
+WRITERS = {"mim_unit": mim_unit, "bp_switch": bp_switch, "top_reset": top_reset, "cdac8": cdac8}
