@@ -1,0 +1,162 @@
+from collections import Counter
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from roltile.check.extract import CheckError
+
+TERMINATION = "term"
+DUMMY = "dummy"
+OPEN = "open"
+SHORT = "short"
+MISWIRED = "miswired"
+
+
+@dataclass
+class Unit:
+    """One capm shape and its plates; centre and offset are in half database units so that they stay whole."""
+
+    box: db.Box
+    rectangle: bool
+    inside: db.Point
+    site: tuple = None
+    offset: tuple = (0, 0)
+    plate: db.Box = None
+    bottom: frozenset = None
+    top: frozenset = None
+    bottom_net: int = None
+    top_net: int = None
+    kind: str = None
+
+    @property
+    def centre(self):
+        return (self.box.left + self.box.right, self.box.bottom + self.box.top)
+
+    def bit(self):
+        if self.kind and self.kind.startswith("b") and self.kind[1:].isdigit():
+            return int(self.kind[1:])
+        return None
+
+
+@dataclass
+class Array:
+    expect: object
+    units: list
+    width: int
+    height: int
+    origin: tuple
+    box: db.Box
+
+    def site_centre(self, row, column):
+        """Doubled centre of a site."""
+        pitch = 2 * self.expect.pitch
+        return (self.origin[0] + column * pitch, self.origin[1] + row * pitch)
+
+    @property
+    def centre(self):
+        return self.site_centre(self.expect.centre, self.expect.centre)
+
+    def sites(self):
+        found = {}
+        for unit in self.units:
+            found.setdefault(unit.site, []).append(unit)
+        return found
+
+    def column_span(self, column):
+        plates = [unit.plate for unit in self.units if unit.site[1] == column and unit.plate is not None]
+        if plates:
+            return min(plate.left for plate in plates), max(plate.right for plate in plates)
+        centre = self.site_centre(0, column)[0] // 2
+        return centre - self.width // 2, centre + self.width - self.width // 2
+
+
+def inside(polygon):
+    """A point inside a capm shape: its centre, or for an odd outline the centre of one of its trapezoids."""
+    if polygon.is_box():
+        return polygon.bbox().center()
+    piece = polygon.decompose_trapezoids(0)[0]
+    return piece.bbox().center()
+
+
+def nearest(distance, pitch):
+    """Index of the nearest grid step and the remainder, both whole; distance and pitch doubled."""
+    index = (distance + pitch // 2) // pitch
+    return index, distance - index * pitch
+
+
+def find(extraction, expect):
+    capm = extraction.raw("capm")
+    if capm.is_empty():
+        raise CheckError("no capm shapes: the block holds no MIM units")
+
+    units = [Unit(polygon.bbox(), polygon.is_box(), inside(polygon)) for polygon in capm.each()]
+    sizes = Counter((unit.box.width(), unit.box.height()) for unit in units)
+    width, height = max(sizes, key=lambda size: (sizes[size], size))
+    extent = capm.bbox()
+    origin = (2 * extent.left + width, 2 * extent.bottom + height)
+
+    pitch = 2 * expect.pitch
+    for unit in units:
+        column, dx = nearest(unit.centre[0] - origin[0], pitch)
+        row, dy = nearest(unit.centre[1] - origin[1], pitch)
+        unit.site = (row, column)
+        unit.offset = (dx, dy)
+
+    # plate outline from the drawn met3 over the capm, clipped to the site cell
+    met3 = extraction.raw("met3")
+    for unit in units:
+        shapes = met3.overlapping(db.Region(unit.box))
+        if shapes.is_empty():
+            continue
+        x, y = unit.centre[0] // 2, unit.centre[1] // 2
+        half = expect.pitch // 2
+        cell = db.Box(x - half, y - half, x - half + expect.pitch, y - half + expect.pitch)
+        plate = shapes.bbox() & cell
+        unit.plate = None if plate.empty() else plate
+
+    plates = [unit.plate for unit in units if unit.plate is not None]
+    box = db.Box()
+    for outline in plates or [unit.box for unit in units]:
+        box += outline
+
+    array = Array(expect, units, width, height, origin, box)
+    classify(extraction, array)
+    return array
+
+
+def classify(extraction, array):
+    names = array.expect.plate_names()
+    unknown = []
+    for unit in sorted(array.units, key=lambda unit: unit.site):
+        top = extraction.net_at("capm", unit.inside)
+        bottom = extraction.net_at("met3", unit.inside)
+        unit.top = extraction.labels(top) if top is not None else frozenset()
+        unit.bottom = extraction.labels(bottom) if bottom is not None else None
+        unit.top_net = top.cluster_id if top is not None else None
+        unit.bottom_net = bottom.cluster_id if bottom is not None else None
+        for plate, labels in (("top", unit.top), ("bottom", unit.bottom)):
+            if labels is not None and not labels & names:
+                unknown.append((unit.site, plate, labels))
+
+    if unknown:
+        site, plate, labels = unknown[0]
+        where = f"net {', '.join(sorted(labels))}" if labels else "an unlabelled net"
+        more = f" (and {len(unknown) - 1} more plates)" if len(unknown) > 1 else ""
+        raise CheckError(f"site ({site[0]}, {site[1]}): {plate} plate on {where}, "
+                         f"which is none of {', '.join(sorted(names))}{more}")
+
+    for unit in array.units:
+        if unit.bottom is None:
+            unit.kind = OPEN
+        elif len(unit.top) > 1 or len(unit.bottom) > 1:
+            unit.kind = SHORT
+        else:
+            (bottom,), (top,) = unit.bottom, unit.top
+            if top == "top" and bottom == "vss":
+                unit.kind = TERMINATION
+            elif top == "top" and bottom.startswith("b"):
+                unit.kind = bottom
+            elif top == "vss" and bottom == "vss":
+                unit.kind = DUMMY
+            else:
+                unit.kind = MISWIRED

@@ -1,0 +1,8 @@
+# the 4-bit array with an even core
+
+bits = 4
+
+[array]
+core = 6
+pitch = 6.2
+max_nets = 10

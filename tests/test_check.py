@@ -1,0 +1,303 @@
+import importlib.util
+import subprocess
+import sys
+from fractions import Fraction
+
+import klayout.db as db
+import pytest
+
+from roltile.check import array as checked_array
+from roltile.check import expect as expected
+from roltile.check import rules
+
+CHECKS = ["units", "centroid", "dummies", "columns", "shield"]
+
+
+@pytest.fixture(scope="session")
+def drawings(cases):
+    spec = importlib.util.spec_from_file_location("checker_cases", cases / "checker_cases.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="session")
+def layouts(drawings, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("checker")
+    return {name: drawings.write(name, folder / f"{name}.gds") for name in drawings.NAMES}
+
+
+def check(root, table, gds):
+    return subprocess.run([sys.executable, "-m", "roltile.check", str(table), str(gds)],
+                          cwd=root, capture_output=True, text=True, timeout=120)
+
+
+def lines(result):
+    """Pass or fail of each check, by name, and the figure after it."""
+    found = {}
+    for line in result.stdout.splitlines()[:-1]:
+        name, verdict, figure = line.split(None, 2)
+        found[name] = (verdict, figure)
+    return found
+
+
+@pytest.fixture(scope="session")
+def run(root, cases, layouts):
+    def run(name, table="array4"):
+        return check(root, cases / f"{table}.toml", layouts[name])
+    return run
+
+
+# clean arrays
+
+@pytest.mark.parametrize("name", ["clean", "clean_reversed", "bent", "bent_far", "shield_far", "neighbour_behind"])
+def test_clean_passes(run, name):
+    result = run(name)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert list(lines(result)) == CHECKS
+    assert all(verdict == "pass" for verdict, _ in lines(result).values())
+    assert result.stdout.splitlines()[-1] == "array4 layout check: PASS"
+
+
+def test_clean_figures(run):
+    found = lines(run("clean"))
+    assert found["units"][1] == "b0 1/1 b1 2/2 b2 4/4 b3 8/8 term 1/1 units 49/49"
+    assert found["centroid"][1].startswith("worst 0.000 um")
+    assert found["dummies"][1] == "33/33 dummies on vss"
+    assert found["columns"][1].startswith("worst 2 of 10 nets")
+    assert found["shield"][1] == "12.000 um of track, shielded on both sides"
+
+
+# planted faults, each with the checks it must fail
+
+FAULTS = {
+    "moved": {"centroid"},
+    "stacked": {"units", "centroid", "dummies", "shield"},
+    "bit_short": {"units", "centroid", "dummies"},
+    "dummy_missing": {"units", "dummies"},
+    "nudged": {"centroid", "dummies"},
+    "top_short_b0": {"units", "centroid"},
+    "split_line": {"units"},
+    "ring_term": {"units", "dummies"},
+    "shield_cut": {"shield"},
+    "shield_too_far": {"shield"},
+    "shield_near": {"shield"},
+    "bent_no_inner": {"shield"},
+    "loose_track": {"shield"},
+    "neighbour_between": {"shield"},
+}
+
+
+@pytest.mark.parametrize("name", sorted(FAULTS))
+def test_fault_fails(run, name):
+    result = run(name)
+    assert result.returncode == 1, result.stdout + result.stderr
+    found = lines(result)
+    assert list(found) == CHECKS
+    assert {check for check, (verdict, _) in found.items() if verdict == "fail"} == FAULTS[name]
+    assert result.stdout.splitlines()[-1] == "array4 layout check: FAIL"
+
+
+def test_moved_unit_figure(run):
+    assert lines(run("moved"))["centroid"][1].startswith("worst 0.775 um (b3)")
+
+
+def test_short_bit_counted(run):
+    found = lines(run("bit_short"))
+    assert "b3 7/8" in found["units"][1]
+    assert "10 dummies in the core for 9 spare sites" in found["dummies"][1]
+
+
+def test_missing_dummy_named(run):
+    found = lines(run("dummy_missing"))
+    assert found["dummies"][1].startswith("32/33 dummies on vss")
+    assert "(5, 2)" in found["dummies"][1]
+
+
+def test_ring_termination_named(run):
+    found = lines(run("ring_term"))
+    assert "term 2/1" in found["units"][1]
+    assert "ring sites not a dummy on vss at (0, 3)" in found["dummies"][1]
+
+
+def test_top_short_named(run):
+    assert "shorted nets (b0+top)" in lines(run("top_short_b0"))["units"][1]
+
+
+def test_shield_gap_located(run):
+    figure = lines(run("shield_cut"))["shield"][1]
+    assert "1 gap, first at (45.090, 21.725) um on the upper side" in figure
+
+
+# centroid: exact, and the worst bit whatever the order
+
+def test_centroid_one_dbu(run):
+    assert lines(run("nudged"))["centroid"][1].startswith("worst 0.000125 um (b3)")
+
+
+@pytest.mark.parametrize("name, worst", [
+    ("b2_worse", "worst 1.550 um (b2)"),
+    ("b2_worse_reversed", "worst 1.550 um (b2)"),
+    ("b3_worse", "worst 2.325 um (b3)"),
+    ("b3_worse_reversed", "worst 2.325 um (b3)"),
+])
+def test_worst_bit_reported(run, name, worst):
+    result = run(name)
+    assert result.returncode == 1
+    verdict, figure = lines(result)["centroid"]
+    assert verdict == "fail"
+    assert figure.startswith(worst)
+
+
+def synthetic(offsets):
+    """An array of bit units at the given doubled offsets from the centre, in the order given."""
+    expect = expected.Expect(bits=3, core=3, pitch=6200, max_nets=10)
+    units = []
+    for kind, (dx, dy) in offsets:
+        unit = checked_array.Unit(db.Box(dx // 2 - 2000, dy // 2 - 2000, dx // 2 + 2000, dy // 2 + 2000), True, db.Point())
+        unit.kind = kind
+        units.append(unit)
+    return checked_array.Array(expect, units, 4000, 4000, (-4 * 6200, -4 * 6200), db.Box())
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_bit_independent_of_order(order):
+    # b1 is worse (1.5 dbu against 1 dbu) although b2 has the larger sum
+    offsets = [("b0", (0, 0)), ("b1", (6, 0)), ("b1", (0, 0)), ("b2", (8, 0)), ("b2", (0, 0)), ("b2", (0, 0)), ("b2", (0, 0))]
+    result = rules.centroid(synthetic(offsets[::order]))
+    assert not result.passed
+    assert result.figure.startswith("worst 0.0015 um (b1)")
+
+
+def test_centroid_exact_on_centre():
+    offsets = [("b0", (0, 0)), ("b1", (12400, 0)), ("b1", (-12400, 0)),
+               ("b2", (12400, 12400)), ("b2", (-12400, -12400)), ("b2", (12400, -12400)), ("b2", (-12400, 12400))]
+    assert rules.centroid(synthetic(offsets)).passed
+
+
+# columns: at the limit and one past it
+
+def test_column_at_limit_passes(run):
+    result = run("clean", "array4_two_nets")
+    assert result.returncode == 0, result.stdout
+    assert lines(result)["columns"] == ("pass", "worst 2 of 2 nets (column 1)")
+
+
+def test_column_over_limit_fails(run):
+    result = run("stray_line", "array4_two_nets")
+    assert result.returncode == 1
+    verdict, figure = lines(result)["columns"]
+    assert verdict == "fail"
+    assert figure.startswith("worst 3 of 2 nets (column 3)")
+    assert "b0, b1, b3" in figure
+    assert all(lines(result)[name][0] == "pass" for name in CHECKS if name != "columns")
+
+
+def test_column_stray_within_limit(run):
+    result = run("stray_line")
+    assert result.returncode == 0
+    assert lines(result)["columns"] == ("pass", "worst 3 of 10 nets (column 3)")
+
+
+# cannot run
+
+def assert_cannot_run(result, *words):
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1
+    assert result.stderr.startswith("error: ")
+    for word in words:
+        assert word in result.stderr
+
+
+@pytest.mark.parametrize("name, words", [
+    ("empty", ["empty file"]),
+    ("garbled", ["unreadable GDS"]),
+    ("corrupt", ["unreadable GDS"]),
+    ("truncated", ["unreadable GDS"]),
+    ("not_gds", ["not a GDS stream"]),
+    ("no_cells", ["no cells"]),
+    ("two_tops", ["2 top cells"]),
+    ("no_capm", ["no capm"]),
+    ("no_labels", ["no labels"]),
+    ("untied_dummy", ["site (6, 6)", "top plate", "unlabelled"]),
+    ("open_bit", ["site (4, 2)", "bottom plate", "unlabelled"]),
+])
+def test_unreadable_layout(run, name, words):
+    assert_cannot_run(run(name), *words)
+
+
+def test_missing_layout(root, cases, tmp_path):
+    assert_cannot_run(check(root, cases / "array4.toml", tmp_path / "absent.gds"), "no such file")
+
+
+@pytest.mark.parametrize("table, words", [
+    ("array4_no_pitch", ["array.pitch", "missing"]),
+    ("array4_even_core", ["array.core"]),
+])
+def test_bad_table(run, table, words):
+    assert_cannot_run(run("clean", table), *words)
+
+
+def test_missing_table(root, cases, layouts, tmp_path):
+    assert_cannot_run(check(root, tmp_path / "absent.toml", layouts["clean"]), "cannot be read")
+
+
+def test_unknown_label_on_plate(layouts, tmp_path, root, cases):
+    layout = db.Layout()
+    layout.read(str(layouts["clean"]))
+    top = layout.top_cell()
+    texts = top.shapes(layout.layer(68, 5))
+    for shape in list(texts.each()):
+        if shape.is_text() and shape.text_string == "b2":
+            shape.text_string = "d2"
+    path = tmp_path / "renamed.gds"
+    layout.write(str(path))
+    assert_cannot_run(check(root, cases / "array4.toml", path), "net d2")
+
+
+def test_foreign_database_unit(layouts, tmp_path, root, cases):
+    layout = db.Layout()
+    layout.read(str(layouts["clean"]))
+    layout.dbu = 0.0005
+    path = tmp_path / "half.gds"
+    layout.write(str(path))
+    assert_cannot_run(check(root, cases / "array4.toml", path), "database unit")
+
+
+# helpers
+
+@pytest.mark.parametrize("value, text", [
+    (0, "0.000"), (6200, "6.200"), (12000, "12.000"), (-775, "-0.775"),
+    (Fraction(1, 8), "0.000125"), (Fraction(1, 3), "0.000333"), (Fraction(1, 2 ** 17), "7.63e-09"),
+])
+def test_um(value, text):
+    assert rules.um(value) == text
+
+
+def test_gaps_along_bend():
+    assert rules.gaps_along(0, 100, [(0, 40)], [(70, 100)], 30) == []
+    assert rules.gaps_along(0, 100, [(0, 40)], [(71, 100)], 30) == [(40, 71)]
+    assert rules.gaps_along(0, 100, [(0, 40), (60, 100)], [], 30) == [(40, 60)]
+    assert rules.gaps_along(0, 100, [(0, 100)], [], 30) == []
+
+
+def test_table_read(cases):
+    expect = expected.read(cases / "array4.toml")
+    assert (expect.bits, expect.core, expect.pitch, expect.max_nets) == (4, 5, 6200, 10)
+    assert (expect.ring, expect.spares) == (24, 9)
+
+
+def test_product_table_read(root):
+    expect = expected.read(root / "designs" / "cdac8.toml")
+    assert (expect.bits, expect.core, expect.pitch, expect.max_nets) == (8, 17, 6200, 10)
+    assert expect.ring + expect.spares == 105
+
+
+def test_no_generator_imports(root):
+    code = ("import sys, roltile.check, roltile.check.__main__; "
+            "print(' '.join(name for name in sys.modules if name.startswith(('roltile.place', 'roltile.route', "
+            "'roltile.primitives', 'roltile.blocks', 'roltile.build'))))")
+    result = subprocess.run([sys.executable, "-c", code], cwd=root, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == ""
