@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := signoff/cdac8.toml
 
-.PHONY: all gds netlists cells check signoff studies
+.PHONY: all gds netlists cells check signoff studies bench
 
 all: gds netlists
 
@@ -22,6 +22,7 @@ check: gds
 	$(PYTHON) benches/reset_deck.py --check
 	$(PYTHON) studies/reference_bench/deck.py --check
 	$(PYTHON) -m pytest -q
+	$(PYTHON) -m roltile.check designs/cdac8.toml build/gds/cdac8.gds
 	$(PYTHON) studies/reference_bench/run.py mismatch --samples 40
 	$(MAKE) --no-print-directory signoff
 	@echo "signoff/pending:"
@@ -40,3 +41,7 @@ studies:
 	$(PYTHON) studies/reference_bench/run.py reference
 	$(PYTHON) studies/reference_bench/run.py parasitic --plot studies/reference_bench/parasitic.png
 	$(PYTHON) studies/reference_bench/run.py mismatch --samples 500
+
+# build times of the array and the time of its sign-off run, as figures
+bench: gds
+	$(PYTHON) -m roltile.bench

@@ -56,14 +56,14 @@ First review
      - With bit 0's single unit on an even core, its centroid cannot meet the centre, and the checker had been loosened for it.
      - medium
      - An odd 17 × 17 core with bit 0 at the centre and the other bits in point-symmetric pairs, held exactly in integer database units.
-     - Layout checker tests.
-     - no, the placer and checker are not built
+     - Placer tests (``tests/test_place.py``, every centroid exactly on the centre for N = 4, 6 and 8) and layout checker tests (``tests/test_check.py``: a centred array passes, one unit moved by one pitch fails, a centroid off by 1 nm fails, and two unequal offsets report the worse in both orders).
+     - yes, and ``python3 -m roltile.check designs/cdac8.toml build/gds/cdac8.gds`` in ``make check`` finds every centroid of the built array 0.000 um from the centre
    * - 8
      - A bundle of ten bit lines could not all take a ``via2`` within the plate, and ``vss`` took a line in every column.
      - medium
      - Dummy plates are joined to each other, the strip spans 4.28 um, and the placer keeps every column within ten nets.
-     - Layout checker's column count, and ``lvs``.
-     - no, the array is not built
+     - Layout checker's column count (tests with a column at its count and one net over it), and ``lvs`` of ``cdac8`` in ``signoff run signoff/cdac8.toml``.
+     - yes, the built array holds at most 5 bit-line nets a column, the termination unit sits on the ``vss`` mesh, and ``lvs`` passes
    * - 9
      - With the pending list locked, a failing crossing case could not become a new pending row.
      - medium
@@ -74,8 +74,8 @@ First review
      - With the MSB one unit short, Netgen merges the parallel units within its 1 % tolerance and LVS passes.
      - medium
      - The layout checker's unit count and centroids gate this fault.
-     - The ``msb_short`` fault entry.
-     - no, the checker is not built
+     - The ``msb_short`` fault entry of ``signoff/cdac8.toml``, gated by the layout checker.
+     - yes, the faults check of ``signoff run signoff/cdac8.toml`` sees the checker report ``b7 127/128`` under this patch
 
 Second review
 -------------

@@ -2,7 +2,85 @@
 
 The 8-bit array is a binary-weighted charge-redistribution DAC on 3.3 V devices, with a reference of 3.0 V. Bit k owns 2^k MIM units, a termination unit completes the 256, and each bottom plate is driven by a CMOS switch between `vref` and `vss`. The top plate is reset through a transmission gate to `vrst`.
 
-The array itself is not built yet. This page describes the three cells that it is built from, each of which passes the kit's KLayout DRC, Magic's full DRC and Netgen LVS in `signoff run signoff/cdac8.toml`.
+The block and the three cells that it is built from each pass the kit's KLayout DRC, Magic's full DRC and Netgen LVS in `signoff run signoff/cdac8.toml`, and the layout checker (`python3 -m roltile.check designs/cdac8.toml build/gds/cdac8.gds`) confirms the array's matching from the GDS. The linearity, transfer and settling figures are not measured yet.
+
+## Ports
+
+| Port | Layer | Direction | Function |
+|---|---|---|---|
+| `d0` to `d7` | met1 | in | bit inputs, 3.3 V logic, high puts the bit's bottom plates at `vref` |
+| `rst`, `rst_n` | met1 | in | top-plate reset, active high, and its complement |
+| `vrst` | met1 | in | reset level of the top plate |
+| `top` | met4 | inout | common top plate, at the end of the shielded track |
+| `vref` | met4 | supply | DAC reference, 3.0 V |
+| `vdd` | met3 | supply | 3.3 V, pre-drivers and the reset gate's n-well |
+| `vss` | met1 | supply | ground, substrate, dummies, termination unit and shields |
+
+The bit nets `b0` to `b7` carry labels on their rails for probing and for the layout checker. They are not ports.
+
+## Floor plan
+
+The block is 115.92 um wide and 140.37 um tall, 16271 um² (`cdac8.area_um2` from `signoff run signoff/cdac8.toml`). The array of 19 × 19 sites at a pitch of 6.2 um fills the upper 116 um. Below it lie the eight bit rails on met1, the `vdd` rail on met3 and the `vref` rail on met4, and then a row of the eight switches, MSB at the left, with the reset gate at the right end under the top-plate track. The switches stand on a common `vss` rail along their substrate taps.
+
+## Placement
+
+![cdac8 placement](cdac8_placement.png)
+
+The map is written by `python3 doc/placement.py` from the placer. Bit 0 sits on the centre site (row 9, column 9). Bits 1 to 7 take pairs of sites that are point-symmetric about the centre, dealt out from the centre in proportion to each bit's size, so every bit's centroid lies exactly on the centre and a linear gradient in any direction cancels. The ring of 72 sites and the first and last core rows hold dummies, 105 in all, and the termination unit sits at the end of the first core row beside the spine, paired with a dummy at the opposite end of the last core row. The 15 middle rows hold exactly the 255 bit units, so every row strap crosses bit units only. The row-order baseline (`roltile.place.rows`) fills the same 255 sites row by row from the bottom, MSB first, and is kept for the gradient comparison.
+
+## Routing
+
+Every unit's bottom plate drops by its own `via2` onto a met2 bit line of its bit, 0.28 um wide on a 0.42 um grid under the plates of its column. No column holds more than 5 bit-line nets, against the 10 that fit under a plate. The bit lines leave the array at the bottom edge and land by `via1` on their bit's rail, and each rail reaches its switch's output on a met2 drop in a gap between columns.
+
+The dummies tie their top plate to their own bottom plate by one `via3` on the plate's strip, 0.30 um clear of the `capm`, and their met3 plates are joined into one mesh with the termination unit's plate. The mesh reaches the `vss` rail on met2 down the left side, so `vss` needs no bit line inside the array.
+
+A met4 strap 2.0 um wide runs along each of the 15 bit rows over the unit centres and joins the met4 spine, 1.0 um wide, in the gap between the last core column and the ring. The termination unit joins the spine on a short strap of its own. The spine leaves the array through the gap in the ring's bottom row and continues as the top-plate track to the reset gate, where it drops to met2 through an island in the met3 plane. Along the 6.1 um of track outside the array, grounded met4 lines 0.5 um wide run at 0.3 um on both sides and close under the track's end, and a grounded met3 plane lies below it, kept 1.34 um from the nearest `capm` (Magic's capm.11).
+
+## Switches
+
+Bit k's switch is the MSB's with its output stage scaled by 2^(k−7), and one finger of the kit's least width (0.42 um) where that scaling falls below it. The pre-driver is the same for every bit.
+
+| Bit | Output NMOS, fingers × W / L (um) | Output PMOS, fingers × W / L (um) |
+|---|---|---|
+| 7 | 8 × 2.0 / 0.5 | 8 × 5.0 / 0.5 |
+| 6 | 4 × 2.0 / 0.5 | 4 × 5.0 / 0.5 |
+| 5 | 2 × 2.0 / 0.5 | 2 × 5.0 / 0.5 |
+| 4 | 1 × 2.0 / 0.5 | 1 × 5.0 / 0.5 |
+| 3 | 1 × 1.0 / 0.5 | 1 × 2.5 / 0.5 |
+| 2 | 1 × 0.5 / 0.5 | 1 × 1.25 / 0.5 |
+| 1 | 1 × 0.42 / 0.5 | 1 × 0.625 / 0.5 |
+| 0 | 1 × 0.42 / 0.5 | 1 × 0.42 / 0.5 |
+
+## Extraction and wiring
+
+The block is extracted with capacitance only (`parasitics = "c"`). Both settings were extracted and simulated once on an MSB step at `ss_hot` (study "Extraction of the 8-bit array", `python3 studies/extraction/run.py`). Wire resistance added 1.6 ns to the settling time, 7.16 ns against 5.60 ns, and made the transient 18 times slower, so `"c"` keeps the 40-sample rows within the CI budget while the settling limit of 20 ns keeps its margin.
+
+`signoff run signoff/cdac8.toml` gives `cdac8.wiring_fF` = 1417 fF, the wiring capacitance of every net of the block. Of this, 406.9 fF is on `top` (same study, from the `"c"` netlist of `signoff extract`). 351.0 fF of that couples `top` to the bottom-plate nets, 1.35 to 1.59 fF a unit, and adds to the bit weights. The remaining 55.9 fF loads `top` against fixed nodes, 50.9 fF of it to `vss`. The reset gate's off capacitance of 16.6 to 19.0 fF (row `reset_c_off`) comes on top of it, and the sum stays under the plan's 95 fF target for array wiring, track and reset gate. The gate's own cell wiring is counted in both figures.
+
+## Layout checker
+
+`python3 -m roltile.check designs/cdac8.toml build/gds/cdac8.gds` reads the GDS and the design table only. It finds every `capm`, traces each unit's plates through the metals and vias to the labels with `klayout.db`'s netlist extraction (a `via3` on `capm` joins the top plate to met4, not the met3 below) and prints one line a check. On the built array (`make check`):
+
+| Check | Result |
+|---|---|
+| units | 2^k units on each bit, one termination unit, 361 units |
+| centroid | worst 0.000 um (every bit exactly on the centre, in integer nm) |
+| dummies | 105 of 105 dummies with both plates on `vss` |
+| columns | worst 5 of 10 nets |
+| shield | 6.100 um of track, shielded on both sides |
+
+It exits 0 when every check holds, 1 when one fails and 2 when it cannot run.
+
+## Planted faults
+
+| Fault | Patch | Gate | Result in `signoff run signoff/cdac8.toml` |
+|---|---|---|---|
+| MSB drawn one unit short | `tests/faults/msb_short.patch` | layout checker (`b7 127/128`) | caught |
+| bit-6 route opened | `tests/faults/bit6_open.patch` | `lvs` | caught |
+| top plate shorted to `b0` | `tests/faults/top_b0_short.patch` | `lvs` | caught |
+| one MIM spacing below the rule | `tests/faults/mim_spacing.patch` | `drc` | caught |
+
+LVS merges the 128 parallel units of the MSB and compares 127 against 128 within its 1 % tolerance, so the layout checker gates the short MSB. The fault of row-order placement comes with the gradient gate.
 
 ## Unit capacitor (`mim_unit`)
 
@@ -24,7 +102,7 @@ The model gives 34.4 fF at the typical corner. The extracted unit adds the strap
 
 ## Bottom-plate switch (`bp_switch`)
 
-The switch is a pre-driver on `vdd` followed by an output inverter between `vref` and `vss`, so that `d` high puts `out` at `vref`. The pre-driver's high level of `vdd` holds the output PMOS off with its gate 0.3 V above its source at 3.3 V. The output PMOS has its own n-well on `vref`, 2.0 um from the pre-driver's well on `vdd` (nwell.8). This cell is the MSB's switch. The lower bits will scale its output stage by 2^(k−7).
+The switch is a pre-driver on `vdd` followed by an output inverter between `vref` and `vss`, so that `d` high puts `out` at `vref`. The pre-driver's high level of `vdd` holds the output PMOS off with its gate 0.3 V above its source at 3.3 V. The output PMOS has its own n-well on `vref`, 2.0 um from the pre-driver's well on `vdd` (nwell.8). This cell is the MSB's switch. The array's switches scale its output stage (see Switches above).
 
 | Port | Layer | Function |
 |---|---|---|
@@ -96,4 +174,4 @@ The excess of up to 4 fF is small against the top-plate limit of 232 fF, but it 
 
 ## Not yet built
 
-The array, its placement, routing and shielded top-plate track, the lower bits' switches, and the linearity, transfer and settling benches are not built. Their rows stand in `signoff/pending`. No bench yet asserts that the top plate stays below `vdd` + 0.3 V, because no bench yet moves the bottom plates.
+The linearity, transfer and settling benches on the extracted array are not built, so the rows `dnl`, `inl`, `gain_error` and `settling` stand in `signoff/pending`, as do the gradient study and the row-order fault. No bench yet asserts that the top plate stays below `vdd` + 0.3 V, because no bench yet moves the bottom plates. Antenna rules are not run by `signoff`.
