@@ -95,39 +95,22 @@ def cdac8(layout, table, name="cdac8", kit=tech.KIT, placer=centroid.place):
         switches[bit] = (sw, origin, {key: _moved(port, origin, row_y) for key, port in ports.items()})
 
     # bit lines down to their rails, rails across to the drops
+    end = round(tech.rule("via_size") / 2 + tech.rule("met2_enclose_via_end"), 3)
+    half = DROP_WIDTH / 2
     for bit in range(bits):
         net = f"b{bit}"
         y = rails[bit]
-        sw, origin, ports = switches[bit]
-        out = ports["out"][1]
+        out = switches[bit][2]["out"][1]
         drop_x = round((out.left + out.right) / 2, 3)
         xs = [x for x, _ in caps.bitlines.get(net, [])] + [drop_x]
-        half = RAIL_WIDTH / 2
-        rail = router.path(net, "met1", [(round(min(xs) - half, 3), y), (round(max(xs) + half, 3), y)], RAIL_WIDTH)[0]
-        cell.shapes(cell.layout().layer(*tech.LAYERS["met1.label"])).insert(db.Text(net, db.Trans(tech.dbu(rail.left + 0.2), tech.dbu(y))))
-        end = round(tech.rule("via_size") / 2 + tech.rule("met2_enclose_via_end"), 3)
+        rail = router.path(net, "met1", [(round(min(xs) - RAIL_WIDTH / 2, 3), y), (round(max(xs) + RAIL_WIDTH / 2, 3), y)], RAIL_WIDTH)[0]
+        cell.shapes(layout.layer(*tech.LAYERS["met1.label"])).insert(db.Text(net, db.Trans(tech.dbu(rail.left + 0.2), tech.dbu(y))))
         for x, top in caps.bitlines.get(net, []):
             line = router.path(net, "met2", [(x, round(y - end + line_width / 2, 3)), (x, round(top - line_width / 2, 3))], line_width)[0]
-            router.via(net, "via", x, y, lower=Box(round(x - 0.16, 3), rail.bottom, round(x + 0.16, 3), rail.top),
+            router.via(net, "via", x, y, lower=Box(round(x - half, 3), rail.bottom, round(x + half, 3), rail.top),
                        upper=Box(line.left, line.bottom, line.right, round(line.bottom + 2 * end, 3)))
         router.path(net, "met2", [(drop_x, y), (drop_x, round(out.top - DROP_WIDTH, 3))], DROP_WIDTH)
-        router.via(net, "via", drop_x, y, lower=Box(round(drop_x - 0.16, 3), rail.bottom, round(drop_x + 0.16, 3), rail.top))
-
-    # supplies of the switch row: vdd on met3, vref on met4, vss on met1 along the substrate taps
-    lefts = [ports["vss"][1].left for _, _, ports in switches.values()]
-    rights = [ports["vss"][1].right for _, _, ports in switches.values()]
-    for bit, (sw, origin, ports) in switches.items():
-        vdd = ports["vdd"][1]
-        x, y = _grid((vdd.left + vdd.right) / 2, tech.GRID), _tap_via(vdd)
-        router.via("vdd", "via", x, y)
-        router.via("vdd", "via2", x, y)
-        router.path("vdd", "met3", [(x, y), (x, supply_vdd)], 0.5)
-        vref = ports["vref"][1]
-        x, y = _grid(vref.left + 0.2, tech.GRID), _tap_via(vref)
-        router.via("vref", "via", x, y)
-        router.via("vref", "via2", x, y)
-        router.via("vref", "via3", x, y)
-        router.path("vref", "met4", [(x, y), (x, supply_vref)], 0.5)
+        router.via(net, "via", drop_x, y, lower=Box(round(drop_x - half, 3), rail.bottom, round(drop_x + half, 3), rail.top))
 
     # reset gate under the end of the top track
     reset = switch.top_reset(layout, table["top_reset"], name=f"{name}_top_reset", kit=kit)
@@ -139,26 +122,44 @@ def cdac8(layout, table, name="cdac8", kit=tech.KIT, placer=centroid.place):
         raise DrawError(f"{name}: the reset gate overlaps the switch row")
     _place(cell, reset, reset_x, row_y)
     reset_ports = {key: _moved(port, reset_x, row_y) for key, port in reset_ports.items()}
-    vdd = reset_ports["vdd"][1]
-    x, y = _grid(vdd.left + 0.2, tech.GRID), _tap_via(vdd)
-    router.via("vdd", "via", x, y)
-    router.via("vdd", "via2", x, y)
-    router.path("vdd", "met3", [(x, y), (x, supply_vdd)], 0.5)
 
-    first = min(lefts)
+    # supplies: vdd on met3 and vref on met4 above the switch row, vss on met1 along the substrate taps
+    # the reset gate's top strap stands over the middle of its n-well tap, so its via goes to the end
+    vdd_taps = [(tap, (tap.left + tap.right) / 2) for tap in (ports["vdd"][1] for _, _, ports in switches.values())]
+    vdd_taps.append((reset_ports["vdd"][1], reset_ports["vdd"][1].left + 0.2))
+    vdd_xs = []
+    for tap, x in vdd_taps:
+        x, y = _grid(x, tech.GRID), _tap_via(tap)
+        router.via("vdd", "via", x, y)
+        router.via("vdd", "via2", x, y)
+        router.path("vdd", "met3", [(x, y), (x, supply_vdd)], 0.5)
+        vdd_xs.append(x)
+    vref_xs = []
+    for _, _, ports in switches.values():
+        tap = ports["vref"][1]
+        x, y = _grid(tap.left + 0.2, tech.GRID), _tap_via(tap)
+        router.via("vref", "via", x, y)
+        router.via("vref", "via2", x, y)
+        router.via("vref", "via3", x, y)
+        router.path("vref", "met4", [(x, y), (x, supply_vref)], 0.5)
+        vref_xs.append(x)
+    taps = [ports["vss"][1] for _, _, ports in switches.values()]
+    first = min(tap.left for tap in taps)
+    half = SUPPLY_WIDTH / 2
+    vdd = router.path("vdd", "met3", [(round(first + half, 3), supply_vdd), (round(max(vdd_xs) + 0.25 - half, 3), supply_vdd)], SUPPLY_WIDTH)[0]
+    vref = router.path("vref", "met4", [(round(first + half, 3), supply_vref), (round(max(tap.right for tap in taps) - half, 3), supply_vref)], SUPPLY_WIDTH)[0]
+    add_port(cell, "met3", "vdd", vdd)
+    add_port(cell, "met4", "vref", vref)
+
+    # the dummy mesh drops from the corner dummy's strip to the vss rail, left of the switch row
     mesh_x = _grid(-1.6, line_pitch)
-    vss_rail = Box(round(min(first, mesh_x) - 0.5, 3), ports["vss"][1].bottom, reset_ports["vss"][1].right, ports["vss"][1].top)
+    rail_y = (taps[0].bottom + taps[0].top) / 2
+    vss_rail = Box(round(min(first, mesh_x) - 0.5, 3), taps[0].bottom, reset_ports["vss"][1].right, taps[0].top)
     add_port(cell, "met1", "vss", vss_rail)
-    vdd_right = round(x + 0.25, 3)
-    add_port(cell, "met3", "vdd", Box(round(first, 3), round(supply_vdd - SUPPLY_WIDTH / 2, 3), vdd_right, round(supply_vdd + SUPPLY_WIDTH / 2, 3)))
-    add_port(cell, "met4", "vref", Box(round(first, 3), round(supply_vref - SUPPLY_WIDTH / 2, 3), round(max(rights), 3), round(supply_vref + SUPPLY_WIDTH / 2, 3)))
-
-    # dummy mesh to the vss rail on met2 down the left side
-    x = mesh_x
     y = round(caps.plate_bottom + tech.rule("met3_enclose_via2_end") + tech.rule("via2_size") / 2, 3)
-    router.via("vss", "via2", x, y)
-    router.path("vss", "met2", [(x, y), (x, round((vss_rail.bottom + vss_rail.top) / 2, 3))], 0.32)
-    router.via("vss", "via", x, round((vss_rail.bottom + vss_rail.top) / 2, 3))
+    router.via("vss", "via2", mesh_x, y)
+    router.path("vss", "met2", [(mesh_x, y), (mesh_x, round(rail_y, 3))], DROP_WIDTH)
+    router.via("vss", "via", mesh_x, round(rail_y, 3))
 
     # shielded top track from the spine to the reset gate
     track = shield.track(router, caps, track_x, round(caps.bottom - 4.4, 3))

@@ -7,7 +7,6 @@ from roltile import tech
 from roltile.devices import mim
 from roltile.layout import Box, DrawError, add
 from roltile.place.grid import DUMMY, TERMINATION, label_bit
-from roltile.route.router import Router
 
 SPINE_WIDTH = 1.0
 BRIDGE = 1.0
@@ -15,18 +14,19 @@ BRIDGE = 1.0
 
 @dataclass
 class CapArray:
+    """What the block needs to finish the array: bit-line ends, the spine and the room below the ring."""
+
     cell: object
-    pitch: float
     size: int
-    spine_x: float
     bottom: float
     plate_bottom: float
+    spine_x: float
+    spine_top: float
+    spine_width: float
+    shield_top: float
+    plane_top: float
+    ring_plate: Box
     bitlines: dict = field(default_factory=dict)
-    site_x: list = field(default_factory=list)
-    spine_top: float = 0.0
-    shield_top: float = 0.0
-    plane_top: float = 0.0
-    ring_plate: Box = None
 
 
 def _tracks(centre, reach, pitch):
@@ -45,16 +45,15 @@ def _spread(count, slots):
 
 
 def draw(layout, router, placement, unit, array, name="cap_array", kit=tech.KIT):
-    """Units on their sites, dummies tied to vss, bit lines down to `bottom`, top straps to a spine.
+    """Units on their sites, dummies tied to vss, and the bit rows strapped on met4 to the spine.
 
-    Site (row, column) is centred on (column·pitch, row·pitch). Rows are strapped on met4 from
-    the first core column to the spine, which runs in the gap beside the last core column.
+    Site (row, column) is centred on (column·pitch, row·pitch). The spine runs in the gap
+    beside the last core column. Bit lines are assigned but drawn by the block, from each
+    net's topmost via2 down to its rail below `bottom`.
     """
     cell = router.cell
     pitch = array["pitch"]
     size = placement.size
-    centre = placement.centre
-    width = array["bitline_width"]
     line_pitch = array["bitline_pitch"]
     half = unit["size"] / 2
     enclosure = tech.rule("met3_enclose_capm")
@@ -134,15 +133,17 @@ def draw(layout, router, placement, unit, array, name="cap_array", kit=tech.KIT)
         if label_bit(owner) is None:
             continue
         ends[(column, owner)] = max(ends.get((column, owner), -1e9), round(row * pitch + via_top, 3))
-    result = CapArray(cell, pitch, size, spine_x, bottom, plate_bottom)
-    result.site_x = [round(column * pitch, 3) for column in range(size)]
+    corner = (size - 1) * pitch
+    result = CapArray(
+        cell, size, bottom, plate_bottom, spine_x,
+        spine_top=round(core_rows[-1] * pitch + strap / 2 - SPINE_WIDTH / 2, 3),
+        spine_width=SPINE_WIDTH,
+        shield_top=round(-strap / 2 - tech.rule("met4_space") - 0.2, 3),
+        plane_top=round(-half - tech.rule("capm_space_met3"), 3),
+        ring_plate=Box(round(corner - plate_half, 3), plate_bottom, round(corner + plate_half, 3), plate_half),
+    )
     for (column, net), x in sorted(lines.items()):
         result.bitlines.setdefault(net, []).append((x, ends[(column, net)]))
-    result.spine_top = round(core_rows[-1] * pitch + strap / 2 - SPINE_WIDTH / 2, 3)
-    result.shield_top = round(-strap / 2 - tech.rule("met4_space") - 0.2, 3)
-    result.plane_top = round(-half - tech.rule("capm_space_met3"), 3)
-    corner = (size - 1) * pitch
-    result.ring_plate = Box(round(corner - plate_half, 3), plate_bottom, round(corner + plate_half, 3), plate_half)
     return result
 
 

@@ -3,7 +3,6 @@ from dataclasses import dataclass
 from roltile import tech
 from roltile.layout import Box, add
 
-TRACK_WIDTH = 1.0
 SHIELD_WIDTH = 0.5
 PLANE_MARGIN = 0.5
 TIE_PITCH = 2.0
@@ -24,9 +23,10 @@ def track(router, caps, x, end, net="top", ground="vss"):
     island in the plane.
     """
     cell = router.cell
-    half = TRACK_WIDTH / 2
+    width = caps.spine_width
+    half = width / 2
     space = tech.rule("met4_space")
-    router.path(net, "met4", [(x, caps.spine_top), (x, end)], TRACK_WIDTH)
+    router.path(net, "met4", [(x, caps.spine_top), (x, end)], width)
 
     # shield lines from under the ring down round the track's end
     offset = round(half + space + SHIELD_WIDTH / 2, 3)
