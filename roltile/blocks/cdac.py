@@ -94,23 +94,32 @@ def cdac8(layout, table, name="cdac8", kit=tech.KIT, placer=centroid.place):
         _place(cell, sw, origin, row_y)
         switches[bit] = (sw, origin, {key: _moved(port, origin, row_y) for key, port in ports.items()})
 
-    # bit lines down to their rails, rails across to the drops
+    # bit rails from their lines to their drops, and each column's bit lines as one bundle
     end = round(tech.rule("via_size") / 2 + tech.rule("met2_enclose_via_end"), 3)
     half = DROP_WIDTH / 2
+    lines = [line for column in sorted(caps.columns) for line in caps.columns[column]]
+    rail_boxes = {}
     for bit in range(bits):
         net = f"b{bit}"
         y = rails[bit]
         out = switches[bit][2]["out"][1]
         drop_x = round((out.left + out.right) / 2, 3)
-        xs = [x for x, _ in caps.bitlines.get(net, [])] + [drop_x]
+        xs = [x for owner, x, _ in lines if owner == net] + [drop_x]
         rail = router.path(net, "met1", [(round(min(xs) - RAIL_WIDTH / 2, 3), y), (round(max(xs) + RAIL_WIDTH / 2, 3), y)], RAIL_WIDTH)[0]
+        rail_boxes[net] = rail
         cell.shapes(layout.layer(*tech.LAYERS["met1.label"])).insert(db.Text(net, db.Trans(tech.dbu(rail.left + 0.2), tech.dbu(y))))
-        for x, top in caps.bitlines.get(net, []):
-            line = router.path(net, "met2", [(x, round(y - end + line_width / 2, 3)), (x, round(top - line_width / 2, 3))], line_width)[0]
-            router.via(net, "via", x, y, lower=Box(round(x - half, 3), rail.bottom, round(x + half, 3), rail.top),
-                       upper=Box(line.left, line.bottom, line.right, round(line.bottom + 2 * end, 3)))
         router.path(net, "met2", [(drop_x, y), (drop_x, round(out.top - DROP_WIDTH, 3))], DROP_WIDTH)
         router.via(net, "via", drop_x, y, lower=Box(round(drop_x - half, 3), rail.bottom, round(drop_x + half, 3), rail.top))
+    for column in sorted(caps.columns):
+        nets = [net for net, _, _ in caps.columns[column]]
+        xs = [x for _, x, _ in caps.columns[column]]
+        spans = [(round(rails[int(net[1:])] - end + line_width / 2, 3), round(top - line_width / 2, 3)) for net, _, top in caps.columns[column]]
+        router.bundle(nets, "met2", "y", xs, spans, line_width)
+        for net, x, _ in caps.columns[column]:
+            rail = rail_boxes[net]
+            bottom = round(rail.bottom + RAIL_WIDTH / 2 - end, 3)
+            router.via(net, "via", x, rails[int(net[1:])], lower=Box(round(x - half, 3), rail.bottom, round(x + half, 3), rail.top),
+                       upper=Box(round(x - line_width / 2, 3), bottom, round(x + line_width / 2, 3), round(bottom + 2 * end, 3)))
 
     # reset gate under the end of the top track
     reset = switch.top_reset(layout, table["top_reset"], name=f"{name}_top_reset", kit=kit)

@@ -14,7 +14,10 @@ BRIDGE = 1.0
 
 @dataclass
 class CapArray:
-    """What the block needs to finish the array: bit-line ends, the spine and the room below the ring."""
+    """What the block needs to finish the array: each column's bit lines, the spine and the room below the ring.
+
+    columns maps a column to its lines as (net, x, top), top being where the net's highest via2 ends.
+    """
 
     cell: object
     size: int
@@ -26,7 +29,7 @@ class CapArray:
     shield_top: float
     plane_top: float
     ring_plate: Box
-    bitlines: dict = field(default_factory=dict)
+    columns: dict = field(default_factory=dict)
 
 
 def _tracks(centre, reach, pitch):
@@ -142,8 +145,8 @@ def draw(layout, router, placement, unit, array, name="cap_array", kit=tech.KIT)
         plane_top=round(-half - tech.rule("capm_space_met3"), 3),
         ring_plate=Box(round(corner - plate_half, 3), plate_bottom, round(corner + plate_half, 3), plate_half),
     )
-    for (column, net), x in sorted(lines.items()):
-        result.bitlines.setdefault(net, []).append((x, ends[(column, net)]))
+    for (column, net), x in sorted(lines.items(), key=lambda item: item[1]):
+        result.columns.setdefault(column, []).append((net, x, ends[(column, net)]))
     return result
 
 
