@@ -1,8 +1,7 @@
 import tomllib
 from pathlib import Path
 
-from roltile.devices.mos import LEAST_WIDTH
-from roltile.tech import GRID
+from roltile.tech import GRID, MV_LEAST_WIDTH
 
 
 class DesignError(ValueError):
@@ -85,8 +84,10 @@ def switch_sizes(table, bit):
         width, length, fingers = sizes[key]
         scaled = fingers * share
         if scaled >= 1:
+            if scaled != int(scaled):
+                raise DesignError(f"bp_switch.{key}: {fingers} fingers do not halve evenly down to bit {bit}")
             sizes[key] = (width, length, int(scaled))
         else:
             steps = round(width * scaled / GRID)
-            sizes[key] = (max(round(steps * GRID, 3), LEAST_WIDTH), length, 1)
+            sizes[key] = (max(round(steps * GRID, 3), MV_LEAST_WIDTH), length, 1)
     return sizes

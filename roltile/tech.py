@@ -4,6 +4,8 @@ from dataclasses import dataclass
 KIT = "sky130A"
 DBU = 0.001
 GRID = 0.005
+# the kit's model bins for both 5 V devices start at W = 0.42 um
+MV_LEAST_WIDTH = 0.42
 
 
 class TechError(ValueError):

@@ -95,3 +95,10 @@ def test_schematic_switches_follow_the_table(table):
         lines = [line for line in text.splitlines() if line.startswith(f"XMOP{bit}_")]
         assert len(lines) == fingers
         assert all(f"w={width:g} " in line for line in lines)
+
+
+def test_switch_fingers_that_do_not_halve_refused(table):
+    odd = {**table, "bp_switch": {**table["bp_switch"], "out_nmos": (2.0, 0.5, 6)}}
+    assert design.switch_sizes(odd, 6)["out_nmos"] == (2.0, 0.5, 3)
+    with pytest.raises(design.DesignError, match="bp_switch.out_nmos: 6 fingers do not halve evenly down to bit 5"):
+        design.switch_sizes(odd, 5)

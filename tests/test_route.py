@@ -103,3 +103,10 @@ def test_bad_grid_refused():
 def test_least_pitch():
     assert least_pitch("met2", 0.28) == 0.42
     assert least_pitch("met4", 1.0) == 1.3
+
+
+def test_plain_box_checked_like_a_wire(router):
+    router.box("vss", "met3", Box(0.0, 0.0, 5.0, 5.0))
+    with pytest.raises(RouteError, match="^top: .*net vss"):
+        router.box("top", "met3", Box(5.1, 0.0, 6.0, 1.0))
+    router.box("top", "met3", Box(5.3, 0.0, 6.0, 1.0))

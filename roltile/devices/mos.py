@@ -8,8 +8,7 @@ MODELS = {
     "pfet_g5v0d10v5": "sky130_fd_pr__pfet_g5v0d10v5",
 }
 
-# the kit's model bins for both 5 V devices start at W = 0.42 um
-LEAST_WIDTH = 0.42
+LEAST_WIDTH = tech.MV_LEAST_WIDTH
 
 CONTACT_GAP = 0.06
 # met1 pieces at least this long hold m1.6 area and the via1 end enclosure

@@ -110,6 +110,11 @@ class Router:
             self._check(request, box)
         return [self._draw(request, box) for box in boxes]
 
+    def box(self, net, layer, box, space=None):
+        """A plain rectangle, such as a plane, checked like a wire."""
+        request = self._request(net, layer, min(box.width, box.height), space)
+        return self._draw(request, box)
+
     def bundle(self, nets, layer, axis, positions, spans, width, space=None):
         """Parallel lines, one a net, along axis "x" or "y" at the given track positions.
 

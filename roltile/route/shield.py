@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from roltile import tech
-from roltile.layout import Box, add
+from roltile.layout import Box
 
 SHIELD_WIDTH = 0.5
 PLANE_MARGIN = 0.5
@@ -22,7 +22,6 @@ def track(router, caps, x, end, net="top", ground="vss"):
     The shield lines close under the track's end, and the track drops there to met2 through an
     island in the plane.
     """
-    cell = router.cell
     width = caps.spine_width
     half = width / 2
     space = tech.rule("met4_space")
@@ -37,7 +36,7 @@ def track(router, caps, x, end, net="top", ground="vss"):
 
     # island under the track's end: via3 from the track, via2 down to met2
     via2_y = round(end - 0.5, 3)
-    reach = 0.19
+    reach = round(tech.rule("via3_size") / 2 + tech.rule("met3_enclose_via3_end"), 3)
     island = Box(round(x - reach, 3), round(via2_y - reach, 3), round(x + reach, 3), round(end + reach, 3))
     router.via(net, "via3", x, end, lower=island)
     router.via(net, "via2", x, via2_y, upper=island)
@@ -45,9 +44,8 @@ def track(router, caps, x, end, net="top", ground="vss"):
     # plane from capm.11 under the ring down to the island, tied to the shields and the ring
     plane = Box(round(left - SHIELD_WIDTH / 2 - PLANE_MARGIN, 3), round(island.top + tech.rule("met3_space_wide"), 3),
                 round(right + SHIELD_WIDTH / 2 + PLANE_MARGIN, 3), caps.plane_top)
-    add(cell, "met3", plane)
-    router.obstacle(ground, "met3", plane)
-    add(cell, "met3", Box(caps.ring_plate.left, plane.top, min(plane.right, caps.ring_plate.right), caps.ring_plate.bottom))
+    router.box(ground, "met3", plane)
+    router.box(ground, "met3", Box(caps.ring_plate.left, plane.top, min(plane.right, caps.ring_plate.right), caps.ring_plate.bottom))
     y = round(plane.top - 0.4, 3)
     while y > plane.bottom + 0.4:
         for position in (left, right):
