@@ -5,6 +5,8 @@ from pathlib import Path
 from roltile import design, tech
 from roltile.blocks import cdac, switch
 from roltile.layout import DrawError, new_layout
+from roltile.place.grid import PlaceError
+from roltile.route.router import RouteError
 
 CELLS = {
     "mim_unit": lambda layout, table, kit: cdac.mim_unit(layout, table, kit),
@@ -36,7 +38,7 @@ def main(argv=None):
                 raise DrawError(f"cell: unknown cell {name!r}")
             layout, cell = build(name, table, args.kit)
             layout.write(str(out / f"{name}.gds"))
-    except (design.DesignError, DrawError, tech.TechError) as error:
+    except (design.DesignError, DrawError, tech.TechError, PlaceError, RouteError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,3 +1,4 @@
+import math
 import tomllib
 from pathlib import Path
 
@@ -29,7 +30,7 @@ def number(table, key, where):
     if key not in table:
         raise DesignError(f"{where}.{key}: missing from the design table")
     value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise DesignError(f"{where}.{key}: {value!r} is not a number")
     return float(value)
 
@@ -47,9 +48,13 @@ def device(table, key, where):
         raise DesignError(f"{where}.{key}: missing from the design table")
     entry = table[key]
     fingers = entry.get("fingers")
-    if isinstance(fingers, bool) or not isinstance(fingers, int):
-        raise DesignError(f"{where}.{key}.fingers: {fingers!r} is not a whole number")
-    return (number(entry, "w", f"{where}.{key}"), number(entry, "l", f"{where}.{key}"), fingers)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise DesignError(f"{where}.{key}.fingers: {fingers!r} is not a whole number of at least 1")
+    sizes = (number(entry, "w", f"{where}.{key}"), number(entry, "l", f"{where}.{key}"), fingers)
+    for name, value in zip(("w", "l"), sizes):
+        if value <= 0:
+            raise DesignError(f"{where}.{key}.{name}: {value!r} is not a positive size")
+    return sizes
 
 
 def cdac8(path="designs/cdac8.toml"):
@@ -82,6 +87,8 @@ def switch_sizes(table, bit):
     share = 2.0 ** (bit - (table["bits"] - 1))
     for key in ("out_nmos", "out_pmos"):
         width, length, fingers = sizes[key]
+        if fingers < 1 or width <= 0:
+            raise DesignError(f"bp_switch.{key}: {fingers} fingers of {width} um is no output stage")
         scaled = fingers * share
         if scaled >= 1:
             if scaled != int(scaled):

@@ -68,6 +68,12 @@ BAD_TABLES = {
     "entry_number": ("bp_switch.pre_nmos", [(r"^pre_nmos = .*$", "pre_nmos = 2")]),
     "section_number": ("unit", [(r"^\[unit\]$", "[unit_old]"), (r"^bits = .*$", r"\g<0>\nunit = 3")]),
     "no_bits": ("cdac8.bits", [(r"^bits = .*\n", "")]),
+    "fingers_zero": ("bp_switch.out_nmos.fingers", [(r"^(out_nmos = \{.*fingers = )\d+", r"\g<1>0")]),
+    "width_negative": ("top_reset.pmos.w", [(r"^pmos = \{ w = [^,]*,", "pmos = { w = -5.0,")]),
+    "pitch_nan": ("array.pitch", [(r"^pitch = .*$", "pitch = nan")]),
+    "strip_infinite": ("unit.strip", [(r"^strip = .*$", "strip = inf")]),
+    "no_array": ("array", [(r"^\[array\]$", "[array_old]")]),
+    "core_half": ("array.core", [(r"^core = .*$", "core = 16.5")]),
 }
 
 
@@ -100,3 +106,9 @@ def test_table_under_the_rules_fails_to_draw(root, tmp_path):
     path = edited(root, tmp_path, (r"^nmos = \{ w = [^,]*,", "nmos = { w = 0.415,"))
     with pytest.raises(DrawError, match=r"^w: "):
         build.build("top_reset", design.cdac8(path))
+
+
+def test_build_reports_a_column_over_its_count(root, tmp_path, capsys):
+    path = edited(root, tmp_path, (r"^max_nets = .*$", "max_nets = 2"))
+    assert build.main(["--design", str(path), "--out", str(tmp_path / "gds"), "cdac8"]) == 1
+    assert "over the limit of 2" in capsys.readouterr().err

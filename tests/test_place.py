@@ -92,3 +92,13 @@ def test_row_order_baseline():
         assert len(placement.units(bit_label(bit))) == 2 ** bit
     assert placement.centroid_offset("b7") != (0, 0)
     assert placement.units(TERMINATION) == centroid.place(8).units(TERMINATION)
+
+
+@pytest.mark.parametrize("bits", [4, 6, 8])
+def test_termination_takes_no_bit_line(bits):
+    placement = centroid.place(bits, core_for(bits))
+    column = placement.size - 2
+    assert TERMINATION not in placement.column_nets(column)
+    worst = max(len(placement.column_nets(index)) for index in range(placement.size))
+    centroid.place(bits, core_for(bits), max_nets=worst)
+    rows.place(bits, core_for(bits), max_nets=max(len(rows.place(bits, core_for(bits)).column_nets(index)) for index in range(placement.size)))

@@ -110,3 +110,48 @@ def test_plain_box_checked_like_a_wire(router):
     with pytest.raises(RouteError, match="^top: .*net vss"):
         router.box("top", "met3", Box(5.1, 0.0, 6.0, 1.0))
     router.box("top", "met3", Box(5.3, 0.0, 6.0, 1.0))
+
+
+@pytest.mark.parametrize("first_wide", [True, False])
+def test_larger_spacing_holds_in_either_order(router, first_wide):
+    wide = ("a", [(0.0, 0.0), (0.0, 10.0)], 1.0)
+    plain = ("b", [(0.5, 0.0), (0.5, 10.0)], None)
+    first, second = (wide, plain) if first_wide else (plain, wide)
+    router.path(first[0], "met1", first[1], 0.2, space=first[2])
+    with pytest.raises(RouteError, match=f"^{second[0]}: .*within 1.0 um"):
+        router.path(second[0], "met1", second[1], 0.2, space=second[2])
+
+
+def test_corner_spacing_is_the_straight_line_distance(router):
+    router.path("a", "met1", [(0.0, 0.1), (0.9, 0.1)], 0.2)
+    router.path("b", "met1", [(1.2, 0.4), (2.0, 0.4)], 0.2)
+    with pytest.raises(RouteError, match="^c: "):
+        router.path("c", "met1", [(1.17, -0.17), (2.0, -0.17)], 0.2)
+
+
+def test_failed_bundle_draws_nothing(router):
+    router.obstacle("x", "met2", Box(5.0, 0.0, 6.0, 10.0))
+    with pytest.raises(RouteError, match="^c: "):
+        router.bundle(["a", "b", "c"], "met2", "y", [4.2, 4.62, 5.04], [(0.0, 5.0)] * 3, 0.28)
+    assert _shapes(router, "met2").is_empty()
+    router.bundle(["a", "b"], "met2", "y", [3.78, 4.2], [(0.0, 5.0)] * 2, 0.28)
+
+
+def test_failed_via_draws_nothing(router):
+    router.obstacle("x", "met2", Box(0.25, -1.0, 1.0, 1.0))
+    with pytest.raises(RouteError, match="^a: met2"):
+        router.via("a", "via", 0.0, 0.0)
+    assert _shapes(router, "via").is_empty() and _shapes(router, "met1").is_empty()
+
+
+def test_via_landing_must_hold_the_cut(router):
+    with pytest.raises(RouteError, match="^a: met1 landing .*via.4a"):
+        router.via("a", "via", 0.0, 0.0, lower=Box(5.0, 5.0, 6.0, 6.0))
+    with pytest.raises(RouteError, match="^a: met2 landing .*m2.4"):
+        router.via("a", "via", 0.0, 0.0, upper=Box(-0.125, -0.125, 0.125, 0.125))
+    router.via("a", "via", 0.0, 0.0, upper=Box(-0.13, -0.13, 0.13, 0.13))
+
+
+def test_off_grid_point_names_its_net(router):
+    with pytest.raises(RouteError, match=r"^a: point \(0.0, 0.001\) is off"):
+        router.path("a", "met2", [(0.0, 0.001), (0.0, 1.0)], 0.28)

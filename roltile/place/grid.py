@@ -40,9 +40,9 @@ class Placement:
         units = self.units(label)
         return (sum(row - self.centre for row, _ in units), sum(column - self.centre for _, column in units))
 
-    def column_nets(self, column, nets=None):
-        nets = nets or (lambda label: label_bit(label) is not None or label == TERMINATION)
-        return sorted({owner for (row, col), owner in self.sites.items() if col == column and nets(owner)})
+    def column_nets(self, column):
+        """Bits that own a site in a column, each a bit line; the termination unit sits on the vss mesh."""
+        return sorted({owner for (row, col), owner in self.sites.items() if col == column and label_bit(owner) is not None})
 
 
 def check_bits(bits):

@@ -67,7 +67,7 @@ def draw(layout, router, placement, unit, array, name="cap_array", kit=tech.KIT)
     # bit-line tracks, one a net in each column
     lines = {}
     for column in range(size):
-        nets = placement.column_nets(column, nets=lambda label: label_bit(label) is not None)
+        nets = placement.column_nets(column)
         if not nets:
             continue
         slots = _spread(len(nets), _tracks(column * pitch, reach, line_pitch))

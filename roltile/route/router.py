@@ -6,11 +6,11 @@ import klayout.db as db
 from roltile import tech
 from roltile.layout import Box, add
 
-# cut layer: lower metal, upper metal, cut size, cut space, lower enclosure, upper enclosure
+# cut layer: lower metal, upper metal, cut size, cut space, lower and upper end enclosure, lower and upper side enclosure
 VIAS = {
-    "via": ("met1", "met2", "via_size", "via_space", "met1_enclose_via_end", "met2_enclose_via_end"),
-    "via2": ("met2", "met3", "via2_size", "via2_space", "met2_enclose_via2_end", "met3_enclose_via2_end"),
-    "via3": ("met3", "met4", "via3_size", "via3_space", "met3_enclose_via3_end", "met4_enclose_via3"),
+    "via": ("met1", "met2", "via_size", "via_space", "met1_enclose_via_end", "met2_enclose_via_end", "met1_enclose_via", "met2_enclose_via"),
+    "via2": ("met2", "met3", "via2_size", "via2_space", "met2_enclose_via2_end", "met3_enclose_via2_end", "met2_enclose_via2", "met3_enclose_via2"),
+    "via3": ("met3", "met4", "via3_size", "via3_space", "met3_enclose_via3_end", "met4_enclose_via3", "met3_enclose_via3", "met4_enclose_via3"),
 }
 SPACING = {"met1": "met1_space", "met2": "met2_space", "met3": "met3_space", "met4": "met4_space"}
 WIDTH = {"met1": "met1_width", "met2": "met2_width", "met3": "met3_width", "met4": "met4_width"}
@@ -36,8 +36,9 @@ def _snap(value):
 class Router:
     """A track router: each layer has a fixed track pitch, and every wire's centre line sits on a track.
 
-    Wires are checked against every shape of another net on the same layer, grown by the
-    request's spacing, so a request that cannot be drawn raises RouteError naming its net.
+    Every shape is checked against the shapes of other nets on its layer at the larger of the
+    two requests' spacings, corner to corner as the straight-line distance, before anything of
+    the request is drawn. A request that cannot be drawn raises RouteError naming its net.
     """
 
     def __init__(self, cell, pitches):
@@ -50,27 +51,37 @@ class Router:
         self.pitches = dict(pitches)
         self.shapes = {layer: {} for layer in SPACING}
 
-    def _region(self, layer, net):
-        return self.shapes[layer].setdefault(net, db.Region())
+    def _region(self, layer, net, space):
+        return self.shapes[layer].setdefault(net, {}).setdefault(space, db.Region())
 
-    def obstacle(self, net, layer, box):
+    def obstacle(self, net, layer, box, space=None):
         """A shape drawn by someone else that the router must respect."""
-        self._region(layer, net).insert(box.dbox())
+        space = tech.rule(SPACING[layer]) if space is None else space
+        self._region(layer, net, space).insert(box.dbox())
 
     def _check(self, request, box):
-        space = tech.dbu(request.space)
         shape = db.Region(box.dbox())
-        for other, region in self.shapes[request.layer].items():
+        for other, regions in self.shapes[request.layer].items():
             if other == request.net:
                 continue
-            if not (region.sized(space) & shape).is_empty():
-                raise RouteError(f"{request.net}: {request.layer} wire {box} comes within {request.space} um of net {other}")
+            for space, region in regions.items():
+                distance = tech.dbu(max(space, request.space))
+                near = region.interacting(db.Region(box.dbox().enlarged(distance, distance)))
+                if near.is_empty():
+                    continue
+                if not near.interacting(shape).is_empty() or not near.separation_check(shape, distance).is_empty():
+                    raise RouteError(f"{request.net}: {request.layer} wire {box} comes within {max(space, request.space)} um of net {other}")
 
     def _draw(self, request, box):
-        self._check(request, box)
         add(self.cell, request.layer, box)
-        self._region(request.layer, request.net).insert(box.dbox())
+        self._region(request.layer, request.net, request.space).insert(box.dbox())
         return box
+
+    def _commit(self, planned):
+        """Checks every planned (request, box) first, then draws them all."""
+        for request, box in planned:
+            self._check(request, box)
+        return [self._draw(request, box) for request, box in planned]
 
     def _request(self, net, layer, width, space):
         if layer not in SPACING:
@@ -90,30 +101,33 @@ class Router:
         if abs(steps - round(steps)) > 1e-6:
             raise RouteError(f"{request.net}: {request.layer} centre line at {value} um is off its {pitch} um tracks")
 
-    def path(self, net, layer, points, width, space=None):
-        """Point-to-point wire through Manhattan points; the ends are squared by half the width."""
-        request = self._request(net, layer, width, space)
+    def _segments(self, request, points):
         if len(points) < 2:
-            raise RouteError(f"{net}: a path needs two points")
-        half = width / 2
+            raise RouteError(f"{request.net}: a path needs two points")
+        for x, y in points:
+            if not (tech.on_grid(x) and tech.on_grid(y)):
+                raise RouteError(f"{request.net}: point ({x}, {y}) is off the {tech.GRID} um grid")
+        half = request.width / 2
         boxes = []
         for (x0, y0), (x1, y1) in zip(points, points[1:]):
             if x0 != x1 and y0 != y1:
-                raise RouteError(f"{net}: segment ({x0}, {y0}) to ({x1}, {y1}) is not Manhattan")
+                raise RouteError(f"{request.net}: segment ({x0}, {y0}) to ({x1}, {y1}) is not Manhattan")
             if x0 == x1:
                 self._on_track(request, x0)
             else:
                 self._on_track(request, y0)
-            box = Box(round(min(x0, x1) - half, 3), round(min(y0, y1) - half, 3), round(max(x0, x1) + half, 3), round(max(y0, y1) + half, 3))
-            boxes.append(box)
-        for box in boxes:
-            self._check(request, box)
-        return [self._draw(request, box) for box in boxes]
+            boxes.append(Box(round(min(x0, x1) - half, 3), round(min(y0, y1) - half, 3), round(max(x0, x1) + half, 3), round(max(y0, y1) + half, 3)))
+        return boxes
+
+    def path(self, net, layer, points, width, space=None):
+        """Point-to-point wire through Manhattan points; the ends are squared by half the width."""
+        request = self._request(net, layer, width, space)
+        return self._commit([(request, box) for box in self._segments(request, points)])
 
     def box(self, net, layer, box, space=None):
         """A plain rectangle, such as a plane, checked like a wire."""
         request = self._request(net, layer, min(box.width, box.height), space)
-        return self._draw(request, box)
+        return self._commit([(request, box)])[0]
 
     def bundle(self, nets, layer, axis, positions, spans, width, space=None):
         """Parallel lines, one a net, along axis "x" or "y" at the given track positions.
@@ -123,42 +137,47 @@ class Router:
         """
         if axis not in ("x", "y"):
             raise RouteError(f"{', '.join(nets)}: axis {axis!r} is neither x nor y")
-        if not (len(nets) == len(positions) == len(spans)):
+        if not (len(nets) == len(positions) == len(spans)) or not nets:
             raise RouteError(f"{', '.join(nets)}: {len(nets)} nets, {len(positions)} positions and {len(spans)} spans")
-        request = self._request(nets[0] if nets else "?", layer, width, space)
+        requests = [self._request(net, layer, width, space) for net in nets]
         ordered = sorted(zip(positions, nets))
         for (first, net_a), (second, net_b) in zip(ordered, ordered[1:]):
-            if second - first < width + request.space - 1e-9:
-                raise RouteError(f"{net_b}: {layer} line at {second} um is within {request.space} um of {net_a}")
-        boxes = []
-        for net, position, (start, end) in zip(nets, positions, spans):
-            if axis == "y":
-                points = [(position, start), (position, end)]
-            else:
-                points = [(start, position), (end, position)]
-            boxes.append(self.path(net, layer, points, width, space))
-        return boxes
+            if second - first < width + requests[0].space - 1e-9:
+                raise RouteError(f"{net_b}: {layer} line at {second} um is within {requests[0].space} um of {net_a}")
+        planned = []
+        for request, position, (start, end) in zip(requests, positions, spans):
+            points = [(position, start), (position, end)] if axis == "y" else [(start, position), (end, position)]
+            planned += [(request, box) for box in self._segments(request, points)]
+        return self._commit(planned)
 
     def via(self, net, cut, x, y, columns=1, rows=1, lower=None, upper=None):
-        """An array of cuts centred on (x, y) with its landings, which join the net on both metals."""
+        """An array of cuts centred on (x, y) with its landings, which join the net on both metals.
+
+        A given landing must hold the cuts with the side enclosure of both metals; vias are
+        placed freely and keep no track.
+        """
         if cut not in VIAS:
             raise RouteError(f"{net}: {cut!r} is no via layer")
-        bottom, top, size, space, lower_end, upper_end = VIAS[cut]
+        bottom, top, size, space, lower_end, upper_end, lower_side, upper_side = VIAS[cut]
         size, space = tech.rule(size), tech.rule(space)
         span_x = columns * size + (columns - 1) * space
         span_y = rows * size + (rows - 1) * space
         left, base = _snap(x - span_x / 2), _snap(y - span_y / 2)
         cuts = Box(left, base, round(left + span_x, 3), round(base + span_y, 3))
+        planned = []
+        for metal, end, side, given in ((bottom, lower_end, lower_side, lower), (top, upper_end, upper_side, upper)):
+            least = cuts.grown(tech.rule(side))
+            if given is not None and not (given.left <= least.left and given.bottom <= least.bottom
+                                          and given.right >= least.right and given.top >= least.top):
+                raise RouteError(f"{net}: {metal} landing {given} does not hold the {cut} cuts with {tech.RULES[side].name}")
+            landing = given or _least_area(metal, cuts.grown(tech.rule(end)))
+            planned.append((Request(net, metal, min(landing.width, landing.height), tech.rule(SPACING[metal])), landing))
+        landings = self._commit(planned)
         for column in range(columns):
             for row in range(rows):
                 cx = round(left + column * (size + space), 3)
                 cy = round(base + row * (size + space), 3)
                 add(self.cell, cut, Box(cx, cy, round(cx + size, 3), round(cy + size, 3)))
-        landings = []
-        for metal, enclosure, given in ((bottom, lower_end, lower), (top, upper_end, upper)):
-            landing = given or _least_area(metal, cuts.grown(tech.rule(enclosure)))
-            request = Request(net, metal, landing.width, tech.rule(SPACING[metal]))
-            landings.append(self._draw(request, landing))
         return cuts, landings
 
 

@@ -30,7 +30,7 @@ The map is written by `python3 doc/placement.py` from the placer. Bit 0 sits on 
 
 ## Routing
 
-Every unit's bottom plate drops by its own `via2` onto a met2 bit line of its bit, 0.28 um wide on a 0.42 um grid under the plates of its column. No column holds more than 5 bit-line nets, against the 10 that fit under a plate. The bit lines leave the array at the bottom edge and land by `via1` on their bit's rail, and each rail reaches its switch's output on a met2 drop in a gap between columns.
+Every unit's bottom plate drops by its own `via2` onto a met2 bit line of its bit, 0.28 um wide on a 0.42 um grid under the plates of its column. The lines keep one global grid, on which 9 tracks reach a plate's `via2` in every column, so the design table allows 9 bit-line nets a column (`max_nets`). No column holds more than 5. The termination unit needs no bit line, because its bottom plate joins the `vss` mesh. The bit lines leave the array at the bottom edge and land by `via1` on their bit's rail, and each rail reaches its switch's output on a met2 drop in a gap between columns.
 
 The dummies tie their top plate to their own bottom plate by one `via3` on the plate's strip, 0.30 um clear of the `capm`, and their met3 plates are joined into one mesh with the termination unit's plate. The mesh reaches the `vss` rail on met2 down the left side, so `vss` needs no bit line inside the array.
 
@@ -66,7 +66,7 @@ The block is extracted with capacitance only (`parasitics = "c"`). Both settings
 | units | 2^k units on each bit, one termination unit, 361 units |
 | centroid | worst 0.000 um (every bit exactly on the centre, in integer nm) |
 | dummies | 105 of 105 dummies with both plates on `vss` |
-| columns | worst 5 of 10 nets |
+| columns | worst 5 of 9 nets |
 | shield | 6.100 um of track, shielded on both sides |
 
 It exits 0 when every check holds, 1 when one fails and 2 when it cannot run.
