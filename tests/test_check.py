@@ -50,7 +50,9 @@ def run(root, cases, layouts):
 
 # clean arrays
 
-@pytest.mark.parametrize("name", ["clean", "clean_reversed", "bent", "bent_far", "shield_far", "neighbour_behind"])
+@pytest.mark.parametrize("name", ["clean", "clean_reversed", "clean_merged", "bent", "bent_far", "shield_far",
+                                  "neighbour_behind", "down", "down_merged", "end_far", "end_neighbour_behind",
+                                  "plate_flush", "down_plane_margin"])
 def test_clean_passes(run, name):
     result = run(name)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -85,6 +87,24 @@ FAULTS = {
     "bent_no_inner": {"shield"},
     "loose_track": {"shield"},
     "neighbour_between": {"shield"},
+    "dummy_floating": {"dummies"},
+    "dummy_top_floating": {"dummies"},
+    "term_floating": {"units"},
+    "shield_floating": {"shield"},
+    "down_short": {"shield"},
+    "down_short_merged": {"shield"},
+    "end_open": {"shield"},
+    "end_stray": {"shield"},
+    "end_too_far": {"shield"},
+    "end_near": {"shield"},
+    "down_open": {"shield"},
+    "down_stray": {"shield"},
+    "plate_short": {"units"},
+    "plate_cut": {"units"},
+    "plane_slot": {"shield"},
+    "plane_late": {"shield"},
+    "down_plane_low": {"shield"},
+    "down_plane_high": {"shield"},
 }
 
 
@@ -129,6 +149,84 @@ def test_shield_gap_located(run):
     assert "1 gap, first at (45.090, 21.725) um on the upper side" in figure
 
 
+# ground: one net for the dummy plates, the termination's bottom plate and the shields
+
+@pytest.mark.parametrize("name, site", [("dummy_floating", "(5, 3)"), ("dummy_top_floating", "(5, 1)")])
+def test_floating_dummy_named(run, name, site):
+    figure = lines(run(name))["dummies"][1]
+    assert figure.startswith("32/33 dummies on vss")
+    assert f"dummy plates apart from the dummies' net at {site}" in figure
+
+
+def test_floating_termination_named(run):
+    assert "term bottom plate apart from the dummies' net at (1, 5)" in lines(run("term_floating"))["units"][1]
+
+
+def test_floating_shield_named(run):
+    figure = lines(run("shield_floating"))["shield"][1]
+    assert "vss met4 apart from the dummies' net" in figure
+    assert "gap" in figure
+
+
+# array box: the same whether met3 is drawn as plates and bridges or merged
+
+@pytest.mark.parametrize("name", ["clean", "down", "down_short"])
+def test_merged_met3_reads_the_same(run, name):
+    drawn, merged = run(name), run(f"{name}_merged")
+    assert drawn.returncode == merged.returncode
+    assert drawn.stdout == merged.stdout
+
+
+def test_track_counted_from_strip(run):
+    assert lines(run("down"))["shield"][1] == "6.000 um of track, shielded on both sides"
+
+
+@pytest.mark.parametrize("table, verdict", [("array4_wide_strip", "pass"), ("array4_narrow_strip", "fail")])
+def test_strip_from_table(run, table, verdict):
+    # the drawn strip is 0.45 um and the shields start on the plates' lower edge
+    assert lines(run("down", table))["shield"][0] == verdict
+
+
+# free end of the track
+
+@pytest.mark.parametrize("name, fault", [
+    ("end_open", "1 gap, first at (51.340, 21.225) um on the end of the piece"),
+    ("end_stray", "met4 of another net within 1.000 um at (51.340, 21.225) um on the end"),
+    ("end_too_far", "1 gap, first at (51.340, 21.225) um on the end"),
+    ("end_near", "vss closer than 0.300 um at (51.340, 21.225) um on the end"),
+    ("down_open", "1 gap, first at (33.850, -8.590) um on the end of the piece"),
+    ("down_stray", "met4 of another net within 1.000 um at (33.850, -8.590) um on the end"),
+])
+def test_end_fault_located(run, name, fault):
+    assert fault in lines(run(name))["shield"][1]
+
+
+@pytest.mark.parametrize("side, beyond", [("upper", (5, 5)), ("lower", (5, -1)), ("right", (11, 2)), ("left", (-1, 2))])
+def test_end_turned_to_face_up(side, beyond):
+    piece = db.Box(0, 0, 10, 4)
+    turn = db.Trans(rules.TURNS[side])
+    assert (turn * db.Point(*beyond)).y > piece.transformed(turn).top
+
+
+# bottom plate under the whole capm
+
+@pytest.mark.parametrize("name", ["plate_short", "plate_cut"])
+def test_bare_capm_named(run, name):
+    assert "capm not wholly over its bottom plate at (3, 3)" in lines(run(name))["units"][1]
+
+
+# vss plane under the track
+
+@pytest.mark.parametrize("name, spot", [
+    ("plane_slot", "no vss met3 under the track at (40.540, 21.225) um and 1 more spot"),
+    ("plane_late", "no vss met3 under the track at (40.540, 21.225) um"),
+    ("down_plane_low", "no vss met3 under the track at (33.850, -3.341) um"),
+    ("down_plane_high", "no vss met3 under the track at (33.850, -7.450) um"),
+])
+def test_plane_gap_located(run, name, spot):
+    assert lines(run(name))["shield"][1].endswith(spot)
+
+
 # centroid: exact, and the worst bit whatever the order
 
 def test_centroid_one_dbu(run):
@@ -151,7 +249,7 @@ def test_worst_bit_reported(run, name, worst):
 
 def synthetic(offsets):
     """An array of bit units at the given doubled offsets from the centre, in the order given."""
-    expect = expected.Expect(bits=3, core=3, pitch=6200, max_nets=10)
+    expect = expected.Expect(bits=3, core=3, pitch=6200, max_nets=10, strip=450)
     units = []
     for kind, (dx, dy) in offsets:
         unit = checked_array.Unit(db.Box(dx // 2 - 2000, dy // 2 - 2000, dx // 2 + 2000, dy // 2 + 2000), True, db.Point())
@@ -234,6 +332,8 @@ def test_missing_layout(root, cases, tmp_path):
 @pytest.mark.parametrize("table, words", [
     ("array4_no_pitch", ["array.pitch", "missing"]),
     ("array4_even_core", ["array.core"]),
+    ("array4_no_strip", ["unit.strip", "missing"]),
+    ("array4_garbled_strip", ["unit.strip", "not a number"]),
 ])
 def test_bad_table(run, table, words):
     assert_cannot_run(run("clean", table), *words)
@@ -284,13 +384,13 @@ def test_gaps_along_bend():
 
 def test_table_read(cases):
     expect = expected.read(cases / "array4.toml")
-    assert (expect.bits, expect.core, expect.pitch, expect.max_nets) == (4, 5, 6200, 10)
+    assert (expect.bits, expect.core, expect.pitch, expect.max_nets, expect.strip) == (4, 5, 6200, 10, 450)
     assert (expect.ring, expect.spares) == (24, 9)
 
 
 def test_product_table_read(root):
     expect = expected.read(root / "designs" / "cdac8.toml")
-    assert (expect.bits, expect.core, expect.pitch, expect.max_nets) == (8, 17, 6200, 10)
+    assert (expect.bits, expect.core, expect.pitch, expect.max_nets, expect.strip) == (8, 17, 6200, 9, 450)
     assert expect.ring + expect.spares == 105
 
 

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from roltile import tech
 from roltile.check.extract import CheckError
 
 TERMINATION = "term"
@@ -27,6 +28,8 @@ class Unit:
     bottom_net: int = None
     top_net: int = None
     kind: str = None
+    outline: db.Polygon = None
+    covered: bool = True
 
     @property
     def centre(self):
@@ -46,6 +49,7 @@ class Array:
     height: int
     origin: tuple
     box: db.Box
+    ground: int = None
 
     def site_centre(self, row, column):
         """Doubled centre of a site."""
@@ -63,7 +67,7 @@ class Array:
         return found
 
     def column_span(self, column):
-        plates = [unit.plate for unit in self.units if unit.site[1] == column and unit.plate is not None]
+        plates = [unit.plate for unit in self.units if unit.site[1] == column]
         if plates:
             return min(plate.left for plate in plates), max(plate.right for plate in plates)
         centre = self.site_centre(0, column)[0] // 2
@@ -89,7 +93,7 @@ def find(extraction, expect):
     if capm.is_empty():
         raise CheckError("no capm shapes: the block holds no MIM units")
 
-    units = [Unit(polygon.bbox(), polygon.is_box(), inside(polygon)) for polygon in capm.each()]
+    units = [Unit(polygon.bbox(), polygon.is_box(), inside(polygon), outline=polygon) for polygon in capm.each()]
     sizes = Counter((unit.box.width(), unit.box.height()) for unit in units)
     width, height = max(sizes, key=lambda size: (sizes[size], size))
     extent = capm.bbox()
@@ -102,26 +106,21 @@ def find(extraction, expect):
         unit.site = (row, column)
         unit.offset = (dx, dy)
 
-    # plate outline from the drawn met3 over the capm, clipped to the site cell
-    met3 = extraction.raw("met3")
+    # plate outlines follow the capm and the strip below it, so that the box does not
+    # depend on how the met3 is cut into shapes (a merged layer joins plates and bridges)
     for unit in units:
-        shapes = met3.overlapping(db.Region(unit.box))
-        if shapes.is_empty():
-            continue
-        x, y = unit.centre[0] // 2, unit.centre[1] // 2
-        half = expect.pitch // 2
-        cell = db.Box(x - half, y - half, x - half + expect.pitch, y - half + expect.pitch)
-        plate = shapes.bbox() & cell
-        unit.plate = None if plate.empty() else plate
-
-    plates = [unit.plate for unit in units if unit.plate is not None]
-    box = db.Box()
-    for outline in plates or [unit.box for unit in units]:
-        box += outline
+        unit.plate = plate_outline(unit.box, expect)
+    box = plate_outline(extent, expect)
 
     array = Array(expect, units, width, height, origin, box)
     classify(extraction, array)
+    cover(extraction, array)
     return array
+
+
+def plate_outline(box, expect):
+    enclose = tech.dbu(tech.rule("met3_enclose_capm"))
+    return db.Box(box.left - enclose, box.bottom - enclose - expect.strip, box.right + enclose, box.top + enclose)
 
 
 def classify(extraction, array):
@@ -160,3 +159,32 @@ def classify(extraction, array):
                 unit.kind = DUMMY
             else:
                 unit.kind = MISWIRED
+
+    # ground is the net that holds most dummy plates, so a dummy cut off under a vss label stands out
+    held = Counter()
+    first = {}
+    for order, unit in enumerate(sorted(array.units, key=lambda unit: unit.site)):
+        if unit.kind == DUMMY:
+            for net in (unit.bottom_net, unit.top_net):
+                held[net] += 1
+                first.setdefault(net, order)
+    if held:
+        array.ground = max(held, key=lambda net: (held[net], -first[net]))
+
+
+def cover(extraction, array):
+    """Marks the units whose capm is not wholly over met3 of their own bottom-plate net."""
+    groups = {}
+    for unit in array.units:
+        if unit.bottom_net is not None:
+            groups.setdefault(unit.bottom_net, []).append(unit)
+    for net, members in groups.items():
+        capm = db.Region()
+        for unit in members:
+            capm.insert(unit.outline)
+        bare = capm - extraction.polygons(extraction.net(net), "met3")
+        if bare.is_empty():
+            continue
+        for unit in members:
+            if not bare.interacting(db.Region(unit.outline)).is_empty():
+                unit.covered = False

@@ -10,6 +10,7 @@ class Expect:
     core: int
     pitch: int
     max_nets: int
+    strip: int
 
     @property
     def size(self):
@@ -44,6 +45,7 @@ def read(path):
     core = design.whole(array, "core", "array")
     pitch = design.number(array, "pitch", "array")
     max_nets = design.whole(array, "max_nets", "array")
+    strip = design.number(design.section(table, "unit"), "strip", "unit")
 
     if not 1 <= bits <= 16:
         raise DesignError(f"bits: {bits} is not a bit count from 1 to 16")
@@ -58,4 +60,7 @@ def read(path):
         raise DesignError(f"array.pitch: {pitch} um is not a positive whole number of {tech.DBU} um steps")
     if max_nets < 1:
         raise DesignError(f"array.max_nets: {max_nets} is less than one net")
-    return Expect(bits, core, steps, max_nets)
+    strip_steps = round(strip / tech.DBU)
+    if strip_steps < 0 or abs(strip_steps * tech.DBU - strip) > 1e-9:
+        raise DesignError(f"unit.strip: {strip} um is negative or not a whole number of {tech.DBU} um steps")
+    return Expect(bits, core, steps, max_nets, strip_steps)

@@ -117,6 +117,9 @@ class Extraction:
     def nets(self):
         return list(self.circuit.each_net())
 
+    def net(self, cluster_id):
+        return self.circuit.net_by_cluster_id(cluster_id)
+
     def net_at(self, layer, point):
         return self.l2n.probe_net(self.layers[layer], point)
 

@@ -7,6 +7,8 @@ from roltile import tech
 from roltile.check.array import DUMMY, MISWIRED, OPEN, SHORT, TERMINATION
 
 SHIELD_REACH = 1.0
+# the vss plane may stop this much further from the track's own met3 than the wide spacing
+ISLAND_MARGIN = 0.05
 LISTED = 3
 
 
@@ -80,6 +82,12 @@ def units(array):
             nets = {unit.bottom_net for unit in array.units if unit.kind == name}
         if len(nets) > 1:
             faults.append(f"{name} plates on {len(nets)} separate nets")
+    loose = [unit for unit in array.units if unit.kind == TERMINATION and unit.bottom_net != array.ground]
+    if loose:
+        faults.append(f"term bottom plate apart from the dummies' net at {listed([site_name(unit.site) for unit in loose])}")
+    bare = [site_name(unit.site) for unit in sorted(array.units, key=lambda unit: unit.site) if not unit.covered]
+    if bare:
+        faults.append(f"capm not wholly over its bottom plate at {listed(bare)}")
     odd = [site_name(unit.site) for unit in sorted(array.units, key=lambda unit: unit.site)
            if not unit.rectangle or (unit.box.width(), unit.box.height()) != (array.width, array.height)]
     if odd:
@@ -156,17 +164,26 @@ def dummies(array):
         held = sites.get(site, [])
         return len(held) == 1 and held[0].kind == DUMMY and held[0].offset == (0, 0)
 
+    def grounded(site):
+        unit = sites[site][0]
+        return unit.bottom_net == array.ground and unit.top_net == array.ground
+
     ring = [(row, column) for row in range(expect.size) for column in range(expect.size) if expect.is_ring(row, column)]
     core = [(row, column) for row in range(1, expect.size - 1) for column in range(1, expect.size - 1)]
-    ring_good = sum(correct(site) for site in ring)
+    ring_good = sum(correct(site) and grounded(site) for site in ring)
     core_good = sum(correct(site) for site in core)
+    core_grounded = sum(correct(site) and grounded(site) for site in core)
     wrong = [site_name(site) for site in ring if site in sites and not correct(site)]
     if wrong:
         faults.append(f"ring sites not a dummy on vss at {listed(wrong)}")
     if core_good != expect.spares:
         faults.append(f"{core_good} dummies in the core for {expect.spares} spare sites")
+    # a vss label on a cut-off plate names the right net but does not ground it
+    apart = [site_name(site) for site in sorted(sites) if correct(site) and not grounded(site)]
+    if apart:
+        faults.append(f"dummy plates apart from the dummies' net at {listed(apart)}")
 
-    present = ring_good + min(core_good, expect.spares)
+    present = ring_good + min(core_grounded, expect.spares)
     expected = expect.ring + expect.spares
     figure = f"{present}/{expected} dummies on vss"
     return Result("dummies", present == expected and not faults, figure + "".join(f", {fault}" for fault in faults))
@@ -296,12 +313,20 @@ def shield(extraction, array):
     # the track is the met4 of the top plates' own net, so a loose piece labelled top is no track
     plates = {unit.top_net for unit in array.units if "top" in unit.top}
     top = db.Region()
+    top_met3 = db.Region()
     vss = db.Region()
+    vss_met3 = db.Region()
+    loose = db.Region()
     for net in extraction.nets():
         if net.cluster_id in plates:
             top += extraction.polygons(net, "met4")
-        if "vss" in extraction.labels(net):
+            top_met3 += extraction.polygons(net, "met3")
+        # only met4 of the dummies' own net shields, whatever the labels say
+        if net.cluster_id == array.ground:
             vss += extraction.polygons(net, "met4")
+            vss_met3 += extraction.polygons(net, "met3")
+        elif "vss" in extraction.labels(net):
+            loose += extraction.polygons(net, "met4")
     top.merged_semantics = False
     track = top.merged()
     others = (extraction.raw("met4").merged() - track - vss).merged()
@@ -331,7 +356,8 @@ def shield(extraction, array):
     for piece in pieces:
         if (db.Region(piece) - db.Region(array.box)).is_empty():
             continue
-        for horizontal in directions(piece, outside):
+        readings = directions(piece, outside)
+        for horizontal in readings:
             if horizontal:
                 shape, box, region_top, region_vss, region_others = piece, array.box, track, vss, others
             else:
@@ -352,11 +378,18 @@ def shield(extraction, array):
                     close.extend(describe(piece, side, start, line, horizontal) for start in near[:1])
                     strays.extend(describe(piece, side, start, line, horizontal) for start in foreign[:1])
 
+        if len(readings) == 2:
+            continue
+        for side in (("left", "right") if readings[0] else ("lower", "upper")):
+            found, near, foreign = check_end(piece, side, array.box, track, vss, others, space, reach)
+            gaps.extend(found)
+            close.extend(near[:1])
+            strays.extend(foreign[:1])
+
     figure = f"{um(length)} um of track"
     if length == 0:
         return Result("shield", False, "no stretch of the top track outside the array has a long side to check")
-    if not gaps and not close and not strays:
-        return Result("shield", True, figure + ", shielded on both sides")
+
     faults = []
     if gaps:
         faults.append(f"{plural(len(gaps), 'gap')}, first {gaps[0]}")
@@ -364,7 +397,60 @@ def shield(extraction, array):
         faults.append(f"vss closer than {um(space)} um {close[0]}")
     if strays:
         faults.append(f"met4 of another net within {um(reach)} um {strays[0]}")
+    apart = loose & outside.sized(reach)
+    if not apart.is_empty():
+        corner = min((polygon.bbox().left, polygon.bbox().bottom) for polygon in apart.each())
+        faults.append(f"vss met4 apart from the dummies' net at ({um(corner[0])}, {um(corner[1])}) um")
+    faults.extend(plane(extraction, outside, top_met3, vss_met3))
+    if not faults:
+        return Result("shield", True, figure + ", shielded on both sides")
     return Result("shield", False, figure + ", " + ", ".join(faults))
+
+
+# each end is turned so that it faces up, and then checked as an upper side
+TURNS = {"upper": db.Trans.R0, "lower": db.Trans.M0, "right": db.Trans.M45, "left": db.Trans.R270}
+
+
+def check_end(piece, side, box, track, vss, others, space, reach):
+    """Gaps, too-close points and foreign metal beyond the free parts of one short side of a piece."""
+    turn = db.Trans(TURNS[side])
+    back = turn.inverted()
+    shape = piece.transformed(turn)
+    line = shape.top
+    regions = None
+    found, near, foreign = [], [], []
+    for low, high in spans_outside(shape.left, shape.right, line, box.transformed(turn), True):
+        if regions is None:
+            regions = [region.transformed(turn) for region in (track, vss, others)]
+        region_top, region_vss, region_others = regions
+        beyond = db.Region(db.Box(low, line, high, line + 1))
+        onward = [(polygon.bbox().left, polygon.bbox().right) for polygon in (region_top & beyond).each()]
+        for start, stop in gaps_along(low, high, onward, [], 0):
+            gaps, close, strays = check_side(shape, start, stop, True, region_top, region_vss, region_others,
+                                             space, reach)
+            found.extend(describe_end(piece, back * db.Point(along, line)) for along, _ in gaps)
+            near.extend(describe_end(piece, back * db.Point(along, line)) for along in close[:1])
+            foreign.extend(describe_end(piece, back * db.Point(along, line)) for along in strays[:1])
+    return found, near, foreign
+
+
+def describe_end(piece, point):
+    return (f"at ({um(point.x)}, {um(point.y)}) um on the end of the piece "
+            f"({um(piece.left)}, {um(piece.bottom)}; {um(piece.right)}, {um(piece.top)}) um")
+
+
+def plane(extraction, outside, top_met3, vss_met3):
+    """The vss met3 under the track outside the array, apart from where capm or the track's own met3 keep it off."""
+    # the keep-outs are grown as squares, as the plane is drawn
+    capm = extraction.raw("capm").sized(tech.dbu(tech.rule("capm_space_met3")))
+    island = top_met3.sized(tech.dbu(tech.rule("met3_space_wide") + ISLAND_MARGIN))
+    bare = (outside - capm - island - vss_met3).merged()
+    if bare.is_empty():
+        return []
+    spots = sorted((polygon.bbox().left, polygon.bbox().bottom) for polygon in bare.each())
+    x, y = spots[0]
+    more = f" and {plural(len(spots) - 1, 'more spot')}" if len(spots) > 1 else ""
+    return [f"no vss met3 under the track at ({um(x)}, {um(y)}) um{more}"]
 
 
 def directions(piece, outside):

@@ -2,6 +2,10 @@
 
 bits = 4
 
+[unit]
+size = 4.0
+strip = 0.45
+
 [array]
 core = 5
 pitch = 6.2

@@ -28,6 +28,9 @@ SHIELD = 500
 SPACE = 300
 OUTSIDE = 12000
 RAIL = 500
+PLANE = 1000
+CAPM_SPACE = 1340
+ISLAND_SPACE = 400
 
 LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
@@ -64,6 +67,25 @@ class Case:
     untied_dummy: tuple = None
     open_bit: tuple = None
     extra_top: bool = False
+    # ground
+    floating: tuple = None
+    floating_top: tuple = None
+    shield_ties: bool = True
+    # track end
+    end_bar: bool = True
+    end_space: int = None
+    end_stray: bool = False
+    end_neighbour: bool = False
+    # vss plane, with distances past the nominal keep-outs
+    plane_slot: bool = False
+    plane_capm_extra: int = 0
+    plane_island_extra: int = 0
+    # track down out of the bottom row, shields starting this much below the array
+    down: bool = False
+    shield_extra: int = 0
+    # site and height of a cut bottom plate
+    plate_top: tuple = None
+    merge: bool = False
 
 
 def placement():
@@ -125,18 +147,28 @@ class Drawing:
         self.bystanders()
         if self.case.extra_top:
             self.layout.create_cell("loose").shapes(self.layout.layer(*LAYERS["met1"])).insert(db.Box(0, 0, 1000, 1000))
+        if self.case.merge:
+            self.top.flatten(True)
+            shapes = self.top.shapes(self.layout.layer(*LAYERS["met3"]))
+            merged = db.Region(shapes).merged()
+            shapes.clear()
+            shapes.insert(merged)
         return self.layout
 
     # units
 
     def unit(self, unit):
         x, y = centre(unit)
-        self.top.insert(db.CellInstArray(self.mim.cell_index(), db.Trans(x, y)))
+        site = (unit.row, unit.column)
+        self.top.insert(db.CellInstArray(self.cell_at(site).cell_index(), db.Trans(x, y)))
         if unit.owner == "dummy":
-            if (unit.row, unit.column) != self.case.untied_dummy:
+            if site != self.case.untied_dummy:
                 self.add("via3", square(x - 1250, y - 1700, CUT // 2))
                 self.add("met4", db.Box(x - 1500, y + self.strip - 200, x - 1000, y - 1500))
-                self.add("via3", square(x - 1250, y + self.strip, CUT // 2))
+                if site == self.case.floating_top:
+                    self.label("met4.label", "vss", x - 1250, y - 1600)
+                else:
+                    self.add("via3", square(x - 1250, y + self.strip, CUT // 2))
             return
         self.add("via3", square(x, y, CUT // 2))
         if unit.owner.startswith("b") and (unit.row, unit.column) != self.case.open_bit:
@@ -146,15 +178,34 @@ class Drawing:
             self.add("via3", square(x + 1500, y + self.strip, CUT // 2))
             self.add("met4", db.Box(x + 1300, y + self.strip - 200, x + 1700, y))
 
+    def cell_at(self, site):
+        """The unit cell, or for the site with a cut plate a cell of its own."""
+        if not self.case.plate_top or site != self.case.plate_top[0]:
+            return self.mim
+        cell = self.layout.create_cell("mim_cut")
+        if self.case.capm:
+            self.add("capm", square(0, 0, CAP // 2), cell)
+        self.add("met3", db.Box(-self.plate_top, self.plate_bottom, self.plate_top, self.case.plate_top[1]), cell)
+        return cell
+
     def dummy_straps(self):
         grounded = {(unit.row, unit.column) for unit in self.case.units
                     if unit.owner in ("dummy", "term") and unit.shift == (0, 0)}
+        if self.case.floating:
+            grounded.discard(self.case.floating)
+            row, column = self.case.floating
+            self.label("met3.label", "vss", column * PITCH, row * PITCH)
+        ring_top = (SIZE - 1) * PITCH
         for row, column in sorted(grounded):
             x, y = column * PITCH, row * PITCH
             neighbours = {(row + 1, column), (row - 1, column), (row, column + 1), (row, column - 1)}
             if not neighbours & grounded:
-                # a dummy moved in among the bits has no plate to strap to, so it is named instead
-                self.label("met3.label", "vss", x, y)
+                # a dummy moved in among the bits has no plate to strap to, so a met2 line
+                # right of the bit lines ties it to the ring dummy at the top of its column
+                tie = x + 1050
+                self.add("via2", square(tie, y + self.strip, CUT // 2))
+                self.add("met2", db.Box(tie - LINE // 2, y + self.strip - CUT, tie + LINE // 2, ring_top + self.strip + CUT))
+                self.add("via2", square(tie, ring_top + self.strip, CUT // 2))
             if (row, column + 1) in grounded:
                 self.add("met3", db.Box(x + self.plate_top, y - STRAP // 2, x + PITCH - self.plate_top, y + STRAP // 2))
             if (row + 1, column) in grounded:
@@ -208,6 +259,10 @@ class Drawing:
             self.add("met4", db.Box(x - STRAP // 2, y - STRAP // 2, spine + 300, y + STRAP // 2))
         self.add("met4", db.Box(spine - 300, min(rows) - STRAP // 2, spine + 300, max(rows) + STRAP // 2))
 
+        self.ties = []
+        if self.case.down:
+            self.down_track(spine, min(rows))
+            return
         track = CENTRE * PITCH + (PITCH + self.plate_top + self.plate_bottom) // 2
         if self.case.bend:
             self.bent_track(spine, track)
@@ -224,8 +279,9 @@ class Drawing:
 
         edge = track + TRACK // 2 + self.case.shield_space
         width = self.case.shield_width
-        upper = db.Box(self.right, edge, end, edge + width)
-        lower = db.Box(self.right, 2 * track - edge - width, end, 2 * track - edge)
+        cap = end + self.end_space() + width
+        upper = db.Box(self.right, edge, cap, edge + width)
+        lower = db.Box(self.right, 2 * track - edge - width, cap, 2 * track - edge)
         if self.case.neighbour:
             # a d0 wire at minimum spacing, behind the upper shield or between it and the track
             low = upper.top + SPACE if self.case.neighbour == "behind" else track + TRACK // 2 + SPACE
@@ -239,7 +295,36 @@ class Drawing:
         else:
             self.add("met4", upper)
         self.add("met4", lower)
-        self.shields = (upper.center().y, lower.center().y)
+        if not self.case.shield_ties:
+            self.label("met4.label", "vss", upper.center().x, upper.center().y)
+        if self.case.end_bar:
+            self.add("met4", db.Box(cap - width, lower.bottom, cap, upper.top))
+        self.end_extras(db.Trans(db.Trans.R90, end, track))
+
+        tie = self.right + 3000
+        self.ties = [(tie, upper.center().y), (tie, lower.center().y)]
+        start = self.capm_right() + CAPM_SPACE + self.case.plane_capm_extra
+        if self.case.plane_slot:
+            self.add("met3", db.Box(start, track - PLANE, end, track - TRACK // 2 - 100))
+            self.add("met3", db.Box(start, track + TRACK // 2 + 100, end, track + PLANE))
+        else:
+            self.add("met3", db.Box(start, track - PLANE, end, track + PLANE))
+
+    def end_space(self):
+        return self.case.shield_space if self.case.end_space is None else self.case.end_space
+
+    def capm_right(self):
+        return (SIZE - 1) * PITCH + CAP // 2
+
+    def end_extras(self, place):
+        """Metal beyond the track's end, drawn for an end at the origin facing down and then placed."""
+        if self.case.end_stray:
+            self.add("met4", db.Box(-TRACK // 2, -310 - 500, TRACK // 2, -310).transformed(place))
+        if self.case.end_neighbour:
+            beyond = self.end_space() + self.case.shield_width + SPACE
+            wire = db.Box(-TRACK, -beyond - 300, TRACK, -beyond).transformed(place)
+            self.add("met4", wire)
+            self.label("met4.label", "d0", wire.center().x, wire.center().y)
 
     def bent_track(self, spine, track):
         """Track right out of the array, then up to the pin, with both shields turning the corner."""
@@ -253,14 +338,54 @@ class Drawing:
         self.add("met4.pin", pin)
         self.label("met4.label", "top", bend, high - 500)
 
+        cap = high + space + SHIELD
         inner = db.Box(self.right, track + half + space, bend - half - space, track + half + space + SHIELD)
         outer = db.Box(self.right, track - half - space - SHIELD, bend + half + space + SHIELD, track - half - space)
         self.add("met4", inner)
         self.add("met4", outer)
         if self.case.bend != "no_inner":
-            self.add("met4", db.Box(inner.right - SHIELD, inner.bottom, inner.right, high))
-        self.add("met4", db.Box(outer.right - SHIELD, outer.bottom, outer.right, high))
-        self.shields = (inner.center().y, outer.center().y)
+            self.add("met4", db.Box(inner.right - SHIELD, inner.bottom, inner.right, cap))
+        self.add("met4", db.Box(outer.right - SHIELD, outer.bottom, outer.right, cap))
+        self.add("met4", db.Box(inner.right - SHIELD, cap - SHIELD, outer.right, cap))
+
+        tie = self.right + 3000
+        self.ties = [(tie, inner.center().y), (tie, outer.center().y)]
+        start = self.capm_right() + CAPM_SPACE
+        self.add("met3", db.Box(start, track - PLANE, bend + PLANE, track + PLANE))
+        self.add("met3", db.Box(bend - PLANE, track - PLANE, bend + PLANE, high))
+
+    def down_track(self, spine, lowest):
+        """Track down out of the bottom row between columns 5 and 6, ending on a met3 island of its own net."""
+        half = TRACK // 2
+        space = self.case.shield_space
+        width = self.case.shield_width
+        end = self.bottom - OUTSIDE // 2
+        self.add("met4", db.Box(spine - half, end, spine + half, lowest))
+        pin = db.Box(spine - half, end, spine + half, end + 1000)
+        self.add("met4.pin", pin)
+        self.label("met4.label", "top", spine, end + 500)
+        island = db.Box(spine - 190, end - 190, spine + 190, end + 690)
+        self.add("met3", island)
+        self.add("via3", square(spine, end + 500, CUT // 2))
+
+        # shields start on the array's lower edge, the plate bottom of row 0
+        cap = end - self.end_space() - width
+        start = self.bottom - self.case.shield_extra
+        left = db.Box(spine - half - space - width, cap, spine - half - space, start)
+        right = db.Box(spine + half + space, cap, spine + half + space + width, start)
+        self.add("met4", left)
+        self.add("met4", right)
+        if self.case.end_bar:
+            self.add("met4", db.Box(left.left, cap, right.right, cap + width))
+        self.end_extras(db.Trans(db.Trans.R0, spine, end))
+
+        # the plane sits 1.34 um below the lowest capm and joins the plate of ring dummy (0, 6)
+        top = -CAP // 2 - CAPM_SPACE - self.case.plane_capm_extra
+        bottom = island.top + ISLAND_SPACE + self.case.plane_island_extra
+        self.add("met3", db.Box(spine - 1800, bottom, spine + 1800, top))
+        self.add("met3", db.Box((SIZE - 1) * PITCH - self.plate_top, top, spine + 1800, self.bottom))
+        self.ties = [(left.center().x, top - 400), (right.center().x, top - 400),
+                     (left.center().x, top - 2400), (right.center().x, top - 2400)]
 
     # vss: a met3 rail right of the array, tied to the dummy plates and the shields
 
@@ -268,8 +393,9 @@ class Drawing:
         x = self.right + 3000
         self.add("met3", db.Box(x - 500, self.bottom, x + 500, self.high))
         self.add("met3", db.Box(self.right, -STRAP // 2, x, STRAP // 2))
-        for y in self.shields:
-            self.add("via3", square(x, y, CUT // 2))
+        if self.case.shield_ties:
+            for tie in self.ties:
+                self.add("via3", square(*tie, CUT // 2))
         pin = db.Box(x - 500, self.high - 1000, x + 500, self.high)
         self.add("met3.pin", pin)
         self.label("met3.label", "vss", x, self.high - 500)
@@ -344,6 +470,36 @@ def cases():
         "no_labels": Case(good, labels=False),
         "no_capm": Case(good, capm=False),
         "two_tops": Case(good, extra_top=True),
+        # ground must be one net: labels do not join cut plates or shields
+        "dummy_floating": Case(good, floating=(SIZE - 2, CENTRE)),
+        "dummy_top_floating": Case(good, floating_top=(SIZE - 2, 1)),
+        "term_floating": Case(good, floating=(1, SIZE - 2)),
+        "shield_floating": Case(good, shield_ties=False),
+        # the same geometry with met3 merged into one layer of polygons
+        "clean_merged": Case(good, merge=True),
+        "down": Case(good, down=True),
+        "down_merged": Case(good, down=True, merge=True),
+        "down_short": Case(good, down=True, shield_extra=1),
+        "down_short_merged": Case(good, down=True, shield_extra=1, merge=True),
+        # the free end of the track
+        "end_open": Case(good, end_bar=False),
+        "end_stray": Case(good, end_bar=False, end_stray=True),
+        "end_far": Case(good, end_space=1000),
+        "end_too_far": Case(good, end_space=1001),
+        "end_near": Case(good, end_space=299),
+        "end_neighbour_behind": Case(good, shield_width=300, end_neighbour=True),
+        "down_open": Case(good, down=True, end_bar=False),
+        "down_stray": Case(good, down=True, end_bar=False, end_stray=True),
+        # bottom plate over the whole capm of the centre unit, flush, one nm short and cut to 60 %
+        "plate_flush": Case(good, plate_top=((CENTRE, CENTRE), CAP // 2)),
+        "plate_short": Case(good, plate_top=((CENTRE, CENTRE), CAP // 2 - 1)),
+        "plate_cut": Case(good, plate_top=((CENTRE, CENTRE), -CAP // 2 + CAP * 6 // 10)),
+        # vss plane under the track
+        "plane_slot": Case(good, plane_slot=True),
+        "plane_late": Case(good, plane_capm_extra=1),
+        "down_plane_low": Case(good, down=True, plane_capm_extra=1),
+        "down_plane_margin": Case(good, down=True, plane_island_extra=50),
+        "down_plane_high": Case(good, down=True, plane_island_extra=51),
     }
 
 
