@@ -69,7 +69,9 @@ The block is extracted with capacitance only (`parasitics = "c"`). Both settings
 | columns | worst 5 of 9 nets |
 | shield | 6.100 um of track, shielded on both sides |
 
-It exits 0 when every check holds, 1 when one fails and 2 when it cannot run.
+The units check also requires every `capm` to lie wholly over met3 of its own bottom-plate net. The ground net is the net of the dummies, and the termination unit's bottom plate, every dummy plate and the shield metal must all be on it, whatever their labels say. The shield check covers both long sides of the track outside the array, its free end, and the met3 plane under it, which may stop only within 1.34 um of a `capm` and within 0.45 um of the track's own met3 island. The array's edge is the `capm` extent grown by the plate's enclosure and, at the bottom, by the strip (`[unit] strip` of the design table).
+
+It exits 0 when every check holds, 1 when one fails and 2 when it cannot run. A plate on an unlabelled net, such as a dummy cut off from the mesh, counts as an unknown net and exits 2.
 
 ## Planted faults
 
