@@ -171,5 +171,10 @@ def on_grid(value):
     return abs(steps * GRID - value) < 1e-9
 
 
+def snap(value, step=GRID):
+    """The nearest multiple of step, rounded to the nanometre."""
+    return round(round(value / step) * step, 3)
+
+
 def dbu(value):
     return int(round(value / DBU))

@@ -155,3 +155,15 @@ def test_via_landing_must_hold_the_cut(router):
 def test_off_grid_point_names_its_net(router):
     with pytest.raises(RouteError, match=r"^a: point \(0.0, 0.001\) is off"):
         router.path("a", "met2", [(0.0, 0.001), (0.0, 1.0)], 0.28)
+
+
+def test_stack_lands_every_cut(router):
+    router.stack("vref", ("via", "via2", "via3"), 0.0, 0.0)
+    for cut in ("via", "via2", "via3"):
+        assert _shapes(router, cut).count() == 1
+    with pytest.raises(RouteError, match="no via layer"):
+        router.stack("vref", ("via", "mcon"), 5.0, 5.0)
+    router.obstacle("x", "met3", Box(5.3, 4.0, 6.0, 6.0))
+    with pytest.raises(RouteError, match="^vref: met3"):
+        router.stack("vref", ("via", "via2"), 5.0, 5.0)
+    assert _shapes(router, "via").count() == 1

@@ -33,10 +33,6 @@ def mim_unit(layout, design, kit=tech.KIT):
     return cell
 
 
-def _grid(value, pitch):
-    return round(round(value / pitch) * pitch, 3)
-
-
 def _tap_via(tap):
     """Height of a via1 on a tap strip; its landing stands out above the strip, where nothing else is drawn."""
     return round(tap.bottom + tech.rule("via_size") / 2 + tech.rule("met1_enclose_via_end"), 3)
@@ -66,7 +62,7 @@ def cdac8(layout, table, name="cdac8", kit=tech.KIT, placer=centroid.place):
 
     # bit rails below the array, b0 nearest
     rails = {bit: round(caps.bottom - RAIL_PITCH * bit, 3) for bit in range(bits)}
-    drops = [_grid((column + 0.5) * pitch, line_pitch) for column in range(caps.size - 2)]
+    drops = [tech.snap((column + 0.5) * pitch, line_pitch) for column in range(caps.size - 2)]
 
     # switches in a row, each output under a gap between columns
     switches = {}
@@ -125,7 +121,7 @@ def cdac8(layout, table, name="cdac8", kit=tech.KIT, placer=centroid.place):
     reset = switch.top_reset(layout, table["top_reset"], name=f"{name}_top_reset", kit=kit)
     reset_ports = take_ports(reset)
     strap = reset_ports["top"][1]
-    track_x = _grid(caps.spine_x, line_pitch)
+    track_x = caps.spine_x
     reset_x = round(track_x - (strap.left + strap.right) / 2, 3)
     if reset_x + reset.dbbox().left < left_edge:
         raise DrawError(f"{name}: the reset gate overlaps the switch row")
@@ -138,20 +134,15 @@ def cdac8(layout, table, name="cdac8", kit=tech.KIT, placer=centroid.place):
     vdd_taps.append((reset_ports["vdd"][1], reset_ports["vdd"][1].left + 0.2))
     vdd_xs = []
     for tap, x in vdd_taps:
-        x, y = _grid(x, tech.GRID), _tap_via(tap)
-        router.via("vdd", "via", x, y)
-        router.via("vdd", "via2", x, y)
+        x, y = tech.snap(x), _tap_via(tap)
+        router.stack("vdd", ("via", "via2"), x, y)
         router.path("vdd", "met3", [(x, y), (x, supply_vdd)], 0.5)
         vdd_xs.append(x)
-    vref_xs = []
     for _, _, ports in switches.values():
         tap = ports["vref"][1]
-        x, y = _grid(tap.left + 0.2, tech.GRID), _tap_via(tap)
-        router.via("vref", "via", x, y)
-        router.via("vref", "via2", x, y)
-        router.via("vref", "via3", x, y)
+        x, y = tech.snap(tap.left + 0.2), _tap_via(tap)
+        router.stack("vref", ("via", "via2", "via3"), x, y)
         router.path("vref", "met4", [(x, y), (x, supply_vref)], 0.5)
-        vref_xs.append(x)
     taps = [ports["vss"][1] for _, _, ports in switches.values()]
     first = min(tap.left for tap in taps)
     half = SUPPLY_WIDTH / 2
@@ -161,7 +152,7 @@ def cdac8(layout, table, name="cdac8", kit=tech.KIT, placer=centroid.place):
     add_port(cell, "met4", "vref", vref)
 
     # the dummy mesh drops from the corner dummy's strip to the vss rail, left of the switch row
-    mesh_x = _grid(-1.6, line_pitch)
+    mesh_x = tech.snap(-1.6, line_pitch)
     rail_y = (taps[0].bottom + taps[0].top) / 2
     vss_rail = Box(round(min(first, mesh_x) - 0.5, 3), taps[0].bottom, reset_ports["vss"][1].right, taps[0].top)
     add_port(cell, "met1", "vss", vss_rail)

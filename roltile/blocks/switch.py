@@ -155,7 +155,7 @@ def bp_switch(layout, design, name="bp_switch", kit=tech.KIT):
         if via_x + tech.rule("via_size") / 2 + tech.rule("met1_enclose_via_end") < gate_left:
             raise DrawError(f"{name}: output gate via cannot reach the gate bar")
     via_y = round((out.nmos_gate.bottom + out.pmos_gate.top) / 2, 3)
-    via_y = round(round(via_y / tech.GRID) * tech.GRID, 3)
+    via_y = tech.snap(via_y)
     _via(cell, via_x, via_y)
     half = STRAP / 2
     add(cell, "met2", Box(pre_strap.left, round(via_y - half, 3), via_x, round(via_y + half, 3)))

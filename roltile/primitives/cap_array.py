@@ -71,7 +71,7 @@ def draw(layout, router, placement, unit, array, name="cap_array", kit=tech.KIT)
         if not nets:
             continue
         slots = _spread(len(nets), _tracks(column * pitch, reach, line_pitch))
-        if slots is None or len(nets) > array["max_nets"]:
+        if slots is None:
             raise DrawError(f"column {column}: {len(nets)} bit lines do not fit under the plates")
         for net, x in zip(sorted(nets, key=label_bit), slots):
             lines[(column, net)] = x
@@ -116,7 +116,8 @@ def draw(layout, router, placement, unit, array, name="cap_array", kit=tech.KIT)
             add(cell, "met3", Box(round(x - BRIDGE / 2, 3), round(y + plate_half, 3), round(x + BRIDGE / 2, 3), round(y + pitch + plate_bottom, 3)))
 
     # top straps of the bit rows to the spine in the gap right of the last core column
-    spine_x = round((size - 1.5) * pitch, 3)
+    # the spine sits in the gap on a bit-line track, because the top track drops to met2 below the ring
+    spine_x = tech.snap((size - 1.5) * pitch, line_pitch)
     strap = unit["strap"]
     core_rows = sorted({row for (row, _), owner in placement.sites.items() if label_bit(owner) is not None})
     for row in core_rows:

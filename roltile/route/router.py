@@ -29,10 +29,6 @@ class Request:
     space: float
 
 
-def _snap(value):
-    return round(round(value / tech.GRID) * tech.GRID, 3)
-
-
 class Router:
     """A track router: each layer has a fixed track pitch, and every wire's centre line sits on a track.
 
@@ -124,6 +120,11 @@ class Router:
         request = self._request(net, layer, width, space)
         return self._commit([(request, box) for box in self._segments(request, points)])
 
+    def stack(self, net, cuts, x, y):
+        """Cuts of several via layers on one spot, each with its own landings."""
+        for cut in cuts:
+            self.via(net, cut, x, y)
+
     def box(self, net, layer, box, space=None):
         """A plain rectangle, such as a plane, checked like a wire."""
         request = self._request(net, layer, min(box.width, box.height), space)
@@ -156,13 +157,26 @@ class Router:
         A given landing must hold the cuts with the side enclosure of both metals; vias are
         placed freely and keep no track.
         """
+        planned, cuts = self._plan_via(net, cut, x, y, columns, rows, lower, upper)
+        landings = self._commit(planned)
+        self._cut(cut, cuts)
+        return cuts[0], landings
+
+    def stack(self, net, cuts, x, y):
+        """Cuts of several via layers on one spot, each with its own landings, checked before any is drawn."""
+        plans = [(cut, self._plan_via(net, cut, x, y)) for cut in cuts]
+        self._commit([entry for _, (planned, _) in plans for entry in planned])
+        for cut, (_, boxes) in plans:
+            self._cut(cut, boxes)
+
+    def _plan_via(self, net, cut, x, y, columns=1, rows=1, lower=None, upper=None):
         if cut not in VIAS:
             raise RouteError(f"{net}: {cut!r} is no via layer")
         bottom, top, size, space, lower_end, upper_end, lower_side, upper_side = VIAS[cut]
         size, space = tech.rule(size), tech.rule(space)
         span_x = columns * size + (columns - 1) * space
         span_y = rows * size + (rows - 1) * space
-        left, base = _snap(x - span_x / 2), _snap(y - span_y / 2)
+        left, base = tech.snap(x - span_x / 2), tech.snap(y - span_y / 2)
         cuts = Box(left, base, round(left + span_x, 3), round(base + span_y, 3))
         planned = []
         for metal, end, side, given in ((bottom, lower_end, lower_side, lower), (top, upper_end, upper_side, upper)):
@@ -172,13 +186,14 @@ class Router:
                 raise RouteError(f"{net}: {metal} landing {given} does not hold the {cut} cuts with {tech.RULES[side].name}")
             landing = given or _least_area(metal, cuts.grown(tech.rule(end)))
             planned.append((Request(net, metal, min(landing.width, landing.height), tech.rule(SPACING[metal])), landing))
-        landings = self._commit(planned)
-        for column in range(columns):
-            for row in range(rows):
-                cx = round(left + column * (size + space), 3)
-                cy = round(base + row * (size + space), 3)
-                add(self.cell, cut, Box(cx, cy, round(cx + size, 3), round(cy + size, 3)))
-        return cuts, landings
+        boxes = [Box(round(left + column * (size + space), 3), round(base + row * (size + space), 3),
+                     round(left + column * (size + space) + size, 3), round(base + row * (size + space) + size, 3))
+                 for column in range(columns) for row in range(rows)]
+        return planned, (cuts, boxes)
+
+    def _cut(self, cut, cuts):
+        for box in cuts[1]:
+            add(self.cell, cut, box)
 
 
 def _least_area(metal, box):

@@ -12,8 +12,6 @@ TIE_PITCH = 2.0
 class Track:
     pin: Box
     via2_y: float
-    shields: list
-    plane: Box
 
 
 def track(router, caps, x, end, net="top", ground="vss"):
@@ -32,7 +30,7 @@ def track(router, caps, x, end, net="top", ground="vss"):
     left, right = round(x - offset, 3), round(x + offset, 3)
     start = round(caps.shield_top - SHIELD_WIDTH / 2, 3)
     bottom = round(end - half - space - SHIELD_WIDTH / 2, 3)
-    shields = router.path(ground, "met4", [(left, start), (left, bottom), (right, bottom), (right, start)], SHIELD_WIDTH)
+    router.path(ground, "met4", [(left, start), (left, bottom), (right, bottom), (right, start)], SHIELD_WIDTH)
 
     # island under the track's end: via3 from the track, via2 down to met2
     via2_y = round(end - 0.5, 3)
@@ -53,4 +51,4 @@ def track(router, caps, x, end, net="top", ground="vss"):
         y = round(y - TIE_PITCH, 3)
 
     pin = Box(round(x - half, 3), round(end - half, 3), round(x + half, 3), round(end + half, 3))
-    return Track(pin, via2_y, shields, plane)
+    return Track(pin, via2_y)
