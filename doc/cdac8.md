@@ -30,11 +30,11 @@ The map is written by `python3 doc/placement.py` from the placer. Bit 0 sits on 
 
 ## Routing
 
-Every unit's bottom plate drops by its own `via2` onto a met2 bit line of its bit, 0.28 um wide on a 0.42 um grid under the plates of its column. The lines keep one global grid, on which 9 tracks reach a plate's `via2` in every column, so the design table allows 9 bit-line nets a column (`max_nets`). No column holds more than 5. The termination unit needs no bit line, because its bottom plate joins the `vss` mesh. The bit lines leave the array at the bottom edge and land by `via1` on their bit's rail, and each rail reaches its switch's output on a met2 drop in a gap between columns.
+Every unit's bottom plate drops by its own `via2` onto a met2 bit line of its bit, 0.28 um wide on a 0.42 um grid under the plates of its column. The lines keep one global grid, on which 9 tracks reach a plate's `via2` in every column, so the design table allows 9 bit-line nets a column (`max_nets`). No column holds more than 5 (the columns line of the layout checker in `make check`). The termination unit needs no bit line, because its bottom plate joins the `vss` mesh. The bit lines leave the array at the bottom edge and land by `via1` on their bit's rail, and each rail reaches its switch's output on a met2 drop in a gap between columns.
 
 The dummies tie their top plate to their own bottom plate by one `via3` on the plate's strip, 0.30 um clear of the `capm`, and their met3 plates are joined into one mesh with the termination unit's plate. The mesh reaches the `vss` rail on met2 down the left side, so `vss` needs no bit line inside the array.
 
-A met4 strap 2.0 um wide runs along each of the 15 bit rows over the unit centres and joins the met4 spine, 1.0 um wide, in the gap between the last core column and the ring. The termination unit joins the spine on a short strap of its own. The spine leaves the array through the gap in the ring's bottom row and continues as the top-plate track to the reset gate, where it drops to met2 through an island in the met3 plane. Along the 6.1 um of track outside the array, grounded met4 lines 0.5 um wide run at 0.3 um on both sides and close under the track's end, and a grounded met3 plane lies below it, kept 1.34 um from the nearest `capm` (Magic's capm.11).
+A met4 strap 2.0 um wide runs along each of the 15 bit rows over the unit centres and joins the met4 spine, 1.0 um wide, in the gap between the last core column and the ring. The termination unit joins the spine on a short strap of its own. The spine leaves the array through the gap in the ring's bottom row and continues as the top-plate track to the reset gate, where it drops to met2 through an island in the met3 plane. Along the 6.1 um of track outside the array (the shield line of the layout checker in `make check`), grounded met4 lines 0.5 um wide run at 0.3 um on both sides and close under the track's end, and a grounded met3 plane lies below it, kept 1.34 um from the nearest `capm` (Magic's capm.11).
 
 ## Switches
 
