@@ -34,4 +34,4 @@ The same script reads the capacitors on `top` from the `"c"` netlist (run of `py
 
 Most of the wiring (351.0 fF) lies between `top` and the bottom-plate nets, nearly in proportion to each bit's units, so it adds to each bit's weight and not to the gain error. As a second figure, the unit cell extracted alone gives 35.97 fF from `top` against 34.45 fF on its schematic at tt (the datasheet's unit table), 1.52 fF of strap and plate wiring, which agrees with 1.35 to 1.59 fF a unit here. Bit 0 carries 0.22 fF a unit more than bit 7, 0.6 % of a unit, so its weight stands 0.006 LSB high against the MSB's units.
 
-The wiring that loads the top plate against fixed nodes is 55.9 fF, 50.9 fF of it to `vss`. Which shapes make up that share was not broken down. Not run: the same breakdown at other corners, and with `"rc"`.
+The wiring that loads the top plate against fixed nodes is 55.9 fF, 50.9 fF of it to `vss`. Which shapes make up that share was not broken down. Not run: the MSB step at any corner but `ss_hot`, the same breakdown at other corners, and the breakdown with `"rc"`.
