@@ -20,5 +20,6 @@ end
 echo "c_zero_ff = $&c_zero"
 echo "c_mid_ff = $&c_mid"
 echo "c_off_ff = $&c_off"
+rusage
 .endc
 .end

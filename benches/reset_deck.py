@@ -51,6 +51,7 @@ def deck():
         "* from the 50 % point of rst",
         f"let reset_ns = (vecmax(times) - {EDGE + RISE / 2:.6g}) * 1e9",
         'echo "reset_ns = $&reset_ns"',
+        "rusage",
         ".endc",
         ".end",
     ]

@@ -19,5 +19,6 @@ let r_pmos = 0.05 / i(vup)
 let r_nmos = 0.05 / (-i(vdown))
 echo "r_pmos_ohm = $&r_pmos"
 echo "r_nmos_ohm = $&r_nmos"
+rusage
 .endc
 .end

@@ -10,5 +10,6 @@ let c_top = -imag(i(vtop)) / (2 * pi * 1e6) * 1e15
 let c_bot = -imag(i(vbot)) / (2 * pi * 1e6) * 1e15
 echo "c_top_ff = $&c_top"
 echo "c_bot_ff = $&c_bot"
+rusage
 .endc
 .end

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from roltile import design, tech
 from roltile.blocks import cdac, switch
+from roltile.place import rows
 from roltile.layout import DrawError, new_layout
 from roltile.place.grid import PlaceError
 from roltile.route.router import RouteError
@@ -13,6 +14,8 @@ CELLS = {
     "bp_switch": lambda layout, table, kit: switch.bp_switch(layout, table["bp_switch"], kit=kit),
     "top_reset": lambda layout, table, kit: switch.top_reset(layout, table["top_reset"], kit=kit),
     "cdac8": lambda layout, table, kit: cdac.cdac8(layout, table, kit=kit),
+    # the row-order baseline of the gradient gate, from the same generator
+    "cdac8_rows": lambda layout, table, kit: cdac.cdac8(layout, table, name="cdac8_rows", kit=kit, placer=rows.place),
 }
 
 

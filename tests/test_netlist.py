@@ -5,18 +5,20 @@ import sys
 
 import pytest
 
+from roltile import design
 from roltile.devices import mim, mos
 from roltile.netlist import cells
 
 NFET = mos.MODELS["nfet_g5v0d10v5"]
 PFET = mos.MODELS["pfet_g5v0d10v5"]
-NAMES = ["mim_unit", "bp_switch", "top_reset", "cdac8"]
+NAMES = ["mim_unit", "bp_switch", "top_reset", "cdac8", "cdac8_rows"]
 PORTS = {
     "mim_unit": ["top", "bot"],
     "bp_switch": ["d", "out", "vref", "vdd", "vss"],
     "top_reset": ["top", "vrst", "rst", "rst_n", "vdd", "vss"],
     "cdac8": [f"d{bit}" for bit in range(8)] + ["rst", "rst_n", "vrst", "top", "vref", "vdd", "vss"],
 }
+PORTS["cdac8_rows"] = PORTS["cdac8"]
 
 
 def check(root, folder):
@@ -129,3 +131,9 @@ def test_instance_names_unique(table):
     for name in NAMES:
         found = [words[0] for words in instances(cells.WRITERS[name](table))]
         assert len(found) == len(set(found)), name
+
+
+def test_row_order_baseline_is_the_same_circuit(root):
+    table = design.cdac8(root / "designs/cdac8.toml")
+    main, baseline = cells.cdac8(table), cells.cdac8_rows(table)
+    assert baseline.replace(".subckt cdac8_rows ", ".subckt cdac8 ").replace(".ends cdac8_rows", ".ends cdac8") == main

@@ -37,7 +37,7 @@ def top_reset(design):
     return _subckt("top_reset", ["top", "vrst", "rst", "rst_n", "vdd", "vss"], body)
 
 
-def cdac8(design):
+def cdac8(design, name="cdac8"):
     """The whole array flat: every unit its own instance, one switch a bit, the reset gate."""
     bits = design["bits"]
     sites = (design["array"]["core"] + 2) ** 2
@@ -62,7 +62,12 @@ def cdac8(design):
     body.append("* top-plate reset")
     body += _mos("MRN", NFET, "top", "rst", "vrst", "vss", sizes["nmos"])
     body += _mos("MRP", PFET, "top", "rst_n", "vrst", "vdd", sizes["pmos"])
-    return _subckt("cdac8", ports, body)
+    return _subckt(name, ports, body)
 
 
-WRITERS = {"mim_unit": mim_unit, "bp_switch": bp_switch, "top_reset": top_reset, "cdac8": cdac8}
+def cdac8_rows(design):
+    """The row-order baseline: the same circuit as cdac8, placed otherwise."""
+    return cdac8(design, "cdac8_rows")
+
+
+WRITERS = {"mim_unit": mim_unit, "bp_switch": bp_switch, "top_reset": top_reset, "cdac8": cdac8, "cdac8_rows": cdac8_rows}
