@@ -13,18 +13,23 @@ def _faults(root):
         return tomllib.load(handle).get("fault", [])
 
 
+PATCHES = ["bit6_open", "mim_spacing", "msb_short", "row_order", "top_b0_short"]
+
+
 def test_every_fault_names_its_patch(root):
     names = [entry["name"] for entry in _faults(root)]
-    assert sorted(names) == ["bit6_open", "mim_spacing", "msb_short", "top_b0_short"]
+    assert sorted(names) == ["bit6_open", "mim_spacing", "msb_short", "row_order_centroid", "row_order_gradient", "top_b0_short"]
     for entry in _faults(root):
-        assert entry["patch"] == f"tests/faults/{entry['name']}.patch"
+        # the row-order patch is caught by two gates, one entry each
+        patch = "row_order" if entry["name"].startswith("row_order_") else entry["name"]
+        assert entry["patch"] == f"tests/faults/{patch}.patch"
 
 
-@pytest.mark.parametrize("name", ["bit6_open", "mim_spacing", "msb_short", "top_b0_short"])
+@pytest.mark.parametrize("name", PATCHES)
 def test_patch_says_so_and_applies(root, tmp_path, name):
     patch = root / "tests/faults" / f"{name}.patch"
     assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
-    for path in ("roltile/primitives/cap_array.py", "roltile/blocks/cdac.py"):
+    for path in ("roltile/primitives/cap_array.py", "roltile/blocks/cdac.py", "roltile/build.py"):
         (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(root / path, tmp_path / path)
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
