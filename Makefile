@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := signoff/cdac8.toml
 
-.PHONY: all gds netlists cells check signoff studies bench
+.PHONY: all gds netlists cells check signoff gradient studies bench
 
 all: gds netlists
 
@@ -15,16 +15,20 @@ netlists:
 cells:
 	$(PYTHON) -m roltile.netlist --out cells
 	$(PYTHON) benches/reset_deck.py
+	$(PYTHON) benches/cdac8_deck.py
 	$(PYTHON) studies/reference_bench/deck.py
 
 check: gds
 	$(PYTHON) -m roltile.netlist --check cells
 	$(PYTHON) benches/reset_deck.py --check
+	$(PYTHON) benches/cdac8_deck.py --check
 	$(PYTHON) studies/reference_bench/deck.py --check
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m roltile.check designs/cdac8.toml build/gds/cdac8.gds
+	$(MAKE) --no-print-directory gradient
 	$(PYTHON) studies/reference_bench/run.py mismatch --samples 40
 	$(MAKE) --no-print-directory signoff
+	$(PYTHON) studies/second_calculations/run.py
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
@@ -34,7 +38,16 @@ signoff:
 	  start=$$(date +%s); \
 	  signoff run $$config || status=1; \
 	  echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
+	  echo "seconds of every bench run of $$config:"; \
+	  $(PYTHON) -m roltile.runtimes build/signoff/$$(basename $$config .toml)/spec || status=1; \
 	done; exit $$status
+
+# the gradient gate on the arrays just built; signoff extract writes their netlists
+gradient:
+	signoff extract signoff/cdac8.toml cdac8 cdac8_rows
+	$(PYTHON) -m roltile.model.gradient designs/cdac8.toml \
+	  --library build/gds/cdac8.gds build/extracted/cdac8.spice \
+	  --baseline build/gds/cdac8_rows.gds build/extracted/cdac8_rows.spice
 
 # the studies' figures; needs the studies extra for the plot
 studies:
