@@ -79,8 +79,8 @@ def settling(bits):
     lines = head("settling", f"then codes {' to '.join(map(str, codes))}, each held {hold:g} ns", bits, codes, hold)
     # a 20 ps ceiling on the step, so that the last exit from the band is placed to a few ps
     lines += [".control", f"tran 10p {benches.stop(codes, hold):g}n 0 20p"]
-    lines += ["meas tran vdd_v find v(vdd) at=1n", "set wr_singlescale", f"wrdata top.txt v(top) v(d{bits - 1})",
-              "rusage", ".endc", ".end"]
+    lines += ["meas tran vdd_v find v(vdd) at=1n", "meas tran top_peak max v(top)", 'echo "top_max = $&top_peak"',
+              "set wr_singlescale", f"wrdata top.txt v(top) v(d{bits - 1})", "rusage", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

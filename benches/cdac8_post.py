@@ -18,7 +18,7 @@ def figures(bench, folder):
         found = benches.gain(log)
     elif bench == "settling":
         vdd = spice.figures(log, ["vdd_v"])["vdd_v"]
-        found = benches.settling((folder / "top.txt").read_text(), vdd)
+        found = benches.settling((folder / "top.txt").read_text(), vdd) | benches.headroom(log)
     else:
         raise ModelError(f"{bench}: no such bench of cdac8")
     found["run_s"] = benches.elapsed(log)

@@ -21,7 +21,7 @@ First review
      - high
      - Two stated reset conditions, code 0 with ``vrst`` at 0 V for the ``cdac8`` benches and code 128 with ``vrst`` at ``vcm`` for the tile, which keep the top plate within 0 to 2.99 V.
      - Every array bench asserts that ``v(top)`` stays below ``vdd`` + 0.3 V. A tile bench converts 0.1 V and 2.9 V.
-     - no, the array benches are not built
+     - yes for the array: rows ``headroom_linearity`` (all 40 samples at each corner), ``headroom_transfer`` and ``headroom_settling`` of ``signoff run signoff/cdac8.toml`` hold at all five corners, least margin 0.295 V at ``ss_hot``; the tile benches are not built
    * - 2
      - A comparator pair sized for 1.5 mV loads the top plate with 58 to 180 fF that depends on its voltage, which costs up to 2.5 % of gain with 20 fF units and gives up to 0.95 LSB of INL, and the one-hot loop then reports a false DNL.
      - high
@@ -32,8 +32,8 @@ First review
      - About 850 ngspice runs at 5 to 15 s each with the models loaded by ``.lib`` exceed an hour on 2 cores.
      - high
      - The models are loaded file by file (0.3 s), every bench is kept short, and CI prints the time of every sign-off run.
-     - ``.ci/run`` prints the wall time of each sign-off run and of the whole run.
-     - yes, for the cells built so far
+     - ``.ci/run`` prints the wall time of each sign-off run and of the whole run, and ``make check`` prints the seconds of every bench run after each sign-off run (``python3 -m roltile.runtimes build/signoff/cdac8/spec``).
+     - yes: the sign-off run of ``signoff/cdac8.toml`` simulates 225 runs in 367 s of ngspice time, the 200 linearity runs at 1.55 s each on average
    * - 4
      - A ``via2`` under the MIM's 0.14 um ``met3`` margin breaks Magic's capm.8, which the KLayout deck lacks, so every unit would fail sign-off.
      - high
@@ -44,8 +44,8 @@ First review
      - The MSB switch was sized at ``ss_cold``, but on-resistance rises with temperature, which gives 3.1 ns at ``ss_hot``, 85 % of the settling budget.
      - medium
      - Sized at ``ss_hot`` with cap high, both output devices, bit line included, for 350 Ohm.
-     - Rows ``switch_r_nmos`` and ``switch_r_pmos`` at all five corners, a test of ``least_widths`` against R·C, and later the ``settling`` bench.
-     - yes for the switch, no for settling
+     - Rows ``switch_r_nmos`` and ``switch_r_pmos`` at all five corners, a test of ``least_widths`` against R·C, and the ``settling`` row at all five corners.
+     - yes: ``signoff run signoff/cdac8.toml`` gives 236.5 and 280.8 Ohm and a settling time of 5.61 ns at ``ss_hot``, the slowest corner
    * - 6
      - The kickback budget allowed 15 fC, which is 0.256 LSB, over the 0.25 LSB limit.
      - medium

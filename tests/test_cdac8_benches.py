@@ -341,3 +341,26 @@ def test_the_post_script_fails_without_its_inputs(tmp_path, bench, files):
     result = run_post(bench, tmp_path)
     assert result.returncode != 0
     assert "error:" in result.stderr
+
+
+@pytest.mark.parametrize("top_max, margin", [(3.301, -0.001), (3.299, 0.001)])
+def test_headroom_just_past_and_under_vdd_plus_0v3(top_max, margin):
+    found = benches.headroom(f"vdd_v = 3.0\ntop_max = {top_max}\n")
+    assert found["top_headroom_v"] == pytest.approx(margin, abs=1e-12)
+    assert benches.gain(log([0.0, 2.9], top_max=top_max, vdd=3.0))["top_headroom_v"] == pytest.approx(margin, abs=1e-12)
+
+
+@pytest.mark.parametrize("text", ["vdd_v = 3.0\n", "top_max = 3.0\n", "vdd_v = 3.0\ntop_max = nan\n"])
+def test_headroom_without_its_measures_fails(text):
+    with pytest.raises(spice.SpiceError):
+        benches.headroom(text)
+
+
+def test_the_settling_post_script_prints_its_edges_and_headroom(tmp_path):
+    (tmp_path / "top.txt").write_text(waveform(1e-9, 0.5e-9))
+    (tmp_path / "run.log").write_text("vdd_v = 3.3\ntop_max = 1.52\nTotal elapsed time (seconds) = 2.0\n")
+    result = run_post("settling", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = spice.figures(result.stdout, ["settle_ns", "settle_rise_ns", "settle_fall_ns", "top_headroom_v", "run_s"])
+    assert found["settle_ns"] == pytest.approx(math.log(256), abs=0.02)
+    assert found["top_headroom_v"] == pytest.approx(2.08)

@@ -82,9 +82,14 @@ def linearity(text, codes=LINEARITY, bits=BITS):
     figures["dnl_lsb"] = max(transfer.worst(dnl_loop, "dnl"), *(abs(figures[f"dnl_{low}_{high}_lsb"]) for low, high in PAIRS))
     figures["inl_lsb"] = transfer.worst(inl_loop, "inl")
     figures["loop_vs_transistor_lsb"] = max(steps)
-    figures["top_max_v"] = found["top_max"]
-    figures["top_headroom_v"] = found["vdd_v"] + HEADROOM - found["top_max"]
+    figures.update(headroom(text))
     return figures
+
+
+def headroom(text):
+    """The top plate's highest voltage over the run and its margin below the run's vdd + 0.3 V."""
+    found = spice.figures(text, ["top_max", "vdd_v"])
+    return {"top_max_v": found["top_max"], "top_headroom_v": found["vdd_v"] + HEADROOM - found["top_max"]}
 
 
 def gain(text, codes=TRANSFER, bits=BITS):
@@ -96,7 +101,7 @@ def gain(text, codes=TRANSFER, bits=BITS):
     ideal = found["vref_v"] * (2 ** bits - 1) / 2 ** bits
     if not ideal > 0:
         raise ModelError(f"vref_v: {found['vref_v']!r} V is not positive")
-    return {"gain_error_pct": (ideal - full) / ideal * 100, "lsb_mv": full / (2 ** bits - 1) * 1e3}
+    return {"gain_error_pct": (ideal - full) / ideal * 100, "lsb_mv": full / (2 ** bits - 1) * 1e3, **headroom(text)}
 
 
 def waveform(text, columns=3):

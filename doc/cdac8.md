@@ -2,7 +2,49 @@
 
 The 8-bit array is a binary-weighted charge-redistribution DAC on 3.3 V devices, with a reference of 3.0 V. Bit k owns 2^k MIM units, a termination unit completes the 256, and each bottom plate is driven by a CMOS switch between `vref` and `vss`. The top plate is reset through a transmission gate to `vrst`.
 
-The block and the three cells that it is built from each pass the kit's KLayout DRC, Magic's full DRC and Netgen LVS in `signoff run signoff/cdac8.toml`, and the layout checker (`python3 -m roltile.check designs/cdac8.toml build/gds/cdac8.gds`) confirms the array's matching from the GDS. The linearity, transfer and settling figures are not measured yet.
+The block and the three cells that it is built from each pass the kit's KLayout DRC, Magic's full DRC and Netgen LVS in `signoff run signoff/cdac8.toml`, which ends in `SIGNOFF PASS`, and every row of the specification is met on the extracted array at the five corners. The layout checker (`python3 -m roltile.check designs/cdac8.toml build/gds/cdac8.gds`) confirms the array's matching from the GDS, and the gradient gate (`make gradient`) holds the placement against a linear gradient.
+
+## Performance
+
+Figures from `signoff run signoff/cdac8.toml` on the extracted netlist (`parasitics = "c"`), with `vref` at 3.0 V and the top plate reset to 0 V with code 0. DNL and INL are the worst of 40 mismatch samples at each corner. The table is read from that run's `spec/values.csv` and the post scripts' logs under `build/signoff/cdac8/spec/`.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| DNL, worst of 40 (LSB) | 0.5 | 0.129 | 0.114 | 0.114 | 0.146 | 0.146 |
+| INL, endpoint, worst of 40 (LSB) | 0.5 | 0.085 | 0.075 | 0.074 | 0.096 | 0.094 |
+| Gain error (%) | 3 | 0.718 | 0.622 | 0.624 | 0.834 | 0.836 |
+| LSB (mV) | | 11.635 | 11.646 | 11.646 | 11.621 | 11.621 |
+| Settling to 0.5 LSB after an MSB step, rise / fall (ns) | 20 | 4.33 / 2.45 | 4.37 / 2.82 | 5.61 / 4.25 | 3.09 / 1.55 | 4.29 / 2.33 |
+| Top plate's least margin below `vdd` + 0.3 V, linearity run (V) | 0 | 0.597 | 0.298 | 0.295 | 0.895 | 0.894 |
+
+The DNL holds a systematic part of about −0.1 LSB at the step from code 63 to 64 (mean of the 40 tt samples −0.101 LSB). Bit 6 carries 86.57 fF of bottom-plate wiring to `top` against 88.83 fF on bits 0 to 5 together. The rest is mismatch, with a sigma of 0.0136 LSB at the MSB step over the 40 tt samples. The gain error comes from 55.8 fF of wiring from `top` to still nets and the reset gate's own capacitance, against 9.17 pF of array.
+
+## Benches
+
+Each bench is an ngspice deck written by `python3 benches/cdac8_deck.py`. It resets the top plate through the reset gate with code 0 and `vrst` at 0 V until 8 ns, then steps the bit inputs with 100 ps edges, and the post script `benches/cdac8_post.py` turns the run's log into figures.
+
+| Bench | Codes, each held | Figures |
+|---|---|---|
+| `linearity` | 0, 1, 2, 4, ..., 128, 255, 63, 64, 127, 128, 20 ns | `dnl_lsb`, `inl_lsb`, `dnl_63_64_lsb`, `dnl_127_128_lsb`, `loop_vs_transistor_lsb`, `top_headroom_v` |
+| `transfer` | 0, 255, 20 ns | `gain_error_pct`, `lsb_mv`, `top_headroom_v` |
+| `settling` | 0, 128, 0, 30 ns | `settle_ns` (with `settle_rise_ns` and `settle_fall_ns`), `top_headroom_v` |
+
+The top plate is read 0.1 ns before each next edge. The linearity bench takes each bit's weight as its one-hot step from code 0 and builds all 256 codes as sums of those weights (`roltile.model.transfer.loop`). Endpoint DNL and INL follow from those codes. The steps 63 to 64 and 127 to 128 are also measured at transistor level, each in the LSB of the measured end points, and `dnl_lsb` is the largest magnitude of the loop's DNL and those two steps. `dnl_63_64_lsb` and `dnl_127_128_lsb` are signed. `loop_vs_transistor_lsb` is the larger of the two steps' differences between loop and transistor level, at most 0.007 LSB over the 200 samples. Gain error is the shortfall of the step from 0 to 255 against `vref`·255/256. Settling is timed from the 50 % point of `d7` to the last time the top plate lies more than half an LSB from its value at the end of the step, with the LSB taken from the step itself, and `settle_ns` is the slower edge.
+
+Every array bench also prints the top plate's highest voltage over the run and its margin below `vdd` + 0.3 V, where the reset gate's PMOS drain diode would start to leak the top plate's charge. The project's rows `headroom_linearity` (every sample), `headroom_transfer` and `headroom_settling` require a margin of at least 0 at every corner. The least is 0.295 V, at `ss_hot`, where a glitch at the step from 255 to 63 reaches 3.005 V on a 3.0 V supply.
+
+A run of the linearity deck takes 1.6 s on average, and the whole sign-off run simulates 225 runs in 367 s of ngspice time (`python3 -m roltile.runtimes build/signoff/cdac8/spec`, which `make check` prints after each sign-off run). The figures were compared with hand calculations in the study "Second calculations of the 8-bit array's figures" (`python3 studies/second_calculations/run.py`, also in `make check`).
+
+## Gradient
+
+`python3 -m roltile.model.gradient` scales each extracted unit of the array by 1 + G·((x − x_c)·cos θ + (y − y_c)·sin θ) with G = 2 × 10⁻⁴ per um, at 12 angles from 0° to 165°, with each bit's wiring to `top` added unscaled. It reads the unit positions and bits from the GDS through the layout checker and the units and wiring from the netlist of `signoff extract`. The gate passes only when the library placement's worst DNL and INL are within 0.5 LSB and below those of the row-order baseline `cdac8_rows`, which the same generator draws and `signoff run` also checks in DRC, LVS and extraction.
+
+| Placement | Worst DNL (LSB) | Worst INL (LSB) |
+|---|---|---|
+| `cdac8`, common centroid | 0.101, at every angle | 0.067, at every angle |
+| `cdac8_rows`, row order | 1.354, at 90° | 0.677, at 90° |
+
+The figures are from `make gradient` in `make check`. The library's figures are the wiring's systematic part alone, because the point-symmetric placement cancels the gradient (study "Linear gradient on the 8-bit array").
 
 ## Ports
 
@@ -55,7 +97,7 @@ Bit k's switch is the MSB's with its output stage scaled by 2^(k−7), and one f
 
 The block is extracted with capacitance only (`parasitics = "c"`). Both settings were extracted and simulated once on an MSB step at `ss_hot` (study "Extraction of the 8-bit array", `python3 studies/extraction/run.py`). Wire resistance added 1.6 ns to the settling time, 7.16 ns against 5.60 ns, and made the transient 18 times slower, so `"c"` keeps the 40-sample rows within the CI budget while the settling limit of 20 ns keeps its margin.
 
-`signoff run signoff/cdac8.toml` gives `cdac8.wiring_fF` = 1417 fF, the wiring capacitance of every net of the block. Of this, 406.9 fF is on `top` (same study, from the `"c"` netlist of `signoff extract`). 351.0 fF of that couples `top` to the bottom-plate nets, 1.35 to 1.59 fF a unit, and adds to the bit weights. The remaining 55.9 fF loads `top` against fixed nodes, 50.9 fF of it to `vss`. The reset gate's off capacitance of 16.6 to 19.0 fF (row `reset_c_off`) comes on top of it, and the sum stays under the plan's 95 fF target for array wiring, track and reset gate. The gate's own cell wiring is counted in both figures.
+`signoff run signoff/cdac8.toml` gives `cdac8.wiring_fF` = 1449 fF, the wiring capacitance of every net of the block. Of this, 406.9 fF is on `top` (same study, from the `"c"` netlist of `signoff extract`). 351.0 fF of that couples `top` to the bottom-plate nets, 1.35 to 1.59 fF a unit, and adds to the bit weights. The remaining 55.9 fF loads `top` against fixed nodes, 50.9 fF of it to `vss`. The reset gate's off capacitance of 16.6 to 19.0 fF (row `reset_c_off`) comes on top of it, and the sum stays under the plan's 95 fF target for array wiring, track and reset gate. The gate's own cell wiring is counted in both figures.
 
 ## Layout checker
 
@@ -81,8 +123,10 @@ It exits 0 when every check holds, 1 when one fails and 2 when it cannot run. A 
 | bit-6 route opened | `tests/faults/bit6_open.patch` | `lvs` | caught |
 | top plate shorted to `b0` | `tests/faults/top_b0_short.patch` | `lvs` | caught |
 | one MIM spacing below the rule | `tests/faults/mim_spacing.patch` | `drc` | caught |
+| row-order placement | `tests/faults/row_order.patch` | gradient gate (`not below row order`) | caught |
+| row-order placement | `tests/faults/row_order.patch` | layout checker (`centroid  fail`) | caught |
 
-LVS merges the 128 parallel units of the MSB and compares 127 against 128 within its 1 % tolerance, so the layout checker gates the short MSB. The fault of row-order placement comes with the gradient gate.
+LVS merges the 128 parallel units of the MSB and compares 127 against 128 within its 1 % tolerance, so the layout checker gates the short MSB.
 
 ## Unit capacitor (`mim_unit`)
 
@@ -174,6 +218,6 @@ With the gate off, `benches/reset_cap.sp` measures the capacitance that the gate
 
 The excess of up to 4 fF is small against the top-plate limit of 232 fF, but it is not yet met. A transmission gate cannot hold both 15 fF and a shorter sampling time, because its speed near mid-rail and its capacitance both follow its width. A bootstrapped NMOS gate would, and it is left for the tile.
 
-## Not yet built
+## Not run
 
-The linearity, transfer and settling benches on the extracted array are not built, so the rows `dnl`, `inl`, `gain_error` and `settling` stand in `signoff/pending`, as do the gradient study and the row-order fault. No bench yet asserts that the top plate stays below `vdd` + 0.3 V, because no bench yet moves the bottom plates. Antenna rules are not run by `signoff`.
+The benches run at the five corners of the specification only. The crossed corners (ss and cold with cap low, ff and hot at 3.0 V with cap high) are not run yet and stand in `signoff/pending`. Antenna rules are not run by `signoff`. The settling figures come from the capacitance-only extraction, and wire resistance added 1.6 ns at `ss_hot` in the extraction study.

@@ -32,6 +32,6 @@ The same script reads the capacitors on `top` from the `"c"` netlist (run of `py
 | `rst_n`, `rst`, `vdd`, `vref` | 1.87 | |
 | All | 406.9 | |
 
-Most of the wiring (351.0 fF) lies between `top` and the bottom-plate nets, nearly in proportion to each bit's units, so it adds to each bit's weight and not to the gain error. As a second figure, the unit cell extracted alone gives 35.97 fF from `top` against 34.45 fF on its schematic at tt (the datasheet's unit table), 1.52 fF of strap and plate wiring, which agrees with 1.35 to 1.59 fF a unit here. Bit 0 carries 0.22 fF a unit more than bit 7, 0.6 % of a unit, so its weight stands 0.006 LSB high against the MSB's units.
+Most of the wiring (351.0 fF) lies between `top` and the bottom-plate nets, nearly in proportion to each bit's units, so it adds to each bit's weight and not to the gain error. As a second figure, the unit cell extracted alone gives 35.97 fF from `top` against 34.45 fF on its schematic at tt (the datasheet's unit table), 1.52 fF of strap and plate wiring, which agrees with 1.35 to 1.59 fF a unit here. Bit 0 carries 0.22 fF a unit more than bit 7, 0.6 % of a unit, so its weight stands 0.006 LSB high against the MSB's units. Summed over a bit, the spread matters more. Bit 6 carries 86.57 fF against 88.83 fF on bits 0 to 5 together, so the step from code 63 to 64 falls 2.26 fF short of a unit, about 0.1 LSB of DNL. The study "Linear gradient on the 8-bit array" finds 0.101 LSB there from the same netlist, and the linearity bench of `signoff run signoff/cdac8.toml` measures −0.07 to −0.13 LSB over its 40 tt samples.
 
 The wiring that loads the top plate against fixed nodes is 55.9 fF, 50.9 fF of it to `vss`. Which shapes make up that share was not broken down. Not run: the MSB step at any corner but `ss_hot`, the same breakdown at other corners, and the breakdown with `"rc"`.
