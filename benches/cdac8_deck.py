@@ -56,22 +56,22 @@ def reads(codes, hold=benches.HOLD):
     return lines + ["meas tran vdd_v find v(vdd) at=1n", "meas tran vref_v find v(vref) at=1n"]
 
 
-def linearity(bits):
-    codes = benches.LINEARITY
-    lines = head("linearity", f"then codes {', '.join(map(str, codes))}, each held {benches.HOLD:g} ns", bits, codes, benches.HOLD)
+def stepped(title, codes, bits):
+    """A deck that holds each code for the standard hold and reads the top plate at its end."""
+    what = f"then codes {', '.join(map(str, codes[:-1]))} and {codes[-1]}, each held {benches.HOLD:g} ns"
+    lines = head(title, what, bits, codes, benches.HOLD)
     lines += [".control", f"tran 0.1n {benches.stop(codes):g}n"]
     lines += reads(codes)
     lines += ["meas tran top_peak max v(top)", 'echo "top_max = $&top_peak"', "rusage", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def linearity(bits):
+    return stepped("linearity", benches.LINEARITY, bits)
 
 
 def transfer(bits):
-    codes = benches.TRANSFER
-    lines = head("transfer", f"then codes {codes[0]} and {codes[1]}, each held {benches.HOLD:g} ns", bits, codes, benches.HOLD)
-    lines += [".control", f"tran 0.1n {benches.stop(codes):g}n"]
-    lines += reads(codes)
-    lines += ["meas tran top_peak max v(top)", 'echo "top_max = $&top_peak"', "rusage", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return stepped("transfer", benches.TRANSFER, bits)
 
 
 def settling(bits):

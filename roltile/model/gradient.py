@@ -9,7 +9,7 @@ from numbers import Real
 from pathlib import Path
 
 from roltile import kit, tech
-from roltile.check import CheckError, Extraction, find, read_expect, read_layout
+from roltile.check import CheckError, trace
 from roltile.check.array import DUMMY, TERMINATION
 from roltile.design import DesignError
 from roltile.kit import KitError
@@ -336,12 +336,8 @@ def _counted(counter):
 
 def load(design_path, gds_path, netlist_path):
     """One placement's units, centre, wiring couplings and top-plate parasitic."""
-    expect = read_expect(design_path)
-    layout, top = read_layout(gds_path)
-    extraction = Extraction(layout, top)
-    if extraction.label_count() == 0:
-        raise CheckError(f"{gds_path}: no labels on any metal label or pin layer, so no net can be named")
-    array = find(extraction, expect)
+    top, _, array = trace(design_path, gds_path)
+    expect = array.expect
     netlist = read_netlist(netlist_path)
 
     owners = expect.bit_names() + [TERMINATION, DUMMY]
