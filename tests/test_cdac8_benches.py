@@ -364,3 +364,94 @@ def test_the_settling_post_script_prints_its_edges_and_headroom(tmp_path):
     found = spice.figures(result.stdout, ["settle_ns", "settle_rise_ns", "settle_fall_ns", "top_headroom_v", "run_s"])
     assert found["settle_ns"] == pytest.approx(math.log(256), abs=0.02)
     assert found["top_headroom_v"] == pytest.approx(2.08)
+
+
+def test_a_coarse_waveform_fails():
+    # every fourth point of a 16.7 ps grid leaves 67 ps steps
+    lines = waveform(1e-9, 0.5e-9).splitlines()
+    with pytest.raises(ModelError, match="ps"):
+        benches.settling("\n".join(lines[::4]), VDD)
+
+
+def test_the_settling_deck_caps_its_step():
+    text = (ROOT / "benches" / "settling.sp").read_text()
+    assert "tran 10p 100n 0 20p" in text
+    assert benches.SETTLE_STEP >= 20e-12 * 2
+
+
+def test_the_loop_steps_are_read_at_their_own_transition():
+    # bit 5 heavier by 0.3 LSB: 63 to 64 drops by it, 64 to 65 is ideal
+    weights = ideal_weights()
+    weights[5] += 0.3 * LSB
+    found = benches.linearity(log(linear_run(weights)))
+    lsb = 255.3 / 255
+    assert found["loop_dnl_63_64_lsb"] == pytest.approx((64 - 63.3) / lsb - 1, abs=1e-6)
+    assert found["dnl_63_64_lsb"] == pytest.approx((64 - 63.3) / lsb - 1, abs=1e-6)
+    assert found["loop_vs_transistor_lsb"] == pytest.approx(0, abs=1e-6)
+
+
+def test_a_negative_worst_inl_reads_as_a_magnitude():
+    # bit 7 lighter by 0.4 LSB: codes below 128 stand high against the endpoint line, those above it low
+    weights = ideal_weights()
+    weights[7] -= 0.4 * LSB
+    found = benches.linearity(log(linear_run(weights)))
+    # INL at 128: 127.6·255/254.6 − 128 = −0.19921 and at 127: 127·255/254.6 − 127 = +0.19953
+    assert found["inl_lsb"] == pytest.approx(0.19953, abs=1e-5)
+    weights = ideal_weights()
+    weights[0] -= 0.4 * LSB
+    found = benches.linearity(log(linear_run(weights)))
+    # bit 0 light: odd codes sit 0.4 LSB low, the worst at code 1, 0.6·255/254.6 − 1 = −0.39906
+    assert found["inl_lsb"] == pytest.approx(0.39906, abs=1e-5)
+
+
+def ramp_waveform(d7_ramp_ns, rise_tau=1e-9, points=20000):
+    """A top plate that starts at the 50 % point of a slow d7 edge."""
+    rows = []
+    for index in range(points + 1):
+        t = 100e-9 * index / points
+        ramp = d7_ramp_ns * 1e-9
+        d7 = VDD * min(max((t - 40e-9) / ramp, 0), 1) - VDD * min(max((t - 70e-9) / ramp, 0), 1)
+        start_up, start_down = 40e-9 + ramp / 2, 70e-9 + ramp / 2
+        if t < start_up:
+            top = 0.0
+        elif t < start_down:
+            top = 1.5 * (1 - math.exp(-(t - start_up) / rise_tau))
+        else:
+            top = 1.5 * (1 - math.exp(-(start_down - start_up) / rise_tau)) * math.exp(-(t - start_down) / rise_tau)
+        rows.append(f"{t:.9e} {top:.12e} {d7:.6e}")
+    return "\n".join(rows) + "\n"
+
+
+def test_the_edge_is_the_50_percent_point_of_d7():
+    # with a 4 ns ramp, a 45 % point would sit 0.2 ns early and a 55 % point 0.2 ns late
+    found = benches.settling(ramp_waveform(4.0), VDD)
+    assert found["settle_rise_ns"] == pytest.approx(math.log(256), abs=0.01)
+
+
+def test_a_d7_edge_the_wrong_way_fails():
+    # d7 falls at 40 ns and rises at 70 ns, the reverse of the deck
+    rows = []
+    for line in waveform(1e-9, 0.5e-9).splitlines():
+        t, top, d7 = line.split()
+        rows.append(f"{t} {top} {VDD - float(d7) if float(t) >= 40e-9 else 0.0}")
+    with pytest.raises(ModelError, match="d7"):
+        benches.settling("\n".join(rows), VDD)
+
+
+def test_the_last_exit_is_interpolated_between_points():
+    # on a 20 ps grid the rise decays in a straight line from 1.48 V to 1.28 V over 10.01 ns after the
+    # 50 % point of d7 at 40.05 ns; the band is 1.28/256 = 5 mV, so the last exit is 9.75975 ns later,
+    # between two points
+    rows = ["0 0 0"]
+    for index in range(3006):
+        t = 39.9e-9 + index * 20e-12
+        d7 = 3.3 * (min(max((t - 40e-9) / 0.1e-9, 0), 1) - min(max((t - 70e-9) / 0.1e-9, 0), 1))
+        if t < 40.05e-9:
+            top = 0.0
+        elif t < 70.05e-9:
+            top = 1.28 + 0.2 * max(1 - (t - 40.05e-9) / 10.01e-9, 0)
+        else:
+            top = 1.28 * max(1 - (t - 70.05e-9) / 0.5e-9, 0)
+        rows.append(f"{t:.9e} {top:.12e} {d7:.6e}")
+    found = benches.settling("\n".join(rows), VDD)
+    assert found["settle_rise_ns"] == pytest.approx(10.01 * 0.975, abs=1e-6)

@@ -415,3 +415,9 @@ def test_study_without_its_inputs_fails(root, tmp_path):
     result = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=120)
     assert result.returncode == 2
     assert result.stderr.startswith("error:")
+
+
+def test_two_subcircuits_fail(tmp_path, netlist_text):
+    text = netlist_text + ".subckt spare a b\n.ends spare\n"
+    with pytest.raises(GradientError, match="2 subcircuits"):
+        gradient.read_netlist(write(tmp_path, text))

@@ -41,8 +41,10 @@ def parsed(**keywords):
     return study.netlist(netlist_text(**keywords))
 
 
-def ideal_gain(parasitic):
-    return parasitic / (256 * UNIT + parasitic) * 100
+def ideal_gain(parasitic, bit_wiring=0.0):
+    # full scale vref·(255 C_u + wiring)/(256 C_u + wiring + C_par) against vref·255/256
+    bits = 255 * UNIT + bit_wiring
+    return (1 - bits / (bits + UNIT + parasitic) * 256 / 255) * 100
 
 
 # gain error
@@ -62,7 +64,7 @@ def test_gain_counts_bottom_plate_wiring_in_the_total_and_names_moving_nets(caps
     assert termination == pytest.approx(UNIT)
     assert still == pytest.approx(40e-15)
     assert moving == {"d7": pytest.approx(2e-15)}
-    figures = {("reset_c_off", "tt"): 10.0, ("gain_error", "tt"): 50e-15 / (256 * UNIT + 100e-15 + 50e-15) * 100}
+    figures = {("reset_c_off", "tt"): 10.0, ("gain_error", "tt"): ideal_gain(50e-15, 100e-15)}
     assert study.gain(devices, wiring, figures)
     assert "moving net d7 couples 2.000 fF" in capsys.readouterr().out
 
@@ -192,3 +194,42 @@ def test_loop_agreement_just_inside_and_past(tmp_path, apart, agrees):
                "loop_dnl_127_128_lsb": -0.05, "dnl_127_128_lsb": -0.05}
     run = linearity_run(tmp_path, [-0.05], figures)
     assert study.loop(run) is agrees
+
+
+def test_gain_takes_the_bits_own_share_of_the_total():
+    # 5 pF of bottom-plate wiring moves the exact figure 0.14 points from C_par/(C_total + C_par)
+    devices, wiring = parsed(wiring={"vss": 50e-15, "b7": 5e-12})
+    plain = 70e-15 / (256 * UNIT + 5e-12 + 70e-15) * 100
+    exact = ideal_gain(70e-15, 5e-12)
+    assert abs(plain - exact) > 0.12
+    assert study.gain(devices, wiring, {("reset_c_off", "tt"): 20.0, ("gain_error", "tt"): exact + 0.05})
+    assert not study.gain(devices, wiring, {("reset_c_off", "tt"): 20.0, ("gain_error", "tt"): plain + 0.05})
+
+
+def test_settling_takes_the_corner_s_capacitance_and_the_msb_s_wiring(tmp_path):
+    devices, wiring = parsed(wiring={"vss": 50e-15, "b7": 1e-12})
+    figures = settling_figures()
+
+    def hand(resistance, process, passives):
+        unit = kit.mim_capacitance(4, 4, process, passives)
+        msb, rest = 128 * unit + 1e-12, 128 * unit + 70e-15
+        return math.log(256) * resistance * msb * rest / (msb + rest) * 1e9
+
+    # at 1.55 of the right figure; tt capacitance at ss_hot or the msb without its wiring would pass 1.6
+    rise = {"tt": 1.2 * hand(200, "tt", "nom"), "ss_hot": 1.55 * hand(300, "ss", "high")}
+    fall = {"tt": 1.2 * hand(150, "tt", "nom"), "ss_hot": 1.2 * hand(250, "ss", "high")}
+    assert study.settling(devices, wiring, figures, TABLE, settling_run(tmp_path, rise, fall))
+    assert 1.55 * hand(300, "ss", "high") / hand(300, "tt", "nom") > 1.6
+
+
+def test_mismatch_in_the_array_s_own_lsb(tmp_path):
+    # 1 pF of bottom-plate wiring widens the LSB by 3.92 fF a unit, so the prediction shrinks by 10 %
+    devices, wiring = parsed(wiring={"vss": 50e-15, "b3": 1e-12})
+    plain = kit.mim_sigma(4, 4) * math.sqrt(255)
+    scaled = plain * UNIT / (UNIT + 1e-12 / 255)
+    # a sample sigma at which the scaled prediction lies inside (1.25 x) and the plain one outside (1.39 x)
+    assert study.mismatch(devices, wiring, linearity_run(tmp_path / "scaled", spread(scaled / 1.25)))
+    assert plain / (scaled / 1.25) > 1.284
+    # and one at which only the plain prediction lies inside
+    assert not study.mismatch(devices, wiring, linearity_run(tmp_path / "plain", spread(plain / 0.83)))
+    assert scaled / (plain / 0.83) < 0.819

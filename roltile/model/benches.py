@@ -19,6 +19,8 @@ LINEARITY = (0, 1, 2, 4, 8, 16, 32, 64, 128, 255, 63, 64, 127, 128)
 TRANSFER = (0, 255)
 SETTLING = (0, 128, 0)
 SETTLE_HOLD = 30.0
+# the settling deck caps its step at 20 ps; a coarser waveform would place the last exit late or early
+SETTLE_STEP = 50e-12
 PAIRS = ((63, 64), (127, 128))
 
 
@@ -165,6 +167,10 @@ def settling(text, vdd, codes=SETTLING, bits=BITS, hold=SETTLE_HOLD):
     """
     rows = waveform(text)
     steps = schedule(codes, hold)
+    for earlier, later in zip(rows, rows[1:]):
+        if later[0] - earlier[0] > SETTLE_STEP * (1 + 1e-9) and later[0] > steps[1][1] * 1e-9 - EDGE * 1e-9:
+            raise ModelError(f"the waveform steps {(later[0] - earlier[0]) * 1e12:.0f} ps at {earlier[0] * 1e9:.3f} ns, "
+                             f"more than {SETTLE_STEP * 1e12:.0f} ps")
     levels = [value_at(rows, 1, read * 1e-9) for _, _, read in steps]
     msb = 2 ** (bits - 1)
     for (code, _, _), (other, _, _) in zip(steps, steps[1:]):

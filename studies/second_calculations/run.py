@@ -128,9 +128,14 @@ def post(folder, names):
 def gain(devices, wiring, figures):
     weights, termination, still, moving = array(devices, wiring, "tt", "nom")
     reset = figure(figures, "reset_c_off", "tt") * 1e-15
-    total = sum(weights.values()) + termination
+    bits = sum(weights.values())
+    total = bits + termination
     parasitic = still + reset
-    predicted = parasitic / (total + parasitic) * 100
+    # full scale is vref·bits/(total + C_par); against vref·255/256 this is C_par/(C_total + C_par) only
+    # while the bits hold exactly 255/256 of C_total, which the bottom-plate wiring breaks
+    codes = 2 ** (max(weights) + 1)
+    predicted = (1 - bits / (total + parasitic) * codes / (codes - 1)) * 100
+    plain = parasitic / (total + parasitic) * 100
     simulated = figure(figures, "gain_error", "tt")
     print(f"gain error at tt: C_total {total * 1e12:.4f} pF (bits with their bottom-plate wiring, and the termination),")
     print(f"  C_par {parasitic * 1e15:.2f} fF = wiring to still nets {still * 1e15:.2f} fF + reset gate off {reset * 1e15:.2f} fF")
@@ -140,7 +145,8 @@ def gain(devices, wiring, figures):
     else:
         print("  no d line or pre-driver node couples to top in the extraction")
     ok = abs(predicted - simulated) <= GAIN_POINTS
-    print(f"  C_par/(C_total + C_par) = {predicted:.3f} %, transfer bench {simulated:.3f} %, "
+    print(f"  C_par/(C_total + C_par) = {plain:.3f} %; with the bits' own share of C_total, {predicted:.3f} %")
+    print(f"  hand calculation {predicted:.3f} %, transfer bench {simulated:.3f} %, "
           f"apart {abs(predicted - simulated):.3f} points (at most {GAIN_POINTS}): {'agrees' if ok else 'DISAGREES'}")
     return ok
 
@@ -225,4 +231,5 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (ModelError, spice.SpiceError, kit.KitError, OSError, KeyError, ValueError) as error:
-        sys.exit(f"error: {error}")
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(2)

@@ -15,9 +15,9 @@ Figures from `signoff run signoff/cdac8.toml` on the extracted netlist (`parasit
 | Gain error (%) | 3 | 0.718 | 0.622 | 0.624 | 0.834 | 0.836 |
 | LSB (mV) | | 11.635 | 11.646 | 11.646 | 11.621 | 11.621 |
 | Settling to 0.5 LSB after an MSB step, rise / fall (ns) | 20 | 4.33 / 2.45 | 4.37 / 2.82 | 5.61 / 4.25 | 3.09 / 1.55 | 4.29 / 2.33 |
-| Top plate's least margin below `vdd` + 0.3 V, linearity run (V) | 0 | 0.597 | 0.298 | 0.295 | 0.895 | 0.894 |
+| Top plate's least margin below `vdd` + 0.3 V, linearity run (V) | 0 | 0.596 | 0.298 | 0.295 | 0.895 | 0.894 |
 
-The DNL holds a systematic part of about −0.1 LSB at the step from code 63 to 64 (mean of the 40 tt samples −0.101 LSB). Bit 6 carries 86.57 fF of bottom-plate wiring to `top` against 88.83 fF on bits 0 to 5 together. The rest is mismatch, with a sigma of 0.0136 LSB at the MSB step over the 40 tt samples. The gain error comes from 55.8 fF of wiring from `top` to still nets and the reset gate's own capacitance, against 9.17 pF of array.
+The DNL holds a systematic part of about −0.1 LSB at the step from code 63 to 64 (mean of the 40 tt samples −0.101 LSB). Bit 6 carries 86.57 fF of bottom-plate wiring to `top` against 88.83 fF on bits 0 to 5 together. The rest is mismatch, with a sigma of 0.0136 LSB at the MSB step over the 40 tt samples. The gain error comes from 55.8 fF of wiring from `top` to still nets and the reset gate's own capacitance, against 9.17 pF of array. It is signed, and a full scale longer than `vref`·255/256 would read negative, which `signoff` fails against the row's lone maximum.
 
 ## Benches
 
@@ -33,7 +33,7 @@ The top plate is read 0.1 ns before each next edge. The linearity bench takes ea
 
 Every array bench also prints the top plate's highest voltage over the run and its margin below `vdd` + 0.3 V, where the reset gate's PMOS drain diode would start to leak the top plate's charge. The project's rows `headroom_linearity` (every sample), `headroom_transfer` and `headroom_settling` require a margin of at least 0 at every corner. The least is 0.295 V, at `ss_hot`, where a glitch at the step from 255 to 63 reaches 3.005 V on a 3.0 V supply.
 
-A run of the linearity deck takes 1.6 s on average, and the whole sign-off run simulates 225 runs in 367 s of ngspice time (`python3 -m roltile.runtimes build/signoff/cdac8/spec`, which `make check` prints after each sign-off run). The figures were compared with hand calculations in the study "Second calculations of the 8-bit array's figures" (`python3 studies/second_calculations/run.py`, also in `make check`).
+A run of the linearity deck takes 1.55 s on average, and the whole sign-off run simulates 225 runs in 366.5 s of ngspice time (`python3 -m roltile.runtimes build/signoff/cdac8/spec`, which `make check` prints after each sign-off run). The figures were compared with hand calculations in the study "Second calculations of the 8-bit array's figures" (`python3 studies/second_calculations/run.py`, also in `make check`).
 
 ## Gradient
 

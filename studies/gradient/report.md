@@ -79,7 +79,7 @@ The library figures are the same at every angle to 3 decimals, because point sym
 
 The numpy sketch of the model in roltile architecture (section Studies) uses ideal units and gives 1.18 LSB of DNL and 0.59 LSB of INL for row order on the 17 x 17 core at 6.2 um pitch, and 0.000 LSB of both for a point-symmetric placement. With the wiring set to zero, the extracted arrays give 1.180 and 0.590 LSB for row order at 90° and 0.000 LSB for the library, so the GDS positions and the model agree with the sketch.
 
-The extracted wiring accounts for the whole difference. The wiring adds 1.38 fF to every LSB on average, so the gradient's share of the row-order figure falls to 1.135 LSB (1.180 × 34.45 / 35.83). In row order the MSB carries 172.73 fF of wiring against 179.18 fF on the seven lower bits, and that 6.45 fF deficit adds about 0.22 LSB at the 127 to 128 transition, for 1.354 LSB in all. In the library placement, bit 6 carries 86.57 fF against 88.83 fF on bits 0 to 5, so the step from code 63 to 64 is 2.26 fF short of a unit while the LSB holds 1.38 fF of wiring. That gives the library's 0.101 LSB of DNL at every angle. The sketch has no wiring, so it cannot show this term.
+The extracted wiring accounts for the whole difference. The wiring adds 1.38 fF to every LSB on average, so the gradient's share of the row-order figure falls to 1.135 LSB (1.180 × 34.45 / 35.83). In row order the MSB carries 172.73 fF of wiring against 179.18 fF on the seven lower bits, so the step from 127 to 128 is 6.45 fF short of a unit while the LSB holds 1.38 fF of wiring. That adds (6.45 + 1.38)/35.83 = 0.22 LSB at the 127 to 128 transition, for 1.354 LSB in all. In the library placement, bit 6 carries 86.57 fF against 88.83 fF on bits 0 to 5, so the step from code 63 to 64 is 2.26 fF short of a unit while the LSB holds 1.38 fF of wiring. That gives the library's 0.101 LSB of DNL at every angle. The sketch has no wiring, so it cannot show this term.
 
 ## Gate
 

@@ -16,10 +16,11 @@ Every capacitor of the extracted netlist on `top` is sorted by its far net. Capa
 | Wiring to still nets | 55.84 fF |
 | Reset gate off, `top` at 0 V, tt | 17.06 fF |
 | C_par/(C_total + C_par) | 0.789 % |
+| Hand calculation, 1 − (bits/(C_total + C_par))·256/255 | 0.774 % |
 | `gain_error_pct` at tt, transfer bench | 0.718 % |
-| Apart | 0.071 percentage point (bound 0.1) |
+| Apart | 0.056 percentage point (bound 0.1) |
 
-The hand figure is the higher because the reset gate's capacitance is taken at 0 V, where it is largest, and because part of the gate's wiring to `vrst` is counted in both terms.
+C_par/(C_total + C_par) holds only while the bits make exactly 255/256 of C_total. The bottom-plate wiring adds to the bits and not to the termination, so the hand calculation takes full scale as `vref` times the bits over C_total + C_par, against `vref`·255/256, which gives 0.015 point less. The rest of the difference comes from the reset gate's capacitance, which is taken at 0 V where it is largest, and from the part of the gate's wiring to `vrst` that is counted in both terms.
 
 ## Settling
 
