@@ -28,7 +28,7 @@ check: gds
 	$(MAKE) --no-print-directory gradient
 	$(PYTHON) studies/reference_bench/run.py mismatch --samples 40
 	$(MAKE) --no-print-directory signoff
-	$(PYTHON) studies/second_calculations/run.py
+	$(PYTHON) studies/second_calculations/run.py --netlist build/extracted/cdac8.spice
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

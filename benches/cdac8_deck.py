@@ -1,11 +1,10 @@
-import argparse
 import sys
 from pathlib import Path
 
 root = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(root))
 
-from roltile import design  # noqa: E402
+from roltile import design, spice  # noqa: E402
 from roltile.model import benches  # noqa: E402
 
 DESIGN = root / "designs" / "cdac8.toml"
@@ -84,32 +83,19 @@ def settling(bits):
     return "\n".join(lines) + "\n"
 
 
+def design_bits():
+    bits = design.cdac8(DESIGN)["bits"]
+    if bits != benches.BITS:
+        raise design.DesignError(f"the benches are written for {benches.BITS} bits, the design has {bits}")
+    return bits
+
+
 DECKS = {"linearity": linearity, "transfer": transfer, "settling": settling}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 benches/cdac8_deck.py")
-    parser.add_argument("--check", action="store_true", help="compare with the committed decks and write nothing")
-    args = parser.parse_args(argv)
-    try:
-        bits = design.cdac8(DESIGN)["bits"]
-    except design.DesignError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    if bits != benches.BITS:
-        print(f"error: the benches are written for {benches.BITS} bits, the design has {bits}", file=sys.stderr)
-        return 1
-    status = 0
-    for name, writer in DECKS.items():
-        path = FOLDER / f"{name}.sp"
-        text = writer(bits)
-        if args.check:
-            if not path.is_file() or path.read_text() != text:
-                print(f"error: {path.name} differs from what python3 benches/cdac8_deck.py gives", file=sys.stderr)
-                status = 1
-        else:
-            path.write_text(text)
-    return status
+    decks = {FOLDER / f"{name}.sp": (lambda writer=writer: writer(design_bits())) for name, writer in DECKS.items()}
+    return spice.generators(argv, "python3 benches/cdac8_deck.py", decks)
 
 
 if __name__ == "__main__":

@@ -33,7 +33,7 @@ First review
      - high
      - The models are loaded file by file (0.3 s), every bench is kept short, and CI prints the time of every sign-off run.
      - ``.ci/run`` prints the wall time of each sign-off run and of the whole run, and ``make check`` prints the seconds of every bench run after each sign-off run (``python3 -m roltile.runtimes build/signoff/cdac8/spec``).
-     - yes: the sign-off run of ``signoff/cdac8.toml`` simulates 225 runs in 366.5 s of ngspice time, the 200 linearity runs at 1.55 s each on average
+     - yes: one sign-off run of ``signoff/cdac8.toml`` on the development machine took 366.5 s of ngspice time for its 225 runs, the 200 linearity runs 1.55 s each on average
    * - 4
      - A ``via2`` under the MIM's 0.14 um ``met3`` margin breaks Magic's capm.8, which the KLayout deck lacks, so every unit would fail sign-off.
      - high

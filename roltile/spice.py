@@ -56,19 +56,25 @@ def run(deck, folder, name="run"):
 
 def generator(argv, prog, path, deck):
     """Command line of a deck generator: writes the deck, or with --check compares it and writes nothing."""
-    path = Path(path)
+    return generators(argv, prog, {path: deck})
+
+
+def generators(argv, prog, decks):
+    """The same for several decks, given as {path: function that returns the deck's text}."""
     parser = argparse.ArgumentParser(prog=prog)
-    parser.add_argument("--check", action="store_true", help=f"compare with {path.name} and write nothing")
+    parser.add_argument("--check", action="store_true", help="compare with the committed decks and write nothing")
     args = parser.parse_args(argv)
     try:
-        text = deck()
+        texts = {Path(path): deck() for path, deck in decks.items()}
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    if args.check:
-        if not path.is_file() or path.read_text() != text:
-            print(f"error: {path.name} differs from what {prog} gives", file=sys.stderr)
-            return 1
-        return 0
-    path.write_text(text)
-    return 0
+    status = 0
+    for path, text in texts.items():
+        if args.check:
+            if not path.is_file() or path.read_text() != text:
+                print(f"error: {path.name} differs from what {prog} gives", file=sys.stderr)
+                status = 1
+        else:
+            path.write_text(text)
+    return status

@@ -455,3 +455,39 @@ def test_the_last_exit_is_interpolated_between_points():
         rows.append(f"{t:.9e} {top:.12e} {d7:.6e}")
     found = benches.settling("\n".join(rows), VDD)
     assert found["settle_rise_ns"] == pytest.approx(10.01 * 0.975, abs=1e-6)
+
+
+def copied_decks(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "designs").mkdir()
+    (tmp_path / "benches" / "cdac8_deck.py").write_text(DECKS.read_text())
+    (tmp_path / "designs" / "cdac8.toml").write_text((ROOT / "designs" / "cdac8.toml").read_text())
+    for name in ("linearity", "transfer", "settling"):
+        (tmp_path / "benches" / f"{name}.sp").write_text((ROOT / "benches" / f"{name}.sp").read_text())
+    return tmp_path / "benches"
+
+
+def run_decks(folder, *args):
+    return subprocess.run([sys.executable, str(folder / "cdac8_deck.py"), *args], capture_output=True, text=True,
+                          env={**os.environ, "PYTHONPATH": str(ROOT)})
+
+
+def test_a_changed_or_missing_cdac8_deck_fails(tmp_path):
+    folder = copied_decks(tmp_path)
+    assert run_decks(folder, "--check").returncode == 0
+    text = (folder / "settling.sp").read_text()
+    (folder / "settling.sp").write_text(text.replace("0 20p", "0 2n"))
+    result = run_decks(folder, "--check")
+    assert result.returncode == 1 and "settling.sp differs" in result.stderr
+    (folder / "transfer.sp").unlink()
+    assert "transfer.sp differs" in run_decks(folder, "--check").stderr
+    assert run_decks(folder).returncode == 0
+    assert run_decks(folder, "--check").returncode == 0
+
+
+def test_decks_for_another_bit_count_fail(tmp_path):
+    folder = copied_decks(tmp_path)
+    table = tmp_path / "designs" / "cdac8.toml"
+    table.write_text(table.read_text().replace("bits = 8", "bits = 6", 1))
+    result = run_decks(folder, "--check")
+    assert result.returncode == 1 and "written for 8 bits" in result.stderr

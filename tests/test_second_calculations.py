@@ -1,10 +1,13 @@
 import importlib.util
 import math
+import tempfile
+from pathlib import Path
 
 import pytest
 
 from conftest import ROOT
 from roltile import kit
+from roltile.model import gradient
 from roltile.model.transfer import ModelError
 
 SCRIPT = ROOT / "studies" / "second_calculations" / "run.py"
@@ -37,8 +40,16 @@ def netlist_text(wiring=None, extra=""):
     return "\n".join(lines) + "\n" + extra + ".ends cdac8\n"
 
 
+def read(text):
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "cdac8.spice"
+        path.write_text(text)
+        extracted = gradient.read_netlist(path)
+    return extracted.devices, extracted.couplings
+
+
 def parsed(**keywords):
-    return study.netlist(netlist_text(**keywords))
+    return read(netlist_text(**keywords))
 
 
 def ideal_gain(parasitic, bit_wiring=0.0):
@@ -84,7 +95,7 @@ def test_a_garbled_netlist_line_fails(extra):
 
 def test_a_netlist_without_mim_devices_fails():
     with pytest.raises(ModelError):
-        study.netlist("Cw1 top vss 1e-15\n")
+        read("Cw1 top vss 1e-15\n")
 
 
 def test_a_missing_figure_fails():

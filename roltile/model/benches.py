@@ -192,7 +192,7 @@ def settling(text, vdd, codes=SETTLING, bits=BITS, hold=SETTLE_HOLD):
 
 
 def elapsed(text):
-    """ngspice's own wall time of a run, from 'rusage time'."""
+    """ngspice's own wall time of a run, from the 'Total elapsed time' line that rusage prints."""
     for line in text.splitlines():
         if line.startswith("Total elapsed time (seconds) ="):
             try:

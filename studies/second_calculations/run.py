@@ -11,13 +11,12 @@ root = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(root))
 
 from roltile import kit, spice  # noqa: E402
-from roltile.model import sampling  # noqa: E402
+from roltile.model import gradient, sampling  # noqa: E402
 from roltile.model.transfer import ModelError  # noqa: E402
 
 CONFIG = "signoff/cdac8.toml"
 RUN = root / "build/signoff/cdac8"
 NETLIST = root / "build/extracted/cdac8.spice"
-MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 # nets that hold still from the end of the reset to the end of a conversion
 STILL = {"vss", "vdd", "vref", "vrst", "rst", "rst_n"}
@@ -28,44 +27,6 @@ GAIN_POINTS = 0.1
 SETTLE_RATIO = (1.0, 1.6)
 LOOP_LSB = 0.01
 SAMPLES = 40
-
-
-def value(text):
-    try:
-        number = float(text)
-    except ValueError:
-        raise ModelError(f"{text!r} is not a number") from None
-    if not math.isfinite(number) or number < 0:
-        raise ModelError(f"{text!r} is not a finite capacitance")
-    return number
-
-
-def netlist(text):
-    """MIM devices as {(top, bottom): [(w, l)]} and wiring capacitance on top as {net: F}."""
-    devices, wiring = {}, {}
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].startswith("X") and MIM in fields:
-            at = fields.index(MIM)
-            if at != 3:
-                raise ModelError(f"line {number}: a MIM device without two plates")
-            sizes = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
-            try:
-                devices.setdefault((fields[1], fields[2]), []).append((value(sizes["w"]), value(sizes["l"])))
-            except KeyError as error:
-                raise ModelError(f"line {number}: a MIM device without {error}") from None
-        elif fields[0].startswith("C"):
-            if len(fields) != 4:
-                raise ModelError(f"line {number}: {line!r} is not a two-terminal capacitor")
-            first, second = fields[1:3]
-            if "top" in (first, second) and first != second:
-                other = second if first == "top" else first
-                wiring[other] = wiring.get(other, 0.0) + value(fields[3])
-    if not devices:
-        raise ModelError("no MIM device in the netlist")
-    return devices, wiring
 
 
 @functools.cache
@@ -218,7 +179,8 @@ def main(argv=None):
         if result.returncode != 0:
             raise ModelError(f"signoff extract failed: {result.stdout}{result.stderr}")
         args.netlist = NETLIST
-    devices, wiring = netlist(args.netlist.read_text())
+    extracted = gradient.read_netlist(args.netlist)
+    devices, wiring = extracted.devices, extracted.couplings
     figures = rows(args.run / "spec/values.csv")
     table = kit.corners(root / "signoff/cdac8.limits.toml")
     results = [gain(devices, wiring, figures), settling(devices, wiring, figures, table, args.run),

@@ -29,11 +29,11 @@ Each bench is an ngspice deck written by `python3 benches/cdac8_deck.py`. It res
 | `transfer` | 0, 255, 20 ns | `gain_error_pct`, `lsb_mv`, `top_headroom_v` |
 | `settling` | 0, 128, 0, 30 ns | `settle_ns` (with `settle_rise_ns` and `settle_fall_ns`), `top_headroom_v` |
 
-The top plate is read 0.1 ns before each next edge. The linearity bench takes each bit's weight as its one-hot step from code 0 and builds all 256 codes as sums of those weights (`roltile.model.transfer.loop`). Endpoint DNL and INL follow from those codes. The steps 63 to 64 and 127 to 128 are also measured at transistor level, each in the LSB of the measured end points, and `dnl_lsb` is the largest magnitude of the loop's DNL and those two steps. `dnl_63_64_lsb` and `dnl_127_128_lsb` are signed. `loop_vs_transistor_lsb` is the larger of the two steps' differences between loop and transistor level, at most 0.007 LSB over the 200 samples. Gain error is the shortfall of the step from 0 to 255 against `vref`·255/256. Settling is timed from the 50 % point of `d7` to the last time the top plate lies more than half an LSB from its value at the end of the step, with the LSB taken from the step itself, and `settle_ns` is the slower edge.
+The top plate is read 0.1 ns before each next edge. The linearity bench takes each bit's weight as its one-hot step from code 0 and builds all 256 codes as sums of those weights (`roltile.model.transfer.loop`). Endpoint DNL and INL follow from those codes. The steps 63 to 64 and 127 to 128 are also measured at transistor level, each in the LSB of the measured end points, and `dnl_lsb` is the largest magnitude of the loop's DNL and those two steps. `dnl_63_64_lsb` and `dnl_127_128_lsb` are signed. `loop_vs_transistor_lsb` is the larger of the two steps' differences between loop and transistor level, at most 0.007 LSB over the 200 samples of `signoff run signoff/cdac8.toml`. Gain error is the shortfall of the step from 0 to 255 against `vref`·255/256. Settling is timed from the 50 % point of `d7` to the last time the top plate lies more than half an LSB from its value at the end of the step, with the LSB taken from the step itself, and `settle_ns` is the slower edge.
 
 Every array bench also prints the top plate's highest voltage over the run and its margin below `vdd` + 0.3 V, where the reset gate's PMOS drain diode would start to leak the top plate's charge. The project's rows `headroom_linearity` (every sample), `headroom_transfer` and `headroom_settling` require a margin of at least 0 at every corner. The least is 0.295 V, at `ss_hot`, where a glitch at the step from 255 to 63 reaches 3.005 V on a 3.0 V supply.
 
-A run of the linearity deck takes 1.55 s on average, and the whole sign-off run simulates 225 runs in 366.5 s of ngspice time (`python3 -m roltile.runtimes build/signoff/cdac8/spec`, which `make check` prints after each sign-off run). The figures were compared with hand calculations in the study "Second calculations of the 8-bit array's figures" (`python3 studies/second_calculations/run.py`, also in `make check`).
+In one sign-off run on the development machine, a run of the linearity deck took 1.55 s on average, and the 225 runs took 366.5 s of ngspice time (`python3 -m roltile.runtimes build/signoff/cdac8/spec`, which `make check` prints after each sign-off run). The figures were compared with hand calculations in the study "Second calculations of the 8-bit array's figures" (`python3 studies/second_calculations/run.py`, also in `make check`).
 
 ## Gradient
 

@@ -4,7 +4,7 @@ The `cdac8` benches give their figures from transient runs of the extracted arra
 
     python3 studies/second_calculations/run.py
 
-The script runs after `signoff run signoff/cdac8.toml`, whose run folder it reads (`build/signoff/cdac8`), and runs `signoff extract signoff/cdac8.toml cdac8` for the netlist. It exits 1 when a comparison falls outside its bound and 2 when an input is missing or unreadable, and `make check` runs it after the sign-off run. The figures below are from its run on the sign-off run of this release.
+The script runs after `signoff run signoff/cdac8.toml`, whose run folder it reads (`build/signoff/cdac8`), and runs `signoff extract signoff/cdac8.toml cdac8` for the netlist, unless `--netlist` names one. `make check` passes the netlist that `make gradient` has just extracted. It exits 1 when a comparison falls outside its bound and 2 when an input is missing or unreadable, and `make check` runs it after the sign-off run. The figures below are from its run on the sign-off run of this release.
 
 ## Gain error
 
