@@ -14,13 +14,11 @@ netlists:
 # the committed schematics and generated decks, after a change of their sources
 cells:
 	$(PYTHON) -m roltile.netlist --out cells
-	$(PYTHON) benches/reset_deck.py
 	$(PYTHON) benches/cdac8_deck.py
 	$(PYTHON) studies/reference_bench/deck.py
 
 check: gds
 	$(PYTHON) -m roltile.netlist --check cells
-	$(PYTHON) benches/reset_deck.py --check
 	$(PYTHON) benches/cdac8_deck.py --check
 	$(PYTHON) studies/reference_bench/deck.py --check
 	$(PYTHON) -m pytest -q

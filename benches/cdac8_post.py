@@ -16,9 +16,12 @@ def figures(bench, folder):
         found = benches.linearity(log)
     elif bench == "transfer":
         found = benches.gain(log)
+    elif bench == "reset":
+        found = benches.reset(log)
     elif bench == "settling":
-        vdd = spice.figures(log, ["vdd_v"])["vdd_v"]
-        found = benches.settling((folder / "top.txt").read_text(), vdd) | benches.headroom(log)
+        found = benches.settling((folder / "top.txt").read_text()) | benches.charge(log) | benches.headroom(log)
+    elif bench == "switching":
+        found = benches.switching(log)
     else:
         raise ModelError(f"{bench}: no such bench of cdac8")
     found["run_s"] = benches.elapsed(log)
@@ -27,7 +30,7 @@ def figures(bench, folder):
 
 def main(argv):
     if len(argv) != 1:
-        print("usage: python3 benches/cdac8_post.py linearity|transfer|settling", file=sys.stderr)
+        print("usage: python3 benches/cdac8_post.py linearity|transfer|settling|reset|switching", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:

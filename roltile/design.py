@@ -57,6 +57,17 @@ def device(table, key, where):
     return sizes
 
 
+def wiring(switch, bits):
+    """Bottom-plate wiring of every bit, bit 0 first, in fF."""
+    values = switch.get("wiring_ff")
+    if not isinstance(values, list) or len(values) != bits:
+        raise DesignError(f"bp_switch.wiring_ff: {values!r} is not a list of {bits} capacitances")
+    for index, value in enumerate(values):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise DesignError(f"bp_switch.wiring_ff[{index}]: {value!r} is not a capacitance of 0 fF or more")
+    return [float(value) for value in values]
+
+
 def cdac8(path="designs/cdac8.toml"):
     table = load(path)
     unit = section(table, "unit")
@@ -75,26 +86,67 @@ def cdac8(path="designs/cdac8.toml"):
         "bp_switch": {
             **{key: device(switch, key, "bp_switch") for key in ("pre_nmos", "pre_pmos", "out_nmos", "out_pmos")},
             **{key: number(switch, key, "bp_switch") for key in ("tau_ns", "unit_cap_high_ff", "ohm_um_nmos", "ohm_um_pmos")},
+            "wiring_ff": wiring(switch, bits),
             "bits": bits,
         },
         "top_reset": {key: device(reset, key, "top_reset") for key in ("nmos", "pmos")},
     }
 
 
+def _snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def _check(key, size):
+    width, _, fingers = size
+    if fingers < 1 or width <= 0:
+        raise DesignError(f"bp_switch.{key}: {fingers} fingers of {width} um is no stage")
+
+
+def _area(devices):
+    return sum(width * length * fingers for width, length, fingers in devices)
+
+
 def switch_sizes(table, bit):
-    """Bit k's switch: the MSB's output stage scaled by 2^(k - N + 1), one finger of the least width below that."""
+    """Bit k's switch, scaled from the MSB's by the capacitance that it drives.
+
+    The output stage keeps the binary finger count, 2^(k - N + 1) of the MSB's, and each finger is
+    widened by the bit's own load, its units and its wiring, over the MSB's. Below one finger an
+    output device is one finger of the scaled width, and under the least width it takes the least
+    width and a length that keeps its W/L. Every pre-driver has the MSB's fanout, down to one finger
+    of the least width.
+    """
     sizes = dict(table["bp_switch"])
-    share = 2.0 ** (bit - (table["bits"] - 1))
+    top = table["bits"] - 1
+    unit, wiring = sizes["unit_cap_high_ff"], sizes["wiring_ff"]
+    load = (2 ** bit * unit + wiring[bit]) / (2 ** top * unit + wiring[top])
+    share = 2.0 ** (bit - top)
+
+    outputs, narrow = {}, {}
     for key in ("out_nmos", "out_pmos"):
+        _check(key, sizes[key])
         width, length, fingers = sizes[key]
-        if fingers < 1 or width <= 0:
-            raise DesignError(f"bp_switch.{key}: {fingers} fingers of {width} um is no output stage")
-        scaled = fingers * share
-        if scaled >= 1:
-            if scaled != int(scaled):
+        count = fingers * share
+        if count >= 1 - 1e-9:
+            if abs(count - round(count)) > 1e-9:
                 raise DesignError(f"bp_switch.{key}: {fingers} fingers do not halve evenly down to bit {bit}")
-            sizes[key] = (width, length, int(scaled))
+            outputs[key] = (_snap(width * load / share), length, int(round(count)))
         else:
-            steps = round(width * scaled / GRID)
-            sizes[key] = (max(round(steps * GRID, 3), MV_LEAST_WIDTH), length, 1)
+            narrow[key] = (width * fingers * load, length)
+    for key, (width, length) in narrow.items():
+        stretch = max(1.0, MV_LEAST_WIDTH / width)
+        outputs[key] = (max(_snap(width * stretch), MV_LEAST_WIDTH), _snap(length * stretch), 1)
+    sizes.update(outputs)
+
+    fanout = _area(outputs.values()) / _area(table["bp_switch"][key] for key in ("out_nmos", "out_pmos"))
+    for key in ("pre_nmos", "pre_pmos"):
+        _check(key, sizes[key])
+        width, length, fingers = sizes[key]
+        count = fingers * fanout
+        if count >= 1 and abs(count - round(count)) < 1e-6:
+            sizes[key] = (width, length, int(round(count)))
+        elif count >= 1:
+            sizes[key] = (_snap(width * count / math.ceil(count)), length, math.ceil(count))
+        else:
+            sizes[key] = (max(_snap(width * count), MV_LEAST_WIDTH), length, 1)
     return sizes

@@ -81,7 +81,9 @@ def cdac8(layout, table, name="cdac8", kit=tech.KIT, placer=centroid.place):
         origin = round(x - out_x, 3)
         switches[bit] = (sw, origin, ports)
         left_edge = round(origin + box.right + SWITCH_GAP, 3)
-    tallest = max(sw.dbbox().top for sw, _, _ in switches.values())
+    # the reset gate stands in the same row, under the bit rails' right ends
+    reset = switch.top_reset(layout, table["top_reset"], name=f"{name}_top_reset", kit=kit)
+    tallest = max([sw.dbbox().top for sw, _, _ in switches.values()] + [reset.dbbox().top])
     supply_vdd = round(rails[bits - 1] - 1.6, 3)
     supply_vref = round(supply_vdd - 1.5, 3)
     row_y = round(supply_vref - SUPPLY_WIDTH - tallest, 3)
@@ -118,7 +120,6 @@ def cdac8(layout, table, name="cdac8", kit=tech.KIT, placer=centroid.place):
                        upper=Box(round(x - line_width / 2, 3), bottom, round(x + line_width / 2, 3), round(bottom + 2 * end, 3)))
 
     # reset gate under the end of the top track
-    reset = switch.top_reset(layout, table["top_reset"], name=f"{name}_top_reset", kit=kit)
     reset_ports = take_ports(reset)
     strap = reset_ports["top"][1]
     track_x = caps.spine_x

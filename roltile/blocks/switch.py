@@ -14,6 +14,7 @@ CHANNEL = 1.6
 # two n-wells on different nets (nwell.8) plus their enclosure of diffusion on both sides
 COLUMN_GAP = round(tech.rule("nwell_space_hv") + 2 * tech.rule("nwell_enclose_mv_pdiff"), 3)
 STRAP = 0.32
+LEAST_BAR = 0.32
 
 
 def least_widths(sizes):
@@ -108,7 +109,12 @@ def _drain_strap(cell, col):
     strip = col.nmos.drains[-1]
     x = round(col.left + (strip.left + strip.right) / 2, 3)
     half = STRAP / 2
-    return add(cell, "met2", Box(round(x - half, 3), col.nmos_drain.bottom, round(x + half, 3), col.pmos_drain.top))
+    strap = add(cell, "met2", Box(round(x - half, 3), col.nmos_drain.bottom, round(x + half, 3), col.pmos_drain.top))
+    # a pmos of another length has its drain elsewhere, so its bar is carried over to the strap
+    bar = col.pmos_drain
+    if bar.left > strap.left or bar.right < strap.right:
+        add(cell, "met2", Box(min(bar.left, strap.left), bar.bottom, max(bar.right, strap.right), bar.top))
+    return strap
 
 
 def _hvi(cell, extent):
@@ -122,6 +128,19 @@ def _extent(cell):
     left, bottom = box.left // step * step, box.bottom // step * step
     right, top = -(-box.right // step) * step, -(-box.top // step) * step
     return Box(*(round(value * tech.DBU, 3) for value in (left, bottom, right, top)))
+
+
+def _gate_bar(col):
+    """The met1 bar across the channel between the two gate contacts.
+
+    Gates of two lengths put their contacts apart, so the bar then spans both.
+    """
+    left = max(col.nmos_gate.left, col.pmos_gate.left)
+    right = min(col.nmos_gate.right, col.pmos_gate.right)
+    if right - left < LEAST_BAR:
+        left = min(col.nmos_gate.left, col.pmos_gate.left)
+        right = max(col.nmos_gate.right, col.pmos_gate.right)
+    return Box(left, col.nmos_gate.bottom, right, col.pmos_gate.top)
 
 
 def bp_switch(layout, design, name="bp_switch", kit=tech.KIT):
@@ -139,9 +158,7 @@ def bp_switch(layout, design, name="bp_switch", kit=tech.KIT):
         # source bars cover the whole tap strip; a short overlap leaves a met1.1 notch on narrow columns
         add(cell, "met1", Box(col.nmos_source.left, col.ptap.bottom, col.nmos_source.right, col.nmos_source.top))
         add(cell, "met1", Box(col.pmos_source.left, col.pmos_source.bottom, col.pmos_source.right, col.ntap.top))
-        gate_left = max(col.nmos_gate.left, col.pmos_gate.left)
-        gate_right = min(col.nmos_gate.right, col.pmos_gate.right)
-        add(cell, "met1", Box(gate_left, col.nmos_gate.bottom, gate_right, col.pmos_gate.top))
+        add(cell, "met1", _gate_bar(col))
     pre_strap = _drain_strap(cell, pre)
     out_strap = _drain_strap(cell, out)
 

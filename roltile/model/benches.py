@@ -17,11 +17,27 @@ EDGE = 0.1
 
 LINEARITY = (0, 1, 2, 4, 8, 16, 32, 64, 128, 255, 63, 64, 127, 128)
 TRANSFER = (0, 255)
-SETTLING = (0, 128, 0)
 SETTLE_HOLD = 30.0
+# three arrays side by side: (name, vrst during the reset or None for code 0 at 0 V, codes); the two
+# sampled ones take the SAR's first two trials from code 128, down after 3 V and up after 0 V
+SEQUENCES = (("step", None, (0, 128, 0)), ("high", 3.0, (128, 64, 32)), ("low", 0.0, (128, 192, 224)))
+
+# every bit at once into its own plates, with the top plate held by the bench (ns)
+SWITCH_TOP = 1.5
+SWITCH_RISE = 10.0
+SWITCH_FALL = 30.0
 # the settling deck caps its step at 20 ps; a coarser waveform would place the last exit late or early
 SETTLE_STEP = 50e-12
 PAIRS = ((63, 64), (127, 128))
+
+# sampling onto the array at mid-code: the gate closes at RESET_CLOSE, opens at RESET_OPEN, and the
+# held top plate is read at RESET_READ (ns); levels at a rail are sampled from the other rail only
+RESET_CODE = 128
+RESET_CLOSE = 1.0
+RESET_OPEN = 100.0
+RESET_READ = 110.0
+RESET_LEVELS = (0.0, 0.5, 0.9, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 1.9, 2.0, 2.1, 2.2, 2.3, 2.4, 2.5, 2.7, 2.9, 3.0)
+RESET_TIMED = (0.5, 2.9)
 
 
 def schedule(codes, hold=HOLD):
@@ -127,27 +143,17 @@ def waveform(text, columns=3):
     return rows
 
 
-def _crossing(rows, column, level, start, end, rising):
-    """Time of the first crossing of level by a column in (start, end], interpolated."""
-    for earlier, later in zip(rows, rows[1:]):
-        if later[0] <= start or earlier[0] >= end:
-            continue
-        low, high = earlier[column], later[column]
-        if (low < level <= high) if rising else (low > level >= high):
-            return earlier[0] + (later[0] - earlier[0]) * (level - low) / (high - low)
-    return None
-
-
-def _last_outside(rows, final, band, start, end):
-    """Last time in (start, end] that the top plate lies more than band from final, interpolated."""
+def _last_outside(rows, column, final, band, start, end):
+    """Last time in (start, end] that a column lies more than band from final, interpolated."""
     inside = [row for row in rows if start < row[0] <= end]
-    outside = [index for index, row in enumerate(inside) if abs(row[1] - final) > band]
+    outside = [index for index, row in enumerate(inside) if abs(row[column] - final) > band]
     if not outside:
         return None
     index = outside[-1]
     if index + 1 == len(inside):
         return inside[index][0]
-    (t0, v0, _), (t1, v1, _) = inside[index], inside[index + 1]
+    t0, v0 = inside[index][0], inside[index][column]
+    t1, v1 = inside[index + 1][0], inside[index + 1][column]
     level = final + band if v0 > final else final - band
     return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
 
@@ -159,36 +165,120 @@ def value_at(rows, column, time):
     raise ModelError(f"{time * 1e9:g} ns is outside the waveform")
 
 
-def settling(text, vdd, codes=SETTLING, bits=BITS, hold=SETTLE_HOLD):
-    """settle_ns, the worse edge, from a wrdata file of time, v(top) and v(d7).
+def settling(text, sequences=SEQUENCES, bits=BITS, hold=SETTLE_HOLD):
+    """settle_ns, the worst step of every sequence, from a wrdata file of time and each sequence's v(top).
 
-    Each edge is timed from the 50 % point of d7 to the last time the top plate lies more than half
-    an LSB from its value at the end of the step, with the LSB taken from the step itself.
+    Each step is timed from the 50 % point of its code edge to the last time the top plate lies more
+    than half an LSB from its value at the end of the step, with the LSB taken from the step itself.
     """
-    rows = waveform(text)
-    steps = schedule(codes, hold)
+    rows = waveform(text, 1 + len(sequences))
+    lengths = {len(codes) for _, _, codes in sequences}
+    if len(lengths) != 1:
+        raise ModelError("sequences: every sequence must hold the same number of codes")
+    steps = schedule(sequences[0][2], hold)
     for earlier, later in zip(rows, rows[1:]):
         if later[0] - earlier[0] > SETTLE_STEP * (1 + 1e-9) and later[0] > steps[1][1] * 1e-9 - EDGE * 1e-9:
             raise ModelError(f"the waveform steps {(later[0] - earlier[0]) * 1e12:.0f} ps at {earlier[0] * 1e9:.3f} ns, "
                              f"more than {SETTLE_STEP * 1e12:.0f} ps")
-    levels = [value_at(rows, 1, read * 1e-9) for _, _, read in steps]
-    msb = 2 ** (bits - 1)
-    for (code, _, _), (other, _, _) in zip(steps, steps[1:]):
-        if abs(other - code) != msb:
-            raise ModelError(f"codes: {code} to {other} is not an MSB step")
-    edges = {}
-    for index in range(1, len(steps)):
-        code, begin, end = steps[index]
-        rising = code > steps[index - 1][0]
-        edge = _crossing(rows, 2, vdd / 2, (begin - EDGE) * 1e-9, end * 1e-9, rising)
-        if edge is None:
-            raise ModelError(f"d7 does not cross {vdd / 2:g} V at the step to code {code}")
-        band = abs(levels[index] - levels[index - 1]) / msb / 2
-        last = _last_outside(rows, levels[index], band, edge, end * 1e-9)
-        if last is None:
-            raise ModelError(f"the top plate never leaves half an LSB of its final value at the step to code {code}")
-        edges["rise" if rising else "fall"] = (last - edge) * 1e9
-    return {"settle_ns": max(edges.values()), "settle_rise_ns": edges.get("rise"), "settle_fall_ns": edges.get("fall")}
+    figures = {}
+    for column, (name, _, codes) in enumerate(sequences, 1):
+        levels = [value_at(rows, column, read * 1e-9) for _, _, read in schedule(codes, hold)]
+        for index in range(1, len(steps)):
+            change = abs(codes[index] - codes[index - 1])
+            if not 0 < change < 2 ** bits:
+                raise ModelError(f"codes: {codes[index - 1]} to {codes[index]} is no step of the array")
+            _, begin, end = steps[index]
+            edge = (begin + EDGE / 2) * 1e-9
+            band = abs(levels[index] - levels[index - 1]) / change / 2
+            last = _last_outside(rows, column, levels[index], band, edge, end * 1e-9)
+            if last is None:
+                raise ModelError(f"{name}: the top plate never leaves half an LSB of its final value at the step to code {codes[index]}")
+            figures[f"settle_{name}_{index}_ns"] = (last - edge) * 1e9
+    figures["settle_ns"] = max(figures.values())
+    return figures
+
+
+def charge(text, sequences=SEQUENCES, steps=2):
+    """Charge drawn from each sequence's vref over each trial and over the whole sequence, in pC."""
+    names = [f"q_{name}_{index}" for name, _, _ in sequences for index in range(1, steps + 1)]
+    found = spice.figures(text, names)
+    figures = {}
+    for name, _, _ in sequences:
+        drawn = [-found[f"q_{name}_{index}"] * 1e12 for index in range(1, steps + 1)]
+        figures.update({f"vref_charge_{name}_{index}_pc": value for index, value in enumerate(drawn, 1)})
+        figures[f"vref_charge_{name}_pc"] = sum(drawn)
+    return figures
+
+
+def switching(text, bits=BITS):
+    """Each bit's delay from its d edge to its output's mid-rail crossing, and the spread of each edge."""
+    names = [f"{edge}_b{bit}" for edge in ("rise", "fall") for bit in range(bits)]
+    found = spice.figures(text, names)
+    figures = {}
+    for edge in ("rise", "fall"):
+        delays = []
+        for bit in range(bits):
+            delay = found[f"{edge}_b{bit}"] * 1e9
+            if not 0 < delay < SWITCH_FALL - SWITCH_RISE:
+                raise ModelError(f"{edge}_b{bit}: {delay!r} ns is not a delay within the step")
+            figures[f"delay_{edge}_b{bit}_ns"] = delay
+            delays.append(delay)
+        figures[f"skew_{edge}_ns"] = max(delays) - min(delays)
+    figures["switch_skew_ns"] = max(figures["skew_rise_ns"], figures["skew_fall_ns"])
+    return figures
+
+
+def reset_runs(levels=RESET_LEVELS, vref=VREF):
+    """(name, level, start) of every sampling run: from 0 V up and from vref down."""
+    runs = []
+    for index, level in enumerate(levels):
+        if level > 0:
+            runs.append((f"up{index}", level, 0.0))
+        if level < vref:
+            runs.append((f"down{index}", level, vref))
+    return runs
+
+
+def level_name(level):
+    return f"{level:.1f}".replace(".", "v")
+
+
+def reset(text, levels=RESET_LEVELS, vref=VREF, timed=RESET_TIMED):
+    """Figures of the sampling bench: the slowest level, and the pedestal that opening the gate leaves.
+
+    A run's time is from the 50 % point of rst to the last time that the top plate lies more than
+    half an LSB from its level; the pedestal is the held top plate less the level, the mean of its runs.
+    """
+    if list(levels) != sorted(set(levels)) or len(levels) < 3:
+        raise ModelError(f"levels: {levels!r} are not three or more rising levels")
+    runs = reset_runs(levels, vref)
+    found = spice.figures(text, [f"{name}_{what}" for name, _, _ in runs for what in ("last", "held")] + ["top_max", "vdd_v"])
+    close = (RESET_CLOSE + EDGE / 2) * 1e-9
+    slowest, slowest_level = None, None
+    held = {}
+    for name, level, _ in runs:
+        last = found[f"{name}_last"]
+        if not close < last <= RESET_OPEN * 1e-9:
+            raise ModelError(f"{name}_last: {last!r} s lies outside the time that the gate is closed")
+        held.setdefault(level, []).append(found[f"{name}_held"])
+        if timed[0] - 1e-9 <= level <= timed[1] + 1e-9:
+            time = (last - close) * 1e9
+            if slowest is None or time > slowest:
+                slowest, slowest_level = time, level
+    if slowest is None:
+        raise ModelError(f"levels: none lies between {timed[0]} and {timed[1]} V")
+
+    lsb = vref / 2 ** BITS
+    pedestals = [sum(values) / len(values) - level for level, values in sorted(held.items())]
+    first, last = pedestals[0], pedestals[-1]
+    span = levels[-1] - levels[0]
+    bow = max(abs(value - (first + (last - first) * (level - levels[0]) / span)) for level, value in zip(levels, pedestals))
+    figures = {"reset_ns": slowest, "reset_level_v": slowest_level}
+    figures.update({f"pedestal_{level_name(level)}_mv": value * 1e3 for level, value in zip(levels, pedestals)})
+    figures["pedestal_span_lsb"] = (max(pedestals) - min(pedestals)) / lsb
+    figures["pedestal_bow_lsb"] = bow / lsb
+    figures.update(headroom(text))
+    return figures
 
 
 def elapsed(text):
