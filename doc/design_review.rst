@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the findings of the design review of the plan, made before design work and carried into the plan, and the two cases of a second review filed later. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that cover exists in the project yet. The figures in the first review's failing cases and fixes are those of the design review of the plan, not of runs in this project. Figures from this project's runs name their command.
+The table holds the findings of the design review of the plan, made before design work and carried into the plan, the two cases of a second review filed later, and the cases found when the signed-off array was driven as a SAR drives it. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that cover exists in the project yet. The figures in the first review's failing cases and fixes are those of the design review of the plan, not of runs in this project. Figures from this project's runs name their command.
 
 First review
 ------------
@@ -21,7 +21,7 @@ First review
      - high
      - Two stated reset conditions, code 0 with ``vrst`` at 0 V for the ``cdac8`` benches and code 128 with ``vrst`` at ``vcm`` for the tile, which keep the top plate within 0 to 2.99 V.
      - Every array bench asserts that ``v(top)`` stays below ``vdd`` + 0.3 V. A tile bench converts 0.1 V and 2.9 V.
-     - yes for the array: rows ``headroom_linearity`` (all 40 samples at each corner), ``headroom_transfer`` and ``headroom_settling`` of ``signoff run signoff/cdac8.toml`` hold at all five corners, least margin 0.295 V at ``ss_hot``; the tile benches are not built
+     - yes for the array: rows ``headroom_linearity`` (all 40 samples at each corner), ``headroom_transfer`` and ``headroom_settling`` of ``signoff run signoff/cdac8.toml`` hold at all five corners, least margin 0.260 V at ``ss_cold`` in the settling run's first trial after sampling 3.0 V; the tile benches are not built
    * - 2
      - A comparator pair sized for 1.5 mV loads the top plate with 58 to 180 fF that depends on its voltage, which costs up to 2.5 % of gain with 20 fF units and gives up to 0.95 LSB of INL, and the one-hot loop then reports a false DNL.
      - high
@@ -33,7 +33,7 @@ First review
      - high
      - The models are loaded file by file (0.3 s), every bench is kept short, and CI prints the time of every sign-off run.
      - ``.ci/run`` prints the wall time of each sign-off run and of the whole run, and ``make check`` prints the seconds of every bench run after each sign-off run (``python3 -m roltile.runtimes build/signoff/cdac8/spec``).
-     - yes: one sign-off run of ``signoff/cdac8.toml`` on the development machine took 366.5 s of ngspice time for its 225 runs, the 200 linearity runs 1.55 s each on average
+     - yes: one sign-off run of ``signoff/cdac8.toml`` on the development machine took 582.2 s of ngspice time for its 226 runs, the 200 linearity runs 1.50 s each on average and the five runs of the ``reset`` bench 48.0 s each
    * - 4
      - A ``via2`` under the MIM's 0.14 um ``met3`` margin breaks Magic's capm.8, which the KLayout deck lacks, so every unit would fail sign-off.
      - high
@@ -45,7 +45,7 @@ First review
      - medium
      - Sized at ``ss_hot`` with cap high, both output devices, bit line included, for 350 Ohm.
      - Rows ``switch_r_nmos`` and ``switch_r_pmos`` at all five corners, a test of ``least_widths`` against R·C, and the ``settling`` row at all five corners.
-     - yes: ``signoff run signoff/cdac8.toml`` gives 236.5 and 280.8 Ohm and a settling time of 5.61 ns at ``ss_hot``, the slowest corner
+     - yes: ``signoff run signoff/cdac8.toml`` gives 236.6 and 280.8 Ohm, an MSB step that settles in 5.62 ns and a first SAR trial that settles in 7.64 ns at ``ss_hot``, the slowest corner
    * - 6
      - The kickback budget allowed 15 fC, which is 0.256 LSB, over the 0.25 LSB limit.
      - medium
@@ -102,3 +102,49 @@ Second review
      - The ``decision`` bench steps its input from 0.75 V of overdrive to 5.9 mV of the opposite sign a stated time before ``clk``, requires the right decision for both signs, and the datasheet publishes that time as the least wait.
      - The ``decision`` bench of the comparator.
      - no, the comparator is not built
+
+Review of the signed-off array
+------------------------------
+
+The signed-off array was driven as a SAR drives it, sampling through the reset gate at code 128 and then trials that move two bits at once. The figures in the failing cases are those of that review. The figures under "Covered yet" are from ``signoff run signoff/cdac8.toml`` unless another command is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Covered yet
+   * - 13
+     - The stated least sampling time of 70 ns was measured on 256 ideal units to ground. On the extracted array at code 128 the slowest level took 69.0 ns at ``ss_cold`` with capacitance extracted and 73.7 ns with wire resistance.
+     - high
+     - The reset gate grows from 2 × 5.0 and 4 × 5.0 um to 2 × 6.5 and 4 × 6.5 um (NMOS and PMOS, L = 0.5 um), and the ``reset`` bench samples onto the whole extracted array at code 128, from 0 V and from 3.0 V, at 19 levels from 0.5 to 2.9 V. The larger gate puts 21.6 to 24.7 fF on ``top`` with the gate off and costs 0.05 to 0.07 points of gain error.
+     - Row ``reset_time`` on ``cdac8`` at all five corners, and the extraction study "Extraction of the 8-bit array" with wire resistance at the slowest level and corner.
+     - yes: 53.5 ns at ``ss_cold`` (slowest level 1.7 V) and 52.5 ns at ``ss_hot``; for wire resistance see the extraction study
+   * - 14
+     - Every bit had the same small pre-driver, so the MSB's output lagged. The first trial after sampling 2.9 V (128 to 64) lifted the top plate 0.21 V before it fell, and settled in 8.14 ns at ``ss_hot`` against 5.61 ns for bit 7 alone.
+     - high
+     - Every bit's switch is scaled from the MSB's by the capacitance that it drives, its units and half its extracted wiring, with the least-width output devices of bits 0 and 1 lengthened to keep their W/L, and every pre-driver has the MSB's fanout. The ``settling`` bench adds the SAR's first two trials in both directions, and a ``switching`` bench times every bit into its own plates.
+     - Row ``settling`` (the worst of six steps) at all five corners, and row ``switch_skew`` at ``ss_hot``.
+     - yes: the first trial after sampling 3.0 V settles in 7.64 ns at ``ss_hot`` and lifts the top plate to 3.036 V, and the bits' delays spread by 0.158 ns (rising) and 0.096 ns (falling) at ``ss_hot``; at the cold corners the falling edges spread up to 0.265 ns (``signoff sim signoff/cdac8.toml switching --corner ss_cold``), which the row does not hold
+   * - 15
+     - With 3.0 V sampled at code 128 at ``ss_cold``, the lagging MSB took the top plate to 3.247 V, 53 mV under ``vdd`` + 0.3 V, while the headroom rows reported 0.295 V.
+     - medium
+     - The settling bench's high-input sequence is held by the headroom row.
+     - Row ``headroom_settling`` at all five corners.
+     - yes: least margin 0.260 V at ``ss_cold``, a peak of 3.040 V
+   * - 16
+     - Releasing the reset gate leaves a pedestal that depends on ``vrst``, −1.35 mV at 0 V to +3.55 mV at 2.9 V at ``ff_hot``, and no bench printed it.
+     - medium
+     - The ``reset`` bench prints the pedestal at each level from 0 to 3.0 V, its span and its bow in LSB after an endpoint fit.
+     - ``reset`` bench figures at all five corners, and the pedestal's hand calculation in the study "Second calculations of the 8-bit array's figures"; the tile's ``linearity`` and ``transfer`` benches.
+     - yes for the array: with the larger gate the pedestal runs from −1.72 mV at 0 V to +4.80 mV at 3.0 V at ``ff_hot``, a span of 0.56 LSB, and its bow is at most 0.115 LSB (``ff_cold``); the tile benches are not built
+   * - 17
+     - Sign-off gives seeds 1 to 40 at every corner, so the datasheet's "200 samples" were 40 draws.
+     - low
+     - The datasheet quotes 40 draws.
+     - Datasheet wording.
+     - yes, in the datasheet of the 8-bit array

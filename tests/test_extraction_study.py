@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from roltile.model.transfer import ModelError
 from roltile.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,3 +44,115 @@ def test_settle_short_run_fails(study, tmp_path):
     (tmp_path / "top.txt").write_text("0 0\n1e-8 1.0\n")
     with pytest.raises(SpiceError, match="did not reach"):
         study.settle(tmp_path)
+
+
+@pytest.fixture(scope="module")
+def writers(study):
+    return study.bench_decks()
+
+
+def words(line):
+    return set(line.replace("(", " ").replace(")", " ").replace("=", " ").replace("_", " ").split())
+
+
+def test_sampling_deck_holds_exactly_the_runs_of_its_level(study, writers):
+    deck, kept = study.sampling_deck(writers.reset, 1.7)
+    lines = deck.splitlines()
+    assert kept == [("up9", 1.7, 0.0), ("down9", 1.7, 3.0)]
+    assert lines[0].startswith("* cdac8 reset at 1.7 V only")
+    assert [line.split()[0] for line in lines if line.startswith("X")] == ["Xup9", "Xdown9"]
+    assert [line for line in lines if line.startswith("Vlevel")] == ["Vlevel9 level9 0 1.7"]
+    assert [line for line in lines if line.startswith(".ic")] == [".ic v(up9)=0 v(down9)=3"]
+    assert [line.split()[2] for line in lines if line.startswith("meas")] == [
+        "up9_last", "down9_last", "up9_held", "down9_held", "vdd_v"]
+    assert "let peaks = vector(2)" in lines
+    assert [line for line in lines if line.startswith("let peaks[")] == [
+        "let peaks[0] = vecmax(v(up9))", "let peaks[1] = vecmax(v(down9))"]
+    others = {name for name, at, _ in study.benches.reset_runs() if at != 1.7}
+    assert not any(words(line) & others for line in lines)
+
+
+def test_sampling_deck_at_a_rail_holds_its_one_run(study, writers):
+    deck, kept = study.sampling_deck(writers.reset, 3.0)
+    assert kept == [("up20", 3.0, 0.0)]
+    assert [line.split()[0] for line in deck.splitlines() if line.startswith("X")] == ["Xup20"]
+    assert ".ic v(up20)=0" in deck.splitlines()
+
+
+def test_sampling_deck_of_an_unknown_level_fails(study, writers):
+    with pytest.raises(study.StudyError, match="not one of"):
+        study.sampling_deck(writers.reset, 1.75)
+
+
+def test_trial_deck_holds_only_the_sampled_array(study, writers):
+    lines = study.trial_deck(writers.settling).splitlines()
+    assert lines[0].startswith("* cdac8 sampled at 3 V then codes 128 to 64 to 32")
+    assert [line.split()[0] for line in lines if line.startswith("X")] == ["Xhigh"]
+    assert "wrdata top.txt v(top_high)" in lines
+    assert [line.split()[2] for line in lines if line.startswith("meas")] == ["vdd_v", "q_high_1", "q_high_2"]
+    assert "let peaks = vector(1)" in lines and "let peaks[0] = vecmax(v(top_high))" in lines
+    assert not any(words(line) & {"step", "low"} for line in lines)
+
+
+def test_cut_fails_on_a_line_of_two_arrays_or_a_lost_array(study):
+    with pytest.raises(study.StudyError, match="both a kept and a dropped"):
+        study.cut("* t\nmeas tran x when v(up9)=v(up1)\n", ["up9"], {"up1"}, "* new")
+    with pytest.raises(study.StudyError, match="up9: not in the deck"):
+        study.cut("* t\nXup1 a up1 cdac8\n", ["up9"], {"up1"}, "* new")
+    with pytest.raises(study.StudyError, match="nothing left"):
+        study.cut("* t\n.ic v(up1)=0\nXup9 up9\n", ["up9"], {"up1"}, "* new")
+
+
+def test_sampling_times_from_the_rst_edge(study):
+    runs = [("up9", 1.7, 0.0), ("down9", 1.7, 3.0)]
+    times = study.sampling("up9_last            =  2.050000e-08\ndown9_last = 5.0e-08\n", runs)
+    assert times == pytest.approx({"up9": 19.45, "down9": 48.95})
+
+
+def test_sampling_garbled_missing_or_outside_the_gate_fails(study):
+    runs = [("up9", 1.7, 0.0), ("down9", 1.7, 3.0)]
+    with pytest.raises(SpiceError, match="not a number"):
+        study.sampling("up9_last = 2.0e-08x\ndown9_last = 5.0e-08\n", runs)
+    with pytest.raises(SpiceError, match="down9_last: not printed"):
+        study.sampling("up9_last = 2.0e-08\n", runs)
+    with pytest.raises(study.StudyError, match="outside the time"):
+        study.sampling("up9_last = 2.0e-08\ndown9_last = 1.0001e-07\n", runs)
+    with pytest.raises(study.StudyError, match="outside the time"):
+        study.sampling("up9_last = 1.05e-09\ndown9_last = 5.0e-08\n", runs)
+    with pytest.raises(study.StudyError, match="no sampling run"):
+        study.sampling("up9_last = 2.0e-08\n", [])
+
+
+def test_slowest_of_unequal_runs_in_both_orders(study):
+    assert study.slowest({"up9": 51.0, "down9": 53.5}) == ("down9", 53.5)
+    assert study.slowest({"down9": 53.5, "up9": 51.0}) == ("down9", 53.5)
+    assert study.slowest({"up9": 53.5, "down9": 51.0}) == ("up9", 53.5)
+    assert study.slowest({"down9": 51.0, "up9": 53.5}) == ("up9", 53.5)
+
+
+def test_shortfalls_just_past_the_limit(study):
+    assert study.shortfalls({"sampling rc": 70.0, "sampling c": 53.5}, 70.0) == []
+    assert study.shortfalls({"sampling rc": 70.01, "sampling c": 53.5}, 70.0) == ["sampling rc: 70.01 ns, over the 70 ns limit"]
+
+
+def test_spec_limit_reads_the_sign_off_row(study, tmp_path):
+    assert study.spec_limit("reset_time") == 70.0
+    with pytest.raises(study.StudyError, match="not one spec row"):
+        study.spec_limit("no_such_row")
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "reset_time"\nmin = 0.0\n')
+    with pytest.raises(study.StudyError, match="not one spec row"):
+        study.spec_limit("reset_time", config)
+    config.write_text('[[spec]]\nname = "reset_time"\nmax = "70"\n')
+    with pytest.raises(study.StudyError, match="not one spec row"):
+        study.spec_limit("reset_time", config)
+    with pytest.raises(study.StudyError, match="limits"):
+        study.spec_limit("reset_time", tmp_path / "missing.toml")
+
+
+def test_trial_missing_or_garbled_waveform_fails(study, tmp_path):
+    with pytest.raises(study.StudyError, match="not written"):
+        study.trial("q_high_1 = -1e-11\n", tmp_path)
+    (tmp_path / "top.txt").write_text("0 3.0\n1e-9 x\n")
+    with pytest.raises(ModelError, match="line 2"):
+        study.trial("q_high_1 = -1e-11\n", tmp_path)

@@ -1,17 +1,32 @@
+import importlib.util
+import math
+import os
 import re
 import subprocess
 import sys
 import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 root = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(root))
 
 from roltile import kit, spice  # noqa: E402
+from roltile.model import benches  # noqa: E402
+from roltile.model.transfer import ModelError  # noqa: E402
 
 CORNER = "ss_hot"
 HALF_LSB = 3.0 / 256 / 2
 EDGE_NS = 12.05
+FOLDER = root / "build/studies/extraction"
+
+# the slowest level and corner of the sampling bench with "c" at sign-off
+SAMPLING_CORNER = "ss_cold"
+SAMPLING_LEVEL = 1.7
+SAMPLING_SPEC = "reset_time"
+TRIAL = "high"
+WORKERS = 3
 
 DECK = """* msb step from code 0 to 128 on the extracted cdac8
 {header}
@@ -39,22 +54,25 @@ wrdata top.txt v(top)
 """
 
 
+class StudyError(ValueError):
+    pass
+
+
 def extract(config, parasitics):
     """The cdac8 netlist that `signoff extract` writes under a copy of the configuration with the given parasitics."""
     text = (root / config).read_text()
     pattern = re.compile(r'(\[\[cell\]\]\nname = "cdac8"\nparasitics = )"(rc|c)"')
     if not pattern.search(text):
         raise spice.SpiceError(f"{config}: no [[cell]] entry with parasitics for cdac8")
-    folder = root / "build/studies/extraction"
-    folder.mkdir(parents=True, exist_ok=True)
-    copy = folder / f"cdac8_{parasitics}.toml"
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    copy = FOLDER / f"cdac8_{parasitics}.toml"
     copy.write_text(pattern.sub(rf'\1"{parasitics}"', text))
     start = time.perf_counter()
     result = subprocess.run(["signoff", "extract", str(copy.relative_to(root)), "cdac8"], cwd=root, capture_output=True, text=True)
     seconds = time.perf_counter() - start
     if result.returncode != 0:
         raise spice.SpiceError(f"signoff extract ({parasitics}) failed: {result.stdout}{result.stderr}")
-    netlist = folder / f"cdac8_{parasitics}.spice"
+    netlist = FOLDER / f"cdac8_{parasitics}.spice"
     netlist.write_text((root / "build/extracted/cdac8.spice").read_text())
     return netlist, seconds
 
@@ -93,31 +111,233 @@ def settle(folder):
     return final, (late[-1] * 1e9 - EDGE_NS) if late else 0.0
 
 
+def bench_decks():
+    spec = importlib.util.spec_from_file_location("cdac8_deck", root / "benches/cdac8_deck.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def _words(text):
+    return set(re.split(r"[^A-Za-z0-9]+", text)) - {""}
+
+
+def cut(text, kept, dropped, title):
+    """A bench deck with every line of the dropped arrays taken out, under a new title.
+
+    Lines are matched on whole words, so `up9` keeps `up9_last` and `v(up9)` but not `up19`.
+    The .ic and wrdata lists and the peak vector are cut item by item.
+    """
+    kept, dropped = set(kept), set(dropped)
+    lines = text.splitlines()
+    while lines and lines[0].startswith("*"):
+        lines.pop(0)
+    body, peaks = [], 0
+    for line in lines:
+        words = _words(line)
+        if line.startswith((".ic ", "wrdata ")):
+            head, *items = line.split()
+            if head == "wrdata":
+                head, items = f"{head} {items[0]}", items[1:]
+            items = [item for item in items if not _words(item) & dropped]
+            if not items:
+                raise StudyError(f"{line[:40]!r}: nothing left once the other arrays are taken out")
+            body.append(" ".join([head, *items]))
+        elif re.match(r"let peaks\[\d+\] = ", line):
+            if not words & dropped:
+                body.append(re.sub(r"\[\d+\]", f"[{peaks}]", line, count=1))
+                peaks += 1
+        elif words & dropped and words & kept:
+            raise StudyError(f"{line!r}: names both a kept and a dropped array")
+        elif not words & dropped:
+            body.append(line)
+    body = [f"let peaks = vector({peaks})" if line.startswith("let peaks = vector(") else line for line in body]
+    missing = [name for name in sorted(kept) if not any(name in _words(line) for line in body)]
+    if missing:
+        raise StudyError(f"{', '.join(missing)}: not in the deck")
+    return "\n".join([title, *body]) + "\n"
+
+
+def sampling_runs(level, levels=benches.RESET_LEVELS):
+    """The sampling bench's runs of one level, and the names of every other run and level node."""
+    found = [index for index, value in enumerate(levels) if math.isclose(value, level, abs_tol=1e-9)]
+    if len(found) != 1:
+        raise StudyError(f"level: {level} V is not one of the sampling bench's levels")
+    runs = benches.reset_runs(levels)
+    kept = [run for run in runs if run[1] == levels[found[0]]]
+    dropped = {name for name, at, _ in runs if at != levels[found[0]]}
+    dropped |= {f"level{index}" for index in range(len(levels)) if index != found[0]}
+    return kept, dropped
+
+
+def sampling_deck(writer, level, bits=benches.BITS):
+    kept, dropped = sampling_runs(level)
+    title = f"* cdac8 reset at {level:g} V only, cut from the sampling bench of benches/cdac8_deck.py"
+    return cut(writer(bits), [name for name, _, _ in kept], dropped, title), kept
+
+
+def sampling(text, runs):
+    """Each run's time in ns to half an LSB of its level, counted from the 50 % point of rst as the bench does."""
+    found = spice.figures(text, [f"{name}_last" for name, _, _ in runs])
+    close = (benches.RESET_CLOSE + benches.EDGE / 2) * 1e-9
+    times = {}
+    for name, _, _ in runs:
+        last = found[f"{name}_last"]
+        if not close < last <= benches.RESET_OPEN * 1e-9:
+            raise StudyError(f"{name}_last: {last!r} s lies outside the time that the gate is closed")
+        times[name] = (last - close) * 1e9
+    if not times:
+        raise StudyError("no sampling run to time")
+    return times
+
+
+def slowest(times):
+    name = max(times, key=times.get)
+    return name, times[name]
+
+
+def trial_sequence(name=TRIAL):
+    for sequence in benches.SEQUENCES:
+        if sequence[0] == name:
+            if sequence[1] != benches.VREF or sequence[2][:2] != (128, 64):
+                raise StudyError(f"{name}: the settling bench no longer samples vref and steps 128 to 64")
+            return sequence
+    raise StudyError(f"{name}: no such sequence in the settling bench")
+
+
+def trial_deck(writer, bits=benches.BITS):
+    sequence = trial_sequence()
+    others = {name for name, _, _ in benches.SEQUENCES if name != sequence[0]}
+    codes = " to ".join(map(str, sequence[2]))
+    title = f"* cdac8 sampled at {sequence[1]:g} V then codes {codes}, cut from the settling bench of benches/cdac8_deck.py"
+    return cut(writer(bits), [sequence[0]], others, title)
+
+
+def trial(text, folder):
+    sequence = trial_sequence()
+    path = folder / "top.txt"
+    if not path.is_file():
+        raise StudyError(f"{path}: not written by the run")
+    figures = benches.settling(path.read_text(), sequences=(sequence,))
+    return figures | benches.charge(text, sequences=(sequence,)) | benches.headroom(text)
+
+
+def spec_limit(name, config=root / "signoff/cdac8.toml"):
+    """The upper limit of a spec row of the sign-off configuration or the limits file that it includes."""
+    rows = []
+    try:
+        with open(config, "rb") as handle:
+            table = tomllib.load(handle)
+        rows += table.get("spec", [])
+        if "include" in table:
+            with open(root / table["include"], "rb") as handle:
+                rows += tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"limits: {error}") from error
+    found = [row for row in rows if row.get("name") == name]
+    if len(found) != 1 or not isinstance(found[0].get("max"), (int, float)) or isinstance(found[0].get("max"), bool):
+        raise StudyError(f"{name}: not one spec row with a numeric max in {config.name} or its limits")
+    return float(found[0]["max"])
+
+
+def shortfalls(results, limit):
+    """A message for every sampling result that takes longer than the limit."""
+    return [f"{label}: {value:.2f} ns, over the {limit:g} ns limit" for label, value in results.items() if value > limit]
+
+
+def deck(body, corner, table, netlist, folder):
+    """A bench body on the extracted netlist at a corner, the title line first."""
+    title, rest = body.split("\n", 1)
+    include = os.path.relpath(netlist, folder)
+    return "\n".join([title, kit.header(corner, table).rstrip("\n"), f".include {include}", rest])
+
+
+def simulate(case):
+    _, text, folder, read = case
+    start = time.perf_counter()
+    log = spice.run(text, folder)
+    seconds = time.perf_counter() - start
+    return read(log, folder), seconds
+
+
 def main():
     table = kit.corners(root / "signoff/cdac8.limits.toml")
-    print(f"corner {CORNER}, msb step from code 0 to 128 at {EDGE_NS} ns, settled within {HALF_LSB * 1e3:.2f} mV of v(top) at 40 ns")
-    for parasitics in ("c", "rc"):
-        netlist, extract_seconds = extract("signoff/cdac8.toml", parasitics)
+    limit = spec_limit(SAMPLING_SPEC)
+    writers = bench_decks()
+    sampling_body, sampling_kept = sampling_deck(writers.reset, SAMPLING_LEVEL)
+    trial_body = trial_deck(writers.settling)
+
+    # rc first, so that build/extracted/cdac8.spice is left with a "c" netlist
+    netlists = {}
+    for parasitics in ("rc", "c"):
+        netlist, seconds = extract("signoff/cdac8.toml", parasitics)
         resistors = sum(1 for line in netlist.read_text().splitlines() if line.startswith("R"))
-        folder = root / "build/studies/extraction" / parasitics
-        start = time.perf_counter()
-        spice.run(DECK.format(header=kit.header(CORNER, table), netlist=netlist), folder)
-        seconds = time.perf_counter() - start
-        final, settle_ns = settle(folder)
-        print(f"{parasitics}: extract {extract_seconds:.1f} s, {resistors} resistors, transient {seconds:.1f} s, "
-              f"v(top) {final:.5f} V, settled {settle_ns:.2f} ns after the edge")
-        if parasitics == "c":
-            wiring = coupling(netlist.read_text())
-            plates = {other: value for other, value in wiring.items() if re.fullmatch(r"b\d+", other)}
-            print(f"wiring on top: {sum(wiring.values()):.1f} fF, to the bottom plates {sum(plates.values()):.1f} fF")
-            for other, value in sorted(wiring.items(), key=lambda item: -item[1]):
-                share = f", {value / 2 ** int(other[1:]):.3f} fF a unit" if other in plates else ""
-                print(f"  top to {other}: {value:.2f} fF{share}")
-    return 0
+        print(f"{parasitics}: extract {seconds:.1f} s, {resistors} resistors")
+        netlists[parasitics] = netlist
+
+    cases = []
+    for parasitics in ("rc", "c"):
+        netlist = netlists[parasitics]
+        folder = FOLDER / f"sampling_{parasitics}"
+        cases.append((f"sampling {parasitics}", deck(sampling_body, SAMPLING_CORNER, table, netlist, folder), folder,
+                      lambda log, _: sampling(log, sampling_kept)))
+        folder = FOLDER / f"trial_{parasitics}"
+        cases.append((f"trial {parasitics}", deck(trial_body, CORNER, table, netlist, folder), folder, trial))
+        folder = FOLDER / f"msb_{parasitics}"
+        msb = DECK.format(header=kit.header(CORNER, table).rstrip("\n"), netlist=os.path.relpath(netlist, folder))
+        cases.append((f"msb {parasitics}", msb, folder, lambda _, folder: settle(folder)))
+
+    # one ngspice thread a run, at most three runs at once
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {case[0]: pool.submit(simulate, case) for case in cases}
+    results, errors = {}, []
+    for label, future in futures.items():
+        try:
+            results[label] = future.result()
+        except (spice.SpiceError, ValueError, OSError) as error:
+            errors.append(f"{label}: {error}")
+
+    print(f"msb step at {CORNER}, code 0 to 128 at {EDGE_NS} ns, settled within {HALF_LSB * 1e3:.2f} mV of v(top) at 40 ns")
+    for parasitics in ("c", "rc"):
+        if f"msb {parasitics}" in results:
+            (final, settle_ns), seconds = results[f"msb {parasitics}"]
+            print(f"  {parasitics}: transient {seconds:.1f} s, v(top) {final:.5f} V, settled {settle_ns:.2f} ns after the edge")
+
+    print(f"sampling at {SAMPLING_CORNER}, {SAMPLING_LEVEL:g} V at code {benches.RESET_CODE}, from the 50 % point of rst "
+          f"at {benches.RESET_CLOSE + benches.EDGE / 2:g} ns, limit {limit:g} ns")
+    slowest_times = {}
+    for parasitics in ("c", "rc"):
+        if f"sampling {parasitics}" in results:
+            times, seconds = results[f"sampling {parasitics}"]
+            name, value = slowest(times)
+            slowest_times[f"sampling {parasitics}"] = value
+            runs = ", ".join(f"{run} {ns:.2f} ns" for run, ns in times.items())
+            print(f"  {parasitics}: transient {seconds:.1f} s, {runs}, slowest {name} {value:.2f} ns, margin {limit - value:.2f} ns")
+
+    sequence = trial_sequence()
+    print(f"first trial at {CORNER}, sampled {sequence[1]:g} V at code 128, then codes {' to '.join(map(str, sequence[2]))}")
+    for parasitics in ("c", "rc"):
+        if f"trial {parasitics}" in results:
+            figures, seconds = results[f"trial {parasitics}"]
+            print(f"  {parasitics}: transient {seconds:.1f} s, 128 to 64 settled {figures[f'settle_{TRIAL}_1_ns']:.2f} ns, "
+                  f"64 to 32 {figures[f'settle_{TRIAL}_2_ns']:.2f} ns, vref charge {figures[f'vref_charge_{TRIAL}_1_pc']:.3f} pC "
+                  f"over the first trial, headroom {figures['top_headroom_v']:.3f} V")
+
+    wiring = coupling(netlists["c"].read_text())
+    plates = {other: value for other, value in wiring.items() if re.fullmatch(r"b\d+", other)}
+    print(f"wiring on top with c: {sum(wiring.values()):.1f} fF, to the bottom plates {sum(plates.values()):.1f} fF")
+    for other, value in sorted(wiring.items(), key=lambda item: -item[1]):
+        share = f", {value / 2 ** int(other[1:]):.3f} fF a unit" if other in plates else ""
+        print(f"  top to {other}: {value:.2f} fF{share}")
+
+    errors += shortfalls(slowest_times, limit)
+    for error in errors:
+        print(f"error: {error}", file=sys.stderr)
+    return 1 if errors else 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SpiceError, kit.KitError) as error:
+    except (spice.SpiceError, kit.KitError, ModelError, StudyError) as error:
         sys.exit(f"error: {error}")

@@ -2,7 +2,7 @@
 
 roltile is a Python library on `klayout.db` that draws matched analog layout on SKY130 (sky130A) for 3.3 V SAR front ends. It draws its own devices and assembles them into blocks: an 8-bit charge-redistribution capacitor DAC (`cdac8`), a comparator and the tile that joins them. Every block is signed off on its extracted netlist over the corners of the specification.
 
-This release holds the devices, the whole 8-bit array (`cdac8`) with its placer, router and layout checker, its linearity, transfer and settling benches on the extracted netlist, the gradient gate, and the transfer relations of the array as code, with the study that reproduces the reference bench. `signoff run signoff/cdac8.toml` ends in `SIGNOFF PASS`. The crossed corners of the array, the comparator and the tile are not done yet, and every open item is listed in `signoff/pending`.
+This release holds the devices, the whole 8-bit array (`cdac8`) with its placer, router and layout checker, its linearity, transfer, settling, sampling (`reset`) and switch-timing (`switching`) benches on the extracted netlist, driven as a SAR drives the array, the gradient gate, and the transfer relations of the array as code, with the study that reproduces the reference bench. `signoff run signoff/cdac8.toml` ends in `SIGNOFF PASS`. The crossed corners of the array, the comparator and the tile are not done yet, and every open item is listed in `signoff/pending`.
 
 ## Set-up
 

@@ -6,34 +6,92 @@ The block and the three cells that it is built from each pass the kit's KLayout 
 
 ## Performance
 
-Figures from `signoff run signoff/cdac8.toml` on the extracted netlist (`parasitics = "c"`), with `vref` at 3.0 V and the top plate reset to 0 V with code 0. DNL and INL are the worst of 40 mismatch samples at each corner. The table is read from that run's `spec/values.csv` and the post scripts' logs under `build/signoff/cdac8/spec/`.
+Figures from `signoff run signoff/cdac8.toml` on the extracted netlist (`parasitics = "c"`), with `vref` at 3.0 V. DNL and INL are the worst of 40 mismatch draws at each corner. Sign-off gives the same seeds (1 to 40) at every corner, so the five corners hold the same 40 draws. The tables are read from that run's `spec/values.csv` and from the post scripts' logs under `build/signoff/cdac8/spec/`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| DNL, worst of 40 (LSB) | 0.5 | 0.129 | 0.114 | 0.114 | 0.146 | 0.146 |
-| INL, endpoint, worst of 40 (LSB) | 0.5 | 0.085 | 0.075 | 0.074 | 0.096 | 0.094 |
-| Gain error (%) | 3 | 0.718 | 0.622 | 0.624 | 0.834 | 0.836 |
-| LSB (mV) | | 11.635 | 11.646 | 11.646 | 11.621 | 11.621 |
-| Settling to 0.5 LSB after an MSB step, rise / fall (ns) | 20 | 4.33 / 2.45 | 4.37 / 2.82 | 5.61 / 4.25 | 3.09 / 1.55 | 4.29 / 2.33 |
-| Top plate's least margin below `vdd` + 0.3 V, linearity run (V) | 0 | 0.596 | 0.298 | 0.295 | 0.895 | 0.894 |
+| DNL, worst of 40 draws (LSB) | 0.5 | 0.133 | 0.117 | 0.118 | 0.150 | 0.151 |
+| INL, endpoint, worst of 40 draws (LSB) | 0.5 | 0.081 | 0.071 | 0.070 | 0.092 | 0.089 |
+| Gain error (%) | 3 | 0.776 | 0.673 | 0.675 | 0.900 | 0.902 |
+| LSB (mV) | | 11.628 | 11.640 | 11.640 | 11.613 | 11.613 |
+| Settling to 0.5 LSB, worst step (ns) | 20 | 5.87 | 6.13 | 7.64 | 4.24 | 5.57 |
+| Sampling to 0.5 LSB at code 128, slowest level (ns) | 70 | 30.7 | 53.5 | 52.5 | 17.8 | 24.4 |
+| Top plate's least margin below `vdd` + 0.3 V, any bench (V) | 0 | 0.563 | 0.260 | 0.264 | 0.857 | 0.863 |
 
-The DNL holds a systematic part of about −0.1 LSB at the step from code 63 to 64 (mean of the 40 tt samples −0.101 LSB). Bit 6 carries 86.57 fF of bottom-plate wiring to `top` against 88.83 fF on bits 0 to 5 together. The rest is mismatch, with a sigma of 0.0136 LSB at the MSB step over the 40 tt samples. The gain error comes from 55.8 fF of wiring from `top` to still nets and the reset gate's own capacitance, against 9.17 pF of array. It is signed, and a full scale longer than `vref`·255/256 would read negative, which `signoff` fails against the row's lone maximum.
+The settling row takes the worst of six steps: the MSB step up and down after the reset to 0 V, and the SAR's first two trials after sampling 3.0 V and after sampling 0 V (see Benches). The slowest is the first trial after sampling 3.0 V, 128 to 64, in which bit 7 falls while bit 6 rises.
+
+| Settling to 0.5 LSB (ns) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| MSB step, 0 to 128 | 4.13 | 4.18 | 5.62 | 2.90 | 4.09 |
+| MSB step, 128 to 0 | 2.40 | 2.72 | 4.20 | 1.51 | 2.32 |
+| after 3.0 V, 128 to 64 | 5.87 | 6.13 | 7.64 | 4.24 | 5.57 |
+| after 3.0 V, 64 to 32 | 5.22 | 5.41 | 6.41 | 3.84 | 4.98 |
+| after 0 V, 128 to 192 | 3.71 | 3.85 | 5.00 | 2.68 | 3.59 |
+| after 0 V, 192 to 224 | 3.51 | 3.70 | 4.70 | 2.59 | 3.34 |
+| highest top plate, settling run (V) | 3.031 | 3.040 | 3.036 | 3.034 | 3.035 |
+
+The DNL holds a systematic part of about −0.1 LSB at the step from code 63 to 64 (mean of the 40 tt draws −0.103 LSB). Bit 6 carries 86.57 fF of bottom-plate wiring to `top` against 88.83 fF on bits 0 to 5 together. The rest is mismatch, with a sigma of 0.0170 LSB at the MSB step over the 40 tt draws. The gain error comes from the wiring from `top` to still nets and the reset gate's own capacitance, against 9.17 pF of array. It is signed, and a full scale longer than `vref`·255/256 would read negative, which `signoff` fails against the row's lone maximum.
+
+### Sampling and pedestal
+
+The top plate is sampled through the reset gate with the bottom plates at code 128, as the tile samples its input. The least sampling time is 70 ns for any `vrst` from 0.5 to 2.9 V, held by the row `reset_time` at every corner. Sampling is slowest a little above mid-rail, where both devices of the gate carry a body bias of about half the supply.
+
+Opening the gate leaves a pedestal on the held top plate, the gate's channel charge and its overlap charge over the array's capacitance. The NMOS pulls the plate down and dominates at low levels, and the PMOS pulls it up and dominates at high levels, so the pedestal depends on `vrst`. Its span and its bow enter the gain and the INL of a converter that samples its input through this gate. The bow is the largest distance from the line through the pedestals at 0 V and 3.0 V, in LSB of 3.0 V/256.
+
+| Pedestal (mV) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| at 0 V | −1.254 | −0.899 | −1.024 | −1.540 | −1.720 |
+| at 0.5 V | −0.849 | −0.551 | −0.662 | −1.093 | −1.257 |
+| at 1.5 V | +0.300 | +0.326 | +0.583 | +0.024 | +0.351 |
+| at 2.9 V | +3.616 | +2.912 | +3.310 | +4.086 | +4.571 |
+| at 3.0 V | +3.795 | +3.063 | +3.466 | +4.287 | +4.804 |
+| span (LSB) | 0.431 | 0.338 | 0.383 | 0.497 | 0.557 |
+| bow (LSB) | 0.086 | 0.066 | 0.063 | 0.115 | 0.108 |
+
+### Switch timing and reference charge
+
+The `switching` bench switches every bit at once with the top plate held at 1.5 V by the bench, so that each output drives its own plates and its wiring, and times each bit from the 50 % point of its `d` edge to its output at `vref`/2. The row `switch_skew` holds the spread at `ss_hot` within 0.2 ns. At the cold corners the falling edges spread further, because bit 0's long-channel NMOS gains more than the short-channel devices of the other bits as the temperature falls.
+
+| Delay (ns) | b7 | b6 | b5 | b4 | b3 | b2 | b1 | b0 | Spread |
+|---|---|---|---|---|---|---|---|---|---|
+| `ss_hot`, rising | 2.23 | 2.18 | 2.14 | 2.16 | 2.21 | 2.18 | 2.22 | 2.30 | 0.158 |
+| `ss_hot`, falling | 2.56 | 2.52 | 2.47 | 2.48 | 2.49 | 2.55 | 2.49 | 2.57 | 0.096 |
+| tt, rising | 1.59 | 1.56 | 1.54 | 1.55 | 1.58 | 1.56 | 1.55 | 1.59 | 0.055 |
+| tt, falling | 1.51 | 1.49 | 1.46 | 1.47 | 1.46 | 1.46 | 1.37 | 1.32 | 0.191 |
+
+The `ss_hot` rows are from `signoff run signoff/cdac8.toml`, the tt rows from `signoff sim signoff/cdac8.toml switching --corner tt`. The same command gives spreads (rising, falling) of 0.129 and 0.265 ns at `ss_cold`, 0.044 and 0.216 ns at `ff_cold`, and 0.083 and 0.157 ns at `ff_hot`.
+
+The settling bench gives each array its own `vref` source and integrates its current over each trial. The charge includes the output stages' crowbar current.
+
+| Charge drawn from `vref` (pC) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| after 3.0 V, 128 to 64 | 10.25 | 11.63 | 11.63 | 9.00 | 9.01 |
+| after 3.0 V, 64 to 32 | 5.06 | 5.68 | 5.68 | 4.50 | 4.50 |
+| after 3.0 V, both trials | 15.31 | 17.30 | 17.31 | 13.50 | 13.51 |
+| after 0 V, 128 to 192 | 2.57 | 2.83 | 2.84 | 2.33 | 2.33 |
+| after 0 V, 192 to 224 | 0.94 | 1.00 | 1.00 | 0.88 | 0.88 |
+| after 0 V, both trials | 3.51 | 3.83 | 3.84 | 3.21 | 3.22 |
+| MSB step, 0 to 128 | 8.48 | 9.55 | 9.56 | 7.51 | 7.51 |
+
+After 0 V the trial that raises bit 6 also lifts the top plate, so bit 7's plate, held at `vref`, returns charge to `vref`, and the sequence draws far less than after 3.0 V.
 
 ## Benches
 
-Each bench is an ngspice deck written by `python3 benches/cdac8_deck.py`. It resets the top plate through the reset gate with code 0 and `vrst` at 0 V until 8 ns, then steps the bit inputs with 100 ps edges, and the post script `benches/cdac8_post.py` turns the run's log into figures.
+Each bench is an ngspice deck written by `python3 benches/cdac8_deck.py`, with bit edges of 100 ps. The post script `benches/cdac8_post.py` turns each run's log into figures through `roltile.model.benches`.
 
-| Bench | Codes, each held | Figures |
+| Bench | What it runs | Figures |
 |---|---|---|
-| `linearity` | 0, 1, 2, 4, ..., 128, 255, 63, 64, 127, 128, 20 ns | `dnl_lsb`, `inl_lsb`, `dnl_63_64_lsb`, `dnl_127_128_lsb`, `loop_vs_transistor_lsb`, `top_headroom_v` |
-| `transfer` | 0, 255, 20 ns | `gain_error_pct`, `lsb_mv`, `top_headroom_v` |
-| `settling` | 0, 128, 0, 30 ns | `settle_ns` (with `settle_rise_ns` and `settle_fall_ns`), `top_headroom_v` |
+| `linearity` | reset to 0 V with code 0, then codes 0, 1, 2, 4, ..., 128, 255, 63, 64, 127, 128, each held 20 ns | `dnl_lsb`, `inl_lsb`, `dnl_63_64_lsb`, `dnl_127_128_lsb`, `loop_vs_transistor_lsb`, `top_headroom_v` |
+| `transfer` | reset to 0 V with code 0, then codes 0 and 255, each held 20 ns | `gain_error_pct`, `lsb_mv`, `top_headroom_v` |
+| `settling` | three arrays side by side, each code held 30 ns: after the reset to 0 V with code 0, codes 0, 128, 0; after sampling 3.0 V at code 128, codes 128, 64, 32; after sampling 0 V at code 128, codes 128, 192, 224 | `settle_ns` and each step's `settle_<sequence>_<n>_ns`, `vref_charge_<sequence>_<n>_pc`, `top_headroom_v` |
+| `reset` | the array at code 128, each `vrst` level from 0 to 3.0 V sampled from 0 V and from 3.0 V (a level at a rail from the other rail only), the gate closed at 1 ns and opened at 100 ns, the top plate read at 110 ns | `reset_ns`, `reset_level_v`, `pedestal_<level>_mv`, `pedestal_span_lsb`, `pedestal_bow_lsb`, `top_headroom_v` |
+| `switching` | every bit at once, top held at 1.5 V, `d` up at 10 ns and down at 30 ns | `delay_rise_b<k>_ns`, `delay_fall_b<k>_ns`, `skew_rise_ns`, `skew_fall_ns`, `switch_skew_ns` |
 
-The top plate is read 0.1 ns before each next edge. The linearity bench takes each bit's weight as its one-hot step from code 0 and builds all 256 codes as sums of those weights (`roltile.model.transfer.loop`). Endpoint DNL and INL follow from those codes. The steps 63 to 64 and 127 to 128 are also measured at transistor level, each in the LSB of the measured end points, and `dnl_lsb` is the largest magnitude of the loop's DNL and those two steps. `dnl_63_64_lsb` and `dnl_127_128_lsb` are signed. `loop_vs_transistor_lsb` is the larger of the two steps' differences between loop and transistor level, at most 0.007 LSB over the 200 samples of `signoff run signoff/cdac8.toml`. Gain error is the shortfall of the step from 0 to 255 against `vref`·255/256. Settling is timed from the 50 % point of `d7` to the last time the top plate lies more than half an LSB from its value at the end of the step, with the LSB taken from the step itself, and `settle_ns` is the slower edge.
+The top plate is read 0.1 ns before each next edge. The linearity bench takes each bit's weight as its one-hot step from code 0 and builds all 256 codes as sums of those weights (`roltile.model.transfer.loop`). Endpoint DNL and INL follow from those codes. The steps 63 to 64 and 127 to 128 are also measured at transistor level, each in the LSB of the measured end points, and `dnl_lsb` is the largest magnitude of the loop's DNL and those two steps. `dnl_63_64_lsb` and `dnl_127_128_lsb` are signed. `loop_vs_transistor_lsb` is the larger of the two steps' differences between loop and transistor level, at most 0.009 LSB over the 200 runs (40 draws at five corners) of `signoff run signoff/cdac8.toml`. Gain error is the shortfall of the step from 0 to 255 against `vref`·255/256. Each settling step is timed from the 50 % point of its code edge to the last time the top plate lies more than half an LSB from its value at the end of the step, with the LSB taken from the step itself. A sampling run is timed from the 50 % point of `rst` to the last time, while the gate is closed, that the top plate lies more than half an LSB (5.86 mV) from its level, and `reset_ns` is the slowest run of the levels from 0.5 to 2.9 V. The pedestal at a level is the mean of its runs' held top plate less the level.
 
-Every array bench also prints the top plate's highest voltage over the run and its margin below `vdd` + 0.3 V, where the reset gate's PMOS drain diode would start to leak the top plate's charge. The project's rows `headroom_linearity` (every sample), `headroom_transfer` and `headroom_settling` require a margin of at least 0 at every corner. The least is 0.295 V, at `ss_hot`, where a glitch at the step from 255 to 63 reaches 3.005 V on a 3.0 V supply.
+Every array bench except `switching` also prints the top plate's highest voltage over the run and its margin below `vdd` + 0.3 V, where the reset gate's PMOS drain diode would start to leak the top plate's charge. The project's rows `headroom_linearity` (every draw), `headroom_transfer` and `headroom_settling` require a margin of at least 0 at every corner. The least is 0.260 V, at `ss_cold`, where the first trial after sampling 3.0 V lifts the top plate to 3.040 V on a 3.0 V supply.
 
-In one sign-off run on the development machine, a run of the linearity deck took 1.55 s on average, and the 225 runs took 366.5 s of ngspice time (`python3 -m roltile.runtimes build/signoff/cdac8/spec`, which `make check` prints after each sign-off run). The figures were compared with hand calculations in the study "Second calculations of the 8-bit array's figures" (`python3 studies/second_calculations/run.py`, also in `make check`).
+In one sign-off run on the development machine, the 226 runs took 582.2 s of ngspice time (`python3 -m roltile.runtimes build/signoff/cdac8/spec`, which `make check` prints after each sign-off run). A linearity run took 1.50 s on average, a settling run 6.8 s and a reset run, with its 40 arrays, 48.0 s. The figures were compared with hand calculations in the study "Second calculations of the 8-bit array's figures" (`python3 studies/second_calculations/run.py`, also in `make check`).
 
 ## Gradient
 
@@ -41,8 +99,8 @@ In one sign-off run on the development machine, a run of the linearity deck took
 
 | Placement | Worst DNL (LSB) | Worst INL (LSB) |
 |---|---|---|
-| `cdac8`, common centroid | 0.101, at every angle | 0.067, at every angle |
-| `cdac8_rows`, row order | 1.354, at 90° | 0.677, at 90° |
+| `cdac8`, common centroid | 0.103, at every angle | 0.068, at every angle |
+| `cdac8_rows`, row order | 1.355, at 90° | 0.677, at 90° |
 
 The figures are from `make gradient` in `make check`. The library's figures are the wiring's systematic part alone, because the point-symmetric placement cancels the gradient (study "Linear gradient on the 8-bit array").
 
@@ -62,7 +120,7 @@ The bit nets `b0` to `b7` carry labels on their rails for probing and for the la
 
 ## Floor plan
 
-The block is 115.92 um wide and 140.37 um tall, 16271 um² (`cdac8.area_um2` from `signoff run signoff/cdac8.toml`). The array of 19 × 19 sites at a pitch of 6.2 um fills the upper 116 um. Below it lie the eight bit rails on met1, the `vdd` rail on met3 and the `vref` rail on met4, and then a row of the eight switches, MSB at the left, with the reset gate at the right end under the top-plate track. The switches stand on a common `vss` rail along their substrate taps.
+The block is 115.92 um wide and 146.37 um tall, 16967 um² (`cdac8.area_um2` from `signoff run signoff/cdac8.toml`). The array of 19 × 19 sites at a pitch of 6.2 um fills the upper 116 um. Below it lie the eight bit rails on met1, the `vdd` rail on met3 and the `vref` rail on met4, and then a row of the eight switches, MSB at the left, with the reset gate at the right end under the top-plate track. The row's height is set by the reset gate, the tallest cell in it. The switches stand on a common `vss` rail along their substrate taps.
 
 ## Placement
 
@@ -80,24 +138,30 @@ A met4 strap 2.0 um wide runs along each of the 15 bit rows over the unit centre
 
 ## Switches
 
-Bit k's switch is the MSB's with its output stage scaled by 2^(k−7), and one finger of the kit's least width (0.42 um) where that scaling falls below it. The pre-driver is the same for every bit.
+Every bit's switch is scaled from the MSB's by the capacitance that it drives, so that the bits switch together and every bottom plate moves with about the MSB's time constant. The load of bit k is its 2^k units at cap high (40.2 fF each) and the wiring given for it in the design table (`[bp_switch] wiring_ff`). That wiring is half of each bit's bottom-plate wiring to every other net in the extracted array, `top` included (23.5 fF on `b0` to 607.4 fF on `b7`). With the whole of it the lower bits ran up to 0.25 ns ahead of the MSB at `ss_hot`, in a run of the `switching` deck on an array drawn that way during design, which is not kept. With half of it bits 2 to 7 lie within 0.1 ns of each other there (`signoff run signoff/cdac8.toml`).
 
-| Bit | Output NMOS, fingers × W / L (um) | Output PMOS, fingers × W / L (um) |
-|---|---|---|
-| 7 | 8 × 2.0 / 0.5 | 8 × 5.0 / 0.5 |
-| 6 | 4 × 2.0 / 0.5 | 4 × 5.0 / 0.5 |
-| 5 | 2 × 2.0 / 0.5 | 2 × 5.0 / 0.5 |
-| 4 | 1 × 2.0 / 0.5 | 1 × 5.0 / 0.5 |
-| 3 | 1 × 1.0 / 0.5 | 1 × 2.5 / 0.5 |
-| 2 | 1 × 0.5 / 0.5 | 1 × 1.25 / 0.5 |
-| 1 | 1 × 0.42 / 0.5 | 1 × 0.625 / 0.5 |
-| 0 | 1 × 0.42 / 0.5 | 1 × 0.42 / 0.5 |
+The output stage keeps the binary finger count, 2^(k−7) of the MSB's, and each finger is widened by the bit's load over the MSB's load and its share. Below one finger a device is one finger of the scaled width. Under the kit's least width (0.42 um) it takes the least width and a length that keeps its W/L, which bits 0 and 1 need for their NMOS and bit 0 for its PMOS. Every pre-driver has the MSB's fanout, its width in proportion to the gate area of its output stage, down to one finger of the least width. `d` therefore loads the driving logic with about 24 um of gate width on bit 7 and under 1 um on bits 0 to 2.
+
+| Bit | Pre-driver NMOS | Pre-driver PMOS | Output NMOS | Output PMOS |
+|---|---|---|---|---|
+| 7 | 4 × 2.0 / 0.5 | 4 × 4.0 / 0.5 | 8 × 2.0 / 0.5 | 8 × 5.0 / 0.5 |
+| 6 | 3 × 1.375 / 0.5 | 3 × 2.745 / 0.5 | 4 × 2.06 / 0.5 | 4 × 5.15 / 0.5 |
+| 5 | 2 × 1.07 / 0.5 | 2 × 2.135 / 0.5 | 2 × 2.135 / 0.5 | 2 × 5.34 / 0.5 |
+| 4 | 1 × 1.09 / 0.5 | 1 × 2.18 / 0.5 | 1 × 2.18 / 0.5 | 1 × 5.45 / 0.5 |
+| 3 | 1 × 0.56 / 0.5 | 1 × 1.125 / 0.5 | 1 × 1.125 / 0.5 | 1 × 2.81 / 0.5 |
+| 2 | 1 × 0.42 / 0.5 | 1 × 0.57 / 0.5 | 1 × 0.57 / 0.5 | 1 × 1.42 / 0.5 |
+| 1 | 1 × 0.42 / 0.5 | 1 × 0.42 / 0.5 | 1 × 0.42 / 0.725 | 1 × 0.72 / 0.5 |
+| 0 | 1 × 0.42 / 0.5 | 1 × 0.46 / 0.5 | 1 × 0.42 / 1.375 | 1 × 0.42 / 0.55 |
+
+Sizes are fingers × W / L in um, from `roltile.design.switch_sizes`. Where the two output devices of a bit have different lengths, their gate contacts stand apart, and the gate bar and the drain strap are drawn across both.
+
+In a trial that moves two bits, the falling bit's NMOS pulls its plate down faster than the rising bit's PMOS pulls its plate up, because the rising plate starts from below ground where the top plate's fall has pushed it. The top plate therefore first undershoots its final value (the waveform `top.txt` of `signoff sim signoff/cdac8.toml settling --corner ss_hot`), and the first trial settles about 2 ns later than the MSB step at `ss_hot`.
 
 ## Extraction and wiring
 
-The block is extracted with capacitance only (`parasitics = "c"`). Both settings were extracted and simulated once on an MSB step at `ss_hot` (study "Extraction of the 8-bit array", `python3 studies/extraction/run.py`). Wire resistance added 1.6 ns to the settling time, 7.16 ns against 5.60 ns, and made the transient 18 times slower, so `"c"` keeps the 40-sample rows within the CI budget while the settling limit of 20 ns keeps its margin.
+The block is extracted with capacitance only (`parasitics = "c"`). Both settings were extracted and simulated on an MSB step and the first trial after sampling 3.0 V at `ss_hot`, and on the slowest sampling case at `ss_cold` (study "Extraction of the 8-bit array", `python3 studies/extraction/run.py`). Wire resistance added 1.45 ns to the MSB step, 7.06 ns against 5.61 ns, took 0.34 ns off the first trial (7.30 ns against 7.64 ns) and added 3.7 ns to the sampling time, and it made each transient 17 to 21 times slower. `"c"` therefore keeps the 40-draw rows within the CI budget while the limits keep their margin.
 
-`signoff run signoff/cdac8.toml` gives `cdac8.wiring_fF` = 1449 fF, the wiring capacitance of every net of the block. Of this, 406.9 fF is on `top` (same study, from the `"c"` netlist of `signoff extract`). 351.0 fF of that couples `top` to the bottom-plate nets, 1.35 to 1.59 fF a unit, and adds to the bit weights. The remaining 55.9 fF loads `top` against fixed nodes, 50.9 fF of it to `vss`. The reset gate's off capacitance of 16.6 to 19.0 fF (row `reset_c_off`) comes on top of it, and the sum stays under the plan's 95 fF target for array wiring, track and reset gate. The gate's own cell wiring is counted in both figures.
+`signoff run signoff/cdac8.toml` gives `cdac8.wiring_fF` = 1466 fF, the wiring capacitance of every net of the block. Of this, 408.8 fF is on `top` (same study, from the `"c"` netlist of `signoff extract`). 351.1 fF of that couples `top` to the bottom-plate nets, 1.35 to 1.64 fF a unit, and adds to the bit weights. The remaining 57.7 fF loads `top` against fixed nodes, 51.2 fF of it to `vss`. The reset gate's off capacitance of 21.6 to 24.7 fF (row `reset_c_off`) comes on top of it, and the sum stays under the plan's 95 fF target for array wiring, track and reset gate. The gate's own cell wiring is counted in both figures.
 
 ## Layout checker
 
@@ -148,7 +212,7 @@ The model gives 34.4 fF at the typical corner. The extracted unit adds the strap
 
 ## Bottom-plate switch (`bp_switch`)
 
-The switch is a pre-driver on `vdd` followed by an output inverter between `vref` and `vss`, so that `d` high puts `out` at `vref`. The pre-driver's high level of `vdd` holds the output PMOS off with its gate 0.3 V above its source at 3.3 V. The output PMOS has its own n-well on `vref`, 2.0 um from the pre-driver's well on `vdd` (nwell.8). This cell is the MSB's switch. The array's switches scale its output stage (see Switches above).
+The switch is a pre-driver on `vdd` followed by an output inverter between `vref` and `vss`, so that `d` high puts `out` at `vref`. The pre-driver's high level of `vdd` holds the output PMOS off with its gate 0.3 V above its source at 3.3 V. The output PMOS has its own n-well on `vref`, 2.0 um from the pre-driver's well on `vdd` (nwell.8). This cell is the MSB's switch. The array's switches are scaled from it (see Switches above).
 
 | Port | Layer | Function |
 |---|---|---|
@@ -160,8 +224,8 @@ The switch is a pre-driver on `vdd` followed by an output inverter between `vref
 
 | Device | Fingers × W / L (um) |
 |---|---|
-| pre-driver NMOS | 2 × 1.0 / 0.5 |
-| pre-driver PMOS | 2 × 2.0 / 0.5 |
+| pre-driver NMOS | 4 × 2.0 / 0.5 |
+| pre-driver PMOS | 4 × 4.0 / 0.5 |
 | output NMOS | 8 × 2.0 / 0.5 |
 | output PMOS | 8 × 5.0 / 0.5 |
 
@@ -192,32 +256,32 @@ The reset gate is a transmission gate between `top` and `vrst`, an NMOS on `rst`
 | `vdd` | met1 | PMOS n-well |
 | `vss` | met1 | substrate |
 
-The NMOS is 2 × 5.0 / 0.5 um and the PMOS 4 × 5.0 / 0.5 um, the size that the study "Reset and sampling gate on the DAC top plate" chose against the 15 fF budget of the gate's capacitance on the top plate (`python3 studies/reset_sampling/run.py`).
+The NMOS is 2 × 6.5 / 0.5 um and the PMOS 4 × 6.5 / 0.5 um. The study "Reset and sampling gate on the DAC top plate" (`python3 studies/reset_sampling/run.py`) first chose 2 × 5.0 and 4 × 5.0 um against the 15 fF budget of the gate's capacitance on the top plate, with a load of ideal units. On the whole extracted array at code 128, where each unit reaches `vss` or `vref` only through its bit's switch, that gate took 68.9 ns at `ss_cold` (`signoff sim signoff/cdac8.toml reset` on the earlier gate), and the review of the signed-off array measured 73.7 ns with wire resistance, so both devices were widened by 30 %.
 
-Sampling is slowest a little above mid-rail, where both devices carry a body bias of about half the supply and neither is far above its threshold. `benches/reset.sp` (typed out by `python3 benches/reset_deck.py`) resets the full array (256 kit MIM units at the corner's capacitance) to `vrst` levels of 0.5, 0.9, 1.1 to 2.5 in steps of 0.1, 2.7 and 2.9 V, from 0 V and from 3.0 V. It reports the slowest case, from the 50 % point of `rst` to the last time the top plate is more than 0.5 LSB (5.86 mV) from `vrst`. The figures are from `signoff run signoff/cdac8.toml` (row `reset_time`), and the slowest levels from the measures that `signoff sim signoff/cdac8.toml reset --corner NAME` writes into its run logs.
+The `reset` bench samples onto the whole extracted array (see Benches). The figures are from `signoff run signoff/cdac8.toml` (row `reset_time` and the bench's post log), and the times at 1.5 V from the `up` and `down` measures of the same runs' logs.
 
-| Corner | Reset within 0.5 LSB, slowest level (ns) | Slowest level (V) | At 1.5 V (ns) |
+| Corner | Sampling within 0.5 LSB, slowest level (ns) | Slowest level (V) | At 1.5 V (ns) |
 |---|---|---|---|
-| tt | 33.8 | 2.2 | 23.9 |
-| ss_cold | 62.7 | 1.7 | 48.4 |
-| ss_hot | 58.4 | 1.9 | 49.0 |
-| ff_cold | 19.2 | 2.4 to 2.5 | 12.4 |
-| ff_hot | 25.5 | 2.7 | 18.0 |
+| tt | 30.7 | 2.2 | 22.3 |
+| ss_cold | 53.5 | 1.7 | 42.1 |
+| ss_hot | 52.5 | 1.9 | 44.3 |
+| ff_cold | 17.8 | 2.5 | 11.9 |
+| ff_hot | 24.4 | 2.7 | 17.6 |
 
-The least sampling time is 70 ns for any `vrst` from 0.5 to 2.9 V, which the `reset_time` row holds at every corner. The array benches reset to 0 V, where the NMOS alone is fully on.
+With wire resistance extracted, the slowest case, 1.7 V sampled from 3.0 V at `ss_cold`, takes 57.2 ns against 53.5 ns with capacitance only, 12.8 ns under the 70 ns (study "Extraction of the 8-bit array", `python3 studies/extraction/run.py`). No other level or corner was run with wire resistance.
 
-With the gate off, `benches/reset_cap.sp` measures the capacitance that the gate puts on `top` at a reset level of 0 V and 1.5 V (row `reset_c_off`, a stretch row, from `signoff run signoff/cdac8.toml`). The pex netlist of that run gives the wiring on `top`. The extracted gate misses the plan's 15 fF share of the top-plate parasitic budget. The study's model-only estimate was 12.0 to 14.1 fF, and extraction adds about 5 fF of wiring, 3 fF of it to `vrst`.
+With the gate off, `benches/reset_cap.sp` measures the capacitance that the gate puts on `top` at a reset level of 0 V and 1.5 V (row `reset_c_off`, a stretch row, from `signoff run signoff/cdac8.toml`). The pex netlist of that run gives the wiring on `top`. The gate misses the plan's 15 fF share of the top-plate parasitic budget, as the smaller gate already did at 16.3 to 19.0 fF.
 
 | Corner | Off, `top` at 0 V (fF) | Off, `top` at 1.5 V (fF) |
 |---|---|---|
-| tt | 17.1 | 16.6 |
-| ss_cold | 17.1 | 16.8 |
-| ss_hot | 18.8 | 16.9 |
-| ff_cold | 16.6 | 16.3 |
-| ff_hot | 19.0 | 16.3 |
+| tt | 22.2 | 21.5 |
+| ss_cold | 22.2 | 21.8 |
+| ss_hot | 24.4 | 22.0 |
+| ff_cold | 21.6 | 21.1 |
+| ff_hot | 24.7 | 21.3 |
 
-The excess of up to 4 fF is small against the top-plate limit of 232 fF, but it is not yet met. A transmission gate cannot hold both 15 fF and a shorter sampling time, because its speed near mid-rail and its capacitance both follow its width. A bootstrapped NMOS gate would, and it is left for the tile.
+The larger gate costs 0.05 to 0.07 points of gain error: the transfer bench gave 0.718 to 0.836 % with the smaller gate and gives 0.673 to 0.902 % now, the most at `ff_hot`, against the limit of 3 %. Its pedestal grows with its channel charge (see Performance). A transmission gate cannot hold both 15 fF and a shorter sampling time, because its speed near mid-rail and its capacitance both follow its width. A bootstrapped NMOS gate would, and it is left for the tile.
 
 ## Not run
 
-The benches run at the five corners of the specification only. The crossed corners (ss and cold with cap low, ff and hot at 3.0 V with cap high) are not run yet and stand in `signoff/pending`. Antenna rules are not run by `signoff`. The settling figures come from the capacitance-only extraction, and wire resistance added 1.6 ns at `ss_hot` in the extraction study.
+The benches run at the five corners of the specification only. The crossed corners (ss and cold with cap low, ff and hot at 3.0 V with cap high) are not run yet and stand in `signoff/pending`. Antenna rules are not run by `signoff`. The benches use the capacitance-only extraction. Wire resistance was run once, in the extraction study, on the MSB step and on the sampling and first trial at their slowest corners. The `switch_skew` row holds only at `ss_hot`, and the spread at the cold corners is over 0.2 ns. The tile's use of the pedestal and the `vref` charge is not simulated.

@@ -95,6 +95,10 @@ The gate prints the worst DNL and INL over θ of each placement, one line for ea
 
 `make check` runs the gate through `make gradient` on the arrays it has just built and extracted, and the gate passes there with the figures above. The row-order fault (`tests/faults/row_order.patch`, which draws `cdac8` from the row-order baseline) is a `[[fault]]` entry of `signoff/cdac8.toml` whose command is `make gradient` and which must print `not below row order`.
 
+## Since this run
+
+The switches and the reset gate of both arrays were resized after this study was run, which moved the switch row and changed the wiring a little. `make gradient` on the resized arrays gives a worst DNL of 0.103 LSB and a worst INL of 0.068 LSB for the library placement (at 0°), and 1.355 LSB and 0.677 LSB for row order (at 90°), and the gate passes. The tables and the plot above were not rerun.
+
 ## Not run
 
 Only the tt capacitance of the kit was used, and no mismatch was added on top of the gradient. Angles from 180° to 345° reverse the sign of the gradient and were not run, because to first order they give the same magnitudes. A nonlinear or local gradient was not modelled.
