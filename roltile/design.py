@@ -130,7 +130,10 @@ def switch_sizes(table, bit):
         if count >= 1 - 1e-9:
             if abs(count - round(count)) > 1e-9:
                 raise DesignError(f"bp_switch.{key}: {fingers} fingers do not halve evenly down to bit {bit}")
-            outputs[key] = (_snap(width * load / share), length, int(round(count)))
+            widened = _snap(width * load / share)
+            if widened < MV_LEAST_WIDTH:
+                raise DesignError(f"bp_switch.{key}: bit {bit} scales its fingers to {widened} um, under the least width")
+            outputs[key] = (widened, length, int(round(count)))
         else:
             narrow[key] = (width * fingers * load, length)
     for key, (width, length) in narrow.items():

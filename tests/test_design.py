@@ -22,6 +22,8 @@ def test_committed_table(table):
     assert set(table["unit"]) == {"size", "strip", "strap"}
     assert {"pre_nmos", "pre_pmos", "out_nmos", "out_pmos"} <= set(table["bp_switch"])
     assert set(table["top_reset"]) == {"nmos", "pmos"}
+    wiring = table["bp_switch"]["wiring_ff"]
+    assert len(wiring) == table["bits"] and all(isinstance(value, float) and value >= 0 for value in wiring)
     devices = [table["bp_switch"][key] for key in ("pre_nmos", "pre_pmos", "out_nmos", "out_pmos")] + list(table["top_reset"].values())
     for width, length, fingers in devices:
         assert isinstance(width, float) and isinstance(length, float)
@@ -54,6 +56,14 @@ def test_not_text(tmp_path):
         design.cdac8(path)
 
 
+def wiring_line(entries=None, count=8):
+    """A wiring_ff line of count capacitances, with the given entries as written."""
+    values = [f"{10.0 * (index + 1):g}" for index in range(count)]
+    for index, value in (entries or {}).items():
+        values[index] = value
+    return f"wiring_ff = [{', '.join(values)}]"
+
+
 BAD_TABLES = {
     "no_top_reset": ("top_reset", [(r"^\[top_reset\]$", "[top_reset_old]")]),
     "no_out_nmos": ("bp_switch.out_nmos", [(r"^out_nmos = .*\n", "")]),
@@ -74,6 +84,17 @@ BAD_TABLES = {
     "strip_infinite": ("unit.strip", [(r"^strip = .*$", "strip = inf")]),
     "no_array": ("array", [(r"^\[array\]$", "[array_old]")]),
     "core_half": ("array.core", [(r"^core = .*$", "core = 16.5")]),
+    "no_wiring": ("bp_switch.wiring_ff", [(r"^wiring_ff = .*\n", "")]),
+    "wiring_short": ("bp_switch.wiring_ff", [(r"^wiring_ff = .*$", wiring_line(count=7))]),
+    "wiring_long": ("bp_switch.wiring_ff", [(r"^wiring_ff = .*$", wiring_line(count=9))]),
+    "wiring_number": ("bp_switch.wiring_ff", [(r"^wiring_ff = .*$", "wiring_ff = 303.7")]),
+    "wiring_string": ("bp_switch.wiring_ff", [(r"^wiring_ff = .*$", 'wiring_ff = "11.75, 17.95"')]),
+    "wiring_entry_string": ("bp_switch.wiring_ff[2]", [(r"^wiring_ff = .*$", wiring_line({2: '"32.55"'}))]),
+    "wiring_entry_nan": ("bp_switch.wiring_ff[7]", [(r"^wiring_ff = .*$", wiring_line({7: "nan"}))]),
+    "wiring_entry_infinite": ("bp_switch.wiring_ff[0]", [(r"^wiring_ff = .*$", wiring_line({0: "inf"}))]),
+    "wiring_entry_negative": ("bp_switch.wiring_ff[4]", [(r"^wiring_ff = .*$", wiring_line({4: "-99.3"}))]),
+    "wiring_entry_bool": ("bp_switch.wiring_ff[1]", [(r"^wiring_ff = .*$", wiring_line({1: "true"}))]),
+    "wiring_entry_list": ("bp_switch.wiring_ff[5]", [(r"^wiring_ff = .*$", wiring_line({5: "[167.95]"}))]),
 }
 
 
@@ -82,6 +103,11 @@ def test_bad_table(root, tmp_path, case):
     name, edits = BAD_TABLES[case]
     with pytest.raises(design.DesignError, match=rf"^{re.escape(name)}: "):
         design.cdac8(edited(root, tmp_path, *edits))
+
+
+def test_a_wiring_entry_of_zero_is_allowed(root, tmp_path):
+    path = edited(root, tmp_path, (r"^wiring_ff = .*$", wiring_line({0: "0"})))
+    assert design.cdac8(path)["bp_switch"]["wiring_ff"] == [0.0] + [10.0 * (index + 1) for index in range(1, 8)]
 
 
 def test_bits_half(root, tmp_path):

@@ -187,6 +187,11 @@ def settling(text, sequences=SEQUENCES, bits=BITS, hold=SETTLE_HOLD):
             change = abs(codes[index] - codes[index - 1])
             if not 0 < change < 2 ** bits:
                 raise ModelError(f"codes: {codes[index - 1]} to {codes[index]} is no step of the array")
+            # a plate that steps against its code is another sequence's column or a dead array
+            moved = levels[index] - levels[index - 1]
+            if moved * (codes[index] - codes[index - 1]) <= 0:
+                raise ModelError(f"{name}: the top plate moves {moved * 1e3:+.3g} mV at the step from code "
+                                 f"{codes[index - 1]} to {codes[index]}, against its code")
             _, begin, end = steps[index]
             edge = (begin + EDGE / 2) * 1e-9
             band = abs(levels[index] - levels[index - 1]) / change / 2
