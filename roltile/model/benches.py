@@ -21,14 +21,14 @@ SETTLE_HOLD = 30.0
 # three arrays side by side: (name, vrst during the reset or None for code 0 at 0 V, codes); the two
 # sampled ones take the SAR's first two trials from code 128, down after 3 V and up after 0 V
 SEQUENCES = (("step", None, (0, 128, 0)), ("high", 3.0, (128, 64, 32)), ("low", 0.0, (128, 192, 224)))
+# the settling deck caps its step at 20 ps; a coarser waveform would place the last exit late or early
+SETTLE_STEP = 50e-12
+PAIRS = ((63, 64), (127, 128))
 
 # every bit at once into its own plates, with the top plate held by the bench (ns)
 SWITCH_TOP = 1.5
 SWITCH_RISE = 10.0
 SWITCH_FALL = 30.0
-# the settling deck caps its step at 20 ps; a coarser waveform would place the last exit late or early
-SETTLE_STEP = 50e-12
-PAIRS = ((63, 64), (127, 128))
 
 # sampling onto the array at mid-code: the gate closes at RESET_CLOSE, opens at RESET_OPEN, and the
 # held top plate is read at RESET_READ (ns); levels at a rail are sampled from the other rail only
