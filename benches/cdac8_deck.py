@@ -177,6 +177,11 @@ def reset(bits):
     for name, level, start in runs:
         edge = level - half if start < level else level + half
         lines.append(f"meas tran {name}_last when v({name})={edge:.12g} cross=last from={benches.RESET_CLOSE:g}n to={benches.RESET_OPEN:g}n")
+    lines.append("* the band after the last exit, so that an overshoot past its far edge is seen")
+    for name, _, _ in runs:
+        for what, kind in (("high", "max"), ("low", "min")):
+            lines.append(f"meas tran {name}_{what} {kind} v({name}) from=$&{name}_last to={benches.RESET_OPEN:g}n")
+            lines.append(f'echo "{name}_{what} = $&{name}_{what}"')
     lines.append("* held after the gate opens")
     lines += [f"meas tran {name}_held find v({name}) at={benches.RESET_READ:g}n" for name, _, _ in runs]
     lines += ["meas tran vdd_v find v(vdd) at=1n", f"let peaks = vector({len(runs)})"]

@@ -121,7 +121,7 @@ The signed-off array was driven as a SAR drives it, sampling through the reset g
    * - 13
      - The stated least sampling time of 70 ns was measured on 256 ideal units to ground. On the extracted array at code 128 the slowest level took 69.0 ns at ``ss_cold`` with capacitance extracted and 73.7 ns with wire resistance.
      - high
-     - The reset gate grows from 2 × 5.0 and 4 × 5.0 um to 2 × 6.5 and 4 × 6.5 um (NMOS and PMOS, L = 0.5 um), and the ``reset`` bench samples onto the whole extracted array at code 128, from 0 V and from 3.0 V, at 19 levels from 0.5 to 2.9 V. The larger gate puts 21.6 to 24.7 fF on ``top`` with the gate off and costs 0.05 to 0.07 points of gain error.
+     - The reset gate grows from 2 × 5.0 and 4 × 5.0 um to 2 × 6.5 and 4 × 6.5 um (NMOS and PMOS, L = 0.5 um), and the ``reset`` bench samples onto the whole extracted array at code 128, from 0 V and from 3.0 V, at 19 levels from 0.5 to 2.9 V. The larger gate puts 21.6 to 24.7 fF on ``top`` with the gate off, and the gain error rose by 0.05 to 0.07 points with this change, which also resized the switches.
      - Row ``reset_time`` on ``cdac8`` at all five corners, and the extraction study "Extraction of the 8-bit array" with wire resistance at the slowest level and corner.
      - yes: 53.5 ns at ``ss_cold`` (slowest level 1.7 V) and 52.5 ns at ``ss_hot``; for wire resistance see the extraction study
    * - 14

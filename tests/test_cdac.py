@@ -4,8 +4,8 @@ import klayout.db as db
 import pytest
 
 from roltile import build, design, tech
-from roltile.blocks import cdac
-from roltile.layout import new_layout
+from roltile.blocks import cdac, switch
+from roltile.layout import new_layout, take_ports
 from roltile.netlist import cells
 from roltile.place import rows
 
@@ -230,3 +230,14 @@ def test_switch_fingers_that_do_not_halve_refused(table):
     assert design.switch_sizes(odd, 6)["out_nmos"] == (2.06, 0.5, 3)
     with pytest.raises(design.DesignError, match="bp_switch.out_nmos: 6 fingers do not halve evenly down to bit 5"):
         design.switch_sizes(odd, 5)
+
+
+@pytest.mark.parametrize("length", [0.5, 1.0, 1.5])
+def test_a_switch_with_two_pre_driver_lengths_keeps_its_d_pin(table, length):
+    # a longer pmos puts its gate contact apart from the nmos's, so the pin must span both
+    sizes = design.switch_sizes(with_switch(table, pre_pmos=(0.42, length, 1)), 0)
+    layout = new_layout()
+    cell = switch.bp_switch(layout, sizes, name=f"two_lengths_{length:g}".replace(".", "p"))
+    metal, pin = take_ports(cell)["d"]
+    assert metal == "met1"
+    assert pin.width >= tech.rule("met1_width") and pin.height > 0

@@ -465,13 +465,19 @@ CLOSE_NS = benches.RESET_CLOSE + benches.EDGE / 2
 RESET_LSB = 3.0 / 256
 
 
-def reset_log(last_ns=None, pedestal=lambda level: 0.0, held=None, replace=None, drop=(), top_max=3.0, vdd=VDD):
-    """A reset log: every run's last exit (ns after 0, 20 ns after the gate closes unless given) and held plate."""
+def reset_log(last_ns=None, pedestal=lambda level: 0.0, held=None, replace=None, drop=(), top_max=3.0, vdd=VDD, band=None):
+    """A reset log: every run's last exit (ns after 0, 20 ns after the gate closes unless given), its
+    lowest and highest top plate after that exit (the near edge and the level unless given) and held plate."""
     last_ns = last_ns or {}
     held = held or {}
+    band = band or {}
     values = {}
-    for name, level, _ in RUNS:
+    for name, level, start in RUNS:
+        near = level - RESET_LSB / 2 if start < level else level + RESET_LSB / 2
+        low, high = band.get(name, (min(near, level), max(near, level)))
         values[f"{name}_last"] = f"{last_ns.get(name, CLOSE_NS + 20.0) * 1e-9:.9e}"
+        values[f"{name}_high"] = f"{high:.12e}"
+        values[f"{name}_low"] = f"{low:.12e}"
         values[f"{name}_held"] = f"{held.get(name, level + pedestal(level)):.12e}"
     values |= {"vdd_v": f"{vdd}", "top_max": f"{top_max}"} | (replace or {})
     lines = [f"{name:<20}=  {value}" for name, value in values.items() if name not in drop]
@@ -517,7 +523,19 @@ def test_a_slower_level_outside_0v5_to_2v9_does_not_count():
     assert found["reset_level_v"] == 0.9
 
 
-@pytest.mark.parametrize("drop", ["up7_last", "down7_held", "up20_held", "down0_last", "top_max", "vdd_v"])
+@pytest.mark.parametrize("run, low_mv, high_mv, inside", [
+    ("up9", -5.85, 5.85, True), ("up9", -5.85, 5.88, False), ("down9", -5.88, 5.85, False), ("down9", -5.85, 5.85, True)])
+def test_leaving_the_band_by_its_far_edge_after_the_last_exit_fails(run, low_mv, high_mv, inside):
+    # 1.7 V with a band of 5.859 mV either side: an overshoot past the far edge would make the exit early
+    text = reset_log(band={run: (1.7 + low_mv * 1e-3, 1.7 + high_mv * 1e-3)})
+    if inside:
+        assert benches.reset(text)["reset_ns"] == pytest.approx(20.0, abs=1e-6)
+    else:
+        with pytest.raises(ModelError, match=run):
+            benches.reset(text)
+
+
+@pytest.mark.parametrize("drop", ["up7_last", "down7_held", "up20_held", "down0_last", "up3_high", "down3_low", "top_max", "vdd_v"])
 def test_a_reset_log_with_a_missing_figure_fails(drop):
     with pytest.raises(spice.SpiceError, match=drop):
         benches.reset(reset_log(drop=(drop,)))
@@ -848,3 +866,18 @@ def test_headroom_just_past_and_under_vdd_plus_0v3(top_max, margin):
 def test_headroom_without_its_measures_fails(text):
     with pytest.raises(spice.SpiceError):
         benches.headroom(text)
+
+
+def test_the_charge_sums_every_step_of_a_longer_sequence():
+    sequences = (("long", 0.0, (128, 64, 32, 16)),)
+    text = "q_long_1 = -1e-12\nq_long_2 = -2e-12\nq_long_3 = -4e-12\n"
+    found = benches.charge(text, sequences)
+    assert found["vref_charge_long_pc"] == pytest.approx(7.0)
+    assert found["vref_charge_long_3_pc"] == pytest.approx(4.0)
+    with pytest.raises(spice.SpiceError, match="q_long_3"):
+        benches.charge("q_long_1 = -1e-12\nq_long_2 = -2e-12\n", sequences)
+
+
+def test_sequences_of_unequal_length_fail_the_charge():
+    with pytest.raises(ModelError, match="sequences"):
+        benches.charge("", (("a", 0.0, (128, 64)), ("b", 0.0, (128, 64, 32))))

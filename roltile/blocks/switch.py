@@ -180,9 +180,7 @@ def bp_switch(layout, design, name="bp_switch", kit=tech.KIT):
         raise DrawError(f"{name}: output gate via crowds the output strap")
 
     # ports
-    gate_left = max(pre.nmos_gate.left, pre.pmos_gate.left)
-    gate_right = min(pre.nmos_gate.right, pre.pmos_gate.right)
-    add_port(cell, "met1", "d", Box(gate_left, pre.nmos_gate.bottom, gate_right, pre.pmos_gate.top))
+    add_port(cell, "met1", "d", _gate_bar(pre))
     add_port(cell, "met2", "out", out_strap)
     add_port(cell, "met1", "vss", Box(pre.ptap.left, pre.ptap.bottom, out.ptap.right, pre.ptap.top))
     add_port(cell, "met1", "vdd", pre.ntap)

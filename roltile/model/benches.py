@@ -38,6 +38,8 @@ RESET_OPEN = 100.0
 RESET_READ = 110.0
 RESET_LEVELS = (0.0, 0.5, 0.9, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 1.9, 2.0, 2.1, 2.2, 2.3, 2.4, 2.5, 2.7, 2.9, 3.0)
 RESET_TIMED = (0.5, 2.9)
+# the measures interpolate, so the band's own edge may be read a few uV outside it
+BAND_SLACK = 1e-5
 
 
 def schedule(codes, hold=HOLD):
@@ -203,8 +205,12 @@ def settling(text, sequences=SEQUENCES, bits=BITS, hold=SETTLE_HOLD):
     return figures
 
 
-def charge(text, sequences=SEQUENCES, steps=2):
+def charge(text, sequences=SEQUENCES):
     """Charge drawn from each sequence's vref over each trial and over the whole sequence, in pC."""
+    lengths = {len(codes) for _, _, codes in sequences}
+    if len(lengths) != 1:
+        raise ModelError("sequences: every sequence must hold the same number of codes")
+    steps = lengths.pop() - 1
     names = [f"q_{name}_{index}" for name, _, _ in sequences for index in range(1, steps + 1)]
     found = spice.figures(text, names)
     figures = {}
@@ -252,19 +258,25 @@ def reset(text, levels=RESET_LEVELS, vref=VREF, timed=RESET_TIMED):
     """Figures of the sampling bench: the slowest level, and the pedestal that opening the gate leaves.
 
     A run's time is from the 50 % point of rst to the last time that the top plate lies more than
-    half an LSB from its level; the pedestal is the held top plate less the level, the mean of its runs.
+    half an LSB from its level, on either side; the pedestal is the held top plate less the level,
+    the mean of its runs.
     """
     if list(levels) != sorted(set(levels)) or len(levels) < 3:
         raise ModelError(f"levels: {levels!r} are not three or more rising levels")
     runs = reset_runs(levels, vref)
-    found = spice.figures(text, [f"{name}_{what}" for name, _, _ in runs for what in ("last", "held")] + ["top_max", "vdd_v"])
+    found = spice.figures(text, [f"{name}_{what}" for name, _, _ in runs for what in ("last", "high", "low", "held")] + ["top_max", "vdd_v"])
     close = (RESET_CLOSE + EDGE / 2) * 1e-9
+    half = vref / 2 ** BITS / 2
     slowest, slowest_level = None, None
     held = {}
     for name, level, _ in runs:
         last = found[f"{name}_last"]
         if not close < last <= RESET_OPEN * 1e-9:
             raise ModelError(f"{name}_last: {last!r} s lies outside the time that the gate is closed")
+        # the last exit is measured at the band's near edge; leaving by the far edge later would make it early
+        if found[f"{name}_high"] > level + half + BAND_SLACK or found[f"{name}_low"] < level - half - BAND_SLACK:
+            raise ModelError(f"{name}: the top plate leaves half an LSB of {level:g} V after its last exit, "
+                             f"from {found[f'{name}_low']:.6g} to {found[f'{name}_high']:.6g} V")
         held.setdefault(level, []).append(found[f"{name}_held"])
         if timed[0] - 1e-9 <= level <= timed[1] + 1e-9:
             time = (last - close) * 1e9

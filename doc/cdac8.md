@@ -2,7 +2,7 @@
 
 The 8-bit array is a binary-weighted charge-redistribution DAC on 3.3 V devices, with a reference of 3.0 V. Bit k owns 2^k MIM units, a termination unit completes the 256, and each bottom plate is driven by a CMOS switch between `vref` and `vss`. The top plate is reset through a transmission gate to `vrst`.
 
-The block and the three cells that it is built from each pass the kit's KLayout DRC, Magic's full DRC and Netgen LVS in `signoff run signoff/cdac8.toml`, which ends in `SIGNOFF PASS`, and every row of the specification is met on the extracted array at the five corners. The layout checker (`python3 -m roltile.check designs/cdac8.toml build/gds/cdac8.gds`) confirms the array's matching from the GDS, and the gradient gate (`make gradient`) holds the placement against a linear gradient.
+The block and the three cells that it is built from each pass the kit's KLayout DRC, Magic's full DRC and Netgen LVS in `signoff run signoff/cdac8.toml`, which ends in `SIGNOFF PASS`. Every row of the specification is met on the extracted array at the five corners, and so are the project's own rows, except that the switches' skew row `switch_skew` is held at `ss_hot` only. The layout checker (`python3 -m roltile.check designs/cdac8.toml build/gds/cdac8.gds`) confirms the array's matching from the GDS, and the gradient gate (`make gradient`) holds the placement against a linear gradient.
 
 ## Performance
 
@@ -10,19 +10,19 @@ Figures from `signoff run signoff/cdac8.toml` on the extracted netlist (`parasit
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| DNL, worst of 40 draws (LSB) | 0.5 | 0.133 | 0.117 | 0.118 | 0.150 | 0.151 |
+| DNL, worst of 40 draws (LSB) | 0.5 | 0.133 | 0.116 | 0.118 | 0.150 | 0.151 |
 | INL, endpoint, worst of 40 draws (LSB) | 0.5 | 0.081 | 0.071 | 0.070 | 0.092 | 0.089 |
 | Gain error (%) | 3 | 0.776 | 0.673 | 0.675 | 0.900 | 0.902 |
 | LSB (mV) | | 11.628 | 11.640 | 11.640 | 11.613 | 11.613 |
 | Settling to 0.5 LSB, worst step (ns) | 20 | 5.87 | 6.13 | 7.64 | 4.24 | 5.57 |
 | Sampling to 0.5 LSB at code 128, slowest level (ns) | 70 | 30.7 | 53.5 | 52.5 | 17.8 | 24.4 |
-| Top plate's least margin below `vdd` + 0.3 V, any bench (V) | 0 | 0.563 | 0.260 | 0.264 | 0.857 | 0.863 |
+| Top plate's least margin below `vdd` + 0.3 V, any bench (V) | 0 | 0.556 | 0.260 | 0.264 | 0.856 | 0.856 |
 
 The settling row takes the worst of six steps: the MSB step up and down after the reset to 0 V, and the SAR's first two trials after sampling 3.0 V and after sampling 0 V (see Benches). The slowest is the first trial after sampling 3.0 V, 128 to 64, in which bit 7 falls while bit 6 rises.
 
 | Settling to 0.5 LSB (ns) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| MSB step, 0 to 128 | 4.13 | 4.18 | 5.62 | 2.90 | 4.09 |
+| MSB step, 0 to 128 | 4.13 | 4.18 | 5.62 | 2.90 | 4.08 |
 | MSB step, 128 to 0 | 2.40 | 2.72 | 4.20 | 1.51 | 2.32 |
 | after 3.0 V, 128 to 64 | 5.87 | 6.13 | 7.64 | 4.24 | 5.57 |
 | after 3.0 V, 64 to 32 | 5.22 | 5.41 | 6.41 | 3.84 | 4.98 |
@@ -30,11 +30,11 @@ The settling row takes the worst of six steps: the MSB step up and down after th
 | after 0 V, 192 to 224 | 3.51 | 3.70 | 4.70 | 2.59 | 3.34 |
 | highest top plate, settling run (V) | 3.031 | 3.040 | 3.036 | 3.034 | 3.035 |
 
-The DNL holds a systematic part of about −0.1 LSB at the step from code 63 to 64 (mean of the 40 tt draws −0.103 LSB). Bit 6 carries 86.57 fF of bottom-plate wiring to `top` against 88.83 fF on bits 0 to 5 together. The rest is mismatch, with a sigma of 0.0170 LSB at the MSB step over the 40 tt draws. The gain error comes from the wiring from `top` to still nets and the reset gate's own capacitance, against 9.17 pF of array. It is signed, and a full scale longer than `vref`·255/256 would read negative, which `signoff` fails against the row's lone maximum.
+The DNL holds a systematic part of about −0.1 LSB at the step from code 63 to 64 (mean of the 40 tt draws −0.103 LSB). Bit 6 carries 86.57 fF of bottom-plate wiring to `top` against 88.87 fF on bits 0 to 5 together (the netlist of that run). The rest is mismatch, with a sigma of 0.0170 LSB at the MSB step over the 40 tt draws. The gain error comes from the wiring from `top` to still nets and the reset gate's own capacitance, against 9.17 pF of array. It is signed, and a full scale longer than `vref`·255/256 would read negative, which `signoff` fails against the row's lone maximum.
 
 ### Sampling and pedestal
 
-The top plate is sampled through the reset gate with the bottom plates at code 128, as the tile samples its input. The least sampling time is 70 ns for any `vrst` from 0.5 to 2.9 V, held by the row `reset_time` at every corner. Sampling is slowest a little above mid-rail, where both devices of the gate carry a body bias of about half the supply.
+The top plate is sampled through the reset gate with the bottom plates at code 128, as the tile samples its input. The least sampling time is 70 ns for any `vrst` from 0.5 to 2.9 V, held by the row `reset_time` at every corner. Sampling is slowest above mid-rail (at 1.7 to 2.7 V, depending on the corner), where both devices of the gate carry a body bias and neither is far above its threshold.
 
 Opening the gate leaves a pedestal on the held top plate, the gate's channel charge and its overlap charge over the array's capacitance. The NMOS pulls the plate down and dominates at low levels, and the PMOS pulls it up and dominates at high levels, so the pedestal depends on `vrst`. Its span and its bow enter the gain and the INL of a converter that samples its input through this gate. The bow is the largest distance from the line through the pedestals at 0 V and 3.0 V, in LSB of 3.0 V/256.
 
@@ -65,7 +65,7 @@ The settling bench gives each array its own `vref` source and integrates its cur
 
 | Charge drawn from `vref` (pC) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| after 3.0 V, 128 to 64 | 10.25 | 11.63 | 11.63 | 9.00 | 9.01 |
+| after 3.0 V, 128 to 64 | 10.25 | 11.62 | 11.63 | 9.00 | 9.01 |
 | after 3.0 V, 64 to 32 | 5.06 | 5.68 | 5.68 | 4.50 | 4.50 |
 | after 3.0 V, both trials | 15.31 | 17.30 | 17.31 | 13.50 | 13.51 |
 | after 0 V, 128 to 192 | 2.57 | 2.83 | 2.84 | 2.33 | 2.33 |
@@ -138,7 +138,7 @@ A met4 strap 2.0 um wide runs along each of the 15 bit rows over the unit centre
 
 ## Switches
 
-Every bit's switch is scaled from the MSB's by the capacitance that it drives, so that the bits switch together and every bottom plate moves with about the MSB's time constant. The load of bit k is its 2^k units at cap high (40.2 fF each) and the wiring given for it in the design table (`[bp_switch] wiring_ff`). That wiring is half of each bit's bottom-plate wiring to every other net in the extracted array, `top` included (23.5 fF on `b0` to 607.4 fF on `b7`). With the whole of it the lower bits ran up to 0.25 ns ahead of the MSB at `ss_hot`, in a run of the `switching` deck on an array drawn that way during design, which is not kept. With half of it bits 2 to 7 lie within 0.1 ns of each other there (`signoff run signoff/cdac8.toml`).
+Every bit's switch is scaled from the MSB's by the capacitance that it drives, so that the bits switch together and every bottom plate moves with about the MSB's time constant. The load of bit k is its 2^k units at cap high (40.2 fF each) and the wiring given for it in the design table (`[bp_switch] wiring_ff`). That wiring is half of each bit's bottom-plate wiring to every other net, `top` included, as an extraction of the array during design gave it (23.5 fF on `b0` to 607.4 fF on `b7`). The signed-off netlist gives 24.0 and 608.0 fF. With the whole of it the lower bits ran up to 0.25 ns ahead of the MSB at `ss_hot`, in a run of the `switching` deck on an array drawn that way during design, which is not kept. With half of it bits 2 to 7 lie within 0.1 ns of each other there (`signoff run signoff/cdac8.toml`).
 
 The output stage keeps the binary finger count, 2^(k−7) of the MSB's, and each finger is widened by the bit's load over the MSB's load and its share. Below one finger a device is one finger of the scaled width. Under the kit's least width (0.42 um) it takes the least width and a length that keeps its W/L, which bits 0 and 1 need for their NMOS and bit 0 for its PMOS. Every pre-driver has the MSB's fanout, its width in proportion to the gate area of its output stage, down to one finger of the least width. `d` therefore loads the driving logic with about 24 um of gate width on bit 7 and under 1 um on bits 0 to 2.
 
@@ -237,9 +237,9 @@ The on-resistance is measured by `benches/switch.sp` with 50 mV across each outp
 
 | Corner | Device | Hand calculation (Ohm) | Schematic (Ohm) | Extracted (Ohm) |
 |---|---|---|---|---|
-| tt | NMOS | 134.7 | 138.6 | 160.2 |
+| tt | NMOS | 134.7 | 138.6 | 160.3 |
 | tt | PMOS | 187.7 | 192.0 | 220.6 |
-| ss_hot | NMOS | 203.5 | 214.9 | 236.5 |
+| ss_hot | NMOS | 203.5 | 214.9 | 236.6 |
 | ss_hot | PMOS | 247.5 | 252.1 | 280.8 |
 
 The schematic lies 2 to 6 % above the hand calculation because narrow fingers carry a higher threshold in the kit model. The extracted layout adds 22 to 29 Ohm of wiring. At the other corners the extracted figures are 146 and 195 Ohm (`ss_cold`), 122 and 177 Ohm (`ff_cold`), and 189 and 252 Ohm (`ff_hot`), NMOS first.
@@ -256,13 +256,13 @@ The reset gate is a transmission gate between `top` and `vrst`, an NMOS on `rst`
 | `vdd` | met1 | PMOS n-well |
 | `vss` | met1 | substrate |
 
-The NMOS is 2 × 6.5 / 0.5 um and the PMOS 4 × 6.5 / 0.5 um. The study "Reset and sampling gate on the DAC top plate" (`python3 studies/reset_sampling/run.py`) first chose 2 × 5.0 and 4 × 5.0 um against the 15 fF budget of the gate's capacitance on the top plate, with a load of ideal units. On the whole extracted array at code 128, where each unit reaches `vss` or `vref` only through its bit's switch, that gate took 68.9 ns at `ss_cold` (`signoff sim signoff/cdac8.toml reset` on the earlier gate), and the review of the signed-off array measured 73.7 ns with wire resistance, so both devices were widened by 30 %.
+The NMOS is 2 × 6.5 / 0.5 um and the PMOS 4 × 6.5 / 0.5 um. The study "Reset and sampling gate on the DAC top plate" (`python3 studies/reset_sampling/run.py`) first chose 2 × 5.0 and 4 × 5.0 um against the 15 fF budget of the gate's capacitance on the top plate, with a load of ideal units. On the whole extracted array at code 128, where each unit reaches `vss` or `vref` only through its bit's switch, the review of the signed-off array measured 69.0 ns for that gate at `ss_cold` with capacitance extracted and 73.7 ns with wire resistance, so both devices were widened by 30 %.
 
 The `reset` bench samples onto the whole extracted array (see Benches). The figures are from `signoff run signoff/cdac8.toml` (row `reset_time` and the bench's post log), and the times at 1.5 V from the `up` and `down` measures of the same runs' logs.
 
 | Corner | Sampling within 0.5 LSB, slowest level (ns) | Slowest level (V) | At 1.5 V (ns) |
 |---|---|---|---|
-| tt | 30.7 | 2.2 | 22.3 |
+| tt | 30.7 | 2.2 | 22.2 |
 | ss_cold | 53.5 | 1.7 | 42.1 |
 | ss_hot | 52.5 | 1.9 | 44.3 |
 | ff_cold | 17.8 | 2.5 | 11.9 |
@@ -280,7 +280,7 @@ With the gate off, `benches/reset_cap.sp` measures the capacitance that the gate
 | ff_cold | 21.6 | 21.1 |
 | ff_hot | 24.7 | 21.3 |
 
-The larger gate costs 0.05 to 0.07 points of gain error: the transfer bench gave 0.718 to 0.836 % with the smaller gate and gives 0.673 to 0.902 % now, the most at `ff_hot`, against the limit of 3 %. Its pedestal grows with its channel charge (see Performance). A transmission gate cannot hold both 15 fF and a shorter sampling time, because its speed near mid-rail and its capacitance both follow its width. A bootstrapped NMOS gate would, and it is left for the tile.
+The transfer bench gave 0.622 to 0.836 % of gain error before this release's change and gives 0.673 to 0.902 % now, 0.05 to 0.07 points more at every corner, the most at `ff_hot`, against the limit of 3 %. The same change resized every switch and moved the switch row, and no run separates the gate's share from theirs, but the gate's off capacitance grew by 5 to 6 fF, which alone gives about 0.06 points over 9.2 pF. Its pedestal grows with its channel charge (see Performance). A transmission gate cannot hold both 15 fF and a shorter sampling time, because its speed near mid-rail and its capacitance both follow its width. A bootstrapped NMOS gate would, and it is left for the tile.
 
 ## Not run
 
