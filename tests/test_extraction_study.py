@@ -64,7 +64,7 @@ def test_sampling_deck_holds_exactly_the_runs_of_its_level(study, writers):
     assert [line for line in lines if line.startswith("Vlevel")] == ["Vlevel9 level9 0 1.7"]
     assert [line for line in lines if line.startswith(".ic")] == [".ic v(up9)=0 v(down9)=3"]
     assert [line.split()[2] for line in lines if line.startswith("meas")] == [
-        "up9_last", "down9_last", "up9_held", "down9_held", "vdd_v"]
+        "up9_last", "down9_last", "up9_high", "up9_low", "down9_high", "down9_low", "up9_held", "down9_held", "vdd_v"]
     assert "let peaks = vector(2)" in lines
     assert [line for line in lines if line.startswith("let peaks[")] == [
         "let peaks[0] = vecmax(v(up9))", "let peaks[1] = vecmax(v(down9))"]
@@ -103,22 +103,27 @@ def test_cut_fails_on_a_line_of_two_arrays_or_a_lost_array(study):
         study.cut("* t\n.ic v(up1)=0\nXup9 up9\n", ["up9"], {"up1"}, "* new")
 
 
+BAND = "up9_high = 1.7\nup9_low = 1.69415\ndown9_high = 1.70585\ndown9_low = 1.7\n"
+
+
 def test_sampling_times_from_the_rst_edge(study):
     runs = [("up9", 1.7, 0.0), ("down9", 1.7, 3.0)]
-    times = study.sampling("up9_last            =  2.050000e-08\ndown9_last = 5.0e-08\n", runs)
+    times = study.sampling("up9_last            =  2.050000e-08\ndown9_last = 5.0e-08\n" + BAND, runs)
     assert times == pytest.approx({"up9": 19.45, "down9": 48.95})
 
 
-def test_sampling_garbled_missing_or_outside_the_gate_fails(study):
+def test_sampling_garbled_missing_outside_the_gate_or_out_of_band_fails(study):
     runs = [("up9", 1.7, 0.0), ("down9", 1.7, 3.0)]
     with pytest.raises(SpiceError, match="not a number"):
-        study.sampling("up9_last = 2.0e-08x\ndown9_last = 5.0e-08\n", runs)
+        study.sampling("up9_last = 2.0e-08x\ndown9_last = 5.0e-08\n" + BAND, runs)
     with pytest.raises(SpiceError, match="down9_last: not printed"):
-        study.sampling("up9_last = 2.0e-08\n", runs)
+        study.sampling("up9_last = 2.0e-08\n" + BAND, runs)
     with pytest.raises(study.StudyError, match="outside the time"):
-        study.sampling("up9_last = 2.0e-08\ndown9_last = 1.0001e-07\n", runs)
+        study.sampling("up9_last = 2.0e-08\ndown9_last = 1.0001e-07\n" + BAND, runs)
     with pytest.raises(study.StudyError, match="outside the time"):
-        study.sampling("up9_last = 1.05e-09\ndown9_last = 5.0e-08\n", runs)
+        study.sampling("up9_last = 1.05e-09\ndown9_last = 5.0e-08\n" + BAND, runs)
+    with pytest.raises(study.StudyError, match="up9: the top plate leaves"):
+        study.sampling("up9_last = 2.0e-08\ndown9_last = 5.0e-08\n" + BAND.replace("up9_high = 1.7", "up9_high = 1.7059"), runs)
     with pytest.raises(study.StudyError, match="no sampling run"):
         study.sampling("up9_last = 2.0e-08\n", [])
 

@@ -254,6 +254,24 @@ def level_name(level):
     return f"{level:.1f}".replace(".", "v")
 
 
+def sampling_times(text, runs, vref=VREF):
+    """Each sampling run's time in ns, from the 50 % point of rst to its last exit from half an LSB of its level."""
+    found = spice.figures(text, [f"{name}_{what}" for name, _, _ in runs for what in ("last", "high", "low")])
+    close = (RESET_CLOSE + EDGE / 2) * 1e-9
+    half = vref / 2 ** BITS / 2
+    times = {}
+    for name, level, _ in runs:
+        last = found[f"{name}_last"]
+        if not close < last <= RESET_OPEN * 1e-9:
+            raise ModelError(f"{name}_last: {last!r} s lies outside the time that the gate is closed")
+        # the last exit is measured at the band's near edge; leaving by the far edge later would make it early
+        if found[f"{name}_high"] > level + half + BAND_SLACK or found[f"{name}_low"] < level - half - BAND_SLACK:
+            raise ModelError(f"{name}: the top plate leaves half an LSB of {level:g} V after its last exit, "
+                             f"from {found[f'{name}_low']:.6g} to {found[f'{name}_high']:.6g} V")
+        times[name] = (last - close) * 1e9
+    return times
+
+
 def reset(text, levels=RESET_LEVELS, vref=VREF, timed=RESET_TIMED):
     """Figures of the sampling bench: the slowest level, and the pedestal that opening the gate leaves.
 
@@ -264,22 +282,14 @@ def reset(text, levels=RESET_LEVELS, vref=VREF, timed=RESET_TIMED):
     if list(levels) != sorted(set(levels)) or len(levels) < 3:
         raise ModelError(f"levels: {levels!r} are not three or more rising levels")
     runs = reset_runs(levels, vref)
-    found = spice.figures(text, [f"{name}_{what}" for name, _, _ in runs for what in ("last", "high", "low", "held")] + ["top_max", "vdd_v"])
-    close = (RESET_CLOSE + EDGE / 2) * 1e-9
-    half = vref / 2 ** BITS / 2
+    found = spice.figures(text, [f"{name}_held" for name, _, _ in runs] + ["top_max", "vdd_v"])
+    times = sampling_times(text, runs, vref)
     slowest, slowest_level = None, None
     held = {}
     for name, level, _ in runs:
-        last = found[f"{name}_last"]
-        if not close < last <= RESET_OPEN * 1e-9:
-            raise ModelError(f"{name}_last: {last!r} s lies outside the time that the gate is closed")
-        # the last exit is measured at the band's near edge; leaving by the far edge later would make it early
-        if found[f"{name}_high"] > level + half + BAND_SLACK or found[f"{name}_low"] < level - half - BAND_SLACK:
-            raise ModelError(f"{name}: the top plate leaves half an LSB of {level:g} V after its last exit, "
-                             f"from {found[f'{name}_low']:.6g} to {found[f'{name}_high']:.6g} V")
         held.setdefault(level, []).append(found[f"{name}_held"])
         if timed[0] - 1e-9 <= level <= timed[1] + 1e-9:
-            time = (last - close) * 1e9
+            time = times[name]
             if slowest is None or time > slowest:
                 slowest, slowest_level = time, level
     if slowest is None:

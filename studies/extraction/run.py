@@ -178,17 +178,12 @@ def sampling_deck(writer, level, bits=benches.BITS):
 
 def sampling(text, runs):
     """Each run's time in ns to half an LSB of its level, counted from the 50 % point of rst as the bench does."""
-    found = spice.figures(text, [f"{name}_last" for name, _, _ in runs])
-    close = (benches.RESET_CLOSE + benches.EDGE / 2) * 1e-9
-    times = {}
-    for name, _, _ in runs:
-        last = found[f"{name}_last"]
-        if not close < last <= benches.RESET_OPEN * 1e-9:
-            raise StudyError(f"{name}_last: {last!r} s lies outside the time that the gate is closed")
-        times[name] = (last - close) * 1e9
-    if not times:
+    if not runs:
         raise StudyError("no sampling run to time")
-    return times
+    try:
+        return benches.sampling_times(text, runs)
+    except ModelError as error:
+        raise StudyError(str(error)) from None
 
 
 def slowest(times):
