@@ -1,5 +1,7 @@
 import importlib.util
 import math
+import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
@@ -9,6 +11,7 @@ from conftest import ROOT
 from roltile import kit
 from roltile.model import gradient
 from roltile.model.transfer import ModelError
+from roltile.spice import SpiceError
 
 SCRIPT = ROOT / "studies" / "second_calculations" / "run.py"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -120,7 +123,7 @@ def settling_run(tmp_path, rise, fall):
     for corner in ("tt", "ss_hot"):
         folder = tmp_path / "spec/settling" / corner
         folder.mkdir(parents=True)
-        (folder / "post.log").write_text(f"settle_rise_ns = {rise[corner]}\nsettle_fall_ns = {fall[corner]}\n")
+        (folder / "post.log").write_text(f"settle_step_1_ns = {rise[corner]}\nsettle_step_2_ns = {fall[corner]}\n")
     return tmp_path
 
 
@@ -244,3 +247,256 @@ def test_mismatch_in_the_array_s_own_lsb(tmp_path):
     # and one at which only the plain prediction lies inside
     assert not study.mismatch(devices, wiring, linearity_run(tmp_path / "plain", spread(plain / 0.83)))
     assert scaled / (plain / 0.83) < 0.819
+
+
+def test_the_old_settling_names_are_not_read(tmp_path):
+    devices, wiring = parsed()
+    folder = tmp_path / "spec/settling/tt"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("settle_rise_ns = 4.0\nsettle_fall_ns = 3.0\n")
+    with pytest.raises(SpiceError, match="settle_step_1_ns"):
+        study.settling(devices, wiring, settling_figures(), TABLE, tmp_path)
+
+
+# vref charge of the first trial
+
+VREF = 3.0
+VDD = TABLE["tt"][2]
+RESET = 20e-15
+# wiring of the bottom plates besides top: b6 to vss and to b7, b7 to the vref line
+PLATES = "Cp0 b6 vss 100f\nCp1 b6 b7 50f\nCp2 b7 vref 10f\n"
+GATE = ("Xn0 top rst vrst vss sky130_fd_pr__nfet_g5v0d10v5 w=6.5 l=0.5\n"
+        "Xn1 vrst rst top vss sky130_fd_pr__nfet_g5v0d10v5 w=6.5 l=0.5\n"
+        + "".join(f"Xp{index} top rst_n vrst vdd sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=0.5\n" for index in range(4))
+        + "Cg0 top rst 0.5f\nCg1 top rst_n 1f\n")
+
+
+def circuit(tmp_path, extra=PLATES + GATE, wiring=None):
+    path = tmp_path / "cdac8.spice"
+    path.write_text(netlist_text(wiring=wiring, extra=extra))
+    return study.extracted(path)
+
+
+def hand_charges():
+    """High (128 to 64 after 3 V) and low (128 to 192 after 0 V) of the made-up array, in pC."""
+    total = 256 * UNIT + 50e-15 + 1.5e-15 + RESET
+    six, seven = 64 * UNIT, 128 * UNIT
+    # high: b6 rises and b7 falls; b6's wiring to b7 sees both, and the vref line's wiring to b7 draws charge
+    swing = VREF * (six - seven) / total
+    high = six * (VREF - swing) + 100e-15 * VREF + 50e-15 * 2 * VREF + 10e-15 * VREF
+    # low: b6 rises under b7, which holds at vref and gives charge back as top rises
+    swing = VREF * six / total
+    low = six * (VREF - swing) + 100e-15 * VREF - seven * swing
+    return high * 1e12, low * 1e12
+
+
+def charge_run(tmp_path, high, low):
+    folder = tmp_path / "spec/settling/tt"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(f"vref_charge_high_1_pc = {high}\nvref_charge_low_1_pc = {low}\n")
+    return tmp_path
+
+
+def reset_row():
+    return {("reset_c_off", "tt"): RESET * 1e15}
+
+
+def test_vref_charge_agrees_on_a_consistent_array(tmp_path, capsys):
+    array = circuit(tmp_path)
+    high, low = hand_charges()
+    assert high > 3 * low > 0
+    assert study.vref_charge(array, reset_row(), TABLE, charge_run(tmp_path, high, low))
+    out = capsys.readouterr().out
+    assert f"hand {high:.4f} pC" in out and f"hand {low:.4f} pC" in out
+
+
+@pytest.mark.parametrize("case", ["high", "low"])
+@pytest.mark.parametrize("ratio, agrees", [(1.19, True), (1.21, False), (0.96, True), (0.94, False),
+                                           (2.0, False), (0.5, False), (-1.0, False)])
+def test_vref_charge_just_inside_and_past_its_bounds_a_factor_of_2_and_a_wrong_sign(tmp_path, case, ratio, agrees):
+    high, low = hand_charges()
+    figures = {"high": high, "low": low}
+    figures[case] *= ratio
+    run = charge_run(tmp_path, figures["high"], figures["low"])
+    assert study.vref_charge(circuit(tmp_path), reset_row(), TABLE, run) is agrees
+
+
+def test_vref_charge_of_swapped_cases_disagrees(tmp_path):
+    high, low = hand_charges()
+    assert study.vref_charge(circuit(tmp_path), reset_row(), TABLE, charge_run(tmp_path, low, high)) is False
+
+
+def test_vref_charge_without_the_bottom_plate_wiring_disagrees(tmp_path):
+    # 1 pF from b6 to b7 adds 6 pC to the high case, which the plain unit relation would leave out
+    array = circuit(tmp_path, extra="Cp0 b6 b7 1p\n" + GATE)
+    total = 256 * UNIT + 50e-15 + 1.5e-15 + RESET
+    swing = VREF * (64 * UNIT - 128 * UNIT) / total
+    plain = 64 * UNIT * (VREF - swing) * 1e12
+    _, low = hand_charges()
+    assert study.vref_charge(array, reset_row(), TABLE, charge_run(tmp_path, plain, low)) is False
+
+
+def test_vref_charge_with_a_missing_log_or_figure_fails(tmp_path):
+    array = circuit(tmp_path)
+    with pytest.raises(ModelError, match="post.log"):
+        study.vref_charge(array, reset_row(), TABLE, tmp_path)
+    folder = tmp_path / "spec/settling/tt"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("vref_charge_high_1_pc = 10.2\n")
+    with pytest.raises(SpiceError, match="vref_charge_low_1_pc"):
+        study.vref_charge(array, reset_row(), TABLE, tmp_path)
+    (folder / "post.log").write_text("vref_charge_high_1_pc = 10.2\nvref_charge_low_1_pc = 2.x\n")
+    with pytest.raises(SpiceError, match="vref_charge_low_1_pc"):
+        study.vref_charge(array, reset_row(), TABLE, tmp_path)
+    with pytest.raises(ModelError, match="reset_c_off"):
+        study.vref_charge(array, {}, TABLE, charge_run(tmp_path / "good", *hand_charges()))
+
+
+def test_a_bottom_plate_wired_to_an_unknown_net_fails(tmp_path):
+    array = circuit(tmp_path, extra=PLATES + GATE + "Cx b6 x1_n 1f\n")
+    with pytest.raises(ModelError, match="x1_n"):
+        study.vref_charge(array, reset_row(), TABLE, charge_run(tmp_path, *hand_charges()))
+
+
+# reset pedestal
+
+POINT = {("nmos", 6.5, 0.5): {"epsrox": 3.9, "toxe": 11.6e-9, "cgdo": 2.7e-10, "cgso": 2.7e-10, "cf": 0.0,
+                              "dlc": 6e-8, "dwc": 0.0, "vth": 1.3},
+         ("pmos", 6.5, 0.5): {"epsrox": 3.9, "toxe": 11.75e-9, "cgdo": 1.9e-10, "cgso": 1.9e-10, "cf": 1.2e-11,
+                              "dlc": 4.5e-8, "dwc": 0.0, "vth": 1.05}}
+EPSILON_OX = 3.9 * 8.8541878128e-12
+
+
+def hand_pedestal(level):
+    """mV on top of the made-up gate: 2 nmos and 4 pmos of 6.5/0.5 um, 0.5 fF of rst and 1 fF of rst_n wiring."""
+    nmos, pmos = POINT[("nmos", 6.5, 0.5)], POINT[("pmos", 6.5, 0.5)]
+    width = 6.5e-6
+    electrons = 2 * width * (0.5e-6 - 2 * nmos["dlc"]) * EPSILON_OX / nmos["toxe"] * max(VDD - level - nmos["vth"], 0)
+    holes = 4 * width * (0.5e-6 - 2 * pmos["dlc"]) * EPSILON_OX / pmos["toxe"] * max(level - pmos["vth"], 0)
+    # rst falls and rst_n rises by vdd
+    overlap = (4 * (pmos["cgdo"] + pmos["cf"]) - 2 * nmos["cgdo"]) * width * VDD
+    charge = (holes - electrons) / 2 + overlap + (1e-15 - 0.5e-15) * VDD
+    total = 256 * UNIT + 50e-15 + 1.5e-15 + RESET
+    return charge / total * 1e3
+
+
+def pedestal_run(tmp_path, values):
+    folder = tmp_path / "spec/reset/tt"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("".join(f"pedestal_{name}_mv = {value}\n" for name, value in values.items()))
+    return tmp_path
+
+
+def test_pedestal_agrees_on_a_consistent_gate(tmp_path):
+    expected = hand_pedestal(2.9)
+    assert expected > 0
+    run = pedestal_run(tmp_path, {"2v9": expected})
+    assert study.pedestal(circuit(tmp_path), POINT, reset_row(), TABLE, run)
+
+
+@pytest.mark.parametrize("ratio, agrees", [(1.32, True), (1.34, False), (0.76, True), (0.74, False),
+                                           (2.0, False), (0.5, False), (-1.0, False)])
+def test_pedestal_just_inside_and_past_its_bounds_a_factor_of_2_and_a_wrong_sign(tmp_path, ratio, agrees):
+    run = pedestal_run(tmp_path, {"2v9": ratio * hand_pedestal(2.9)})
+    assert study.pedestal(circuit(tmp_path), POINT, reset_row(), TABLE, run) is agrees
+
+
+def test_pedestal_where_the_nmos_conducts_is_negative(tmp_path):
+    expected = hand_pedestal(0.5)
+    assert expected < 0
+    array = circuit(tmp_path)
+    assert study.pedestal(array, POINT, reset_row(), TABLE, pedestal_run(tmp_path / "right", {"0v5": expected}), 0.5)
+    assert not study.pedestal(array, POINT, reset_row(), TABLE, pedestal_run(tmp_path / "sign", {"0v5": -expected}), 0.5)
+
+
+def test_pedestal_with_a_missing_log_or_figure_fails(tmp_path):
+    array = circuit(tmp_path)
+    with pytest.raises(ModelError, match="post.log"):
+        study.pedestal(array, POINT, reset_row(), TABLE, tmp_path)
+    run = pedestal_run(tmp_path, {"0v5": -1.0})
+    with pytest.raises(SpiceError, match="pedestal_2v9_mv"):
+        study.pedestal(array, POINT, reset_row(), TABLE, run)
+    (run / "spec/reset/tt/post.log").write_text("pedestal_2v9_mv = 3..6\n")
+    with pytest.raises(SpiceError, match="pedestal_2v9_mv"):
+        study.pedestal(array, POINT, reset_row(), TABLE, run)
+
+
+def test_a_reset_gate_without_its_pmos_or_on_the_wrong_line_fails(tmp_path):
+    only_nmos = "Xn0 top rst vrst vss sky130_fd_pr__nfet_g5v0d10v5 w=6.5 l=0.5\n"
+    with pytest.raises(ModelError, match="not an nmos and a pmos"):
+        study.sizes(circuit(tmp_path, extra=only_nmos).gate)
+    crossed = "Xp0 top rst vrst vdd sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=0.5\n"
+    with pytest.raises(ModelError, match="no pmos of the reset gate"):
+        circuit(tmp_path, extra=crossed)
+    sizeless = "Xp0 top rst_n vrst vdd sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=abc\n"
+    with pytest.raises(ModelError, match="no readable l"):
+        circuit(tmp_path, extra=sizeless)
+
+
+POINT_LOG = """vth_0 = 1.285
+vth_1 = -1.047
+model 0
+      model       x0:nhv_model.28
+     epsrox                   3.9
+       toxe              1.16e-08
+       cgdo           2.75468e-10
+       cgso           2.75468e-10
+         cf                     0
+        dlc            6.5995e-08
+        dwc                     0
+model 1
+      model       x1:phv_model.28
+     epsrox                   3.9
+       toxe             1.175e-08
+       cgdo           1.94171e-10
+       cgso           1.94171e-10
+         cf               1.2e-11
+        dlc            4.4983e-08
+        dwc                     0
+"""
+KEYS = [("nmos", 6.5, 0.5), ("pmos", 6.5, 0.5)]
+
+
+def test_the_operating_point_log_is_read_by_device():
+    point = study.read_point(POINT_LOG, KEYS)
+    assert point[KEYS[0]]["toxe"] == pytest.approx(1.16e-8) and point[KEYS[0]]["cf"] == 0
+    assert point[KEYS[1]]["vth"] == pytest.approx(1.047) and point[KEYS[1]]["cf"] == pytest.approx(1.2e-11)
+
+
+@pytest.mark.parametrize("log, error", [
+    (POINT_LOG.replace("vth_1 = -1.047\n", ""), SpiceError),
+    (POINT_LOG.replace("         cf               1.2e-11\n", ""), ModelError),
+    (POINT_LOG.replace("1.175e-08", "1.1.75e-08"), ModelError),
+    (POINT_LOG.replace("1.175e-08", "nan"), ModelError),
+    (POINT_LOG.replace("1.175e-08", "0"), ModelError),
+    (POINT_LOG.split("model 1")[0], ModelError),
+])
+def test_a_missing_or_garbled_operating_point_fails(log, error):
+    with pytest.raises(error):
+        study.read_point(log, KEYS)
+
+
+def test_the_operating_point_runs_on_the_kit(tmp_path):
+    gate = [study.Gate("nmos", "d", 6.5, 0.5), study.Gate("pmos", "s", 6.5, 0.5)]
+    point = study.operating_point(gate, 2.9, TABLE, tmp_path)
+    nmos, pmos = point[KEYS[0]], point[KEYS[1]]
+    # at 2.9 V the nmos is off and the pmos on
+    assert VDD - 2.9 < nmos["vth"] and 0 < pmos["vth"] < 2.9
+    assert 5e-9 < nmos["toxe"] < 20e-9 and 5e-9 < pmos["toxe"] < 20e-9
+    assert nmos["cgdo"] > 0 and pmos["cgso"] > 0
+
+
+def test_the_script_exits_2_on_a_missing_values_file(tmp_path):
+    path = tmp_path / "cdac8.spice"
+    path.write_text(netlist_text(extra=PLATES + GATE))
+    result = subprocess.run([sys.executable, str(SCRIPT), "--run", str(tmp_path / "run"), "--netlist", str(path),
+                             "--work", str(tmp_path / "work")], capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "values.csv" in result.stderr
+
+
+def test_settling_with_another_step_sequence_fails(tmp_path, monkeypatch):
+    devices, wiring = parsed()
+    monkeypatch.setattr(study.benches, "SEQUENCES", (("step", None, (0, 64, 0)),) + study.benches.SEQUENCES[1:])
+    with pytest.raises(ModelError, match="0, 128, 0"):
+        study.settling(devices, wiring, settling_figures(), TABLE, tmp_path)

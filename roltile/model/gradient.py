@@ -200,7 +200,7 @@ class Netlist:
     path: Path
 
 
-def _lines(text):
+def logical_lines(text):
     """Logical lines with their first line numbers, continuations joined."""
     joined = []
     for number, line in enumerate(text.splitlines(), 1):
@@ -227,7 +227,7 @@ def read_netlist(path):
 
     devices, couplings = {}, {}
     subcircuits, models = [], {}
-    for number, line in _lines(text):
+    for number, line in logical_lines(text):
         where = f"{path.name} line {number}"
         words = line.lower().split()
         head = words[0]

@@ -48,6 +48,8 @@ Opening the gate leaves a pedestal on the held top plate, the gate's channel cha
 | span (LSB) | 0.431 | 0.338 | 0.383 | 0.497 | 0.557 |
 | bow (LSB) | 0.086 | 0.066 | 0.063 | 0.115 | 0.108 |
 
+At 2.9 V and tt, where the NMOS is off, half the PMOS channel charge and both devices' overlap charge over the 9.25 pF on `top` give +4.01 mV against the bench's +3.62 mV (same study).
+
 ### Switch timing and reference charge
 
 The `switching` bench switches every bit at once with the top plate held at 1.5 V by the bench, so that each output drives its own plates and its wiring, and times each bit from the 50 % point of its `d` edge to its output at `vref`/2. The row `switch_skew` holds the spread at `ss_hot` within 0.2 ns. At the cold corners the falling edges spread further, because bit 0's long-channel NMOS gains more than the short-channel devices of the other bits as the temperature falls.
@@ -73,7 +75,7 @@ The settling bench gives each array its own `vref` source and integrates its cur
 | after 0 V, both trials | 3.51 | 3.83 | 3.84 | 3.21 | 3.22 |
 | MSB step, 0 to 128 | 8.48 | 9.55 | 9.56 | 7.51 | 7.51 |
 
-After 0 V the trial that raises bit 6 also lifts the top plate, so bit 7's plate, held at `vref`, returns charge to `vref`, and the sequence draws far less than after 3.0 V.
+After 0 V the trial that raises bit 6 also lifts the top plate, so bit 7's plate, held at `vref`, returns charge to `vref`, and the sequence draws far less than after 3.0 V. The capacitor relations on the extracted netlist give 10.19 pC and 2.44 pC for the two first trials at tt, against the bench's 10.25 pC and 2.57 pC (study "Second calculations of the 8-bit array's figures").
 
 ## Benches
 

@@ -4,7 +4,9 @@ The `cdac8` benches give their figures from transient runs of the extracted arra
 
     python3 studies/second_calculations/run.py
 
-The script runs after `signoff run signoff/cdac8.toml`, whose run folder it reads (`build/signoff/cdac8`), and runs `signoff extract signoff/cdac8.toml cdac8` for the netlist, unless `--netlist` names one. `make check` passes the netlist that `make gradient` has just extracted. It exits 1 when a comparison falls outside its bound and 2 when an input is missing or unreadable, and `make check` runs it after the sign-off run. The figures below are from its run on the sign-off run of this release.
+The script runs after `signoff run signoff/cdac8.toml`, whose run folder it reads (`build/signoff/cdac8`), and runs `signoff extract signoff/cdac8.toml cdac8` for the netlist, unless `--netlist` names one. `make check` passes the netlist that `make gradient` has just extracted. For the pedestal the script also runs one ngspice operating point of the reset gate's devices in `build/second_calculations/gate` (`--work` names another folder). It exits 1 when a comparison falls outside its bound and 2 when an input is missing or unreadable, and `make check` runs it after the sign-off run.
+
+The figures below are from `python3 studies/second_calculations/run.py --netlist build/signoff/cdac8/netlists/cdac8.spice` on the sign-off run of this release, the netlist that the run itself extracted.
 
 ## Gain error
 
@@ -13,27 +15,70 @@ Every capacitor of the extracted netlist on `top` is sorted by its far net. Capa
 | Quantity | Value |
 |---|---|
 | C_total | 9.1690 pF |
-| Wiring to still nets | 55.84 fF |
-| Reset gate off, `top` at 0 V, tt | 17.06 fF |
-| C_par/(C_total + C_par) | 0.789 % |
-| Hand calculation, 1 − (bits/(C_total + C_par))·256/255 | 0.774 % |
-| `gain_error_pct` at tt, transfer bench | 0.718 % |
-| Apart | 0.056 percentage point (bound 0.1) |
+| Wiring to still nets | 57.71 fF |
+| Reset gate off, `top` at 0 V, tt | 22.18 fF |
+| C_par/(C_total + C_par) | 0.864 % |
+| Hand calculation, 1 − (bits/(C_total + C_par))·256/255 | 0.849 % |
+| `gain_error_pct` at tt, transfer bench | 0.776 % |
+| Apart | 0.073 percentage point (bound 0.1) |
 
 C_par/(C_total + C_par) holds only while the bits make exactly 255/256 of C_total. The bottom-plate wiring adds to the bits and not to the termination, so the hand calculation takes full scale as `vref` times the bits over C_total + C_par, against `vref`·255/256, which gives 0.015 point less. The rest of the difference comes from the reset gate's capacitance, which is taken at 0 V where it is largest, and from the part of the gate's wiring to `vrst` that is counted in both terms.
 
 ## Settling
 
-The MSB switch drives C_MSB, bit 7's units with its wiring, in series with the rest of the array and C_par. The first-order settling time to 0.5 LSB of a 128 LSB step is ln(256) time constants, with the output device's on-resistance from rows `switch_r_pmos` (rising edge, `b7` pulled to `vref`) and `switch_r_nmos` (falling edge). The unit capacitance is the kit's at the corner's capacitor corner. The bench's two edges are read from the post script's `settle_rise_ns` and `settle_fall_ns`.
+The MSB switch drives C_MSB, bit 7's units with its wiring, in series with the rest of the array and C_par. The first-order settling time to 0.5 LSB of a 128 LSB step is ln(256) time constants, with the output device's on-resistance from rows `switch_r_pmos` (rising edge, `b7` pulled to `vref`) and `switch_r_nmos` (falling edge). The unit capacitance is the kit's at the corner's capacitor corner. The bench's `step` array resets at code 0 and 0 V and then steps 0 to 128 to 0. Its rise is the post script's `settle_step_1_ns` and its fall `settle_step_2_ns`, each timed from the middle of the code edge.
 
 | Corner | Edge | R (Ohm) | C_MSB in series with the rest (pF) | ln(256)·R·C (ns) | Bench (ns) | Ratio |
 |---|---|---|---|---|---|---|
-| tt | rise | 220.6 | 2.3103 | 2.826 | 4.333 | 1.533 |
-| tt | fall | 160.2 | 2.3103 | 2.052 | 2.450 | 1.194 |
-| ss_hot | rise | 280.8 | 2.6781 | 4.170 | 5.611 | 1.346 |
-| ss_hot | fall | 236.5 | 2.6781 | 3.513 | 4.251 | 1.210 |
+| tt | rise | 220.6 | 2.3121 | 2.828 | 4.130 | 1.460 |
+| tt | fall | 160.3 | 2.3121 | 2.055 | 2.398 | 1.167 |
+| ss_hot | rise | 280.8 | 2.6800 | 4.172 | 5.621 | 1.347 |
+| ss_hot | fall | 236.6 | 2.6800 | 3.516 | 4.198 | 1.194 |
 
-The first-order figure leaves out the pre-driver's delay, the output device's saturated start at the full step and the bottom plate's own capacitance to ground, so the bench must be slower than it. The script requires a ratio from 1.0 to 1.6. A time constant off by a factor of 2 in either direction gives a ratio outside that window, and so do the two resistances taken for the wrong edges (2.1 for the rise and 0.87 for the fall at tt). The rising edge is the slower at both corners because the PMOS has the higher on-resistance and starts the step saturated.
+The first-order figure leaves out the pre-driver's delay, the output device's saturated start at the full step and the bottom plate's own capacitance to ground, so the bench must be slower than it. The script requires a ratio from 1.0 to 1.6. A time constant off by a factor of 2 in either direction gives a ratio outside that window, and so do the two resistances taken for the wrong edges (2.01 for the rise and 0.85 for the fall at tt). The rising edge is the slower at both corners because the PMOS has the higher on-resistance and starts the step saturated.
+
+## Charge drawn from vref in the first trial
+
+The settling bench runs two more arrays beside the `step` array, each with its own `vref` source: `high` samples 3 V at code 128 and then steps 128 to 64 to 32, and `low` samples 0 V at code 128 and then steps 128 to 192 to 224. The post script integrates each source's current over each trial (`vref_charge_<sequence>_<n>_pc`, positive when `vref` delivers). The comparison takes the first trial of both at tt.
+
+The hand calculation uses every capacitor of the extracted netlist, with the MIM units at tt by the kit's area model. `top` floats after the reset, so its change is the sum of C·ΔV over every capacitor on `top`, divided by all the capacitance on `top` plus row `reset_c_off`. A step of the code moves `b`k by `vref`·Δbit_k, `d`k by `vdd`·Δbit_k and `dn`k by −`vdd`·Δbit_k, and every other net holds still. `vref` delivers the change of charge on its own net and on the plates that are at `vref` after the step. Each capacitor with one end in that set takes C·(ΔV of that end − ΔV of the far end). For a plate at `vref` this is C_k·(Δb_k − Δtop) through its units and its wiring to `top`, plus its wiring to still nets times Δb_k, plus its wiring to another plate times the difference of the two plates' changes.
+
+In the `high` case bit 6 rises and bit 7 falls, so bit 6 draws charge through its units as `top` falls, and its 155 fF of wiring to `b7` sees twice the step. In the `low` case bit 6 rises under bit 7, which holds at `vref` and gives charge back through its units as `top` rises, so the two cases differ by a factor of about 4 in the hand figure and not only in sign.
+
+| Case | Δtop (mV) | To `top` (pC) | To still nets (pC) | To other plates (pC) | To `d` and `dn` lines (pC) | Hand (pC) | Bench (pC) | Ratio |
+|---|---|---|---|---|---|---|---|---|
+| `high`, 128 to 64 after 3 V | −743.9 | 8.5776 | 0.2376 | 1.3702 | 0.0064 | 10.1917 | 10.2499 | 1.006 |
+| `low`, 128 to 192 after 0 V | +743.1 | 1.7636 | 0.2376 | 0.4266 | 0.0151 | 2.4429 | 2.5678 | 1.051 |
+
+The bench's integral also holds charge that the capacitors of the netlist do not. It holds the crowbar current of the output stages while they switch, the channel charge of the output PMOS that turns on, the charge through the output devices' overlap to the pre-driver node, which moves against the plate, and the NMOS drain junction. These add to what `vref` delivers for a rising bit. In the `high` case bit 7's PMOS turns off at the same time and returns part of its channel charge. The crowbar current should stay small, because the device that turns off has almost no voltage across it while the large plate holds its old level. So the bench is expected a few percent above the hand figure, and further above it in the `low` case, whose hand figure is a quarter of the `high` one. The script requires a ratio from 0.95 to 1.2. A factor of 2 either way, a wrong sign, and the two cases swapped (ratios near 4 and 0.25) all fall outside.
+
+## Reset pedestal
+
+The reset bench samples each level onto the whole extracted array at code 128 through the reset gate, which closes at 1 ns and opens at 100 ns with 100 ps edges on `rst` and `rst_n`. The post script gives `pedestal_<level>_mv`, the top plate at 110 ns less the level, averaged over the runs from 0 V and from `vref`. The gate is 2 fingers of 6.5/0.5 um NMOS on `rst` and 4 fingers of 6.5/0.5 um PMOS on `rst_n`, between `top` and `vrst`.
+
+The comparison is made at 2.9 V and tt. There the NMOS, with 0.4 V from gate to source, is off and the PMOS conducts, so the PMOS's channel charge and both gates' overlap charge give a clear positive figure. At a low level such as 0.5 V the NMOS's channel charge and the PMOS's overlap charge have opposite signs and nearly cancel, which would leave a small difference to compare.
+
+The channel charge of a conducting device is W·L·Cox·(V_GS − V_th), with V_SG − |V_th| for the PMOS. V_th is read from an ngspice operating point of one finger with its gate on and its source and drain at the level, run with the tt model header. Cox is epsrox·ε0/toxe, and the channel is W − 2·dwc by L − 2·dlc, all from the same device's model as ngspice lists it (`showmod`). Half of the channel charge goes to `top`, because the 100 ps edge is short against the conducting gate's R_on times the array's capacitance (in the same run `top` takes 30.70 ns at tt to settle within 0.5 LSB, `reset_ns`). The overlap capacitance on `top` is (cgdo, or cgso where `top` is the device's source, plus cf) times W, and it couples the gate's whole swing of `vdd`. `rst_n` rises and puts positive charge on `top`, and `rst` falls and takes charge off it. The extracted wiring from `top` to `rst_n` and to `rst` couples the same swings. The charge is divided by all the capacitance on `top` in the netlist plus row `reset_c_off` at tt.
+
+| Device | V_th (V) | toxe (nm) | Cox (fF/um²) | Channel W × L (um) | cgdo = cgso (fF/um) | cf (fF/um) |
+|---|---|---|---|---|---|---|
+| NMOS, 6.5/0.5 um | 1.285 | 11.600 | 2.977 | 6.500 × 0.368 | 0.2755 | 0 |
+| PMOS, 6.5/0.5 um | 1.047 | 11.750 | 2.939 | 6.500 × 0.410 | 0.1942 | 0.0120 |
+
+| Quantity | Value |
+|---|---|
+| PMOS, half of 4 channels | +29.02 fC |
+| PMOS overlap, 4 fingers | +17.69 fC |
+| NMOS channel | 0 (off) |
+| NMOS overlap, 2 fingers | −11.82 fC |
+| Wiring from `top` to `rst_n` (1.259 fF) and `rst` (0.596 fF) | +2.19 fC |
+| Charge on `top` | +37.08 fC |
+| Capacitance on `top`, with 22.18 fF of reset gate | 9.2489 pF |
+| Hand calculation | +4.009 mV |
+| `pedestal_2v9_mv` at tt, reset bench | +3.616 mV |
+| Ratio | 0.902 |
+
+The half split of the channel charge holds only roughly. The overlap charge is taken over the whole swing, though the PMOS's overlap couples partly through its still conducting channel early in the edge. The bias-dependent overlap parameters cgdl and cgsl are left out, and so is the weak-inversion charge past the threshold. The script requires a ratio from 0.75 to 1.33. A factor of 2 either way and a wrong sign fall outside. The drawn length in place of the model's 0.410 um would make the channel term 22 % larger.
 
 ## Mismatch at the MSB step
 
@@ -41,12 +86,12 @@ The kit gives each 4 × 4 um MIM unit a relative sigma σ_u = 0.1133 % from its 
 
 | Quantity | Value (LSB) |
 |---|---|
-| Sample sigma, 40 samples at tt | 0.01363 |
-| 95 % interval | 0.01116 to 0.01750 |
-| σ_u·√255 | 0.01809, outside |
+| Sample sigma, 40 samples at tt | 0.01701 |
+| 95 % interval | 0.01393 to 0.02184 |
+| σ_u·√255 | 0.01809, inside |
 | σ_u·√255 with the LSB widened by the bottom-plate wiring | 0.01739, inside |
 
-The extracted LSB holds 1.38 fF of bottom-plate wiring a unit besides the 34.45 fF of the MIM, and that wiring has no mismatch, so the relation in the array's own LSB is σ_u·√255·34.45/35.82. The script requires this form inside the interval. The plain form lies outside it by 3 %. A run of the same bench with 200 samples at tt (`signoff sim signoff/cdac8.toml linearity --corner tt --samples 200`, outside CI) gave a sample sigma of 0.01748 LSB with an interval of 0.01592 to 0.01939 LSB, which holds both forms. The first 40 seeds give a low draw.
+The extracted LSB holds 1.37 fF of bottom-plate wiring a unit besides the 34.45 fF of the MIM, and that wiring has no mismatch, so the relation in the array's own LSB is σ_u·√255·34.45/35.82. The script requires this form inside the interval. In this run the plain form lies inside it too.
 
 ## Behavioural loop against the transistor steps
 
@@ -54,11 +99,11 @@ The linearity bench builds all 256 codes from the one-hot steps and also steps 6
 
 | Step | Loop (LSB) | Transistor (LSB) | Apart (LSB) |
 |---|---|---|---|
-| 63 to 64 | −0.08538 | −0.08656 | 0.00117 |
-| 127 to 128 | −0.05634 | −0.05823 | 0.00189 |
+| 63 to 64 | −0.09324 | −0.09479 | 0.00156 |
+| 127 to 128 | −0.05867 | −0.06113 | 0.00246 |
 
-The script requires them within 0.01 LSB. Over the 200 samples of the sign-off run, `loop_vs_transistor_lsb` stays at or below 0.007 LSB, so the top plate's load is linear enough for the loop. The 0.1 LSB step short of ideal at 63 to 64 in both methods is the wiring spread of the extraction (study "Extraction of the 8-bit array").
+The script requires them within 0.01 LSB. Over the 200 samples of the sign-off run, `loop_vs_transistor_lsb` in the post scripts' logs stays at or below 0.009 LSB, so the top plate's load is linear enough for the loop. The step short of ideal at 63 to 64 in both methods is the wiring spread of the extraction (study "Extraction of the 8-bit array").
 
 ## Not run
 
-The gain error was compared at tt only, the settling at tt and `ss_hot` only, and the loop at one sample. The reset gate's capacitance was taken from its own bench at 0 V and was not recomputed over the top plate's swing.
+The gain error was compared at tt only, the settling at tt and `ss_hot` only, and the loop at one sample. The charge from `vref` was compared at tt for the first trial of the `high` and `low` arrays only, and the pedestal at 2.9 V and tt only. The reset gate's capacitance was taken from its own bench at 0 V and was not recomputed over the top plate's swing.
