@@ -122,7 +122,7 @@ def switch_sizes(table, bit):
     load = (2 ** bit * unit + wiring[bit]) / (2 ** top * unit + wiring[top])
     share = 2.0 ** (bit - top)
 
-    outputs, narrow = {}, {}
+    outputs = {}
     for key in ("out_nmos", "out_pmos"):
         _check(key, sizes[key])
         width, length, fingers = sizes[key]
@@ -135,10 +135,9 @@ def switch_sizes(table, bit):
                 raise DesignError(f"bp_switch.{key}: bit {bit} scales its fingers to {widened} um, under the least width")
             outputs[key] = (widened, length, int(round(count)))
         else:
-            narrow[key] = (width * fingers * load, length)
-    for key, (width, length) in narrow.items():
-        stretch = max(1.0, MV_LEAST_WIDTH / width)
-        outputs[key] = (max(_snap(width * stretch), MV_LEAST_WIDTH), _snap(length * stretch), 1)
+            narrow = width * fingers * load
+            stretch = max(1.0, MV_LEAST_WIDTH / narrow)
+            outputs[key] = (max(_snap(narrow * stretch), MV_LEAST_WIDTH), _snap(length * stretch), 1)
     sizes.update(outputs)
 
     fanout = _area(outputs.values()) / _area(table["bp_switch"][key] for key in ("out_nmos", "out_pmos"))
