@@ -655,8 +655,8 @@ def test_every_stepped_deck_resets_at_code_0_and_states_vref():
         assert head[2] == ".param vref=3"
     text = (ROOT / "benches" / "settling.sp").read_text()
     head = text.split("\n\n")[0].splitlines()
-    assert "vref at 3 V" in head[1] and "step resets with code 0 and vrst at 0 V" in head[1]
-    assert head[4] == ".param vref=3"
+    assert "vref at 3 V" in head[1] and head[2] == "* step resets with code 0 and vrst at 0 V, then codes 0 to 128 to 0"
+    assert head[5] == ".param vref=3"
     assert "Vvrst_step vrst_step 0 0" in text
 
 

@@ -51,56 +51,42 @@ def writers(study):
     return study.bench_decks()
 
 
-def words(line):
-    return set(line.replace("(", " ").replace(")", " ").replace("=", " ").replace("_", " ").split())
-
-
-def test_sampling_deck_holds_exactly_the_runs_of_its_level(study, writers):
-    deck, kept = study.sampling_deck(writers.reset, 1.7)
+def test_sampling_deck_holds_the_runs_of_its_level_alone(study, writers):
+    deck, runs = study.sampling_deck(writers.reset, 1.7)
     lines = deck.splitlines()
-    assert kept == [("up9", 1.7, 0.0), ("down9", 1.7, 3.0)]
-    assert lines[0].startswith("* cdac8 reset at 1.7 V only")
-    assert [line.split()[0] for line in lines if line.startswith("X")] == ["Xup9", "Xdown9"]
-    assert [line for line in lines if line.startswith("Vlevel")] == ["Vlevel9 level9 0 1.7"]
-    assert [line for line in lines if line.startswith(".ic")] == [".ic v(up9)=0 v(down9)=3"]
+    assert runs == [("up0", 1.7, 0.0), ("down0", 1.7, 3.0)]
+    assert [line.split()[0] for line in lines if line.startswith("X")] == ["Xup0", "Xdown0"]
+    assert [line for line in lines if line.startswith("Vlevel")] == ["Vlevel0 level0 0 1.7"]
+    assert [line for line in lines if line.startswith(".ic")] == [".ic v(up0)=0 v(down0)=3"]
     assert [line.split()[2] for line in lines if line.startswith("meas")] == [
-        "up9_last", "down9_last", "up9_high", "up9_low", "down9_high", "down9_low", "up9_held", "down9_held", "vdd_v"]
+        "up0_last", "down0_last", "up0_high", "up0_low", "down0_high", "down0_low", "up0_held", "down0_held", "vdd_v"]
     assert "let peaks = vector(2)" in lines
-    assert [line for line in lines if line.startswith("let peaks[")] == [
-        "let peaks[0] = vecmax(v(up9))", "let peaks[1] = vecmax(v(down9))"]
-    others = {name for name, at, _ in study.benches.reset_runs() if at != 1.7}
-    assert not any(words(line) & others for line in lines)
 
 
 def test_sampling_deck_at_a_rail_holds_its_one_run(study, writers):
-    deck, kept = study.sampling_deck(writers.reset, 3.0)
-    assert kept == [("up20", 3.0, 0.0)]
-    assert [line.split()[0] for line in deck.splitlines() if line.startswith("X")] == ["Xup20"]
-    assert ".ic v(up20)=0" in deck.splitlines()
+    deck, runs = study.sampling_deck(writers.reset, 3.0)
+    assert runs == [("up0", 3.0, 0.0)]
+    assert [line.split()[0] for line in deck.splitlines() if line.startswith("X")] == ["Xup0"]
+    assert ".ic v(up0)=0" in deck.splitlines()
 
 
-def test_sampling_deck_of_an_unknown_level_fails(study, writers):
-    with pytest.raises(study.StudyError, match="not one of"):
-        study.sampling_deck(writers.reset, 1.75)
+def test_sampling_deck_is_the_bench_s_own_lines_for_its_level(study, writers):
+    # every array line of the one-level deck stands in the whole bench, renamed from index 9 to 0
+    whole = writers.reset(8).splitlines()
+    deck, _ = study.sampling_deck(writers.reset, 1.7)
+    for line in deck.splitlines():
+        if line.startswith(("Xup", "Xdown", "meas tran up", "meas tran down")):
+            assert line.replace("up0", "up9").replace("down0", "down9").replace("level0", "level9") in whole
 
 
 def test_trial_deck_holds_only_the_sampled_array(study, writers):
     lines = study.trial_deck(writers.settling).splitlines()
-    assert lines[0].startswith("* cdac8 sampled at 3 V then codes 128 to 64 to 32")
+    assert lines[2] == "* high samples 3 V at code 128, then codes 128 to 64 to 32"
     assert [line.split()[0] for line in lines if line.startswith("X")] == ["Xhigh"]
     assert "wrdata top.txt v(top_high)" in lines
     assert [line.split()[2] for line in lines if line.startswith("meas")] == ["vdd_v", "q_high_1", "q_high_2"]
     assert "let peaks = vector(1)" in lines and "let peaks[0] = vecmax(v(top_high))" in lines
-    assert not any(words(line) & {"step", "low"} for line in lines)
-
-
-def test_cut_fails_on_a_line_of_two_arrays_or_a_lost_array(study):
-    with pytest.raises(study.StudyError, match="both a kept and a dropped"):
-        study.cut("* t\nmeas tran x when v(up9)=v(up1)\n", ["up9"], {"up1"}, "* new")
-    with pytest.raises(study.StudyError, match="up9: not in the deck"):
-        study.cut("* t\nXup1 a up1 cdac8\n", ["up9"], {"up1"}, "* new")
-    with pytest.raises(study.StudyError, match="nothing left"):
-        study.cut("* t\n.ic v(up1)=0\nXup9 up9\n", ["up9"], {"up1"}, "* new")
+    assert not any("step" in line.split() or "low" in line.split() for line in lines if line.startswith("X"))
 
 
 BAND = "up9_high = 1.7\nup9_low = 1.69415\ndown9_high = 1.70585\ndown9_low = 1.7\n"

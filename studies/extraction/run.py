@@ -1,5 +1,4 @@
 import importlib.util
-import math
 import os
 import re
 import subprocess
@@ -118,62 +117,10 @@ def bench_decks():
     return module
 
 
-def _words(text):
-    return set(re.split(r"[^A-Za-z0-9]+", text)) - {""}
-
-
-def cut(text, kept, dropped, title):
-    """A bench deck with every line of the dropped arrays taken out, under a new title.
-
-    Lines are matched on whole words, so `up9` keeps `up9_last` and `v(up9)` but not `up19`.
-    The .ic and wrdata lists and the peak vector are cut item by item.
-    """
-    kept, dropped = set(kept), set(dropped)
-    lines = text.splitlines()
-    while lines and lines[0].startswith("*"):
-        lines.pop(0)
-    body, peaks = [], 0
-    for line in lines:
-        words = _words(line)
-        if line.startswith((".ic ", "wrdata ")):
-            head, *items = line.split()
-            if head == "wrdata":
-                head, items = f"{head} {items[0]}", items[1:]
-            items = [item for item in items if not _words(item) & dropped]
-            if not items:
-                raise StudyError(f"{line[:40]!r}: nothing left once the other arrays are taken out")
-            body.append(" ".join([head, *items]))
-        elif re.match(r"let peaks\[\d+\] = ", line):
-            if not words & dropped:
-                body.append(re.sub(r"\[\d+\]", f"[{peaks}]", line, count=1))
-                peaks += 1
-        elif words & dropped and words & kept:
-            raise StudyError(f"{line!r}: names both a kept and a dropped array")
-        elif not words & dropped:
-            body.append(line)
-    body = [f"let peaks = vector({peaks})" if line.startswith("let peaks = vector(") else line for line in body]
-    missing = [name for name in sorted(kept) if not any(name in _words(line) for line in body)]
-    if missing:
-        raise StudyError(f"{', '.join(missing)}: not in the deck")
-    return "\n".join([title, *body]) + "\n"
-
-
-def sampling_runs(level, levels=benches.RESET_LEVELS):
-    """The sampling bench's runs of one level, and the names of every other run and level node."""
-    found = [index for index, value in enumerate(levels) if math.isclose(value, level, abs_tol=1e-9)]
-    if len(found) != 1:
-        raise StudyError(f"level: {level} V is not one of the sampling bench's levels")
-    runs = benches.reset_runs(levels)
-    kept = [run for run in runs if run[1] == levels[found[0]]]
-    dropped = {name for name, at, _ in runs if at != levels[found[0]]}
-    dropped |= {f"level{index}" for index in range(len(levels)) if index != found[0]}
-    return kept, dropped
-
-
 def sampling_deck(writer, level, bits=benches.BITS):
-    kept, dropped = sampling_runs(level)
-    title = f"* cdac8 reset at {level:g} V only, cut from the sampling bench of benches/cdac8_deck.py"
-    return cut(writer(bits), [name for name, _, _ in kept], dropped, title), kept
+    """The sampling bench at one level, sampled from both rails, and its runs."""
+    levels = (level,)
+    return writer(bits, levels=levels), benches.reset_runs(levels)
 
 
 def sampling(text, runs):
@@ -201,11 +148,8 @@ def trial_sequence(name=TRIAL):
 
 
 def trial_deck(writer, bits=benches.BITS):
-    sequence = trial_sequence()
-    others = {name for name, _, _ in benches.SEQUENCES if name != sequence[0]}
-    codes = " to ".join(map(str, sequence[2]))
-    title = f"* cdac8 sampled at {sequence[1]:g} V then codes {codes}, cut from the settling bench of benches/cdac8_deck.py"
-    return cut(writer(bits), [sequence[0]], others, title)
+    """The settling bench with the array that samples vref alone."""
+    return writer(bits, sequences=(trial_sequence(),))
 
 
 def trial(text, folder):

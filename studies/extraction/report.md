@@ -6,7 +6,7 @@ The array's sign-off netlist can be extracted with capacitance only (`parasitics
 
 The script writes two copies of `signoff/cdac8.toml` under `build/studies/extraction/`, one with each setting for `cdac8`, and runs `signoff extract` on each, `"rc"` first. Because `signoff extract` writes `build/extracted/cdac8.spice` each time, the file holds the `"c"` netlist when the script ends. Each netlist is then simulated in three cases, six ngspice runs in all, each with one thread and at most three at once. The script exits with status 1 when a run fails, a measure is missing or unreadable, or a sampling time exceeds the limit of the sign-off row `reset_time`, which it reads from the sign-off configuration. It is run by hand and is not part of `make check`.
 
-Every figure below comes from one run of the command above, which took 59 s of wall time. The transient times are the wall times of the single runs with three runs sharing the machine, so they show the cost of `"rc"` only roughly.
+Every figure below comes from one run of the command above, which took 59 s of wall time. The transient times are the wall times of the single runs with three runs sharing the machine, so they show the cost of `"rc"` only roughly. The command was run again after its decks came to be written by the bench functions for one level and one sequence, and it gave the same figures, with transient times up to a third longer.
 
 | Extraction | Resistors | Extraction time (s) |
 |---|---|---|
@@ -17,18 +17,18 @@ Every figure below comes from one run of the command above, which took 59 s of w
 
 The sampling time must stay within 70 ns with the wire resistance extracted, at the slowest level and corner. With `"c"`, the sign-off simulation of the sampling bench (`signoff sim signoff/cdac8.toml reset`) is slowest at `ss_cold` at 1.7 V, in the run that samples down from 3 V, so the study times that level and corner.
 
-The deck is the sampling bench's own, as `benches/cdac8_deck.py` writes it, with every array except the two at 1.7 V taken out. The code stays at 128, the gate closes at 1 ns and opens at 100 ns, and one array samples 1.7 V from 0 V (up) while the other samples it from 3 V (down). Each run is timed as the bench times it, from the 50 % point of `rst` at 1.05 ns to the last time that the top plate lies more than 0.5 LSB (5.86 mV) from 1.7 V while the gate is closed.
+The deck is the sampling bench's own, written by the same function of `benches/cdac8_deck.py` for the one level of 1.7 V. The code stays at 128, the gate closes at 1 ns and opens at 100 ns, and one array samples 1.7 V from 0 V (up) while the other samples it from 3 V (down). Each run is timed as the bench times it, from the 50 % point of `rst` at 1.05 ns to the last time that the top plate lies more than 0.5 LSB (5.86 mV) from 1.7 V while the gate is closed.
 
 | Extraction | Up (ns) | Down (ns) | Slowest (ns) | Margin to 70 ns (ns) | Transient time (s) |
 |---|---|---|---|---|---|
 | `"c"` | 51.09 | 53.51 | 53.51 | 16.49 | 1.1 |
 | `"rc"` | 54.56 | 57.21 | 57.21 | 12.79 | 18.6 |
 
-The 70 ns limit is held with `"rc"`, with 12.79 ns to spare. The wire resistance adds 3.70 ns to the slowest run and 3.47 ns to the other, so the sign-off figure with `"c"` lies about 3.7 ns under what the wiring gives at this level and corner. The `"c"` run gives the same 53.51 ns as the sign-off simulation, which shows that taking out the other arrays leaves the timing of the kept pair unchanged.
+The 70 ns limit is held with `"rc"`, with 12.79 ns to spare. The wire resistance adds 3.70 ns to the slowest run and 3.47 ns to the other, so the sign-off figure with `"c"` lies about 3.7 ns under what the wiring gives at this level and corner. The `"c"` run gives the same 53.51 ns as the sign-off simulation, which shows that the other levels' arrays do not change the timing of this pair.
 
 ## First trial after sampling
 
-The settling bench also runs the SAR's first trial. Its array samples 3 V at code 128 with the gate, which opens at 8 ns, then steps to code 64 at 40 ns and to code 32 at 70 ns. The study runs that array alone at `ss_hot`, cut from the settling bench's deck as above, and reads the figures with the bench's own post code. Each step is timed from the 50 % point of its code edge to the last time that the top plate lies more than half an LSB from its level at the end of the step, with the LSB taken from the step itself.
+The settling bench also runs the SAR's first trial. Its array samples 3 V at code 128 with the gate, which opens at 8 ns, then steps to code 64 at 40 ns and to code 32 at 70 ns. The study runs that array alone at `ss_hot`, written by the settling bench's own function for that one sequence, and reads the figures with the bench's own post code. Each step is timed from the 50 % point of its code edge to the last time that the top plate lies more than half an LSB from its level at the end of the step, with the LSB taken from the step itself.
 
 | Extraction | 128 to 64 (ns) | 64 to 32 (ns) | `vref` charge, first trial (pC) | Headroom (V) | Transient time (s) |
 |---|---|---|---|---|---|
