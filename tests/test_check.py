@@ -6,11 +6,13 @@ from fractions import Fraction
 import klayout.db as db
 import pytest
 
+from roltile import build, design
 from roltile.check import array as checked_array
+from roltile.check import cuts
 from roltile.check import expect as expected
 from roltile.check import rules
 
-CHECKS = ["units", "centroid", "dummies", "columns", "shield"]
+CHECKS = ["units", "centroid", "dummies", "vias", "columns", "shield"]
 
 
 @pytest.fixture(scope="session")
@@ -66,6 +68,8 @@ def test_clean_figures(run):
     assert found["units"][1] == "b0 1/1 b1 2/2 b2 4/4 b3 8/8 term 1/1 units 49/49"
     assert found["centroid"][1].startswith("worst 0.000 um")
     assert found["dummies"][1] == "33/33 dummies on vss"
+    assert found["vias"][1] == ("1 via3 on the capm of every unit, 1 via2 on the plate of every bit unit, "
+                                "0 via3 beside the capm of every bit or term unit, 1 via3 beside the capm of every dummy")
     assert found["columns"][1].startswith("worst 2 of 10 nets")
     assert found["shield"][1] == "12.000 um of track, shielded on both sides"
 
@@ -74,7 +78,7 @@ def test_clean_figures(run):
 
 FAULTS = {
     "moved": {"centroid"},
-    "stacked": {"units", "centroid", "dummies", "shield"},
+    "stacked": {"units", "centroid", "dummies", "vias", "shield"},
     "bit_short": {"units", "centroid", "dummies"},
     "dummy_missing": {"units", "dummies"},
     "nudged": {"centroid", "dummies"},
@@ -88,7 +92,7 @@ FAULTS = {
     "loose_track": {"shield"},
     "neighbour_between": {"shield"},
     "dummy_floating": {"dummies"},
-    "dummy_top_floating": {"dummies"},
+    "dummy_top_floating": {"dummies", "vias"},
     "term_floating": {"units"},
     "shield_floating": {"shield"},
     "down_short": {"shield"},
@@ -105,6 +109,9 @@ FAULTS = {
     "plane_late": {"shield"},
     "down_plane_low": {"shield"},
     "down_plane_high": {"shield"},
+    # a plate on no port net is a fault of its site
+    "open_bit": {"units", "centroid"},
+    "untied_dummy": {"units", "centroid", "dummies", "vias"},
 }
 
 
@@ -156,6 +163,18 @@ def test_floating_dummy_named(run, name, site):
     figure = lines(run(name))["dummies"][1]
     assert figure.startswith("32/33 dummies on vss")
     assert f"dummy plates apart from the dummies' net at {site}" in figure
+
+
+def test_dummy_without_its_tie_named(run):
+    assert lines(run("dummy_top_floating"))["vias"][1].endswith("via3 beside the capm 0/1 at (5, 1)")
+
+
+@pytest.mark.parametrize("name, fault", [
+    ("open_bit", "bottom plate on no port net at (4, 2)"),
+    ("untied_dummy", "top plate on no port net at (6, 6)"),
+])
+def test_plate_on_no_port_net_named(run, name, fault):
+    assert lines(run(name))["units"][1].endswith(fault)
 
 
 def test_floating_termination_named(run):
@@ -318,8 +337,6 @@ def assert_cannot_run(result, *words):
     ("two_tops", ["2 top cells"]),
     ("no_capm", ["no capm"]),
     ("no_labels", ["no labels"]),
-    ("untied_dummy", ["site (6, 6)", "top plate", "unlabelled"]),
-    ("open_bit", ["site (4, 2)", "bottom plate", "unlabelled"]),
 ])
 def test_unreadable_layout(run, name, words):
     assert_cannot_run(run(name), *words)
@@ -353,7 +370,11 @@ def test_unknown_label_on_plate(layouts, tmp_path, root, cases):
             shape.text_string = "d2"
     path = tmp_path / "renamed.gds"
     layout.write(str(path))
-    assert_cannot_run(check(root, cases / "array4.toml", path), "net d2")
+    result = check(root, cases / "array4.toml", path)
+    assert result.returncode == 1, result.stdout + result.stderr
+    figure = lines(result)["units"][1]
+    assert figure.startswith("b0 1/1 b1 2/2 b2 0/4 b3 8/8")
+    assert "bottom plate on no port net at (2, 5), (3, 1), (3, 5) and 1 more (labelled d2)" in figure
 
 
 def test_foreign_database_unit(layouts, tmp_path, root, cases):
@@ -401,3 +422,185 @@ def test_no_generator_imports(root):
     result = subprocess.run([sys.executable, "-c", code], cwd=root, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == ""
+
+
+# vias: the count that most units of a kind hold
+
+@pytest.mark.parametrize("values, expected", [
+    ([45, 45, 44], 45), ([44, 45, 45], 45), ([45, 46, 45], 45),
+    ([1, 2], None), ([2, 1], None), ([1, 1, 2, 2], None), ([], None),
+])
+def test_count_held_by_most(values, expected):
+    assert cuts.held(values) == expected
+
+
+def test_no_count_held_by_most_fails(monkeypatch):
+    found = [cuts.Count("via3", "on the capm", "unit", 2, None, ())]
+    monkeypatch.setattr(cuts, "compare", lambda extraction, array: found)
+    result = rules.vias(None, None)
+    assert not result.passed
+    assert result.figure == "via3 on the capm: no count held by most of the 2 units"
+
+
+# damaged copies of the built cdac8 array; site (row, column) is centred on (column, row) times the pitch
+
+PITCH = 6200
+CAPM_HALF = 2000
+ENCLOSE = 140
+STRIP = 450
+TRACK = 420
+
+
+@pytest.fixture(scope="session")
+def cdac8(root, tmp_path_factory):
+    layout, _ = build.build("cdac8", design.cdac8(root / "designs" / "cdac8.toml"))
+    path = tmp_path_factory.mktemp("cdac8") / "cdac8.gds"
+    layout.write(str(path))
+    return path
+
+
+def capm_box(row, column):
+    x, y = column * PITCH, row * PITCH
+    return db.Box(x - CAPM_HALF, y - CAPM_HALF, x + CAPM_HALF, y + CAPM_HALF)
+
+
+def plate_box(row, column):
+    capm = capm_box(row, column)
+    return db.Box(capm.left - ENCLOSE, capm.bottom - ENCLOSE - STRIP, capm.right + ENCLOSE, capm.top + ENCLOSE)
+
+
+def damaged(source, folder, name, edit):
+    """A flattened copy of the block with one edit."""
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    top.flatten(True)
+    edit(layout, top)
+    path = folder / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+LAYERS = {"met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44)}
+
+
+def shapes_in(layout, top, layer, box):
+    shapes = top.shapes(layout.layer(*LAYERS[layer]))
+    return shapes, [shape for shape in shapes.each() if box.contains(shape.bbox().center())]
+
+
+def move_via2(site, dx, lands):
+    def edit(layout, top):
+        _, found = shapes_in(layout, top, "via2", plate_box(*site))
+        assert len(found) == 1
+        found[0].box = found[0].box.moved(dx, 0)
+        met2 = db.Region(top.shapes(layout.layer(*LAYERS["met2"])))
+        assert met2.interacting(db.Region(found[0].box)).is_empty() is not lands
+    return edit
+
+
+def cut_dummy(site):
+    """Bridges and any via2 on the plate taken away, so that the dummy keeps only its own plates and tie."""
+    def edit(layout, top):
+        plate = plate_box(*site)
+        met3 = top.shapes(layout.layer(*LAYERS["met3"]))
+        bridges = [shape for shape in met3.each() if shape.bbox().touches(plate) and shape.bbox() != plate]
+        assert bridges
+        for shape in bridges + shapes_in(layout, top, "via2", plate)[1]:
+            shape.delete()
+    return edit
+
+
+def remove_via3(site, count):
+    def edit(layout, top):
+        _, found = shapes_in(layout, top, "via3", capm_box(*site))
+        assert len(found) == 45
+        for shape in found[:count]:
+            shape.delete()
+    return edit
+
+
+def add_cut(site, layer, dx, dy):
+    """A copy of the unit's highest cut, moved to a spot where it joins nothing new."""
+    def edit(layout, top):
+        area = capm_box(*site) if layer == "via3" else plate_box(*site)
+        shapes, found = shapes_in(layout, top, layer, area)
+        extra = max(found, key=lambda shape: (shape.box.top, shape.box.left)).box.moved(dx, dy)
+        assert area.contains(extra.center()) and not any(shape.box.overlaps(extra) for shape in found)
+        shapes.insert(extra)
+    return edit
+
+
+@pytest.fixture(scope="session")
+def cdac8_damaged(cdac8, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cdac8_damaged")
+
+    def make(name, edit):
+        return damaged(cdac8, folder, name, edit)
+    return make
+
+
+def test_built_array_passes(root, cdac8):
+    result = check(root, root / "designs" / "cdac8.toml", cdac8)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = lines(result)
+    assert list(found) == CHECKS
+    assert found["vias"][1] == ("45 via3 on the capm of every unit, 1 via2 on the plate of every bit unit, "
+                                "0 via3 beside the capm of every bit or term unit, 1 via3 beside the capm of every dummy")
+
+
+def failed(result):
+    assert result.returncode == 1, result.stdout + result.stderr
+    found = lines(result)
+    assert list(found) == CHECKS
+    assert result.stdout.splitlines()[-1] == "cdac8 layout check: FAIL"
+    return {name: figure for name, (verdict, figure) in found.items() if verdict == "fail"}
+
+
+def test_via2_past_the_end_of_the_next_line(root, cdac8_damaged):
+    # b7's plate at (8, 4) moved onto b6's line, which stops below row 8
+    path = cdac8_damaged("via2_past_line", move_via2((8, 4), -2 * TRACK, lands=False))
+    figures = failed(check(root, root / "designs" / "cdac8.toml", path))
+    assert set(figures) == {"units", "centroid"}
+    assert "b7 127/128" in figures["units"]
+    assert figures["units"].endswith("bottom plate on no port net at (8, 4)")
+    assert "1 unit of unknown bit" in figures["centroid"]
+
+
+def test_via2_moved_onto_the_next_line(root, cdac8_damaged):
+    # b6's plate at (5, 2) moved onto b7's line, which runs past it
+    path = cdac8_damaged("via2_on_line", move_via2((5, 2), 2 * TRACK, lands=True))
+    figures = failed(check(root, root / "designs" / "cdac8.toml", path))
+    assert set(figures) == {"units", "centroid"}
+    assert "b6 63/64" in figures["units"] and "b7 129/128" in figures["units"]
+
+
+@pytest.mark.parametrize("site, dummies", [
+    pytest.param((0, 9), "ring sites not a dummy on vss at (0, 9)", id="ring"),
+    pytest.param((1, 6), "32 dummies in the core for 33 spare sites", id="core"),
+])
+def test_dummy_cut_from_the_mesh(root, cdac8_damaged, site, dummies):
+    path = cdac8_damaged(f"cut_{site[0]}_{site[1]}", cut_dummy(site))
+    figures = failed(check(root, root / "designs" / "cdac8.toml", path))
+    assert set(figures) == {"units", "centroid", "dummies"}
+    named = rules.site_name(site)
+    assert figures["units"].endswith(f"bottom plate on no port net at {named}, top plate on no port net at {named}")
+    assert figures["dummies"].startswith("104/105 dummies on vss")
+    assert dummies in figures["dummies"]
+
+
+CUT_EDITS = {
+    "via3_one_short": (remove_via3((5, 2), 1), "via3 on the capm 44/45 at (5, 2)"),
+    "via3_one_left": (remove_via3((5, 2), 44), "via3 on the capm 1/45 at (5, 2)"),
+    # one cut pitch above the array under the met4 strap, and one bit-line track over on the strip, where no line runs
+    "via3_one_extra": (add_cut((5, 2), "via3", 0, 400), "via3 on the capm 46/45 at (5, 2)"),
+    "via2_one_extra": (add_cut((5, 2), "via2", TRACK, 0), "via2 on the plate 2/1 at (5, 2)"),
+}
+
+
+@pytest.mark.parametrize("name", list(CUT_EDITS))
+def test_unit_cuts_against_the_array(root, cdac8_damaged, name):
+    edit, fault = CUT_EDITS[name]
+    figures = failed(check(root, root / "designs" / "cdac8.toml", cdac8_damaged(name, edit)))
+    assert set(figures) == {"vias"}
+    assert figures["vias"].endswith(fault)

@@ -1,9 +1,11 @@
 import importlib.util
+import shutil
 import subprocess
 import sys
 
 import pytest
 
+from roltile import build, design
 from roltile.check.array import DUMMY, TERMINATION
 from roltile.model import gradient, transfer
 from roltile.model.gradient import Figure, GradientError, Unit, Worst
@@ -385,11 +387,37 @@ def test_garbled_netlist_cannot_run(gate, arrays, tmp_path, netlist_text, old, n
     cannot_run(gate(arrays["clean"], arrays["b3_worse"], baseline_netlist=netlist))
 
 
-def test_bit_without_wiring_is_taken_as_zero(cases, arrays, tmp_path, netlist_text):
+@pytest.mark.parametrize("side", ["library_netlist", "baseline_netlist"])
+def test_bit_without_wiring_cannot_run(gate, arrays, tmp_path, netlist_text, side):
     netlist = write(tmp_path, netlist_text.replace("Cw1 b0 top 1.5e-15\n", ""))
-    placement = gradient.load(cases / "array4.toml", arrays["clean"], netlist)
-    assert placement.couplings[0] == 0.0
-    assert placement.notes == ["note: array4: no capacitor between top and b0, so its wiring is taken as 0 fF"]
+    message = cannot_run(gate(arrays["clean"], arrays["b3_worse"], **{side: netlist}))
+    assert "no capacitor between top and b0;" in message
+
+
+def test_wiring_in_either_net_order_counts(cases, arrays, tmp_path, netlist_text):
+    # b3 has 8 fF as "b3 top" and 4 fF as "top b3"; either line alone still gives b3 its wiring
+    for line, left in (("Cw4 b3 top 8e-15\n", 4e-15), ("Cw5 top b3 4e-15\n", 8e-15)):
+        netlist = write(tmp_path, netlist_text.replace(line, ""))
+        placement = gradient.load(cases / "array4.toml", arrays["clean"], netlist)
+        assert placement.couplings[3] == pytest.approx(left, rel=1e-12)
+
+
+def test_bit_without_either_line_cannot_run(cases, arrays, tmp_path, netlist_text):
+    netlist = write(tmp_path, netlist_text.replace("Cw4 b3 top 8e-15\n", "").replace("Cw5 top b3 4e-15\n", ""))
+    with pytest.raises(GradientError, match="no capacitor between top and b3;"):
+        gradient.load(cases / "array4.toml", arrays["clean"], netlist)
+
+
+def test_netlist_of_another_cell_cannot_run(gate, arrays, tmp_path, netlist_text):
+    netlist = write(tmp_path, netlist_text.replace(".subckt array4", ".subckt array5").replace(".ends array4", ".ends array5"))
+    message = cannot_run(gate(arrays["clean"], arrays["b3_worse"], library_netlist=netlist))
+    assert "subcircuit array5 is not the top cell array4" in message
+
+
+def test_netlist_without_subcircuit_cannot_run(cases, arrays, tmp_path, netlist_text):
+    text = "\n".join(line for line in netlist_text.splitlines() if not line.startswith((".subckt", ".ends")))
+    with pytest.raises(GradientError, match="no .subckt line"):
+        gradient.load(cases / "array4.toml", arrays["clean"], write(tmp_path, text))
 
 
 def test_netlist_without_wiring_cannot_run(cases, arrays, tmp_path, netlist_text):
@@ -421,3 +449,74 @@ def test_two_subcircuits_fail(tmp_path, netlist_text):
     text = netlist_text + ".subckt spare a b\n.ends spare\n"
     with pytest.raises(GradientError, match="2 subcircuits"):
         gradient.read_netlist(write(tmp_path, text))
+
+
+# the built arrays with copies of their extracted netlists
+
+@pytest.fixture(scope="session")
+def built(root, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("built")
+    (folder / "build" / "gds").mkdir(parents=True)
+    table = design.cdac8(root / "designs" / "cdac8.toml")
+    found = {}
+    for name in ("cdac8", "cdac8_rows"):
+        layout, _ = build.build(name, table)
+        found[name] = folder / "build" / "gds" / f"{name}.gds"
+        layout.write(str(found[name]))
+    return found
+
+
+@pytest.fixture(scope="session")
+def extracted(root, built):
+    """The built arrays' netlists, extracted by signoff in a copy of the project's configuration."""
+    folder = built["cdac8"].parents[2]
+    for name in ("signoff", "cells"):
+        shutil.copytree(root / name, folder / name)
+    result = subprocess.run(["signoff", "extract", "signoff/cdac8.toml", "cdac8", "cdac8_rows"],
+                            cwd=folder, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "build" / "extracted"
+
+
+@pytest.fixture(scope="session")
+def cdac8_gate(root, built):
+    def gate(library_netlist, baseline_netlist):
+        command = [sys.executable, "-m", "roltile.model.gradient", str(root / "designs" / "cdac8.toml"),
+                   "--library", str(built["cdac8"]), str(library_netlist),
+                   "--baseline", str(built["cdac8_rows"]), str(baseline_netlist)]
+        return subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=120)
+    return gate
+
+
+def test_extracted_netlists_pass(cdac8_gate, extracted):
+    result = cdac8_gate(extracted / "cdac8.spice", extracted / "cdac8_rows.spice")
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0].startswith("library cdac8: worst DNL ")
+    assert lines[1].startswith("row order cdac8_rows: worst DNL ")
+    assert lines[-1] == "gradient gate: PASS"
+
+
+def test_library_gds_with_row_order_netlist_cannot_run(cdac8_gate, extracted):
+    message = cannot_run(cdac8_gate(extracted / "cdac8_rows.spice", extracted / "cdac8.spice"))
+    assert "subcircuit cdac8_rows is not the top cell cdac8 of " in message
+
+
+def test_row_order_gds_with_library_netlist_cannot_run(cdac8_gate, extracted):
+    message = cannot_run(cdac8_gate(extracted / "cdac8.spice", extracted / "cdac8.spice"))
+    assert "subcircuit cdac8 is not the top cell cdac8_rows of " in message
+
+
+def on_top(line, nets):
+    words = line.split()
+    return line.startswith("C") and "top" in words[1:3] and bool(nets & set(words[1:3]))
+
+
+def test_extracted_netlist_without_bit_wiring_cannot_run(cdac8_gate, extracted, tmp_path):
+    # every capacitor between top and a bit gone, the rest of top's wiring kept
+    lines = (extracted / "cdac8.spice").read_text().splitlines()
+    kept = [line for line in lines if not on_top(line, {f"b{bit}" for bit in range(8)})]
+    assert len(lines) - len(kept) == 8
+    assert any(on_top(line, {"vss"}) for line in kept)
+    message = cannot_run(cdac8_gate(write(tmp_path, "\n".join(kept) + "\n"), extracted / "cdac8_rows.spice"))
+    assert "no capacitor between top and b0, b1, b2, b3, b4, b5, b6, b7;" in message

@@ -11,6 +11,8 @@ DUMMY = "dummy"
 OPEN = "open"
 SHORT = "short"
 MISWIRED = "miswired"
+# a plate whose net carries no port label at all, or only foreign ones
+UNNAMED = "unnamed"
 
 
 @dataclass
@@ -30,6 +32,7 @@ class Unit:
     kind: str = None
     outline: db.Polygon = None
     covered: bool = True
+    unnamed: tuple = ()
 
     @property
     def centre(self):
@@ -125,28 +128,22 @@ def plate_outline(box, expect):
 
 def classify(extraction, array):
     names = array.expect.plate_names()
-    unknown = []
-    for unit in sorted(array.units, key=lambda unit: unit.site):
+    for unit in array.units:
         top = extraction.net_at("capm", unit.inside)
         bottom = extraction.net_at("met3", unit.inside)
         unit.top = extraction.labels(top) if top is not None else frozenset()
         unit.bottom = extraction.labels(bottom) if bottom is not None else None
         unit.top_net = top.cluster_id if top is not None else None
         unit.bottom_net = bottom.cluster_id if bottom is not None else None
-        for plate, labels in (("top", unit.top), ("bottom", unit.bottom)):
-            if labels is not None and not labels & names:
-                unknown.append((unit.site, plate, labels))
-
-    if unknown:
-        site, plate, labels = unknown[0]
-        where = f"net {', '.join(sorted(labels))}" if labels else "an unlabelled net"
-        more = f" (and {len(unknown) - 1} more plates)" if len(unknown) > 1 else ""
-        raise CheckError(f"site ({site[0]}, {site[1]}): {plate} plate on {where}, "
-                         f"which is none of {', '.join(sorted(names))}{more}")
+        # a plate cut off from every port is a layout fault of its site, not an unreadable input
+        unit.unnamed = tuple(plate for plate, labels in (("bottom", unit.bottom), ("top", unit.top))
+                             if labels is not None and not labels & names)
 
     for unit in array.units:
         if unit.bottom is None:
             unit.kind = OPEN
+        elif unit.unnamed:
+            unit.kind = UNNAMED
         elif len(unit.top) > 1 or len(unit.bottom) > 1:
             unit.kind = SHORT
         else:

@@ -4,7 +4,8 @@ from fractions import Fraction
 import klayout.db as db
 
 from roltile import tech
-from roltile.check.array import DUMMY, MISWIRED, OPEN, SHORT, TERMINATION
+from roltile.check import cuts
+from roltile.check.array import DUMMY, MISWIRED, OPEN, SHORT, TERMINATION, UNNAMED
 
 SHIELD_REACH = 1.0
 # the vss plane may stop this much further from the track's own met3 than the wide spacing
@@ -74,6 +75,7 @@ def units(array):
         sites = [site_name(unit.site) for unit in sorted(array.units, key=lambda unit: unit.site) if unit.kind == kind]
         if sites:
             faults.append(f"{text} at {listed(sites)}")
+    faults.extend(unnamed(array))
     # a bit or the top plates spread over two nets means a broken line that labels hide
     for name in [*expect.bit_names(), "top"]:
         if name == "top":
@@ -94,6 +96,19 @@ def units(array):
         faults.append(f"capm not a {um(array.width)} x {um(array.height)} um rectangle at {listed(odd)}")
 
     return Result("units", passed and not faults, " ".join(figures) + "".join(f", {fault}" for fault in faults))
+
+
+def unnamed(array):
+    """One fault a plate side, naming the sites whose plate is on no port net."""
+    faults = []
+    for plate in ("bottom", "top"):
+        found = [unit for unit in sorted(array.units, key=lambda unit: unit.site) if plate in unit.unnamed]
+        if not found:
+            continue
+        foreign = sorted({label for unit in found for label in getattr(unit, plate)})
+        named = f" (labelled {', '.join(foreign)})" if foreign else ""
+        faults.append(f"{plate} plate on no port net at {listed([site_name(unit.site) for unit in found])}{named}")
+    return faults
 
 
 # centroid
@@ -122,7 +137,7 @@ def centroid(array):
         if worst is None or offset >= worst[0]:
             worst = (offset, name, Fraction(dx, 2 * count), Fraction(dy, 2 * count))
 
-    unassigned = sum(unit.kind in (SHORT, MISWIRED, OPEN) for unit in array.units)
+    unassigned = sum(unit.kind in (SHORT, MISWIRED, OPEN, UNNAMED) for unit in array.units)
     faults = []
     if empty:
         faults.append(f"no units of {listed(empty)}")
@@ -191,6 +206,24 @@ def dummies(array):
 
 def on_grid(site, expect):
     return 0 <= site[0] < expect.size and 0 <= site[1] < expect.size
+
+
+# vias
+
+def vias(extraction, array):
+    """Every unit's via2 and via3 against the count that most units of its kind hold."""
+    held = []
+    faults = []
+    for count in cuts.compare(extraction, array):
+        where = f"{count.cut} {count.place}"
+        if count.reference is None:
+            faults.append(f"{where}: no count held by most of the {plural(count.size, count.group)}")
+            continue
+        held.append(f"{count.reference} {where} of every {count.group}")
+        ordered = sorted(count.apart, key=lambda entry: entry[0].site)
+        if ordered:
+            faults.append(f"{where} {listed([f'{value}/{count.reference} at {site_name(unit.site)}' for unit, value in ordered])}")
+    return Result("vias", not faults, ", ".join(held + faults))
 
 
 # columns
@@ -471,4 +504,5 @@ def describe(piece, side, along, line, horizontal):
 
 
 def check_all(extraction, array):
-    return [units(array), centroid(array), dummies(array), columns(extraction, array), shield(extraction, array)]
+    return [units(array), centroid(array), dummies(array), vias(extraction, array), columns(extraction, array),
+            shield(extraction, array)]

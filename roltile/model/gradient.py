@@ -193,11 +193,12 @@ def spice_number(text):
 
 @dataclass
 class Netlist:
-    """MIM devices as {(top plate, bottom plate): [(w, l) in um]} and the capacitors on top by far net."""
+    """MIM devices as {(top plate, bottom plate): [(w, l) in um]}, the capacitors on top by far net and the subcircuit."""
 
     devices: dict
     couplings: dict
     path: Path
+    subcircuit: str = None
 
 
 def logical_lines(text):
@@ -232,7 +233,7 @@ def read_netlist(path):
         words = line.lower().split()
         head = words[0]
         if head == ".subckt" and len(words) >= 2:
-            subcircuits.append(words[1])
+            subcircuits.append(line.split()[1])
         elif head in (".ends", ".end"):
             pass
         elif head.startswith("x"):
@@ -265,13 +266,13 @@ def read_netlist(path):
 
     if len(subcircuits) > 1:
         raise GradientError(f"{path}: {len(subcircuits)} subcircuits; the gate reads a flat netlist")
-    nested = sorted(set(models) & set(subcircuits))
+    nested = sorted(set(models) & {name.lower() for name in subcircuits})
     if nested:
         raise GradientError(f"{path} line {models[nested[0]]}: instance of subcircuit {nested[0]}; "
                             f"the gate reads a flat netlist")
     if not devices:
         raise GradientError(f"{path}: no {MIM} device")
-    return Netlist(devices, couplings, path)
+    return Netlist(devices, couplings, path, subcircuits[0] if subcircuits else None)
 
 
 def _mim(nodes, parameters, where, line):
@@ -339,6 +340,12 @@ def load(design_path, gds_path, netlist_path):
     top, _, array = trace(design_path, gds_path)
     expect = array.expect
     netlist = read_netlist(netlist_path)
+    # units pair with devices by count and size only, so a netlist of another placement would pass
+    if netlist.subcircuit is None:
+        raise GradientError(f"{netlist.path}: no .subckt line, so the netlist cannot be matched to "
+                            f"the top cell {top.name} of {gds_path}")
+    if netlist.subcircuit != top.name:
+        raise GradientError(f"{netlist.path}: subcircuit {netlist.subcircuit} is not the top cell {top.name} of {gds_path}")
 
     owners = expect.bit_names() + [TERMINATION, DUMMY]
     faulty = [unit for unit in array.units if unit.kind not in owners]
@@ -370,16 +377,16 @@ def load(design_path, gds_path, netlist_path):
 
     if not netlist.couplings:
         raise GradientError(f"{netlist.path}: no capacitor on {TOP}; the gate needs a netlist extracted with parasitics")
-    notes = []
-    couplings = []
-    for name in expect.bit_names():
-        if name not in netlist.couplings:
-            notes.append(f"note: {top.name}: no capacitor between {TOP} and {name}, so its wiring is taken as 0 fF")
-        couplings.append(netlist.couplings.get(name, 0.0))
+    # every bit line runs beside the top plates, so an absent capacitor is a lost extraction, not 0 fF
+    missing = [name for name in expect.bit_names() if name not in netlist.couplings]
+    if missing:
+        raise GradientError(f"{netlist.path}: no capacitor between {TOP} and {', '.join(missing)}; "
+                            f"the gate needs every bit's wiring to {TOP}")
+    couplings = [netlist.couplings[name] for name in expect.bit_names()]
     c_par = sum(value for name, value in netlist.couplings.items() if name not in expect.bit_names())
 
     centre = (array.centre[0] / 2 * tech.DBU, array.centre[1] / 2 * tech.DBU)
-    return Placement(top.name, units, centre, couplings, c_par, notes)
+    return Placement(top.name, units, centre, couplings, c_par)
 
 
 # command line
