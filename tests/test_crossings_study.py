@@ -1,0 +1,40 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from roltile.model.transfer import ModelError
+from roltile.spice import SpiceError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def study():
+    spec = importlib.util.spec_from_file_location("crossings_run", ROOT / "studies/crossings/run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_resistance_by_hand(study):
+    # 50 mV over 161 uA and 53.4 uA
+    nmos, pmos = study.resistances("i_nmos = -1.61e-04\ni_pmos = 5.34e-05\n")
+    assert nmos == pytest.approx(310.56, abs=0.01)
+    assert pmos == pytest.approx(936.33, abs=0.01)
+
+
+@pytest.mark.parametrize("log", [
+    "i_nmos = 1.61e-04\ni_pmos = 5.34e-05\n",
+    "i_nmos = -1.61e-04\ni_pmos = -5.34e-05\n",
+    "i_nmos = -1.61e-04\ni_pmos = 0\n",
+])
+def test_a_current_against_the_drain_fails(study, log):
+    with pytest.raises(ModelError):
+        study.resistances(log)
+
+
+@pytest.mark.parametrize("log", ["", "i_nmos = -1.61e-04\n", "i_nmos = -1.61e-04\ni_pmos = nan\n", "i_nmos = x\ni_pmos = 5e-5\n"])
+def test_a_missing_or_garbled_current_fails(study, log):
+    with pytest.raises(SpiceError):
+        study.resistances(log)
