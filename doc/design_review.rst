@@ -146,5 +146,23 @@ The signed-off array was driven as a SAR drives it, sampling through the reset g
      - Sign-off gives seeds 1 to 40 at every corner, so the datasheet's "200 samples" were 40 draws.
      - low
      - The datasheet quotes 40 draws.
-     - Datasheet wording.
-     - yes, in the datasheet of the 8-bit array
+     - The datasheet of the 8-bit array (Performance and Benches) and the report "Second calculations of the 8-bit array's figures" say 40 draws at each corner.
+     - yes
+   * - 18
+     - The gradient gate took a bit's missing wiring to ``top`` as 0 fF. With every bit-to-``top`` capacitor removed from the netlist it printed 0.000 LSB and PASS, and a test held that as correct.
+     - medium
+     - A bit with no capacitor to ``top`` stops the gate with exit 2 and names the bit.
+     - ``test_bit_without_wiring_cannot_run``, ``test_bit_without_either_line_cannot_run`` and ``test_extracted_netlist_without_bit_wiring_cannot_run`` (the review's case on the extracted netlist, all eight bits) in ``tests/test_gradient.py``, each of which must fail.
+     - yes
+   * - 19
+     - The gradient gate paired units with devices only by count and size, so the row-order netlist given with the library's GDS passed (0.219 LSB in place of 0.101).
+     - medium
+     - The netlist's subcircuit must be the GDS's top cell, and a netlist without a subcircuit fails. Both exit 2.
+     - ``test_library_gds_with_row_order_netlist_cannot_run``, ``test_row_order_gds_with_library_netlist_cannot_run``, ``test_netlist_of_another_cell_cannot_run`` and ``test_netlist_without_subcircuit_cannot_run`` in ``tests/test_gradient.py``.
+     - yes
+   * - 20
+     - A bottom plate whose ``via2`` was moved one bit line over, and a dummy cut from the ``vss`` mesh, made the layout checker exit 2 ("cannot run") rather than fail. A unit with 44 of its 45 ``via3`` removed passed.
+     - medium
+     - A plate on no port net is a layout fault, exit 1, naming the site. A new ``vias`` check requires every unit's ``via2`` and ``via3`` counts to equal the count that more than half the units of its kind hold, because the array's units are drawn as several cells that differ in the place of their ``via2``. Exit 2 stays for a missing or garbled input.
+     - ``test_via2_past_the_end_of_the_next_line``, ``test_via2_moved_onto_the_next_line``, ``test_dummy_cut_from_the_mesh`` and ``test_unit_cuts_against_the_array`` (one ``via3`` removed, 44 removed, one added, one ``via2`` added) in ``tests/test_check.py``, each on a damaged copy of the built ``cdac8``.
+     - yes, except that a cut fault shared by more than half the units passes the ``vias`` check, and no case covers it

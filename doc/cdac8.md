@@ -2,33 +2,50 @@
 
 The 8-bit array is a binary-weighted charge-redistribution DAC on 3.3 V devices, with a reference of 3.0 V. Bit k owns 2^k MIM units, a termination unit completes the 256, and each bottom plate is driven by a CMOS switch between `vref` and `vss`. The top plate is reset through a transmission gate to `vrst`.
 
-The block and the three cells that it is built from each pass the kit's KLayout DRC, Magic's full DRC and Netgen LVS in `signoff run signoff/cdac8.toml`, which ends in `SIGNOFF PASS`. Every row of the specification is met on the extracted array at the five corners, and so are the project's own rows, except that the switches' skew row `switch_skew` is held at `ss_hot` only. The layout checker (`python3 -m roltile.check designs/cdac8.toml build/gds/cdac8.gds`) confirms the array's matching from the GDS, and the gradient gate (`make gradient`) holds the placement against a linear gradient.
+The block and the three cells that it is built from each pass the kit's KLayout DRC, Magic's full DRC and Netgen LVS in `signoff run signoff/cdac8.toml`, which ends in `SIGNOFF PASS`. Every row of the specification is met on the extracted array at the five corners, and at four crossed corners of the project's own, and so are the project's own rows, except that the switches' skew row `switch_skew` is held at `ss_hot` only. The layout checker (`python3 -m roltile.check designs/cdac8.toml build/gds/cdac8.gds`) confirms the array's matching from the GDS, and the gradient gate (`make gradient`) holds the placement against a linear gradient.
 
 ## Performance
 
-Figures from `signoff run signoff/cdac8.toml` on the extracted netlist (`parasitics = "c"`), with `vref` at 3.0 V. DNL and INL are the worst of 40 mismatch draws at each corner. Sign-off gives the same seeds (1 to 40) at every corner, so the five corners hold the same 40 draws. The tables are read from that run's `spec/values.csv` and from the post scripts' logs under `build/signoff/cdac8/spec/`.
+Figures from `signoff run signoff/cdac8.toml` on the extracted netlist (`parasitics = "c"`), with `vref` at 3.0 V. DNL and INL are the worst of 40 mismatch draws at each of the five corners of the specification. Sign-off gives the same seeds (1 to 40) at every corner, so each corner holds the same 40 draws. At tt and at the crossed corners one more linearity run is made without mismatch (the nominal sample). The crossed corners are the project's own: `ss_cold_x` is ss at −40 °C and 3.0 V with resistors and capacitors low, `ff_hot_x` is ff at 125 °C and 3.0 V with them high, and `sf_hot_x` and `fs_hot_x` are the two skewed processes at 125 °C and 3.0 V with them high. In the kit's files `fs` slows the 5 V NMOS and `sf` the PMOS (study "Crossed corners of the 8-bit array").
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| DNL, worst of 40 draws (LSB) | 0.5 | 0.133 | 0.116 | 0.118 | 0.150 | 0.151 |
-| INL, endpoint, worst of 40 draws (LSB) | 0.5 | 0.081 | 0.071 | 0.070 | 0.092 | 0.089 |
-| Gain error (%) | 3 | 0.776 | 0.673 | 0.675 | 0.900 | 0.902 |
-| LSB (mV) | | 11.628 | 11.640 | 11.640 | 11.613 | 11.613 |
-| Settling to 0.5 LSB, worst step (ns) | 20 | 5.87 | 6.13 | 7.64 | 4.24 | 5.57 |
-| Sampling to 0.5 LSB at code 128, slowest level (ns) | 70 | 30.7 | 53.5 | 52.5 | 17.8 | 24.4 |
-| Top plate's least margin below `vdd` + 0.3 V, any bench (V) | 0 | 0.556 | 0.260 | 0.264 | 0.856 | 0.856 |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_x | ff_hot_x | sf_hot_x | fs_hot_x |
+|---|---|---|---|---|---|---|---|---|---|---|
+| DNL, worst of 40 draws (LSB) | ≤ 0.5 | 0.133 | 0.116 | 0.118 | 0.150 | 0.151 | – | – | – | – |
+| INL, worst of 40 draws (LSB) | ≤ 0.5 | 0.081 | 0.071 | 0.070 | 0.092 | 0.089 | – | – | – | – |
+| DNL, nominal sample (LSB) | ≤ 0.5 | 0.102 | – | – | – | – | 0.120 | 0.089 | 0.090 | 0.089 |
+| INL, nominal sample (LSB) | ≤ 0.5 | 0.067 | – | – | – | – | 0.078 | 0.056 | 0.054 | 0.057 |
+| Gain error (%) | ≤ 3 | 0.776 | 0.673 | 0.675 | 0.900 | 0.902 | 0.910 | 0.672 | 0.675 | 0.672 |
+| Settling, worst step (ns) | ≤ 20 | 5.87 | 6.13 | 7.64 | 4.24 | 5.57 | 4.80 | 6.63 | 8.07 | 5.68 |
+| Sampling, slowest level (ns) | ≤ 70 | 30.7 | 53.5 | 52.5 | 17.8 | 24.4 | 39.6 | 40.8 | 46.4 | 46.0 |
+| Top plate below vdd + 0.3 V, least (V) | ≥ 0 | 0.556 | 0.260 | 0.264 | 0.856 | 0.856 | 0.259 | 0.265 | 0.266 | 0.257 |
+| MSB switch NMOS (Ohm) | ≤ 350 | 160 | 146 | 237 | 122 | 189 | 146 | 211 | 213 | 235 |
+| MSB switch PMOS (Ohm) | ≤ 350 | 221 | 195 | 281 | 177 | 252 | 195 | 252 | 278 | 255 |
+| Switch skew (ns) | ≤ 0.2 | – | – | 0.158 | – | – | – | – | – | – |
+| Reset gate off capacitance (fF) | ≤ 15 (target) | 22.2 | 22.2 | 24.4 | 21.6 | 24.7 | 22.2 | 24.9 | 25.7 | 23.8 |
 
-The settling row takes the worst of six steps: the MSB step up and down after the reset to 0 V, and the SAR's first two trials after sampling 3.0 V and after sampling 0 V (see Benches). The slowest is the first trial after sampling 3.0 V, 128 to 64, in which bit 7 falls while bit 6 rises.
+The table and the three pictures below are written by `python3 doc/cdac8_figures.py` from that run's `spec/values.csv`, its linearity logs and the `ss_hot` settling waveform. The LSB at the top plate is 11.61 to 11.64 mV (`lsb_mv` of the transfer bench).
 
-| Settling to 0.5 LSB (ns) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| MSB step, 0 to 128 | 4.13 | 4.18 | 5.62 | 2.90 | 4.08 |
-| MSB step, 128 to 0 | 2.40 | 2.72 | 4.20 | 1.51 | 2.32 |
-| after 3.0 V, 128 to 64 | 5.87 | 6.13 | 7.64 | 4.24 | 5.57 |
-| after 3.0 V, 64 to 32 | 5.22 | 5.41 | 6.41 | 3.84 | 4.98 |
-| after 0 V, 128 to 192 | 3.71 | 3.85 | 5.00 | 2.68 | 3.59 |
-| after 0 V, 192 to 224 | 3.51 | 3.70 | 4.70 | 2.59 | 3.34 |
-| highest top plate, settling run (V) | 3.031 | 3.040 | 3.036 | 3.034 | 3.035 |
+![cdac8 figures at every corner](cdac8_corners.png)
+
+DNL and INL over all 256 codes, built from the bit weights of the nominal sample at tt and of the worst of the 40 draws at the corner where the worst lies. The DNL figure also takes the two transistor-level steps, drawn as circles.
+
+![cdac8 DNL and INL against code](cdac8_linearity.png)
+
+The settling row takes the worst of six steps: the MSB step up and down after the reset to 0 V, and the SAR's first two trials after sampling 3.0 V and after sampling 0 V (see Benches). The slowest is the first trial after sampling 3.0 V, 128 to 64, in which bit 7 falls while bit 6 rises. It is slowest of all at `sf_hot_x`, where the rising bit's PMOS is slow and the falling bit's NMOS fast.
+
+| Settling to 0.5 LSB (ns) | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_x | ff_hot_x | sf_hot_x | fs_hot_x |
+|---|---|---|---|---|---|---|---|---|---|
+| MSB step, 0 to 128 | 4.13 | 4.18 | 5.62 | 2.90 | 4.08 | 3.27 | 4.97 | 5.86 | 4.24 |
+| MSB step, 128 to 0 | 2.40 | 2.72 | 4.20 | 1.51 | 2.32 | 2.14 | 3.67 | 3.69 | 4.19 |
+| after 3.0 V, 128 to 64 | 5.87 | 6.13 | 7.64 | 4.24 | 5.57 | 4.80 | 6.63 | 8.07 | 5.68 |
+| after 3.0 V, 64 to 32 | 5.22 | 5.41 | 6.41 | 3.84 | 4.98 | 4.33 | 5.51 | 7.05 | 4.81 |
+| after 0 V, 128 to 192 | 3.71 | 3.85 | 5.00 | 2.68 | 3.59 | 3.06 | 4.34 | 5.14 | 4.14 |
+| after 0 V, 192 to 224 | 3.51 | 3.70 | 4.70 | 2.59 | 3.34 | 2.99 | 4.04 | 4.75 | 3.98 |
+| highest top plate, settling run (V) | 3.031 | 3.040 | 3.036 | 3.034 | 3.035 | 3.041 | 3.034 | 3.034 | 3.039 |
+
+The SAR's first two trials at `ss_hot`, with the band of 0.5 LSB about each settled value. The lower plots give the top plate less its settled value, in LSB of the step, from the 50 % point of the code edge.
+
+![cdac8 top plate through the first trials at ss_hot](cdac8_trials.png)
 
 The DNL holds a systematic part of about −0.1 LSB at the step from code 63 to 64 (mean of the 40 tt draws −0.103 LSB). Bit 6 carries 86.57 fF of bottom-plate wiring to `top` against 88.87 fF on bits 0 to 5 together (the netlist of that run). The rest is mismatch, with a sigma of 0.0170 LSB at the MSB step over the 40 tt draws. The gain error comes from the wiring from `top` to still nets and the reset gate's own capacitance, against 9.17 pF of array. It is signed, and a full scale longer than `vref`·255/256 would read negative, which `signoff` fails against the row's lone maximum.
 
@@ -38,15 +55,15 @@ The top plate is sampled through the reset gate with the bottom plates at code 1
 
 Opening the gate leaves a pedestal on the held top plate, the gate's channel charge and its overlap charge over the array's capacitance. The NMOS pulls the plate down and dominates at low levels, and the PMOS pulls it up and dominates at high levels, so the pedestal depends on `vrst`. Its span and its bow enter the gain and the INL of a converter that samples its input through this gate. The bow is the largest distance from the line through the pedestals at 0 V and 3.0 V, in LSB of 3.0 V/256.
 
-| Pedestal (mV) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| at 0 V | −1.254 | −0.899 | −1.024 | −1.540 | −1.720 |
-| at 0.5 V | −0.849 | −0.551 | −0.662 | −1.093 | −1.257 |
-| at 1.5 V | +0.300 | +0.326 | +0.583 | +0.024 | +0.351 |
-| at 2.9 V | +3.616 | +2.912 | +3.310 | +4.086 | +4.571 |
-| at 3.0 V | +3.795 | +3.063 | +3.466 | +4.287 | +4.804 |
-| span (LSB) | 0.431 | 0.338 | 0.383 | 0.497 | 0.557 |
-| bow (LSB) | 0.086 | 0.066 | 0.063 | 0.115 | 0.108 |
+| Pedestal (mV) | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_x | ff_hot_x | sf_hot_x | fs_hot_x |
+|---|---|---|---|---|---|---|---|---|---|
+| at 0 V | −1.254 | −0.899 | −1.024 | −1.540 | −1.720 | −1.211 | −1.041 | −1.081 | −0.978 |
+| at 0.5 V | −0.849 | −0.551 | −0.662 | −1.093 | −1.257 | −0.744 | −0.693 | −0.743 | −0.610 |
+| at 1.5 V | +0.300 | +0.326 | +0.583 | +0.024 | +0.351 | +0.440 | +0.656 | +0.438 | +0.804 |
+| at 2.9 V | +3.616 | +2.912 | +3.310 | +4.086 | +4.571 | +3.933 | +3.446 | +3.273 | +3.488 |
+| at 3.0 V | +3.795 | +3.063 | +3.466 | +4.287 | +4.804 | +4.134 | +3.593 | +3.424 | +3.639 |
+| span (LSB) | 0.431 | 0.338 | 0.383 | 0.497 | 0.557 | 0.456 | 0.395 | 0.384 | 0.394 |
+| bow (LSB) | 0.086 | 0.066 | 0.063 | 0.115 | 0.108 | 0.089 | 0.065 | 0.069 | 0.059 |
 
 At 2.9 V and tt, where the NMOS is off, half the PMOS channel charge and both devices' overlap charge over the 9.25 pF on `top` give +4.01 mV against the bench's +3.62 mV (same study).
 
@@ -61,19 +78,19 @@ The `switching` bench switches every bit at once with the top plate held at 1.5 
 | tt, rising | 1.59 | 1.56 | 1.54 | 1.55 | 1.58 | 1.56 | 1.55 | 1.59 | 0.055 |
 | tt, falling | 1.51 | 1.49 | 1.46 | 1.47 | 1.46 | 1.46 | 1.37 | 1.32 | 0.191 |
 
-The `ss_hot` rows are from `signoff run signoff/cdac8.toml`, the tt rows from `signoff sim signoff/cdac8.toml switching --corner tt`. The same command gives spreads (rising, falling) of 0.129 and 0.265 ns at `ss_cold`, 0.044 and 0.216 ns at `ff_cold`, and 0.083 and 0.157 ns at `ff_hot`.
+The `ss_hot` rows are from `signoff run signoff/cdac8.toml`, the tt rows from `signoff sim signoff/cdac8.toml switching --corner tt`. The same command gives spreads (rising, falling) of 0.129 and 0.265 ns at `ss_cold`, 0.044 and 0.216 ns at `ff_cold`, and 0.083 and 0.157 ns at `ff_hot`. At the crossed corners it gives 0.146 and 0.152 ns at `ss_cold_x`, 0.153 and 0.298 ns at `ff_hot_x`, 0.085 and 0.210 ns at `sf_hot_x`, and 0.104 and 0.188 ns at `fs_hot_x`. The falling edges spread over 0.2 ns at `ss_cold`, `ff_cold`, `ff_hot_x` and `sf_hot_x`, which the row does not hold.
 
 The settling bench gives each array its own `vref` source and integrates its current over each trial. The charge includes the output stages' crowbar current.
 
-| Charge drawn from `vref` (pC) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| after 3.0 V, 128 to 64 | 10.25 | 11.62 | 11.63 | 9.00 | 9.01 |
-| after 3.0 V, 64 to 32 | 5.06 | 5.68 | 5.68 | 4.50 | 4.50 |
-| after 3.0 V, both trials | 15.31 | 17.30 | 17.31 | 13.50 | 13.51 |
-| after 0 V, 128 to 192 | 2.57 | 2.83 | 2.84 | 2.33 | 2.33 |
-| after 0 V, 192 to 224 | 0.94 | 1.00 | 1.00 | 0.88 | 0.88 |
-| after 0 V, both trials | 3.51 | 3.83 | 3.84 | 3.21 | 3.22 |
-| MSB step, 0 to 128 | 8.48 | 9.55 | 9.56 | 7.51 | 7.51 |
+| Charge drawn from `vref` (pC) | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_x | ff_hot_x | sf_hot_x | fs_hot_x |
+|---|---|---|---|---|---|---|---|---|---|
+| after 3.0 V, 128 to 64 | 10.25 | 11.62 | 11.63 | 9.00 | 9.01 | 9.00 | 11.63 | 11.63 | 11.63 |
+| after 3.0 V, 64 to 32 | 5.06 | 5.68 | 5.68 | 4.50 | 4.50 | 4.50 | 5.68 | 5.68 | 5.68 |
+| after 3.0 V, both trials | 15.31 | 17.30 | 17.31 | 13.50 | 13.51 | 13.50 | 17.31 | 17.31 | 17.31 |
+| after 0 V, 128 to 192 | 2.57 | 2.83 | 2.84 | 2.33 | 2.33 | 2.31 | 2.84 | 2.84 | 2.84 |
+| after 0 V, 192 to 224 | 0.94 | 1.00 | 1.00 | 0.88 | 0.88 | 0.87 | 1.01 | 1.00 | 1.00 |
+| after 0 V, both trials | 3.51 | 3.83 | 3.84 | 3.21 | 3.22 | 3.17 | 3.85 | 3.84 | 3.84 |
+| MSB step, 0 to 128 | 8.48 | 9.55 | 9.56 | 7.51 | 7.51 | 7.46 | 9.58 | 9.57 | 9.57 |
 
 After 0 V the trial that raises bit 6 also lifts the top plate, so bit 7's plate, held at `vref`, returns charge to `vref`, and the sequence draws far less than after 3.0 V. The capacitor relations on the extracted netlist give 10.19 pC and 2.44 pC for the two first trials at tt, against the bench's 10.25 pC and 2.57 pC (study "Second calculations of the 8-bit array's figures").
 
@@ -89,9 +106,9 @@ Each bench is an ngspice deck written by `python3 benches/cdac8_deck.py`, with b
 | `reset` | the array at code 128, each `vrst` level from 0 to 3.0 V sampled from 0 V and from 3.0 V (a level at a rail from the other rail only), the gate closed at 1 ns and opened at 100 ns, the top plate read at 110 ns | `reset_ns`, `reset_level_v`, `pedestal_<level>_mv`, `pedestal_span_lsb`, `pedestal_bow_lsb`, `top_headroom_v` |
 | `switching` | every bit at once, top held at 1.5 V, `d` up at 10 ns and down at 30 ns | `delay_rise_b<k>_ns`, `delay_fall_b<k>_ns`, `skew_rise_ns`, `skew_fall_ns`, `switch_skew_ns` |
 
-The top plate is read 0.1 ns before each next edge. The linearity bench takes each bit's weight as its one-hot step from code 0 and builds all 256 codes as sums of those weights (`roltile.model.transfer.loop`). Endpoint DNL and INL follow from those codes. The steps 63 to 64 and 127 to 128 are also measured at transistor level, each in the LSB of the measured end points, and `dnl_lsb` is the largest magnitude of the loop's DNL and those two steps. `dnl_63_64_lsb` and `dnl_127_128_lsb` are signed. `loop_vs_transistor_lsb` is the larger of the two steps' differences between loop and transistor level, at most 0.009 LSB over the 200 runs (40 draws at five corners) of `signoff run signoff/cdac8.toml`. Gain error is the shortfall of the step from 0 to 255 against `vref`·255/256. Each settling step is timed from the 50 % point of its code edge to the last time the top plate lies more than half an LSB from its value at the end of the step, with the LSB taken from the step itself. A sampling run is timed from the 50 % point of `rst` to the last time, while the gate is closed, that the top plate lies more than half an LSB (5.86 mV) from its level, and `reset_ns` is the slowest run of the levels from 0.5 to 2.9 V. The pedestal at a level is the mean of its runs' held top plate less the level.
+The top plate is read 0.1 ns before each next edge. The linearity bench takes each bit's weight as its one-hot step from code 0 and builds all 256 codes as sums of those weights (`roltile.model.transfer.loop`). Endpoint DNL and INL follow from those codes. The steps 63 to 64 and 127 to 128 are also measured at transistor level, each in the LSB of the measured end points, and `dnl_lsb` is the largest magnitude of the loop's DNL and those two steps. `dnl_63_64_lsb` and `dnl_127_128_lsb` are signed. `loop_vs_transistor_lsb` is the larger of the two steps' differences between loop and transistor level, at most 0.009 LSB over the 40 draws at each of the five corners of `signoff run signoff/cdac8.toml`. Gain error is the shortfall of the step from 0 to 255 against `vref`·255/256. Each settling step is timed from the 50 % point of its code edge to the last time the top plate lies more than half an LSB from its value at the end of the step, with the LSB taken from the step itself. A sampling run is timed from the 50 % point of `rst` to the last time, while the gate is closed, that the top plate lies more than half an LSB (5.86 mV) from its level, and `reset_ns` is the slowest run of the levels from 0.5 to 2.9 V. The pedestal at a level is the mean of its runs' held top plate less the level.
 
-Every array bench except `switching` also prints the top plate's highest voltage over the run and its margin below `vdd` + 0.3 V, where the reset gate's PMOS drain diode would start to leak the top plate's charge. The project's rows `headroom_linearity` (every draw), `headroom_transfer` and `headroom_settling` require a margin of at least 0 at every corner. The least is 0.260 V, at `ss_cold`, where the first trial after sampling 3.0 V lifts the top plate to 3.040 V on a 3.0 V supply.
+Every array bench except `switching` also prints the top plate's highest voltage over the run and its margin below `vdd` + 0.3 V, where the reset gate's PMOS drain diode would start to leak the top plate's charge. The project's rows `headroom_linearity` (every draw), `headroom_linearity_nominal`, `headroom_transfer` and `headroom_settling` require a margin of at least 0 at every corner. The least is 0.257 V, at `fs_hot_x` in the nominal linearity run. At the five corners of the specification it is 0.260 V, at `ss_cold`, where the first trial after sampling 3.0 V lifts the top plate to 3.040 V on a 3.0 V supply.
 
 In one sign-off run on the development machine, the 226 runs took 582.2 s of ngspice time (`python3 -m roltile.runtimes build/signoff/cdac8/spec`, which `make check` prints after each sign-off run). A linearity run took 1.50 s on average, a settling run 6.8 s and a reset run, with its 40 arrays, 48.0 s. The figures were compared with hand calculations in the study "Second calculations of the 8-bit array's figures" (`python3 studies/second_calculations/run.py`, also in `make check`).
 
@@ -163,7 +180,9 @@ In a trial that moves two bits, the falling bit's NMOS pulls its plate down fast
 
 The block is extracted with capacitance only (`parasitics = "c"`). Both settings were extracted and simulated on an MSB step and the first trial after sampling 3.0 V at `ss_hot`, and on the slowest sampling case at `ss_cold` (study "Extraction of the 8-bit array", `python3 studies/extraction/run.py`). Wire resistance added 1.45 ns to the MSB step, 7.06 ns against 5.61 ns, took 0.34 ns off the first trial (7.30 ns against 7.64 ns) and added 3.7 ns to the sampling time, and it made each transient 17 to 21 times slower. `"c"` therefore keeps the 40-draw rows within the CI budget while the limits keep their margin.
 
-`signoff run signoff/cdac8.toml` gives `cdac8.wiring_fF` = 1466 fF, the wiring capacitance of every net of the block. Of this, 408.8 fF is on `top` (same study, from the `"c"` netlist of `signoff extract`). 351.1 fF of that couples `top` to the bottom-plate nets, 1.35 to 1.64 fF a unit, and adds to the bit weights. The remaining 57.7 fF loads `top` against fixed nodes, 51.2 fF of it to `vss`. The reset gate's off capacitance of 21.6 to 24.7 fF (row `reset_c_off`) comes on top of it, and the sum stays under the plan's 95 fF target for array wiring, track and reset gate. The gate's own cell wiring is counted in both figures.
+`signoff run signoff/cdac8.toml` gives `cdac8.wiring_fF` = 1466 fF, the wiring capacitance of every net of the block, which equals the sum of the capacitors in the netlist of `signoff extract signoff/cdac8.toml cdac8`. Of this, 408.8 fF is on `top` (same study, from the `"c"` netlist of `signoff extract`). 351.1 fF of that couples `top` to the bottom-plate nets, 1.35 to 1.64 fF a unit, and adds to the bit weights. The remaining 57.7 fF loads `top` against fixed nodes, 51.2 fF of it to `vss`. The reset gate's off capacitance of 21.6 to 24.7 fF (row `reset_c_off`) comes on top of it, and the sum stays under the plan's 95 fF target for array wiring, track and reset gate. The gate's own cell wiring is counted in both figures.
+
+The datasheet of commit edac325 gave 1417 fF and that of commit e43cccf 1449 fF, with no change of geometry between them. Built and extracted again from each commit's own tree, every commit from edac325 to e43cccf gives 1449.35 fF, with byte-identical netlists, and an XOR of the flattened GDS of each pair of neighbouring commits is empty on every layer. The 1417 fF cannot be reproduced from any committed tree, so the earlier figure was wrong when it was written. The figure moved once since, from 1449.35 fF to 1465.83 fF, with the larger pre-drivers and reset gate of commit 50978f5. The array's own wiring did not change (`top` to the bit lines 351.0 and 351.1 fF). The increase lies in the switch row, chiefly `vref` to `vss` (+5.0 fF), `vdd` to `vss` (+4.4 fF) and the bit lines to `vss` (+4.2 fF).
 
 ## Layout checker
 
@@ -174,12 +193,15 @@ The block is extracted with capacitance only (`parasitics = "c"`). Both settings
 | units | 2^k units on each bit, one termination unit, 361 units |
 | centroid | worst 0.000 um (every bit exactly on the centre, in integer nm) |
 | dummies | 105 of 105 dummies with both plates on `vss` |
+| vias | 45 `via3` on every unit's `capm`, one `via2` on every bit unit's plate, one `via3` beside the `capm` of every dummy and none beside the others |
 | columns | worst 5 of 9 nets |
 | shield | 6.100 um of track, shielded on both sides |
 
 The units check also requires every `capm` to lie wholly over met3 of its own bottom-plate net. The ground net is the net of the dummies, and the termination unit's bottom plate, every dummy plate and the shield metal must all be on it, whatever their labels say. The shield check covers both long sides of the track outside the array, its free end, and the met3 plane under it, which may stop only within 1.34 um of a `capm` and within 0.45 um of the track's own met3 island. The array's edge is the `capm` extent grown by the plate's enclosure and, at the bottom, by the strip (`[unit] strip` of the design table).
 
-It exits 0 when every check holds, 1 when one fails and 2 when it cannot run. A plate on an unlabelled net, such as a dummy cut off from the mesh, counts as an unknown net and exits 2.
+A plate on no port net, such as a plate whose `via2` has moved off its bit line or a dummy cut off from the `vss` mesh, is a layout fault: the units check fails and names the site by row and column, and the centroid check counts the unit as of unknown bit. The vias check counts the cuts of every unit and requires each to hold the count that more than half the units of its kind hold. The array's units are drawn as several cells that differ in the place of their `via2`, so the GDS holds no single unit cell to count against. A unit with one `via3` fewer or more, or with a second `via2`, fails and is named. A fault shared by more than half the units passes this check, and none of the checker's cases covers it.
+
+It exits 0 when every check holds, 1 when one fails and 2 when it cannot run (a missing or garbled design table or GDS).
 
 ## Planted faults
 
@@ -282,8 +304,8 @@ With the gate off, `benches/reset_cap.sp` measures the capacitance that the gate
 | ff_cold | 21.6 | 21.1 |
 | ff_hot | 24.7 | 21.3 |
 
-The transfer bench gave 0.622 to 0.836 % of gain error before this release's change and gives 0.673 to 0.902 % now, 0.05 to 0.07 points more at every corner, the most at `ff_hot`, against the limit of 3 %. The same change resized every switch and moved the switch row, and no run separates the gate's share from theirs, but the gate's off capacitance grew by 5 to 6 fF, which alone gives about 0.06 points over 9.2 pF. Its pedestal grows with its channel charge (see Performance). A transmission gate cannot hold both 15 fF and a shorter sampling time, because its speed near mid-rail and its capacitance both follow its width. A bootstrapped NMOS gate would, and it is left for the tile.
+The transfer bench gave 0.622 to 0.836 % of gain error at the five corners before this release's change and gives 0.673 to 0.902 % there now, 0.05 to 0.07 points more at every corner, the most at `ff_hot`, against the limit of 3 %. The same change resized every switch and moved the switch row, and no run separates the gate's share from theirs, but the gate's off capacitance grew by 5 to 6 fF, which alone gives about 0.06 points over 9.2 pF. Its pedestal grows with its channel charge (see Performance). A transmission gate cannot hold both 15 fF and a shorter sampling time, because its speed near mid-rail and its capacitance both follow its width. A bootstrapped NMOS gate would, and it is left for the tile.
 
 ## Not run
 
-The benches run at the five corners of the specification only. The crossed corners (ss and cold with cap low, ff and hot at 3.0 V with cap high) are not run yet and stand in `signoff/pending`. Antenna rules are not run by `signoff`. The benches use the capacitance-only extraction. Wire resistance was run once, in the extraction study, on the MSB step and on the sampling and first trial at their slowest corners. The `switch_skew` row holds only at `ss_hot`, and the spread at the cold corners is over 0.2 ns. The tile's use of the pedestal and the `vref` charge is not simulated.
+Mismatch is drawn at the five corners of the specification only, and the crossed corners take the nominal sample. Antenna rules are not run by `signoff`. The benches use the capacitance-only extraction. Wire resistance was run once, in the extraction study, on the MSB step and on the sampling and first trial at their slowest corners. The `switch_skew` row holds only at `ss_hot`, and the spread of the falling edges is over 0.2 ns at `ss_cold`, `ff_cold`, `ff_hot_x` and `sf_hot_x`. The tile's use of the pedestal and the `vref` charge is not simulated.

@@ -102,7 +102,7 @@ The linearity bench builds all 256 codes from the one-hot steps and also steps 6
 | 63 to 64 | −0.09324 | −0.09479 | 0.00156 |
 | 127 to 128 | −0.05867 | −0.06113 | 0.00246 |
 
-The script requires them within 0.01 LSB. Over the 200 samples of the sign-off run, `loop_vs_transistor_lsb` in the post scripts' logs stays at or below 0.009 LSB, so the top plate's load is linear enough for the loop. The step short of ideal at 63 to 64 in both methods is the wiring spread of the extraction (study "Extraction of the 8-bit array").
+The script requires them within 0.01 LSB. Over the 40 draws at each of the five corners of the sign-off run, `loop_vs_transistor_lsb` in the post scripts' logs stays at or below 0.009 LSB, so the top plate's load is linear enough for the loop. The step short of ideal at 63 to 64 in both methods is the wiring spread of the extraction (study "Extraction of the 8-bit array").
 
 ## Not run
 
