@@ -1,5 +1,7 @@
 PYTHON ?= python3
 CONFIGS := signoff/cdac8.toml
+# released configurations run with the release bars, so that nothing of theirs may open again
+RELEASED := signoff/cdac8.toml
 
 .PHONY: all gds netlists cells check signoff gradient studies bench
 
@@ -34,8 +36,9 @@ check: gds
 signoff:
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
-	  signoff run $$config || status=1; \
-	  echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
+	  release=""; case " $(RELEASED) " in *" $$config "*) release="--release";; esac; \
+	  signoff run $$config $$release || status=1; \
+	  echo "wall time of signoff run $$config $$release: $$(( $$(date +%s) - start )) s"; \
 	  echo "seconds of every bench run of $$config:"; \
 	  $(PYTHON) -m roltile.runtimes build/signoff/$$(basename $$config .toml)/spec || status=1; \
 	done; exit $$status

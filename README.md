@@ -2,7 +2,17 @@
 
 roltile is a Python library on `klayout.db` that draws matched analog layout on SKY130 (sky130A) for 3.3 V SAR front ends. It draws its own devices and assembles them into blocks: an 8-bit charge-redistribution capacitor DAC (`cdac8`), a comparator and the tile that joins them. Every block is signed off on its extracted netlist over the corners of the specification.
 
-This release holds the devices, the whole 8-bit array (`cdac8`) with its placer, router and layout checker, its linearity, transfer, settling, sampling (`reset`) and switch-timing (`switching`) benches on the extracted netlist, driven as a SAR drives the array, the gradient gate, and the transfer relations of the array as code, with the study that reproduces the reference bench. `signoff run signoff/cdac8.toml` ends in `SIGNOFF PASS`. The crossed corners of the array, the comparator and the tile are not done yet, and every open item is listed in `signoff/pending`.
+Release 1 (version 1.0.0) holds the devices, the whole 8-bit array (`cdac8`) with its placer, router and layout checker, its linearity, transfer, settling, sampling (`reset`) and switch-timing (`switching`) benches on the extracted netlist, driven as a SAR drives the array, the gradient gate, and the transfer relations of the array as code, with the studies behind them. The array is signed off at the five corners of the specification and at four crossed corners of the project's own, and its datasheet is `doc/cdac8.md`. CI runs `signoff run signoff/cdac8.toml --release`, which must end in `SIGNOFF PASS` with nothing of `cdac8` open. The comparator and the tile are not done yet, and every open item is listed in `signoff/pending`. `CHANGELOG.md` lists what each release holds.
+
+## Release 1
+
+The figures of release 1 come from one sign-off run of the array. To make them again on a machine set up as below:
+
+    make gds
+    signoff run signoff/cdac8.toml --release
+    python3 doc/cdac8_figures.py --markdown
+
+The run leaves its figures in `build/signoff/cdac8/spec/values.csv` and each bench's logs beside it. `doc/cdac8_figures.py` redraws the datasheet's pictures from them and prints the table of figures at every corner. `python3 -m roltile.runtimes build/signoff/cdac8/spec` prints the seconds of every bench run.
 
 ## Set-up
 
@@ -11,7 +21,7 @@ On a fresh machine with the EDA tools and the sky130A PDK under `$PDK_ROOT`:
     python3 -m pip install -e ".[test]"
     make check
 
-`make` builds every GDS into `build/gds/` and every schematic into `build/cells/`. `make studies` runs the reference-bench study in full, with 500 mismatch samples, and redraws its plot, which needs `python3 -m pip install -e ".[studies]"`. The other studies are run by the commands that their reports name. `make check` builds the GDS, compares the committed schematics and generated decks with their sources, runs the tests, the layout checker and the gradient gate on the built arrays (`make gradient`) and the 40-sample form of the mismatch study, runs `signoff run` on every configuration with the seconds of every bench run, runs the second calculations of the array's figures and prints `signoff/pending`. `make bench` prints the time to build the array's GDS and its schematic and the time of its sign-off run. `make cells` rewrites `cells/` after a design table has changed. CI runs `.ci/run`, which installs what it uses and calls `make check`.
+`make` builds every GDS into `build/gds/` and every schematic into `build/cells/`. `make studies` runs the reference-bench study in full, with 500 mismatch samples, and redraws its plot, which needs `python3 -m pip install -e ".[studies]"`. The other studies are run by the commands that their reports name. `doc/cdac8_figures.py` and `doc/placement.py` need the same extra. `make check` builds the GDS, compares the committed schematics and generated decks with their sources, runs the tests, the layout checker and the gradient gate on the built arrays (`make gradient`) and the 40-sample form of the mismatch study, runs `signoff run` on every configuration, with `--release` on the released ones, and prints the seconds of every bench run, runs the second calculations of the array's figures and prints `signoff/pending`. `make bench` prints the time to build the array's GDS and its schematic and the time of its sign-off run. `make cells` rewrites `cells/` after a design table has changed. CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
 ## Tools
 
@@ -20,7 +30,7 @@ On a fresh machine with the EDA tools and the sky130A PDK under `$PDK_ROOT`:
 | `signoff` | sign-off of every block: the PDK's KLayout DRC, Magic's full DRC, Magic extraction with Netgen LVS, and the benches in `benches/` on the extracted netlists |
 | ngspice, Magic, Netgen | run by `signoff`, and ngspice by the studies |
 | Python 3.11 with `klayout` and `numpy` | the generators and the model code |
-| matplotlib | the studies' plots and the placement map, outside `make check` |
+| matplotlib | the studies' plots, the placement map and the datasheet's pictures, outside `make check` |
 | pytest | the tests |
 
 `signoff` is a tool that the project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which is printed at the end of `make check`.
@@ -35,5 +45,5 @@ On a fresh machine with the EDA tools and the sky130A PDK under `$PDK_ROOT`:
 | `benches/` | ngspice testbenches that `signoff` runs on the extracted netlists, their generators and the array's post script |
 | `signoff/` | sign-off configurations, the copied locked limits and the pending list |
 | `studies/` | studies with their decks, scripts and reports |
-| `doc/` | datasheets, the placement map and its script, and the design-review table |
+| `doc/` | datasheets, their pictures and the scripts that draw them, and the design-review table |
 | `tests/` | pytest tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |

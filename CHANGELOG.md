@@ -1,0 +1,23 @@
+# Changelog
+
+## 1.0.0: release 1, the 8-bit capacitor DAC
+
+The array `cdac8` and the library that draws it, signed off with nothing of `cdac8` open.
+
+| Part | Contents |
+|---|---|
+| Devices | the project's own 3.3 V NMOS and PMOS and the MIM unit, drawn from the rule values in `roltile/tech.py` |
+| Cells | `mim_unit`, the bottom-plate switch `bp_switch` scaled for every bit, the reset gate `top_reset` |
+| Block | `cdac8`: 255 bit units, a termination unit and 105 dummies on a 19 × 19 grid of 6.2 um pitch, placed in common centroid, with its switch row, reset gate and shielded `top` track (115.92 × 146.37 um) |
+| Library | the common-centroid placer and the row-order baseline, the track router and shielded track, the schematic writers, the layout checker, the gradient gate, and the transfer, linearity, settling, sampling and switch-timing relations of the array as code |
+| Benches | `linearity`, `transfer`, `settling`, `reset`, `switching`, `switch` and `reset_cap`, on the extracted netlists |
+| Sign-off | `signoff/cdac8.toml`: every row of the specification at the five corners, four crossed corners of the project's own, the project's headroom, switch and nominal-sample rows, and six planted faults |
+| Studies | reference bench, top-plate parasitic, mismatch, switch sizing, reset and sampling, extraction, linear gradient, crossed corners and the second calculations of the array's figures |
+| Documents | the datasheet `doc/cdac8.md` with its pictures, and the design review `doc/design_review.rst` |
+
+The figures of the datasheet are from `signoff run signoff/cdac8.toml` on the tree of this release, which ended in `SIGNOFF PASS` with 15 of 15 rows met, the stretch row `reset_c_off` missed (21.6 to 25.7 fF against a 15 fF target) and 6 of 6 faults caught. `signoff run signoff/cdac8.toml --release` on the same tree also ended in `SIGNOFF PASS`, and CI runs it from this release on.
+
+Known misses, each stated in the datasheet:
+- `reset_c_off` is over its 15 fF target at every corner.
+- The switches' skew row holds at `ss_hot` only. The falling edges spread over 0.2 ns at `ss_cold`, `ff_cold`, `ff_hot_x` and `sf_hot_x`.
+- The SAR's first trial settles about 2 ns after the MSB step alone.
