@@ -1,3 +1,4 @@
+import importlib.util
 from pathlib import Path
 
 import klayout.db as db
@@ -7,6 +8,14 @@ from roltile import build, design
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
+
+
+def load_script(path, name):
+    """A script of the project that is no package module, loaded as one."""
+    spec = importlib.util.spec_from_file_location(name, path)
+    loaded = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loaded)
+    return loaded
 
 
 @pytest.fixture(scope="session")

@@ -1,4 +1,3 @@
-import importlib.util
 import subprocess
 import sys
 from fractions import Fraction
@@ -6,6 +5,7 @@ from fractions import Fraction
 import klayout.db as db
 import pytest
 
+from conftest import load_script
 from roltile import build, design
 from roltile.check import array as checked_array
 from roltile.check import cuts
@@ -17,10 +17,7 @@ CHECKS = ["units", "centroid", "dummies", "vias", "columns", "shield"]
 
 @pytest.fixture(scope="session")
 def drawings(cases):
-    spec = importlib.util.spec_from_file_location("checker_cases", cases / "checker_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(cases / "checker_cases.py", "checker_cases")
 
 
 @pytest.fixture(scope="session")

@@ -1,20 +1,13 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
+from conftest import ROOT, load_script
 from roltile.model.transfer import ModelError
 from roltile.spice import SpiceError
-
-ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
 def study():
-    spec = importlib.util.spec_from_file_location("extraction_run", ROOT / "studies/extraction/run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(ROOT / "studies/extraction/run.py", "extraction_run")
 
 
 def test_coupling_sums_both_orders(study):

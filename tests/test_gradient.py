@@ -1,10 +1,10 @@
-import importlib.util
 import shutil
 import subprocess
 import sys
 
 import pytest
 
+from conftest import load_script
 from roltile import build, design
 from roltile.check.array import DUMMY, TERMINATION
 from roltile.model import gradient, transfer
@@ -14,10 +14,7 @@ FEMTO = 1e-15
 
 
 def module(path, name):
-    spec = importlib.util.spec_from_file_location(name, path)
-    loaded = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(loaded)
-    return loaded
+    return load_script(path, name)
 
 
 # hand calculation on a 3 x 3 array at 10 um pitch, centre (10, 10) um, 10 fF units and
@@ -304,13 +301,16 @@ def test_clean_array_loads(cases, arrays):
     assert placement.notes == []
 
 
-def test_gate_passes_against_a_worse_placement(gate, arrays):
-    result = gate(arrays["clean"], arrays["b3_worse"])
+def assert_passes(result, library, baseline):
     assert result.returncode == 0, result.stdout + result.stderr
     lines = result.stdout.splitlines()
-    assert lines[0].startswith("library array4: worst DNL 0.000 LSB at ")
-    assert lines[1].startswith("row order array4: worst DNL ")
+    assert lines[0].startswith(library)
+    assert lines[1].startswith(baseline)
     assert lines[-1] == "gradient gate: PASS"
+
+
+def test_gate_passes_against_a_worse_placement(gate, arrays):
+    assert_passes(gate(arrays["clean"], arrays["b3_worse"]), "library array4: worst DNL 0.000 LSB at ", "row order array4: worst DNL ")
 
 
 def test_gate_fails_against_itself(gate, arrays):
@@ -489,12 +489,8 @@ def cdac8_gate(root, built):
 
 
 def test_extracted_netlists_pass(cdac8_gate, extracted):
-    result = cdac8_gate(extracted / "cdac8.spice", extracted / "cdac8_rows.spice")
-    assert result.returncode == 0, result.stdout + result.stderr
-    lines = result.stdout.splitlines()
-    assert lines[0].startswith("library cdac8: worst DNL ")
-    assert lines[1].startswith("row order cdac8_rows: worst DNL ")
-    assert lines[-1] == "gradient gate: PASS"
+    assert_passes(cdac8_gate(extracted / "cdac8.spice", extracted / "cdac8_rows.spice"),
+                  "library cdac8: worst DNL ", "row order cdac8_rows: worst DNL ")
 
 
 def test_library_gds_with_row_order_netlist_cannot_run(cdac8_gate, extracted):

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import subprocess
 import sys
@@ -7,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, load_script
 from roltile import kit
 from roltile.model import gradient
 from roltile.model.transfer import ModelError
@@ -18,10 +17,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 
 def load():
-    spec = importlib.util.spec_from_file_location("second_calculations", SCRIPT)
-    loaded = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(loaded)
-    return loaded
+    return load_script(SCRIPT, "second_calculations")
 
 
 study = load()
