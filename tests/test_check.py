@@ -11,6 +11,8 @@ from roltile.check import array as checked_array
 from roltile.check import cuts
 from roltile.check import expect as expected
 from roltile.check import rules
+from roltile.place import centroid
+from roltile.place.grid import label_bit
 
 CHECKS = ["units", "centroid", "dummies", "vias", "columns", "shield"]
 
@@ -66,7 +68,8 @@ def test_clean_figures(run):
     assert found["centroid"][1].startswith("worst 0.000 um")
     assert found["dummies"][1] == "33/33 dummies on vss"
     assert found["vias"][1] == ("1 via3 on the capm of every unit, 1 via2 on the plate of every bit unit, "
-                                "0 via3 beside the capm of every bit or term unit, 1 via3 beside the capm of every dummy")
+                                "0 via3 beside the capm of every bit or term unit, 1 via3 beside the capm of every dummy, "
+                                "0 cut joining nothing of every unit")
     assert found["columns"][1].startswith("worst 2 of 10 nets")
     assert found["shield"][1] == "12.000 um of track, shielded on both sides"
 
@@ -436,7 +439,7 @@ def test_no_count_held_by_most_fails(monkeypatch):
     monkeypatch.setattr(cuts, "compare", lambda extraction, array: found)
     result = rules.vias(None, None)
     assert not result.passed
-    assert result.figure == "via3 on the capm: no count held by most of the 2 units"
+    assert result.figure == "via3 on the capm: no count held by most of the 2 units, or none on most"
 
 
 # damaged copies of the built cdac8 array; site (row, column) is centred on (column, row) times the pitch
@@ -543,7 +546,8 @@ def test_built_array_passes(root, cdac8):
     found = lines(result)
     assert list(found) == CHECKS
     assert found["vias"][1] == ("45 via3 on the capm of every unit, 1 via2 on the plate of every bit unit, "
-                                "0 via3 beside the capm of every bit or term unit, 1 via3 beside the capm of every dummy")
+                                "0 via3 beside the capm of every bit or term unit, 1 via3 beside the capm of every dummy, "
+                                "0 cut joining nothing of every unit")
 
 
 def failed(result):
@@ -558,10 +562,11 @@ def test_via2_past_the_end_of_the_next_line(root, cdac8_damaged):
     # b7's plate at (8, 4) moved onto b6's line, which stops below row 8
     path = cdac8_damaged("via2_past_line", move_via2((8, 4), -2 * TRACK, lands=False))
     figures = failed(check(root, root / "designs" / "cdac8.toml", path))
-    assert set(figures) == {"units", "centroid"}
+    assert set(figures) == {"units", "centroid", "vias"}
     assert "b7 127/128" in figures["units"]
     assert figures["units"].endswith("bottom plate on no port net at (8, 4)")
     assert "1 unit of unknown bit" in figures["centroid"]
+    assert figures["vias"].endswith("cut joining nothing 1/0 at (8, 4)")
 
 
 def test_via2_moved_onto_the_next_line(root, cdac8_damaged):
@@ -586,12 +591,37 @@ def test_dummy_cut_from_the_mesh(root, cdac8_damaged, site, dummies):
     assert dummies in figures["dummies"]
 
 
+def stack_via3(site, count):
+    """count of the unit's via3 moved onto the spot of another, so that the shapes stay 45."""
+    def edit(layout, top):
+        _, found = shapes_in(layout, top, "via3", capm_box(*site))
+        assert len(found) == 45
+        for shape in found[1:count + 1]:
+            shape.box = found[0].box
+    return edit
+
+
+def lift_via3(site, dy):
+    """The unit's highest via3 moved up off the met4 strap, still on the capm."""
+    def edit(layout, top):
+        _, found = shapes_in(layout, top, "via3", capm_box(*site))
+        highest = max(found, key=lambda shape: (shape.box.top, shape.box.left))
+        highest.box = highest.box.moved(0, dy)
+        assert highest.box.inside(capm_box(*site))
+    return edit
+
+
 CUT_EDITS = {
     "via3_one_short": (remove_via3((5, 2), 1), "via3 on the capm 44/45 at (5, 2)"),
     "via3_one_left": (remove_via3((5, 2), 44), "via3 on the capm 1/45 at (5, 2)"),
+    "via3_one_stacked": (stack_via3((5, 2), 1), "via3 on the capm 44/45 at (5, 2)"),
+    "via3_all_stacked": (stack_via3((5, 2), 44), "via3 on the capm 1/45 at (5, 2)"),
     # one cut pitch above the array under the met4 strap, and one bit-line track over on the strip, where no line runs
-    "via3_one_extra": (add_cut((5, 2), "via3", 0, 400), "via3 on the capm 46/45 at (5, 2)"),
-    "via2_one_extra": (add_cut((5, 2), "via2", TRACK, 0), "via2 on the plate 2/1 at (5, 2)"),
+    "via3_one_extra": (add_cut((5, 2), "via3", 0, 400),
+                       "via3 on the capm 46/45 at (5, 2), cut joining nothing 1/0 at (5, 2)"),
+    "via2_one_extra": (add_cut((5, 2), "via2", TRACK, 0),
+                       "via2 on the plate 2/1 at (5, 2), cut joining nothing 1/0 at (5, 2)"),
+    "via3_off_the_strap": (lift_via3((5, 2), 800), "cut joining nothing 1/0 at (5, 2)"),
 }
 
 
@@ -601,3 +631,38 @@ def test_unit_cuts_against_the_array(root, cdac8_damaged, name):
     figures = failed(check(root, root / "designs" / "cdac8.toml", cdac8_damaged(name, edit)))
     assert set(figures) == {"vias"}
     assert figures["vias"].endswith(fault)
+
+
+def double_via2(bit_sites):
+    """A second via2 on every plate of the given sites, on the same bit line one cut pitch up."""
+    def edit(layout, top):
+        shapes = top.shapes(layout.layer(*LAYERS["via2"]))
+        for site in bit_sites:
+            _, found = shapes_in(layout, top, "via2", plate_box(*site))
+            assert len(found) == 1
+            shapes.insert(found[0].box.moved(0, 400))
+    return edit
+
+
+def test_a_fault_on_most_bit_plates_names_those_plates(root, cdac8, cdac8_damaged):
+    # b7 holds 128 of the 255 bit plates, so a vote among them would take its fault as the reference
+    table = design.cdac8(root / "designs" / "cdac8.toml")
+    placement = centroid.place(table["bits"], table["array"]["core"], table["array"]["max_nets"])
+    sites = [site for site, owner in placement.sites.items() if label_bit(owner) == 7]
+    assert len(sites) == 128 and (8, 4) in sites
+    figures = failed(check(root, root / "designs" / "cdac8.toml", cdac8_damaged("b7_doubled", double_via2(sites))))
+    assert "1 via2 on the plate of every bit unit" in figures["vias"]
+    assert "via2 on the plate 2/1 at" in figures["vias"] and "and 125 more" in figures["vias"]
+
+
+def test_a_mirrored_block_fails_rather_than_passes_unread(root, cdac8, tmp_path):
+    # the checker places each plate's strip below its capm, as the table draws it
+    layout = db.Layout()
+    layout.read(str(cdac8))
+    top = layout.top_cell()
+    top.flatten(True)
+    top.transform(db.Trans(db.Trans.M0))
+    path = tmp_path / "mirrored.gds"
+    layout.write(str(path))
+    figures = failed(check(root, root / "designs" / "cdac8.toml", path))
+    assert "via2 on the plate 0/1 at" in figures["vias"]

@@ -217,7 +217,7 @@ def vias(extraction, array):
     for count in cuts.compare(extraction, array):
         where = f"{count.cut} {count.place}"
         if count.reference is None:
-            faults.append(f"{where}: no count held by most of the {plural(count.size, count.group)}")
+            faults.append(f"{where}: no count held by most of the {plural(count.size, count.group)}, or none on most")
             continue
         held.append(f"{count.reference} {where} of every {count.group}")
         ordered = sorted(count.apart, key=lambda entry: entry[0].site)
