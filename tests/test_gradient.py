@@ -408,6 +408,21 @@ def test_bit_without_either_line_cannot_run(cases, arrays, tmp_path, netlist_tex
         gradient.load(cases / "array4.toml", arrays["clean"], netlist)
 
 
+@pytest.mark.parametrize("value, message", [
+    ("0", "no capacitor between top and b3;"),
+    ("-1e-15", "not a finite, non-negative value"),
+])
+def test_bit_with_no_positive_wiring_cannot_run(cases, arrays, tmp_path, netlist_text, value, message):
+    netlist = write(tmp_path, netlist_text.replace("Cw4 b3 top 8e-15\n", "").replace("Cw5 top b3 4e-15\n", f"Cw5 top b3 {value}\n"))
+    with pytest.raises(GradientError, match=message):
+        gradient.load(cases / "array4.toml", arrays["clean"], netlist)
+
+
+def test_subcircuit_name_in_upper_case_is_the_top_cell(cases, arrays, tmp_path, netlist_text):
+    netlist = write(tmp_path, netlist_text.replace(".subckt array4", ".SUBCKT ARRAY4"))
+    assert gradient.load(cases / "array4.toml", arrays["clean"], netlist).name == "array4"
+
+
 def test_netlist_of_another_cell_cannot_run(gate, arrays, tmp_path, netlist_text):
     netlist = write(tmp_path, netlist_text.replace(".subckt array4", ".subckt array5").replace(".ends array4", ".ends array5"))
     message = cannot_run(gate(arrays["clean"], arrays["b3_worse"], library_netlist=netlist))

@@ -344,7 +344,8 @@ def load(design_path, gds_path, netlist_path):
     if netlist.subcircuit is None:
         raise GradientError(f"{netlist.path}: no .subckt line, so the netlist cannot be matched to "
                             f"the top cell {top.name} of {gds_path}")
-    if netlist.subcircuit != top.name:
+    # spice names are not case-sensitive, GDS cell names are
+    if netlist.subcircuit.lower() != top.name.lower():
         raise GradientError(f"{netlist.path}: subcircuit {netlist.subcircuit} is not the top cell {top.name} of {gds_path}")
 
     owners = expect.bit_names() + [TERMINATION, DUMMY]
@@ -378,7 +379,7 @@ def load(design_path, gds_path, netlist_path):
     if not netlist.couplings:
         raise GradientError(f"{netlist.path}: no capacitor on {TOP}; the gate needs a netlist extracted with parasitics")
     # every bit line runs beside the top plates, so an absent capacitor is a lost extraction, not 0 fF
-    missing = [name for name in expect.bit_names() if name not in netlist.couplings]
+    missing = [name for name in expect.bit_names() if not netlist.couplings.get(name, 0.0) > 0]
     if missing:
         raise GradientError(f"{netlist.path}: no capacitor between {TOP} and {', '.join(missing)}; "
                             f"the gate needs every bit's wiring to {TOP}")

@@ -16,7 +16,7 @@ Each bit and termination unit takes the tt capacitance of its own extracted devi
 | Wiring from `top` to the bits, library / row order | 351.04 fF / 351.91 fF |
 | C_par, library / row order | 55.84 fF / 55.41 fF |
 
-A unit count that differs between the GDS and the netlist for any bit, the termination or the dummies, a device whose size is not that of its `capm` within 1 nm, an open, shorted or miswired unit, and an unreadable or non-finite netlist line all stop the gate with exit code 2. So do a bit with no capacitor to `top`, because every bit line runs beside the top plates and an absent capacitor means a lost extraction, and a netlist whose subcircuit is not the GDS's top cell, because units are paired with devices by count and size only and a netlist of another placement would otherwise pass. A netlist with no capacitor on `top` at all is not a parasitic extraction and stops the gate.
+A unit count that differs between the GDS and the netlist for any bit, the termination or the dummies, a device whose size is not that of its `capm` within 1 nm, an open, shorted or miswired unit, and an unreadable or non-finite netlist line all stop the gate with exit code 2. So do a bit with no capacitor to `top`, because every bit line runs beside the top plates and an absent capacitor means a lost extraction, and a netlist whose subcircuit is not the GDS's top cell (compared without regard to case), because units are paired with devices by count and size only and the row-order netlist given with the library's GDS would otherwise pass. The name is the only link, so a netlist of another placement under the top cell's name, or a stale extraction of the same cell, still passes. A netlist with no capacitor on `top` at all is not a parasitic extraction and stops the gate.
 
 ## Run
 
