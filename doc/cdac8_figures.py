@@ -3,7 +3,9 @@
     python3 doc/cdac8_figures.py [--run build/signoff/cdac8] [--markdown]
 """
 import argparse
+import shutil
 import sys
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -20,9 +22,7 @@ from roltile.model import benches, datasheet  # noqa: E402
 from roltile.model.transfer import ModelError  # noqa: E402
 
 CONFIG = root / "signoff/cdac8.toml"
-DRAWS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-CROSSED = ["ss_cold_x", "ff_hot_x", "sf_hot_x", "fs_hot_x"]
-HEADROOM = ["headroom_linearity", "headroom_transfer", "headroom_settling", "headroom_linearity_nominal"]
+HEADROOM = ["headroom_linearity", "headroom_transfer", "headroom_reset", "headroom_settling", "headroom_linearity_nominal"]
 
 # (label, rows, format); a row list of more than one takes the worst of them
 TABLE = [
@@ -41,43 +41,43 @@ TABLE = [
 ]
 
 
-def limits():
-    """{row: (bound, least, stretch)} from the configuration and its included limits."""
+def configuration():
+    """(corners of the specification, the project's own corners, {row: its entry}) of the configuration."""
     config = tomllib.loads(CONFIG.read_text())
-    rows = tomllib.loads((root / config["include"]).read_text()).get("spec", []) + config.get("spec", [])
-    found = {}
-    for row in rows:
-        least = "min" in row
-        found[row["name"]] = (row["min"] if least else row["max"], least, row.get("stretch", False))
-    return found
+    limits = tomllib.loads((root / config["include"]).read_text())
+    specified = [corner["name"] for corner in limits.get("corner", [])]
+    own = [corner["name"] for corner in config.get("corner", [])]
+    rows = {row["name"]: row for row in limits.get("spec", []) + config.get("spec", [])}
+    return specified, own, rows
 
 
-def table(found, bounds):
-    """Lines of (label, limit, {corner: text})."""
+def table(found, corners, rows):
+    """Lines of (label, limit, {corner: text}); every row must hold a full set of values where it is held."""
     lines = []
-    for label, rows, style in TABLE:
-        least = bounds[rows[0]][1]
+    for label, names, style in TABLE:
+        least = "min" in rows[names[0]]
         cells = {}
-        for row in rows:
-            for corner, value in datasheet.at_corners(found, row, DRAWS + CROSSED, least).items():
+        for name in names:
+            row = rows[name]
+            held = datasheet.held(found, name, row.get("corners", corners), row.get("samples"), row.get("unit"))
+            for corner, values in held.items():
+                value = min(values) if least else max(values)
                 if corner not in cells or (value < cells[corner] if least else value > cells[corner]):
                     cells[corner] = value
-        bound, _, stretch = bounds[rows[0]]
-        limit = ("≥ " if least else "≤ ") + f"{bound:g}" + (" (target)" if stretch else "")
+        row = rows[names[0]]
+        limit = ("≥ " if least else "≤ ") + f"{row['min'] if least else row['max']:g}" + (" (target)" if row.get("stretch") else "")
         lines.append((label, limit, {corner: style.format(value) for corner, value in cells.items()}))
     return lines
 
 
-def markdown(lines):
-    corners = DRAWS + CROSSED
+def markdown(lines, corners):
     text = ["| Figure | Limit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
     for label, limit, cells in lines:
         text.append(f"| {label} | {limit} | " + " | ".join(cells.get(corner, "–") for corner in corners) + " |")
     return "\n".join(text)
 
 
-def draw_table(lines, run, path):
-    corners = DRAWS + CROSSED
+def draw_table(lines, corners, own, run, path):
     figure, axes = plt.subplots(figsize=(11.0, 3.6))
     axes.axis("off")
     cells = [[label, limit] + [values.get(corner, "–") for corner in corners] for label, limit, values in lines]
@@ -86,16 +86,16 @@ def draw_table(lines, run, path):
     grid.set_fontsize(8)
     grid.auto_set_column_width(list(range(len(corners) + 2)))
     for (row, column), cell in grid.get_celld().items():
-        if column >= 2 + len(DRAWS):
+        if column >= 2 and corners[column - 2] in own:
             cell.set_facecolor("#eef3fb")
     axes.set_title(f"cdac8 at every corner, from {run}; shaded: crossed corners (project's own)", fontsize=9)
     figure.savefig(path, dpi=120, bbox_inches="tight", metadata={"Software": None})
     plt.close(figure)
 
 
-def draw_linearity(found, spec, path):
+def draw_linearity(found, spec, draws, path):
     nominal = datasheet.code_errors((spec / "linearity/tt/run.log").read_text())
-    picks = {name: datasheet.worst(found, name, DRAWS) for name in ("dnl", "inl")}
+    picks = {name: datasheet.worst(found, name, draws) for name in ("dnl", "inl")}
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(8.0, 6.0), sharex=True)
     for axes, index, name, label in ((top, 0, "dnl", "DNL (LSB)"), (bottom, 1, "inl", "INL (LSB)")):
         corner, sample, value = picks[name]
@@ -171,15 +171,22 @@ def main(argv=None):
     out = Path(args.out)
     try:
         found = datasheet.values((spec / "values.csv").read_text())
-        lines = table(found, limits())
-        draw_table(lines, "signoff run signoff/cdac8.toml", out / "cdac8_corners.png")
-        draw_linearity(found, spec, out / "cdac8_linearity.png")
-        draw_trials(spec, "ss_hot", out / "cdac8_trials.png")
+        specified, own, rows = configuration()
+        corners = specified + own
+        lines = table(found, corners, rows)
+        # every picture is drawn before any is put in place, so that a failure leaves none from another run
+        with tempfile.TemporaryDirectory() as scratch:
+            drawn = Path(scratch)
+            draw_table(lines, corners, own, "signoff run signoff/cdac8.toml", drawn / "cdac8_corners.png")
+            draw_linearity(found, spec, rows["dnl"]["corners"], drawn / "cdac8_linearity.png")
+            draw_trials(spec, "ss_hot", drawn / "cdac8_trials.png")
+            for picture in sorted(drawn.iterdir()):
+                shutil.move(str(picture), out / picture.name)
     except (OSError, KeyError, ModelError, spice.SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     if args.markdown:
-        print(markdown(lines))
+        print(markdown(lines, corners))
     return 0
 
 

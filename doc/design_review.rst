@@ -157,12 +157,12 @@ The signed-off array was driven as a SAR drives it, sampling through the reset g
    * - 19
      - The gradient gate paired units with devices only by count and size, so the row-order netlist given with the library's GDS passed (0.219 LSB in place of 0.101).
      - medium
-     - The netlist's subcircuit must be the GDS's top cell, and a netlist without a subcircuit fails. Both exit 2.
+     - The netlist's subcircuit must be the GDS's top cell (without regard to case), and a netlist without a subcircuit fails. Both exit 2. The name is the only link, so a netlist of another placement under the top cell's name still passes.
      - ``test_library_gds_with_row_order_netlist_cannot_run``, ``test_row_order_gds_with_library_netlist_cannot_run``, ``test_netlist_of_another_cell_cannot_run`` and ``test_netlist_without_subcircuit_cannot_run`` in ``tests/test_gradient.py``.
      - yes
    * - 20
      - A bottom plate whose ``via2`` was moved one bit line over, and a dummy cut from the ``vss`` mesh, made the layout checker exit 2 ("cannot run") rather than fail. A unit with 44 of its 45 ``via3`` removed passed.
      - medium
-     - A plate on no port net is a layout fault, exit 1, naming the site. A new ``vias`` check requires every unit's ``via2`` and ``via3`` counts to equal the count that more than half the units of its kind hold, because the array's units are drawn as several cells that differ in the place of their ``via2``. Exit 2 stays for a missing or garbled input.
-     - ``test_via2_past_the_end_of_the_next_line``, ``test_via2_moved_onto_the_next_line``, ``test_dummy_cut_from_the_mesh`` and ``test_unit_cuts_against_the_array`` (one ``via3`` removed, 44 removed, one added, one ``via2`` added) in ``tests/test_check.py``, each on a damaged copy of the built ``cdac8``.
-     - yes, except that a cut fault shared by more than half the units passes the ``vias`` check, and no case covers it
+     - A plate on no port net is a layout fault, exit 1, naming the site. A new ``vias`` check counts each unit's distinct cuts: one ``via2`` on every bit unit's plate, and as many ``via3`` as more than half the units of its kind hold, because the array's units are drawn as several cells that differ in the place of their ``via2``. A cut that misses a metal on either side fails. Exit 2 stays for a missing or garbled input.
+     - ``test_via2_past_the_end_of_the_next_line``, ``test_via2_moved_onto_the_next_line``, ``test_dummy_cut_from_the_mesh``, ``test_unit_cuts_against_the_array`` (one ``via3`` removed, 44 removed, one and 44 stacked on another, one lifted off the strap, one added, one ``via2`` added), ``test_a_fault_on_most_bit_plates_names_those_plates`` and ``test_a_mirrored_block_fails_rather_than_passes_unread`` in ``tests/test_check.py``, each on a damaged copy of the built ``cdac8``.
+     - yes, except that a ``via3`` fault shared by more than half the units passes the ``vias`` check, and no case covers it

@@ -16,7 +16,7 @@ def csv(*lines):
 
 def test_rows_are_read_with_corner_and_sample():
     found = datasheet.values(csv("dnl,tt sample 3,0.12,LSB,layout", "settling,fs_hot_x,8.07,ns,layout"))
-    assert found == [("dnl", "tt", 3, 0.12), ("settling", "fs_hot_x", None, 8.07)]
+    assert found == [datasheet.Value("dnl", "tt", 3, 0.12, "LSB"), datasheet.Value("settling", "fs_hot_x", None, 8.07, "ns")]
 
 
 @pytest.mark.parametrize("text", [
@@ -29,6 +29,7 @@ def test_rows_are_read_with_corner_and_sample():
     csv("dnl,tt sample 3,0.1.2,LSB,layout"),
     csv("dnl,tt sample 3,nan,LSB,layout"),
     csv("dnl,tt sample 3,,LSB,layout"),
+    csv("dnl,tt sample 3,0.12,LSB,schematic"),
 ])
 def test_a_missing_or_garbled_table_fails(text):
     with pytest.raises(ModelError):
@@ -40,37 +41,67 @@ def test_a_run_folder_is_named_as_sign_off_names_it():
     assert datasheet.folder("sf_hot_x", None) == "sf_hot_x"
 
 
+def value(row, corner, sample, number, unit="LSB"):
+    return datasheet.Value(row, corner, sample, number, unit)
+
+
 # worst picks
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_greatest_is_picked_in_either_order(order):
-    rows = [("dnl", "tt", 1, 0.10), ("dnl", "ff_hot", 40, 0.151), ("inl", "ff_hot", 2, 0.9)][::order]
+    rows = [value("dnl", "tt", 1, 0.10), value("dnl", "ff_hot", 40, 0.151), value("inl", "ff_hot", 2, 0.9)][::order]
     assert datasheet.worst(rows, "dnl") == ("ff_hot", 40, 0.151)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_least_is_picked_for_a_lower_bound_in_either_order(order):
-    rows = [("headroom", "ss_cold", None, 0.260), ("headroom", "ss_cold_x", None, 0.259)][::order]
+    rows = [value("headroom", "ss_cold", None, 0.260, "V"), value("headroom", "ss_cold_x", None, 0.259, "V")][::order]
     assert datasheet.worst(rows, "headroom", least=True) == ("ss_cold_x", None, 0.259)
 
 
 def test_the_pick_keeps_to_the_named_corners():
-    rows = [("dnl", "tt", 1, 0.10), ("dnl", "ss_cold_x", None, 0.4)]
+    rows = [value("dnl", "tt", 1, 0.10), value("dnl", "ss_cold_x", None, 0.4)]
     assert datasheet.worst(rows, "dnl", ["tt"]) == ("tt", 1, 0.10)
 
 
 def test_a_row_without_values_fails():
     with pytest.raises(ModelError):
-        datasheet.worst([("dnl", "tt", 1, 0.1)], "inl")
+        datasheet.worst([value("dnl", "tt", 1, 0.1)], "inl")
     with pytest.raises(ModelError):
-        datasheet.worst([("dnl", "tt", 1, 0.1)], "dnl", ["ss_hot"])
+        datasheet.worst([value("dnl", "tt", 1, 0.1)], "dnl", ["ss_hot"])
 
 
-def test_each_corner_takes_its_own_worst():
-    rows = [("settling", "tt", None, 5.0), ("settling", "ss_hot", 1, 7.0), ("settling", "ss_hot", 2, 7.5)]
-    assert datasheet.at_corners(rows, "settling", ["tt", "ss_hot", "ff_hot"]) == {"tt": 5.0, "ss_hot": 7.5}
+# full sets of values
+
+def draws(row, corners, count, unit="LSB"):
+    return [value(row, corner, sample, 0.01 * sample, unit) for corner in corners for sample in range(1, count + 1)]
+
+
+def test_a_full_set_is_held_by_corner():
+    found = draws("dnl", ["tt", "ss_hot"], 3) + [value("settling", "tt", None, 5.0, "ns")]
+    assert datasheet.held(found, "dnl", ["tt", "ss_hot"], 3, "LSB") == {"tt": [0.01, 0.02, 0.03], "ss_hot": [0.01, 0.02, 0.03]}
+    assert datasheet.held(found, "settling", ["tt"], None, "ns") == {"tt": [5.0]}
+
+
+@pytest.mark.parametrize("damage", ["corner_missing", "draw_missing", "draw_twice", "nominal_twice", "unheld_corner", "unit"])
+def test_a_set_that_is_not_full_fails(damage):
+    found = draws("dnl", ["tt", "ss_hot"], 3)
+    nominal = [value("settling", "tt", None, 5.0, "ns"), value("settling", "ss_hot", None, 7.6, "ns")]
+    corners, samples, row, unit = ["tt", "ss_hot"], 3, "dnl", "LSB"
+    if damage == "corner_missing":
+        found = found[:3]
+    elif damage == "draw_missing":
+        found = found[:-1]
+    elif damage == "draw_twice":
+        found = found[:-1] + [found[-2]]
+    elif damage == "nominal_twice":
+        found, samples, row, unit = nominal + nominal[:1], None, "settling", "ns"
+    elif damage == "unheld_corner":
+        corners = ["tt"]
+    else:
+        unit = "mV"
     with pytest.raises(ModelError):
-        datasheet.at_corners(rows, "settling", ["ff_hot"])
+        datasheet.held(found, row, corners, samples, unit)
 
 
 # code errors

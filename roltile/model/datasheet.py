@@ -2,6 +2,7 @@ import csv
 import io
 import math
 import re
+from dataclasses import dataclass
 
 from roltile.model import benches, transfer
 from roltile.model.transfer import ModelError
@@ -10,8 +11,17 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"^([a-z][a-z0-9_]*)(?: sample ([1-9][0-9]*))?$")
 
 
+@dataclass(frozen=True)
+class Value:
+    row: str
+    corner: str
+    sample: int
+    value: float
+    unit: str
+
+
 def values(text):
-    """Rows of a sign-off run's spec/values.csv as (row, corner, sample or None, value)."""
+    """Rows of a sign-off run's spec/values.csv, each on the extracted layout."""
     reader = csv.reader(io.StringIO(text))
     header = next(reader, None)
     if header != COLUMNS:
@@ -20,16 +30,19 @@ def values(text):
     for number, fields in enumerate(reader, 2):
         if len(fields) != len(COLUMNS):
             raise ModelError(f"values: line {number} holds {len(fields)} fields, not {len(COLUMNS)}")
-        match = WHERE.match(fields[1])
+        row, where, text_value, unit, netlist = fields
+        match = WHERE.match(where)
         if not match:
-            raise ModelError(f"values: line {number}: {fields[1]!r} is no corner or sample")
+            raise ModelError(f"values: line {number}: {where!r} is no corner or sample")
         try:
-            value = float(fields[2])
+            value = float(text_value)
         except ValueError:
-            raise ModelError(f"values: line {number}: {fields[2]!r} is not a number") from None
+            raise ModelError(f"values: line {number}: {text_value!r} is not a number") from None
         if not math.isfinite(value):
-            raise ModelError(f"values: line {number}: {fields[2]!r} is not a finite number")
-        found.append((fields[0], match[1], int(match[2]) if match[2] else None, value))
+            raise ModelError(f"values: line {number}: {text_value!r} is not a finite number")
+        if netlist != "layout":
+            raise ModelError(f"values: line {number}: {row} was measured on the {netlist!r} netlist, not the layout's")
+        found.append(Value(row, match[1], int(match[2]) if match[2] else None, value, unit))
     if not found:
         raise ModelError("values: no rows")
     return found
@@ -40,30 +53,37 @@ def folder(corner, sample):
     return corner if sample is None else f"{corner}_sample_{sample}"
 
 
+def held(found, row, corners, samples=None, unit=None):
+    """{corner: [values]} of a row that must hold at exactly these corners, with every sample once."""
+    table = {}
+    for entry in found:
+        if entry.row != row:
+            continue
+        if entry.corner not in corners:
+            raise ModelError(f"values: row {row} has a value at {entry.corner}, where it is not held")
+        if unit is not None and entry.unit != unit:
+            raise ModelError(f"values: row {row} at {entry.corner} is in {entry.unit!r}, not {unit!r}")
+        table.setdefault(entry.corner, []).append(entry)
+    expected = list(range(1, samples + 1)) if samples else [None]
+    for corner in corners:
+        drawn = sorted((entry.sample for entry in table.get(corner, [])), key=lambda sample: sample or 0)
+        if drawn != expected:
+            what = f"samples 1 to {samples}" if samples else "one value without mismatch"
+            raise ModelError(f"values: row {row} at {corner} holds {len(drawn)} values, not {what}")
+    return {corner: [entry.value for entry in table[corner]] for corner in corners}
+
+
 def worst(found, row, corners=None, least=False):
     """(corner, sample, value) of a row's greatest value, or least for a lower bound; the first of equals."""
     chosen = None
-    for name, corner, sample, value in found:
-        if name != row or (corners is not None and corner not in corners):
+    for entry in found:
+        if entry.row != row or (corners is not None and entry.corner not in corners):
             continue
-        if chosen is None or (value < chosen[2] if least else value > chosen[2]):
-            chosen = (corner, sample, value)
+        if chosen is None or (entry.value < chosen[2] if least else entry.value > chosen[2]):
+            chosen = (entry.corner, entry.sample, entry.value)
     if chosen is None:
         raise ModelError(f"values: row {row} holds no value" + (f" at {', '.join(corners)}" if corners else ""))
     return chosen
-
-
-def at_corners(found, row, corners, least=False):
-    """{corner: worst value of the row there}, for the corners where the row has values."""
-    table = {}
-    for corner in corners:
-        try:
-            table[corner] = worst(found, row, [corner], least)[2]
-        except ModelError:
-            continue
-    if not table:
-        raise ModelError(f"values: row {row} holds no value at {', '.join(corners)}")
-    return table
 
 
 def code_errors(log):

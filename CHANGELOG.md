@@ -15,7 +15,7 @@ The array `cdac8` and the library that draws it, signed off with nothing of `cda
 | Studies | reference bench, top-plate parasitic, mismatch, switch sizing, reset and sampling, extraction, linear gradient, crossed corners and the second calculations of the array's figures |
 | Documents | the datasheet `doc/cdac8.md` with its pictures, and the design review `doc/design_review.rst` |
 
-The figures of the datasheet are from `signoff run signoff/cdac8.toml` on the tree of this release, which ended in `SIGNOFF PASS` with 15 of 15 rows met, the stretch row `reset_c_off` missed (21.6 to 25.7 fF against a 15 fF target) and 6 of 6 faults caught. `signoff run signoff/cdac8.toml --release` on the same tree also ended in `SIGNOFF PASS`, and CI runs it from this release on.
+The figures of the datasheet are from `signoff run signoff/cdac8.toml` on the tree of this release, which ended in `SIGNOFF PASS` with every row met except the stretch row `reset_c_off` (21.6 to 25.7 fF against a 15 fF target, which gates nothing) and 6 of 6 faults caught. `signoff run signoff/cdac8.toml --release` on the same tree also ended in `SIGNOFF PASS`, and CI runs it from this release on.
 
 Known misses, each stated in the datasheet:
 - `reset_c_off` is over its 15 fF target at every corner.

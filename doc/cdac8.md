@@ -2,7 +2,7 @@
 
 The 8-bit array is a binary-weighted charge-redistribution DAC on 3.3 V devices, with a reference of 3.0 V. Bit k owns 2^k MIM units, a termination unit completes the 256, and each bottom plate is driven by a CMOS switch between `vref` and `vss`. The top plate is reset through a transmission gate to `vrst`.
 
-The block and the three cells that it is built from each pass the kit's KLayout DRC, Magic's full DRC and Netgen LVS in `signoff run signoff/cdac8.toml`, which ends in `SIGNOFF PASS`. Every row of the specification is met on the extracted array at the five corners, and at four crossed corners of the project's own, and so are the project's own rows, except that the switches' skew row `switch_skew` is held at `ss_hot` only. The layout checker (`python3 -m roltile.check designs/cdac8.toml build/gds/cdac8.gds`) confirms the array's matching from the GDS, and the gradient gate (`make gradient`) holds the placement against a linear gradient.
+The block and the three cells that it is built from each pass the kit's KLayout DRC, Magic's full DRC and Netgen LVS in `signoff run signoff/cdac8.toml`, which ends in `SIGNOFF PASS`. Every row of the specification is met on the extracted array at the five corners, and so are the project's own rows, except that the switches' skew row `switch_skew` is held at `ss_hot` only. Every row that names no corners of its own, and one linearity run without mismatch, also hold at four crossed corners of the project's own. The layout checker (`python3 -m roltile.check designs/cdac8.toml build/gds/cdac8.gds`) confirms the array's matching from the GDS, and the gradient gate (`make gradient`) holds the placement against a linear gradient.
 
 ## Performance
 
@@ -108,7 +108,7 @@ Each bench is an ngspice deck written by `python3 benches/cdac8_deck.py`, with b
 
 The top plate is read 0.1 ns before each next edge. The linearity bench takes each bit's weight as its one-hot step from code 0 and builds all 256 codes as sums of those weights (`roltile.model.transfer.loop`). Endpoint DNL and INL follow from those codes. The steps 63 to 64 and 127 to 128 are also measured at transistor level, each in the LSB of the measured end points, and `dnl_lsb` is the largest magnitude of the loop's DNL and those two steps. `dnl_63_64_lsb` and `dnl_127_128_lsb` are signed. `loop_vs_transistor_lsb` is the larger of the two steps' differences between loop and transistor level, at most 0.009 LSB over the 40 draws at each of the five corners of `signoff run signoff/cdac8.toml`. Gain error is the shortfall of the step from 0 to 255 against `vref`·255/256. Each settling step is timed from the 50 % point of its code edge to the last time the top plate lies more than half an LSB from its value at the end of the step, with the LSB taken from the step itself. A sampling run is timed from the 50 % point of `rst` to the last time, while the gate is closed, that the top plate lies more than half an LSB (5.86 mV) from its level, and `reset_ns` is the slowest run of the levels from 0.5 to 2.9 V. The pedestal at a level is the mean of its runs' held top plate less the level.
 
-Every array bench except `switching` also prints the top plate's highest voltage over the run and its margin below `vdd` + 0.3 V, where the reset gate's PMOS drain diode would start to leak the top plate's charge. The project's rows `headroom_linearity` (every draw), `headroom_linearity_nominal`, `headroom_transfer` and `headroom_settling` require a margin of at least 0 at every corner. The least is 0.257 V, at `fs_hot_x` in the nominal linearity run. At the five corners of the specification it is 0.260 V, at `ss_cold`, where the first trial after sampling 3.0 V lifts the top plate to 3.040 V on a 3.0 V supply.
+Every array bench except `switching` also prints the top plate's highest voltage over the run and its margin below `vdd` + 0.3 V, where the reset gate's PMOS drain diode would start to leak the top plate's charge. The project's rows `headroom_linearity` (every draw), `headroom_linearity_nominal`, `headroom_transfer`, `headroom_reset` and `headroom_settling` require a margin of at least 0 at every corner. The least is 0.257 V, at `fs_hot_x` in the nominal linearity run. At the five corners of the specification it is 0.260 V, at `ss_cold`, where the first trial after sampling 3.0 V lifts the top plate to 3.040 V on a 3.0 V supply.
 
 In the sign-off run of `.ci/run` on a clean clone with 8 cores, the 251 runs took 1143.6 s of ngspice time (`python3 -m roltile.runtimes build/signoff/cdac8/spec`, which `make check` prints after each sign-off run) and 215 s of wall time. A linearity run took 1.83 s on average, a settling run 7.2 s and a reset run, with its 40 arrays, 76.9 s. The crossed corners' 24 runs took 336.6 s of the total (study "Crossed corners of the 8-bit array"). The figures were compared with hand calculations in the study "Second calculations of the 8-bit array's figures" (`python3 studies/second_calculations/run.py`, also in `make check`).
 
@@ -180,7 +180,7 @@ In a trial that moves two bits, the falling bit's NMOS pulls its plate down fast
 
 The block is extracted with capacitance only (`parasitics = "c"`). Both settings were extracted and simulated on an MSB step and the first trial after sampling 3.0 V at `ss_hot`, and on the slowest sampling case at `ss_cold` (study "Extraction of the 8-bit array", `python3 studies/extraction/run.py`). Wire resistance added 1.45 ns to the MSB step, 7.06 ns against 5.61 ns, took 0.34 ns off the first trial (7.30 ns against 7.64 ns) and added 3.7 ns to the sampling time, and it made each transient 17 to 21 times slower. `"c"` therefore keeps the 40-draw rows within the CI budget while the limits keep their margin.
 
-`signoff run signoff/cdac8.toml` gives `cdac8.wiring_fF` = 1466 fF, the wiring capacitance of every net of the block, which equals the sum of the capacitors in the netlist of `signoff extract signoff/cdac8.toml cdac8`. Of this, 408.8 fF is on `top` (same study, from the `"c"` netlist of `signoff extract`). 351.1 fF of that couples `top` to the bottom-plate nets, 1.35 to 1.64 fF a unit, and adds to the bit weights. The remaining 57.7 fF loads `top` against fixed nodes, 51.2 fF of it to `vss`. The reset gate's off capacitance of 21.6 to 24.7 fF (row `reset_c_off`) comes on top of it, and the sum stays under the plan's 95 fF target for array wiring, track and reset gate. The gate's own cell wiring is counted in both figures.
+`signoff run signoff/cdac8.toml` gives `cdac8.wiring_fF` = 1466 fF, the wiring capacitance of every net of the block, which equals the sum of the capacitors in the netlist of `signoff extract signoff/cdac8.toml cdac8`. Of this, 408.8 fF is on `top` (same study, from the `"c"` netlist of `signoff extract`). 351.1 fF of that couples `top` to the bottom-plate nets, 1.35 to 1.64 fF a unit, and adds to the bit weights. The remaining 57.7 fF loads `top` against fixed nodes, 51.2 fF of it to `vss`. The reset gate's off capacitance of 21.6 to 25.7 fF over the nine corners (row `reset_c_off`) comes on top of it, and the sum stays under the plan's 95 fF target for array wiring, track and reset gate. The gate's own cell wiring is counted in both figures.
 
 The datasheet of commit edac325 gave 1417 fF and that of commit e43cccf 1449 fF, with no change of geometry between them. Built and extracted again from each commit's own tree, every commit from edac325 to e43cccf gives 1449.35 fF, with byte-identical netlists, and an XOR of the flattened GDS of each pair of neighbouring commits is empty on every layer. The 1417 fF cannot be reproduced from any committed tree, so the earlier figure was wrong when it was written. The figure moved once since, from 1449.35 fF to 1465.83 fF, with the larger pre-drivers and reset gate of commit 50978f5. The array's own wiring did not change (`top` to the bit lines 351.0 and 351.1 fF). The increase lies in the switch row, chiefly `vref` to `vss` (+5.0 fF), `vdd` to `vss` (+4.4 fF) and the bit lines to `vss` (+4.2 fF).
 
@@ -193,13 +193,13 @@ The datasheet of commit edac325 gave 1417 fF and that of commit e43cccf 1449 fF,
 | units | 2^k units on each bit, one termination unit, 361 units |
 | centroid | worst 0.000 um (every bit exactly on the centre, in integer nm) |
 | dummies | 105 of 105 dummies with both plates on `vss` |
-| vias | 45 `via3` on every unit's `capm`, one `via2` on every bit unit's plate, one `via3` beside the `capm` of every dummy and none beside the others |
+| vias | 45 `via3` on every unit's `capm`, one `via2` on every bit unit's plate, one `via3` beside the `capm` of every dummy and none beside the others, no cut that joins nothing |
 | columns | worst 5 of 9 nets |
 | shield | 6.100 um of track, shielded on both sides |
 
 The units check also requires every `capm` to lie wholly over met3 of its own bottom-plate net. The ground net is the net of the dummies, and the termination unit's bottom plate, every dummy plate and the shield metal must all be on it, whatever their labels say. The shield check covers both long sides of the track outside the array, its free end, and the met3 plane under it, which may stop only within 1.34 um of a `capm` and within 0.45 um of the track's own met3 island. The array's edge is the `capm` extent grown by the plate's enclosure and, at the bottom, by the strip (`[unit] strip` of the design table).
 
-A plate on no port net, such as a plate whose `via2` has moved off its bit line or a dummy cut off from the `vss` mesh, is a layout fault: the units check fails and names the site by row and column, and the centroid check counts the unit as of unknown bit. The vias check counts the cuts of every unit and requires each to hold the count that more than half the units of its kind hold. The array's units are drawn as several cells that differ in the place of their `via2`, so the GDS holds no single unit cell to count against. A unit with one `via3` fewer or more, or with a second `via2`, fails and is named. A fault shared by more than half the units passes this check, and none of the checker's cases covers it.
+A plate on no port net, such as a plate whose `via2` has moved off its bit line or a dummy cut off from the `vss` mesh, is a layout fault: the units check fails and names the site by row and column, and the centroid check counts the unit as of unknown bit. The vias check counts the distinct cuts of every unit, so that copies drawn on one spot count once. Every bit unit's plate must hold exactly one `via2`, the drop to its bit line. The `via3` on each `capm`, and those beside it, must number what more than half the units of their kind hold, because the array's units are drawn as several cells that differ in the place of their `via2` and the GDS holds no single unit cell to count against. A cut that does not lie wholly inside the metals on both of its sides joins nothing and fails wherever it lies. A unit with one `via3` fewer or more, stacked on another or off the `met4` strap, or with a second `via2`, fails and is named. A `via3` fault shared by more than half the units passes, and none of the checker's cases covers it. The checker takes each plate's strip to lie below its `capm`, as the design table draws it, so a mirrored or rotated block fails (its `via2` lie outside the plates that it reads) rather than passing unread.
 
 It exits 0 when every check holds, 1 when one fails and 2 when it cannot run (a missing or garbled design table or GDS).
 

@@ -29,7 +29,7 @@ In these files `fs` slows the NMOS and `sf` slows the PMOS. The switch bench of 
 
 ## Results
 
-From `signoff run signoff/cdac8.toml` (SIGNOFF PASS, 15 of 15 rows met, the stretch row `reset_c_off` missed as at the five corners):
+From `signoff run signoff/cdac8.toml` (SIGNOFF PASS, every row met except the stretch row `reset_c_off`, which misses its target at the five corners too):
 
 | Figure | Limit | `ss_cold_x` | `ff_hot_x` | `sf_hot_x` | `fs_hot_x` | worst of the five corners |
 |---|---|---|---|---|---|---|
@@ -43,10 +43,11 @@ From `signoff run signoff/cdac8.toml` (SIGNOFF PASS, 15 of 15 rows met, the stre
 | MSB switch PMOS (Ohm) | 350 | 195 | 252 | 278 | 255 | 281 |
 | Reset gate off capacitance (fF), target | 15 | 22.2 | 24.9 | 25.7 | 23.8 | 24.7 |
 
-Every crossed case holds its limits. Three of them set a new worst.
+Every crossed case holds its limits. Four figures reach a new worst at a crossed corner.
 - Settling is slowest at `sf_hot_x`, 8.07 ns against 7.64 ns at `ss_hot`. The first trial after sampling 3.0 V is again the slowest step. There the falling bit's NMOS leads the rising bit's PMOS, and this corner widens the gap between them.
 - The gain error is largest at `ss_cold_x`, 0.910 %. The capacitors are smallest there, so the fixed wiring on `top` weighs more. The same corner gives the largest nominal DNL and INL, because bit 6's own wiring to `top` (the systematic step at code 64) also weighs more against smaller units.
 - The least headroom is 0.257 V, at `fs_hot_x`, in the nominal linearity run.
+- The reset gate's off capacitance is largest at `sf_hot_x`, 25.7 fF against 24.7 fF at `ff_hot`, with the capacitors high at 125 °C.
 
 The `switching` bench is held only at `ss_hot` (row `switch_skew`). It was also run at the crossed corners with `signoff sim signoff/cdac8.toml switching --corner C`, and the spread of the worse edge was 0.152 ns at `ss_cold_x`, 0.298 ns at `ff_hot_x`, 0.210 ns at `sf_hot_x` and 0.188 ns at `fs_hot_x`. `ff_hot_x` and `sf_hot_x` are over the 0.2 ns target. This is the same miss as at the cold corners, and it is listed in the datasheet. It does not move settling past its limit at any corner.
 
