@@ -13,10 +13,6 @@ from roltile.model.gradient import Figure, GradientError, Unit, Worst
 FEMTO = 1e-15
 
 
-def module(path, name):
-    return load_script(path, name)
-
-
 # hand calculation on a 3 x 3 array at 10 um pitch, centre (10, 10) um, 10 fF units and
 # G = 0.01 per um, so that one pitch off the centre is exactly 10 %
 
@@ -198,7 +194,7 @@ def netlist_text(cases):
 
 
 def test_committed_netlist_is_generated(cases, netlist_text):
-    assert module(cases / "gradient_array4.py", "gradient_array4").text() == netlist_text
+    assert load_script(cases / "gradient_array4.py", "gradient_array4").text() == netlist_text
 
 
 def test_netlist_devices_and_capacitors(cases):
@@ -269,7 +265,7 @@ def test_nested_netlist_fails(tmp_path, netlist_text):
 
 @pytest.fixture(scope="session")
 def arrays(cases, tmp_path_factory):
-    drawings = module(cases / "checker_cases.py", "checker_cases")
+    drawings = load_script(cases / "checker_cases.py", "checker_cases")
     folder = tmp_path_factory.mktemp("gradient")
     return {name: drawings.write(name, folder / f"{name}.gds")
             for name in ("clean", "b3_worse", "bit_short", "top_short_b0", "open_bit")}
@@ -466,7 +462,7 @@ def test_two_subcircuits_fail(tmp_path, netlist_text):
         gradient.read_netlist(write(tmp_path, text))
 
 
-# the built arrays with copies of their extracted netlists
+# the built arrays with their netlists, extracted by signoff
 
 @pytest.fixture(scope="session")
 def built(root, tmp_path_factory):
