@@ -100,12 +100,13 @@ def draw_linearity(found, spec, draws, path):
     for axes, index, name, label in ((top, 0, "dnl", "DNL (LSB)"), (bottom, 1, "inl", "INL (LSB)")):
         corner, sample, value = picks[name]
         run = datasheet.folder(corner, sample)
-        worst = datasheet.code_errors((spec / "linearity" / run / "run.log").read_text())
+        log = (spec / "linearity" / run / "run.log").read_text()
+        worst = datasheet.code_errors(log)
         codes = range(1, 256) if index == 0 else range(256)
         axes.plot(codes, nominal[index], lw=0.8, color="tab:blue", label="tt, nominal sample")
         axes.plot(codes, worst[index], lw=0.8, color="tab:red", label=f"{corner} draw {sample}, worst {name.upper()} of 40 draws ({value:.3f})")
         if index == 0:
-            steps = benches.linearity((spec / "linearity" / run / "run.log").read_text())
+            steps = benches.linearity(log)
             axes.plot([64, 128], [steps["dnl_63_64_lsb"], steps["dnl_127_128_lsb"]], "o", ms=4, mfc="none",
                       color="tab:red", label="same draw, transistor-level steps 63/64 and 127/128")
         for level in (-0.5, 0.5):

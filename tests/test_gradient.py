@@ -294,7 +294,6 @@ def test_clean_array_loads(cases, arrays):
     assert {(round(unit.x, 3), round(unit.y, 3)) for unit in placement.units if unit.owner == "term"} == {(31.0, 6.2)}
     assert placement.couplings == pytest.approx([1.5e-15, 3e-15, 6e-15, 12e-15], rel=1e-12)
     assert placement.c_par == pytest.approx(5.4e-15, rel=1e-12)
-    assert placement.notes == []
 
 
 def assert_passes(result, library, baseline):

@@ -3,7 +3,7 @@ import math
 import re
 import sys
 from collections import Counter
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from functools import cache
 from numbers import Real
 from pathlib import Path
@@ -65,7 +65,6 @@ class Placement:
     centre: tuple
     couplings: list
     c_par: float
-    notes: list = field(default_factory=list)
 
 
 # pure model
@@ -340,7 +339,7 @@ def load(design_path, gds_path, netlist_path):
     top, _, array = trace(design_path, gds_path)
     expect = array.expect
     netlist = read_netlist(netlist_path)
-    # units pair with devices by count and size only, so a netlist of another placement would pass
+    # units pair with devices by count and size only, so the subcircuit's name is the netlist's one link to the GDS
     if netlist.subcircuit is None:
         raise GradientError(f"{netlist.path}: no .subckt line, so the netlist cannot be matched to "
                             f"the top cell {top.name} of {gds_path}")
@@ -414,9 +413,6 @@ def main(argv=None):
         print(f"error: gradient gate fault: {type(error).__name__}: {error}", file=sys.stderr)
         return 2
 
-    for placement in placements:
-        for note in placement.notes:
-            print(note)
     print(summary("library", placements[0], found[0]))
     print(summary("row order", placements[1], found[1]))
     failed = verdict(*found)

@@ -91,8 +91,6 @@ def main(argv=None):
         return 2
 
     for label, placement in placements.items():
-        for note in placement.notes:
-            print(note)
         wiring = sum(placement.couplings) * 1e15
         print(f"{label} {placement.name}: {len(placement.units)} bit and termination units, "
               f"{wiring:.2f} fF of wiring from top to the bits, C_par {placement.c_par * 1e15:.2f} fF")
