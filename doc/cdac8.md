@@ -110,7 +110,7 @@ The top plate is read 0.1 ns before each next edge. The linearity bench takes ea
 
 Every array bench except `switching` also prints the top plate's highest voltage over the run and its margin below `vdd` + 0.3 V, where the reset gate's PMOS drain diode would start to leak the top plate's charge. The project's rows `headroom_linearity` (every draw), `headroom_linearity_nominal`, `headroom_transfer`, `headroom_reset` and `headroom_settling` require a margin of at least 0 at every corner. The least is 0.257 V, at `fs_hot_x` in the nominal linearity run. At the five corners of the specification it is 0.260 V, at `ss_cold`, where the first trial after sampling 3.0 V lifts the top plate to 3.040 V on a 3.0 V supply.
 
-In the sign-off run of `.ci/run` on a clean clone with 8 cores, the 251 runs took 1143.6 s of ngspice time (`python3 -m roltile.runtimes build/signoff/cdac8/spec`, which `make check` prints after each sign-off run) and 215 s of wall time. A linearity run took 1.83 s on average, a settling run 7.2 s and a reset run, with its 40 arrays, 76.9 s. The crossed corners' 24 runs took 336.6 s of the total (study "Crossed corners of the 8-bit array"). The figures were compared with hand calculations in the study "Second calculations of the 8-bit array's figures" (`python3 studies/second_calculations/run.py`, also in `make check`).
+In the sign-off run of `.ci/run` on a clean clone of commit 0530ea4 with 8 cores, the 251 runs took 1143.6 s of ngspice time (`python3 -m roltile.runtimes build/signoff/cdac8/spec`, which `make check` prints after each sign-off run) and 215 s of wall time. A linearity run took 1.83 s on average, a settling run 7.2 s and a reset run, with its 40 arrays, 76.9 s. The crossed corners' 24 runs took 336.6 s of the total (study "Crossed corners of the 8-bit array"). The figures were compared with hand calculations in the study "Second calculations of the 8-bit array's figures" (`python3 studies/second_calculations/run.py`, also in `make check`).
 
 ## Gradient
 
@@ -182,7 +182,7 @@ The block is extracted with capacitance only (`parasitics = "c"`). Both settings
 
 `signoff run signoff/cdac8.toml` gives `cdac8.wiring_fF` = 1466 fF, the wiring capacitance of every net of the block, which equals the sum of the capacitors in the netlist of `signoff extract signoff/cdac8.toml cdac8`. Of this, 408.8 fF is on `top` (same study, from the `"c"` netlist of `signoff extract`). 351.1 fF of that couples `top` to the bottom-plate nets, 1.35 to 1.64 fF a unit, and adds to the bit weights. The remaining 57.7 fF loads `top` against fixed nodes, 51.2 fF of it to `vss`. The reset gate's off capacitance of 21.6 to 25.7 fF over the nine corners (row `reset_c_off`) comes on top of it, and the sum stays under the plan's 95 fF target for array wiring, track and reset gate. The gate's own cell wiring is counted in both figures.
 
-The datasheet of commit edac325 gave 1417 fF and that of commit e43cccf 1449 fF, with no change of geometry between them. Built and extracted again from each commit's own tree, every commit from edac325 to e43cccf gives 1449.35 fF, with byte-identical netlists, and an XOR of the flattened GDS of each pair of neighbouring commits is empty on every layer. The 1417 fF cannot be reproduced from any committed tree, so the earlier figure was wrong when it was written. The figure moved once since, from 1449.35 fF to 1465.83 fF, with the larger pre-drivers and reset gate of commit 50978f5. The array's own wiring did not change (`top` to the bit lines 351.0 and 351.1 fF). The increase lies in the switch row, chiefly `vref` to `vss` (+5.0 fF), `vdd` to `vss` (+4.4 fF) and the bit lines to `vss` (+4.2 fF).
+The datasheet of commit edac325 gave 1417 fF and that of commit e43cccf 1449 fF, with no change of geometry between them. Built and extracted again from each commit's own tree (`python3 -m roltile.build --out build/gds` and `signoff extract signoff/cdac8.toml cdac8`, summing the netlist's capacitors), every commit from edac325 to e43cccf gives 1449.35 fF, with byte-identical netlists, and an XOR of the flattened GDS of each pair of neighbouring commits is empty on every layer. The 1417 fF cannot be reproduced from any committed tree, so the earlier figure was wrong when it was written. The figure moved once since, from 1449.35 fF to 1465.83 fF, with the larger pre-drivers and reset gate of commit 50978f5. The array's own wiring did not change (`top` to the bit lines 351.0 and 351.1 fF). The increase lies in the switch row, chiefly `vref` to `vss` (+5.0 fF), `vdd` to `vss` (+4.4 fF) and the bit lines to `vss` (+4.2 fF).
 
 ## Layout checker
 

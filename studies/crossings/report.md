@@ -53,7 +53,7 @@ The `switching` bench is held only at `ss_hot` (row `switch_skew`). It was also 
 
 ## Bench time
 
-The crossed corners add 4 runs of each bench that names no corners (`reset`, `settling`, `transfer`, `switch`, `reset_cap`) and one nominal linearity run each, 24 runs in all. In the sign-off run of `.ci/run` on a clean clone (8 cores), they took 336.6 s of the 1143.6 s of ngspice time (`python3 -m roltile.runtimes build/signoff/cdac8/spec`), 296.9 s of it in the four `reset` runs, and the nominal linearity run at tt took 1.7 s more. That sign-off run took 215 s of wall time against 143 s in CI before the crossed corners were added, and the whole of CI 313 s against 241 s. The figures of the table above are the same in that run.
+The crossed corners add 4 runs of each bench that names no corners (`reset`, `settling`, `transfer`, `switch`, `reset_cap`) and one nominal linearity run each, 24 runs in all. In the sign-off run of `.ci/run` on a clean clone of commit 0530ea4 (8 cores), they took 336.6 s of the 1143.6 s of ngspice time (`python3 -m roltile.runtimes build/signoff/cdac8/spec`), 296.9 s of it in the four `reset` runs, and the nominal linearity run at tt took 1.7 s more. That sign-off run took 215 s of wall time against 143 s in CI before the crossed corners were added, and the whole of CI 313 s against 241 s. The figures of the table above are the same in that run.
 
 ## Not run
 
