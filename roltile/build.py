@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from roltile import design, tech
-from roltile.blocks import cdac, switch
+from roltile.blocks import cdac, comparator, switch
 from roltile.place import rows
 from roltile.layout import DrawError, new_layout
 from roltile.place.grid import PlaceError
@@ -18,27 +18,41 @@ CELLS = {
     "cdac8_rows": lambda layout, table, kit: cdac.cdac8(layout, table, name="cdac8_rows", kit=kit, placer=rows.place),
 }
 
+# the comparator's matched groups, each in its guard ring
+COMPARATOR_CELLS = {
+    "input_pair": lambda layout, table, kit: comparator.input_pair(layout, table, kit=kit),
+    "tail_mirror": lambda layout, table, kit: comparator.tail_mirror(layout, table, kit=kit),
+    "load_pair": lambda layout, table, kit: comparator.load_pair(layout, table, kit=kit),
+}
+
 
 def build(name, table, kit=tech.KIT):
     layout = new_layout()
-    cell = CELLS[name](layout, table, kit)
+    cell = {**CELLS, **COMPARATOR_CELLS}[name](layout, table, kit)
     return layout, cell
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m roltile.build")
     parser.add_argument("--design", default="designs/cdac8.toml")
+    parser.add_argument("--comparator", default="designs/comparator.toml")
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("--kit", default=tech.KIT)
-    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("cells", nargs="*", default=[*CELLS, *COMPARATOR_CELLS])
     args = parser.parse_args(argv)
     try:
-        table = design.cdac8(args.design)
+        for name in args.cells:
+            if name not in CELLS and name not in COMPARATOR_CELLS:
+                raise DrawError(f"cell: unknown cell {name!r}")
+        tables = {}
+        if any(name in CELLS for name in args.cells):
+            tables["cdac8"] = design.cdac8(args.design)
+        if any(name in COMPARATOR_CELLS for name in args.cells):
+            tables["comparator"] = design.comparator(args.comparator)
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         for name in args.cells:
-            if name not in CELLS:
-                raise DrawError(f"cell: unknown cell {name!r}")
+            table = tables["cdac8" if name in CELLS else "comparator"]
             layout, cell = build(name, table, args.kit)
             layout.write(str(out / f"{name}.gds"))
     except (design.DesignError, DrawError, tech.TechError, PlaceError, RouteError) as error:

@@ -152,3 +152,31 @@ def switch_sizes(table, bit):
         else:
             sizes[key] = (max(_snap(width * count), MV_LEAST_WIDTH), length, 1)
     return sizes
+
+
+def _group(table, name, counts):
+    entry = section(table, name)
+    device = entry.get("device")
+    if device not in ("nfet_g5v0d10v5", "pfet_g5v0d10v5"):
+        raise DesignError(f"{name}.device: {device!r} is neither nfet_g5v0d10v5 nor pfet_g5v0d10v5")
+    sizes = {"device": device}
+    for key in ("w", "l"):
+        value = number(entry, key, name)
+        if value <= 0:
+            raise DesignError(f"{name}.{key}: {entry[key]!r} is not a positive size")
+        sizes[key] = value
+    for key in counts:
+        value = whole(entry, key, name)
+        if value < 1:
+            raise DesignError(f"{name}.{key}: {entry[key]!r} is not a whole number of at least 1")
+        sizes[key] = value
+    return sizes
+
+
+def comparator(path="designs/comparator.toml"):
+    table = load(path)
+    return {
+        "input_pair": _group(table, "input_pair", ("fingers",)),
+        "tail_mirror": _group(table, "tail_mirror", ("reference", "ratio")),
+        "load_pair": _group(table, "load_pair", ("fingers",)),
+    }

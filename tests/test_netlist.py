@@ -12,6 +12,7 @@ from roltile.netlist import cells
 NFET = mos.MODELS["nfet_g5v0d10v5"]
 PFET = mos.MODELS["pfet_g5v0d10v5"]
 NAMES = ["mim_unit", "bp_switch", "top_reset", "cdac8", "cdac8_rows"]
+COMPARATOR_NAMES = ["input_pair", "tail_mirror", "load_pair"]
 PORTS = {
     "mim_unit": ["top", "bot"],
     "bp_switch": ["d", "out", "vref", "vdd", "vss"],
@@ -19,6 +20,11 @@ PORTS = {
     "cdac8": [f"d{bit}" for bit in range(8)] + ["rst", "rst_n", "vrst", "top", "vref", "vdd", "vss"],
 }
 PORTS["cdac8_rows"] = PORTS["cdac8"]
+PORTS.update({
+    "input_pair": ["inp", "inn", "dp", "dn", "tail", "vss"],
+    "tail_mirror": ["ibias", "tail", "vss"],
+    "load_pair": ["gp", "gn", "dp", "dn", "vdd"],
+})
 
 
 def check(root, folder):
@@ -44,7 +50,7 @@ def test_committed_cells_current(root):
 def copy(root, tmp_path):
     folder = tmp_path / "cells"
     folder.mkdir()
-    for name in NAMES:
+    for name in NAMES + COMPARATOR_NAMES:
         shutil.copy(root / "cells" / f"{name}.spice", folder)
     return folder
 
@@ -53,7 +59,7 @@ def test_copy_current(root, copy):
     assert check(root, copy).returncode == 0
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", NAMES + COMPARATOR_NAMES)
 def test_one_character_changed(root, copy, name):
     path = copy / f"{name}.spice"
     text = path.read_text()
@@ -64,7 +70,7 @@ def test_one_character_changed(root, copy, name):
     assert f"{name}.spice" in result.stderr
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", NAMES + COMPARATOR_NAMES)
 def test_file_missing(root, copy, name):
     (copy / f"{name}.spice").unlink()
     result = check(root, copy)
@@ -137,3 +143,59 @@ def test_row_order_baseline_is_the_same_circuit(root):
     table = design.cdac8(root / "designs/cdac8.toml")
     main, baseline = cells.cdac8(table), cells.cdac8_rows(table)
     assert baseline.replace(".subckt cdac8_rows ", ".subckt cdac8 ").replace(".ends cdac8_rows", ".ends cdac8") == main
+
+
+# the comparator's groups
+
+@pytest.fixture(scope="module")
+def groups(root):
+    return design.comparator(root / "designs/comparator.toml")
+
+
+@pytest.mark.parametrize("name", COMPARATOR_NAMES)
+def test_group_ports_and_no_multiplier(groups, name):
+    text = cells.COMPARATOR_WRITERS[name](groups)
+    assert [line for line in text.splitlines() if line.startswith(".subckt")] == [f".subckt {name} {' '.join(PORTS[name])}"]
+    found = instances(text)
+    assert len({words[0] for words in found}) == len(found)
+    for words in found:
+        assert not any(re.match(r"(m|mult|nf)=", word, re.I) for word in words), words
+
+
+def connections(text):
+    counted = {}
+    for words in instances(text):
+        values = parameters(words)
+        key = (tuple(words[1:5]), words[5], float(values["w"]), float(values["l"]))
+        counted[key] = counted.get(key, 0) + 1
+    return counted
+
+
+def test_input_pair_fingers_and_dummies(groups):
+    sizes = dict(groups["input_pair"], w=3.0, l=0.7, fingers=12)
+    found = connections(cells.input_pair({"input_pair": sizes}))
+    assert found == {
+        (("dp", "inp", "tail", "vss"), NFET, 3.0, 0.7): 12,
+        (("dn", "inn", "tail", "vss"), NFET, 3.0, 0.7): 12,
+        (("vss", "vss", "vss", "vss"), NFET, 3.0, 0.7): 2,
+    }
+
+
+def test_tail_mirror_ratio(groups):
+    sizes = dict(groups["tail_mirror"], w=1.5, l=1.0, reference=6, ratio=3)
+    found = connections(cells.tail_mirror({"tail_mirror": sizes}))
+    assert found == {
+        (("ibias", "ibias", "vss", "vss"), NFET, 1.5, 1.0): 6,
+        (("tail", "ibias", "vss", "vss"), NFET, 1.5, 1.0): 18,
+        (("vss", "vss", "vss", "vss"), NFET, 1.5, 1.0): 2,
+    }
+
+
+def test_load_pair_on_vdd(groups):
+    found = connections(cells.load_pair(groups))
+    sizes = groups["load_pair"]
+    assert found == {
+        (("dp", "gp", "vdd", "vdd"), PFET, sizes["w"], sizes["l"]): sizes["fingers"],
+        (("dn", "gn", "vdd", "vdd"), PFET, sizes["w"], sizes["l"]): sizes["fingers"],
+        (("vdd", "vdd", "vdd", "vdd"), PFET, sizes["w"], sizes["l"]): 2,
+    }

@@ -71,3 +71,40 @@ def cdac8_rows(design):
 
 
 WRITERS = {"mim_unit": mim_unit, "bp_switch": bp_switch, "top_reset": top_reset, "cdac8": cdac8, "cdac8_rows": cdac8_rows}
+
+
+def _pair(sizes, model, gates, drains, source, body):
+    """A pair's devices finger by finger, then its two end dummies with every terminal on the body."""
+    fingers = sizes["fingers"]
+    size = (sizes["w"], sizes["l"], fingers)
+    lines = _mos("MA", model, drains[0], gates[0], source, body, size)
+    lines += _mos("MB", model, drains[1], gates[1], source, body, size)
+    lines += ["* end dummies"]
+    lines += _mos("MD", model, body, body, body, body, (sizes["w"], sizes["l"], 2))
+    return lines
+
+
+def input_pair(design):
+    sizes = design["input_pair"]
+    body = _pair(sizes, mos.MODELS[sizes["device"]], ("inp", "inn"), ("dp", "dn"), "tail", "vss")
+    return _subckt("input_pair", ["inp", "inn", "dp", "dn", "tail", "vss"], body)
+
+
+def tail_mirror(design):
+    sizes = design["tail_mirror"]
+    model = mos.MODELS[sizes["device"]]
+    reference = sizes["reference"]
+    body = _mos("MR", model, "ibias", "ibias", "vss", "vss", (sizes["w"], sizes["l"], reference))
+    body += _mos("MO", model, "tail", "ibias", "vss", "vss", (sizes["w"], sizes["l"], reference * sizes["ratio"]))
+    body += ["* end dummies"]
+    body += _mos("MD", model, "vss", "vss", "vss", "vss", (sizes["w"], sizes["l"], 2))
+    return _subckt("tail_mirror", ["ibias", "tail", "vss"], body)
+
+
+def load_pair(design):
+    sizes = design["load_pair"]
+    body = _pair(sizes, mos.MODELS[sizes["device"]], ("gp", "gn"), ("dp", "dn"), "vdd", "vdd")
+    return _subckt("load_pair", ["gp", "gn", "dp", "dn", "vdd"], body)
+
+
+COMPARATOR_WRITERS = {"input_pair": input_pair, "tail_mirror": tail_mirror, "load_pair": load_pair}

@@ -57,3 +57,29 @@ def place(bits, core=17, max_nets=10):
         placement.sites[first] = placement.sites[second] = bit_label(bit)
     check_columns(placement, max_nets)
     return placement
+
+
+def abba(units):
+    """Owners of a pair's row of units: A B B A, repeated for each further two units of each device."""
+    if isinstance(units, bool) or not isinstance(units, int) or units < 2 or units % 2:
+        raise PlaceError(f"units: {units!r} is not an even number of at least 2 units a device")
+    return ["A", "B", "B", "A"] * (units // 2)
+
+
+def symmetric(counts):
+    """A row of units, mirror-symmetric about its centre, so that every owner's centroid lies on the centre.
+
+    Each owner gives half its units to each side, dealt evenly; an owner with an odd count takes the
+    middle unit, and only one owner can.
+    """
+    if not counts:
+        raise PlaceError("counts: no owner")
+    for owner, count in counts.items():
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise PlaceError(f"{owner}: {count!r} is not a whole number of units of at least 1")
+    odd = [owner for owner, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        raise PlaceError(f"counts: {', '.join(odd)} all have odd counts, and only one unit can sit on the centre")
+    halves = {owner: count // 2 for owner, count in counts.items() if count // 2}
+    half = deal(halves) if halves else []
+    return half + odd + half[::-1]
