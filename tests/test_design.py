@@ -138,3 +138,51 @@ def test_build_reports_a_column_over_its_count(root, tmp_path, capsys):
     path = edited(root, tmp_path, (r"^max_nets = .*$", "max_nets = 2"))
     assert build.main(["--design", str(path), "--out", str(tmp_path / "gds"), "cdac8"]) == 1
     assert "over the limit of 2" in capsys.readouterr().err
+
+
+# the comparator's table
+
+def comparator_edited(root, tmp_path, *edits):
+    text = (root / "designs" / "comparator.toml").read_text()
+    for pattern, replacement in edits:
+        text, count = re.subn(pattern, replacement, text, flags=re.M | re.S)
+        assert count == 1, f"{pattern!r} matches {count} places of the committed table"
+    path = tmp_path / "comparator.toml"
+    path.write_text(text)
+    return path
+
+
+def test_comparator_table(root):
+    groups = design.comparator(root / "designs" / "comparator.toml")
+    assert set(groups) == {"input_pair", "tail_mirror", "load_pair"}
+    assert groups["input_pair"]["device"] == "nfet_g5v0d10v5" and groups["load_pair"]["device"] == "pfet_g5v0d10v5"
+    pair = groups["input_pair"]
+    # the plan's least area a device, 34 um2
+    assert pair["w"] * pair["l"] * pair["fingers"] >= 34.0
+    assert isinstance(groups["tail_mirror"]["ratio"], int)
+
+
+@pytest.mark.parametrize("edit, words", [
+    ((r"\[load_pair\].*", ""), "load_pair: missing"),
+    ((r'(\[input_pair\]\ndevice = )"nfet_g5v0d10v5"', r'\1"nokit_fet"'), "input_pair.device: "),
+    ((r"(\[input_pair\].*?)^w = [^\n]*", r"\1w = 0.0"), "input_pair.w: "),
+    ((r"(\[input_pair\].*?)^l = [^\n]*", r"\1l = -1.0"), "input_pair.l: "),
+    ((r"(\[input_pair\].*?)^fingers = [^\n]*", r"\1fingers = 8.5"), "input_pair.fingers: "),
+    ((r"(\[tail_mirror\].*?)^ratio = [^\n]*", r"\1ratio = 0"), "tail_mirror.ratio: "),
+    ((r"(\[tail_mirror\].*?)^reference = [^\n]*\n", r"\1"), "tail_mirror.reference: missing"),
+    ((r"(\[load_pair\].*?)^w = [^\n]*", r'\1w = "2.5"'), "load_pair.w: "),
+    ((r"\[input_pair\]", "[input_pair"), "not a valid design table"),
+])
+def test_comparator_table_refused(root, tmp_path, edit, words):
+    with pytest.raises(design.DesignError, match=re.escape(words)):
+        design.comparator(comparator_edited(root, tmp_path, edit))
+
+
+def test_build_reports_bad_comparator_table(root, tmp_path, capsys):
+    path = comparator_edited(root, tmp_path, (r"\[tail_mirror\].*?(?=\[load_pair\])", ""))
+    assert build.main(["--comparator", str(path), "--out", str(tmp_path / "gds"), "input_pair"]) == 1
+    assert "tail_mirror: missing" in capsys.readouterr().err
+
+
+def test_build_of_cdac8_cells_reads_no_comparator_table(root, tmp_path):
+    assert build.main(["--comparator", str(tmp_path / "absent.toml"), "--out", str(tmp_path / "gds"), "mim_unit"]) == 0

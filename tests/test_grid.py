@@ -1,6 +1,6 @@
 import pytest
 
-from roltile import build, tech
+from roltile import build, design, tech
 from roltile.blocks import cdac, switch
 from roltile.devices import mim, mos, tap
 from roltile.layout import new_layout
@@ -92,6 +92,13 @@ def test_top_reset_on_grid(table):
 @pytest.mark.parametrize("name", list(build.CELLS))
 def test_build_on_grid(name, table):
     found, count = off_grid(*build.build(name, table))
+    assert count > 0
+    assert found == []
+
+
+@pytest.mark.parametrize("name", list(build.COMPARATOR_CELLS))
+def test_comparator_cells_on_grid(root, name):
+    found, count = off_grid(*build.build(name, design.comparator(root / "designs/comparator.toml")))
     assert count > 0
     assert found == []
 

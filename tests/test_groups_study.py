@@ -1,0 +1,142 @@
+import math
+
+import pytest
+
+from conftest import ROOT, load_script
+from roltile import kit
+from roltile.model.transfer import ModelError
+
+groups = load_script(ROOT / "studies/second_calculations/groups.py", "groups_study")
+
+PAIR = """* input_pair, extracted by Magic
+.subckt input_pair inp inn dp dn tail vss
+X0 dp inp tail vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.6 pd=4.8 as=0.6 ps=4.8 w={wa} l=1
+X1 tail inp dp vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.6 pd=4.8 as=0.6 ps=4.8 w=4.5 l=1
+X2 dn inn tail vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.6 pd=4.8 as=0.6 ps=4.8 w=4.5 l=1
+X3 tail inn dn vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.6 pd=4.8 as=0.6 ps=4.8 w=4.5 l=1
+X4 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.6 pd=4.8 as=0.6 ps=4.8 w=4.5 l=1
+C0 dp vss 1.2e-15
+.ends input_pair
+"""
+
+
+def pair_run(tmp_path, values, netlist=PAIR.format(wa=4.5)):
+    run = tmp_path / "run"
+    for sample, value in enumerate(values, 1):
+        folder = run / "spec/pair" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"some line\noffset_mv = {value}\n")
+    path = tmp_path / "input_pair.spice"
+    path.write_text(netlist)
+    return run, path
+
+
+def spread(sigma, count=40):
+    """count values of exactly the given sample sigma, alternating about zero."""
+    base = [(-1) ** index for index in range(count)]
+    scale = sigma / math.sqrt(sum(value * value for value in base) / (count - 1))
+    return [value * scale for value in base]
+
+
+def test_pair_area_sums_both_sides_of_each_finger(tmp_path):
+    _, path = pair_run(tmp_path, [])
+    assert groups.pair_area(path) == pytest.approx(9.0)
+
+
+def test_pair_area_refuses_unequal_devices(tmp_path):
+    _, path = pair_run(tmp_path, [], PAIR.format(wa=4.0))
+    with pytest.raises(ModelError, match="not two equal devices"):
+        groups.pair_area(path)
+
+
+def test_pair_area_refuses_a_garbled_size(tmp_path):
+    _, path = pair_run(tmp_path, [], PAIR.format(wa="4.5x"))
+    with pytest.raises(ModelError, match="no readable w and l"):
+        groups.pair_area(path)
+
+
+def test_pair_predicted_sigma_is_pelgrom(tmp_path):
+    assert 8.2 * math.sqrt(2) / math.sqrt(9.0) == pytest.approx(3.8655, rel=1e-4)
+
+
+@pytest.mark.parametrize("factor, inside", [(0.99, True), (1.01, False)])
+def test_pair_estimate_low_against_the_prediction(tmp_path, factor, inside):
+    # the prediction at the upper end of the estimate's interval
+    predicted = 8.2 * math.sqrt(2) / 3.0
+    _, high = groups.sampling.sigma_interval(1.0, 40)
+    run, path = pair_run(tmp_path, spread(predicted / high / factor))
+    assert groups.pair_offset(run, path) is inside
+
+
+@pytest.mark.parametrize("factor, inside", [(0.99, True), (1.01, False)])
+def test_pair_estimate_high_against_the_prediction(tmp_path, factor, inside):
+    # the prediction at the lower end of the estimate's interval
+    predicted = 8.2 * math.sqrt(2) / 3.0
+    low, _ = groups.sampling.sigma_interval(1.0, 40)
+    run, path = pair_run(tmp_path, spread(predicted / low * factor))
+    assert groups.pair_offset(run, path) is inside
+
+
+def test_pair_missing_sample_fails(tmp_path):
+    run, path = pair_run(tmp_path, spread(2.0, 39))
+    with pytest.raises(ModelError, match="tt_sample_40"):
+        groups.pair_offset(run, path)
+
+
+@pytest.mark.parametrize("text", ["offset_mv = nan\n", "offset_mv = 1.2.3\n", "nothing\n"])
+def test_pair_garbled_sample_fails(tmp_path, text):
+    run, path = pair_run(tmp_path, spread(2.0))
+    (run / "spec/pair/tt_sample_7/run.log").write_text(text)
+    with pytest.raises(groups.spice.SpiceError):
+        groups.pair_offset(run, path)
+
+
+@pytest.mark.parametrize("hand, bench, agrees", [
+    (1.9401 * 1.0049, 1.9401, True),
+    (1.9401 * 1.0051, 1.9401, False),
+    (1.9401, 1.9401 * 1.0051, False),
+    (1.9401, 1.9401 * 1.0049, True),
+    (1.94, 0.97, False),
+    (1.94, 1 / 1.94, False),
+])
+def test_ratio_bound_both_ways(hand, bench, agrees):
+    assert groups.ratio_agrees(hand, bench) is agrees
+
+
+@pytest.mark.parametrize("bench", [float("nan"), 0.0, -1.9, "1.94"])
+def test_ratio_refuses_a_bad_figure(bench):
+    with pytest.raises(ModelError):
+        groups.ratio_agrees(1.94, bench)
+
+
+MIRROR = """.subckt tail_mirror ibias tail vss
+X0 ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+X1 vss ibias ibias vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+X2 tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+X3 vss ibias tail vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+X4 tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+X5 vss ibias tail vss sky130_fd_pr__nfet_g5v0d10v5 w={w} l=2
+X6 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+.ends tail_mirror
+"""
+
+
+def test_mirror_hand_counts_both_orientations(tmp_path):
+    path = tmp_path / "tail_mirror.spice"
+    path.write_text(MIRROR.format(w=2))
+    table = kit.corners(ROOT / "signoff/comparator.limits.toml")
+    hand = groups.mirror_hand(path, table, tmp_path / "work")
+    # 4 output fingers over 2, less the output's lower drain voltage
+    assert 1.85 < hand < 2.0
+
+
+def test_mirror_hand_refuses_mixed_fingers(tmp_path):
+    path = tmp_path / "tail_mirror.spice"
+    path.write_text(MIRROR.format(w=3))
+    with pytest.raises(ModelError, match="not one unit"):
+        groups.mirror_hand(path, {}, tmp_path / "work")
+
+
+def test_mirror_netlist_missing(tmp_path):
+    with pytest.raises(ModelError, match="no such file"):
+        groups.mirror_hand(tmp_path / "absent.spice", {}, tmp_path / "work")
