@@ -1,5 +1,6 @@
 PYTHON ?= python3
-CONFIGS := signoff/cdac8.toml
+CONFIGS := signoff/cdac8.toml signoff/comparator.toml
+GROUPS := input_pair tail_mirror load_pair
 # released configurations run with the release bars, so that nothing of theirs may open again
 RELEASED := signoff/cdac8.toml
 
@@ -25,10 +26,12 @@ check: gds
 	$(PYTHON) studies/reference_bench/deck.py --check
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m roltile.check designs/cdac8.toml build/gds/cdac8.gds
+	for cell in $(GROUPS); do $(PYTHON) -m roltile.check designs/comparator.toml build/gds/$$cell.gds || exit 1; done
 	$(MAKE) --no-print-directory gradient
 	$(PYTHON) studies/reference_bench/run.py mismatch --samples 40
 	$(MAKE) --no-print-directory signoff
 	$(PYTHON) studies/second_calculations/run.py --netlist build/extracted/cdac8.spice
+	$(PYTHON) studies/second_calculations/groups.py
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -42,3 +42,39 @@ def test_clean_block_passes_the_checker(root, tmp_path):
     result = subprocess.run([sys.executable, "-m", "roltile.check", str(root / "designs/cdac8.toml"), str(tmp_path / "cdac8.gds")],
                             cwd=root, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def _comparator_faults(root):
+    with (root / "signoff/comparator.toml").open("rb") as handle:
+        return tomllib.load(handle).get("fault", [])
+
+
+COMPARATOR_PATCHES = {"pair_resized": "roltile/primitives/mos_row.py", "guard_ring_deleted": "roltile/primitives/guard_ring.py"}
+
+
+def test_every_comparator_fault_names_its_patch(root):
+    entries = _comparator_faults(root)
+    assert sorted(entry["name"] for entry in entries) == sorted(COMPARATOR_PATCHES)
+    for entry in entries:
+        assert entry["patch"] == f"tests/faults/{entry['name']}.patch"
+
+
+@pytest.mark.parametrize("name, path", sorted(COMPARATOR_PATCHES.items()))
+def test_comparator_patch_says_so_and_changes_the_primitive(root, tmp_path, name, path):
+    patch = root / "tests/faults" / f"{name}.patch"
+    text = patch.read_text()
+    assert text.splitlines()[0].startswith("Deliberate test bug")
+    assert [line for line in text.splitlines() if line.startswith("+++ ")] == [f"+++ b/{path}"]
+    (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(root / path, tmp_path / path)
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("name", ["input_pair", "tail_mirror", "load_pair"])
+def test_clean_groups_pass_the_checker(root, tmp_path, name):
+    layout, _ = build.build(name, design.comparator(root / "designs/comparator.toml"))
+    layout.write(str(tmp_path / f"{name}.gds"))
+    result = subprocess.run([sys.executable, "-m", "roltile.check", str(root / "designs/comparator.toml"), str(tmp_path / f"{name}.gds")],
+                            cwd=root, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr

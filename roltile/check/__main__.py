@@ -7,8 +7,8 @@ from roltile.design import DesignError
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m roltile.check",
-                                     description="check a capacitor-array layout against its design table")
-    parser.add_argument("design", help="design table, such as designs/cdac8.toml")
+                                     description="check a layout against its design table")
+    parser.add_argument("design", help="design table, such as designs/cdac8.toml or designs/comparator.toml")
     parser.add_argument("gds", help="GDS of the block")
     args = parser.parse_args(argv)
 

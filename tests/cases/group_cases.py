@@ -1,0 +1,311 @@
+"""Test layouts and tables of the group checker.
+
+Every layout is one of the built comparator cells, edited with klayout.db after it is drawn.
+"""
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+
+from roltile import build, design, tech
+from roltile.blocks import comparator
+from roltile.layout import add_port, new_layout
+from roltile.place.centroid import abba
+from roltile.primitives import mos_row
+
+ROOT = Path(__file__).resolve().parents[2]
+TABLE = ROOT / "designs" / "comparator.toml"
+# 1 um in database units
+GAP = 1000
+
+
+def built(name):
+    layout, cell = build.build(name, design.comparator(TABLE))
+    return layout, cell
+
+
+def shapes(layout, cell, name):
+    return cell.shapes(layout.layer(*tech.LAYERS[name]))
+
+
+def region(layout, cell, name):
+    """A copy of a layer, so that it outlives edits to the shapes it came from."""
+    found = db.Region()
+    found.insert(cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name])))
+    return found
+
+
+def replace(layout, cell, name, shape):
+    held = shapes(layout, cell, name)
+    held.clear()
+    held.insert(shape)
+
+
+def gates(layout, cell):
+    """Gate boxes of a flattened cell, left to right; the first and last are the dummies."""
+    found = (region(layout, cell, "diff") & region(layout, cell, "poly")).merged()
+    return sorted((polygon.bbox() for polygon in found.each()), key=lambda box: (box.left, box.bottom))
+
+
+def owners(name):
+    """Owner of each non-dummy finger of a drawn pair, left to right."""
+    fingers = design.comparator(TABLE)[name]["fingers"]
+    return [owner for owner in abba(fingers // 2) for _ in range(2)]
+
+
+def label(layout, cell, metal, text):
+    for shape in shapes(layout, cell, f"{metal}.label").each():
+        if shape.is_text() and shape.text_string == text:
+            return shape
+    raise LookupError(f"no {text} label on {metal}")
+
+
+def pin(layout, cell, metal, text):
+    point = label(layout, cell, metal, text).text.trans.disp
+    boxes = [shape.box for shape in shapes(layout, cell, f"{metal}.pin").each() if shape.box.contains(point)]
+    assert len(boxes) == 1
+    return boxes[0]
+
+
+# ring edits
+
+def ring_gap(width, layers=("tap", "licon", "li", "mcon", "met1")):
+    """A slot of the given width across the middle of the ring's upper side."""
+    def edit(layout, cell):
+        cell.flatten(True)
+        outer = region(layout, cell, "tap").bbox()
+        middle = (outer.left + outer.right) // 2
+        window = db.Region(db.Box(middle, outer.top - 1000, middle + width, outer.top))
+        for name in layers:
+            replace(layout, cell, name, region(layout, cell, name) - window)
+    return edit
+
+
+def swap_implant(layout, cell):
+    cell.flatten(True)
+    moved = region(layout, cell, "psdm")
+    shapes(layout, cell, "psdm").clear()
+    shapes(layout, cell, "nsdm").insert(moved)
+
+
+def rename_supply(layout, cell):
+    cell.flatten(True)
+    label(layout, cell, "met1", "vss").text_string = "tail"
+
+
+def join_supply(layout, cell):
+    """The source bar joined on met1 to the ring, so that the ring's net is vss and tail at once."""
+    cell.flatten(True)
+    supply, source = pin(layout, cell, "met1", "vss"), pin(layout, cell, "met1", "tail")
+    x = source.center().x
+    shapes(layout, cell, "met1").insert(db.Box(x - 200, supply.center().y, x + 200, source.center().y))
+
+
+def remove_ring(layout, cell):
+    """Every shape of the ring cell, and the supply port drawn over its lower side."""
+    ring = layout.cell(f"{cell.name}_ring")
+    ring.clear()
+    port = pin(layout, cell, "met1", "vss")
+    for name in ("met1", "met1.pin"):
+        held = shapes(layout, cell, name)
+        for shape in list(held.each()):
+            if shape.is_box() and shape.box == port:
+                held.erase(shape)
+    held = shapes(layout, cell, "met1.label")
+    held.erase(label(layout, cell, "met1", "vss"))
+
+
+def dummies(layout, cell):
+    row = layout.cell(f"{cell.name}_row")
+    dummy = layout.cell(f"{cell.name}_row_dummy").cell_index()
+    return row, sorted((instance for instance in row.each_inst() if instance.cell_index == dummy),
+                       key=lambda instance: instance.trans.disp.x)
+
+
+def move_dummy_out(layout, cell):
+    """The right dummy moved past the ring's right side, one gap clear of it."""
+    row, found = dummies(layout, cell)
+    ring = layout.cell(f"{cell.name}_ring").bbox_per_layer(layout.layer(*tech.LAYERS["tap"]))
+    right = found[-1]
+    left_edge = right.bbox().left
+    right.transform(db.Trans(ring.right - left_edge + GAP, 0))
+
+
+def remove_dummy(layout, cell):
+    row, found = dummies(layout, cell)
+    found[-1].delete()
+
+
+# finger edits
+
+def narrow_finger(depth):
+    """The first finger of A made narrower by cutting its diffusion back from the top."""
+    def edit(layout, cell):
+        cell.flatten(True)
+        finger = gates(layout, cell)[1]
+        notch = db.Region(db.Box(finger.left, finger.top - depth, finger.right, finger.top))
+        replace(layout, cell, "diff", region(layout, cell, "diff") - notch)
+    return edit
+
+
+def longer_finger(step):
+    """The first finger of A made longer by widening its poly to the right."""
+    def edit(layout, cell):
+        cell.flatten(True)
+        finger = gates(layout, cell)[1]
+        poly = region(layout, cell, "poly")
+        extent = poly.interacting(db.Region(finger)).bbox()
+        shapes(layout, cell, "poly").insert(db.Box(finger.right, extent.bottom, finger.right + step, finger.top + 1000))
+    return edit
+
+
+def shift_fingers(owned, dx):
+    """The poly fingers of the given owners moved along the row, their gate bars left in place."""
+    def edit(layout, cell):
+        cell.flatten(True)
+        fingers = gates(layout, cell)[1:-1]
+        marked = [finger for finger, owner in zip(fingers, owners(cell.name)) if owner in owned]
+        held = shapes(layout, cell, "poly")
+        for shape in list(held.each()):
+            box = shape.box
+            if any(box.left == finger.left and box.right == finger.right and box.overlaps(finger) for finger in marked):
+                shape.box = box.moved(dx, 0)
+    return edit
+
+
+# whole-cell moves
+
+def transformed(trans):
+    def edit(layout, cell):
+        cell.flatten(True)
+        cell.transform(trans)
+    return edit
+
+
+def strip(names):
+    def edit(layout, cell):
+        cell.flatten(True)
+        for name in names:
+            shapes(layout, cell, name).clear()
+    return edit
+
+
+def drawn(order, name="input_pair"):
+    """The input pair's row drawn in the given order of units and put in its ring by the block's own code."""
+    sizes = design.comparator(TABLE)["input_pair"]
+    layout = new_layout()
+    row = mos_row.draw(layout, sizes["device"], sizes["w"], sizes["l"], order, {"A": "ga", "B": "gb"}, f"{name}_row")
+    add_port(row.cell, "met2", "ga", row.gates["ga"])
+    add_port(row.cell, "met2", "gb", row.gates["gb"])
+    add_port(row.cell, "met3", "da", row.drains["A"])
+    add_port(row.cell, "met3", "db", row.drains["B"])
+    add_port(row.cell, "met1", "s", row.source)
+    ports = {"ga": "inp", "gb": "inn", "da": "dp", "db": "dn", "s": "tail"}
+    comparator._ringed(layout, row, name, ports, False, tech.KIT)
+    return layout
+
+
+# rows drawn in their own order of units
+ORDERS = {
+    "aabb": ["A", "A", "B", "B"] * 2,
+    # one more unit of A at the right end
+    "pair_uneven": ["A", "B", "B", "A"] * 2 + ["A"],
+}
+
+# name: (cell, edit)
+EDITS = {
+    "input_pair": ("input_pair", None),
+    "tail_mirror": ("tail_mirror", None),
+    "load_pair": ("load_pair", None),
+    "shifted": ("input_pair", transformed(db.Trans(5, 5))),
+    "mirrored": ("input_pair", transformed(db.Trans(db.Trans.M90))),
+    "rotated": ("input_pair", transformed(db.Trans(db.Trans.R180))),
+    "turned": ("input_pair", transformed(db.Trans(db.Trans.R90))),
+    "mirror_mirrored": ("tail_mirror", transformed(db.Trans(db.Trans.M0))),
+    "ring_gap": ("input_pair", ring_gap(GAP)),
+    "ring_slit": ("input_pair", ring_gap(1, ("tap",))),
+    "ring_implant": ("input_pair", swap_implant),
+    "ring_renamed": ("input_pair", rename_supply),
+    "ring_joined": ("input_pair", join_supply),
+    "ring_missing": ("input_pair", remove_ring),
+    "dummy_outside": ("input_pair", move_dummy_out),
+    "dummy_missing": ("input_pair", remove_dummy),
+    "finger_narrow": ("input_pair", narrow_finger(500)),
+    "finger_narrow_1nm": ("input_pair", narrow_finger(1)),
+    "finger_long_1nm": ("input_pair", longer_finger(1)),
+    "mirror_narrow": ("tail_mirror", narrow_finger(500)),
+    "load_narrow": ("load_pair", narrow_finger(500)),
+    "a_off_1nm": ("input_pair", shift_fingers({"A"}, 1)),
+    "all_off_1nm": ("input_pair", shift_fingers({"A", "B"}, 1)),
+    "no_gates": ("input_pair", strip(["poly"])),
+    "no_labels": ("input_pair", strip([f"{metal}.{purpose}" for metal in tech.METALS for purpose in ("label", "pin")])),
+}
+
+
+def write(name, path):
+    """Writes one case, including the unreadable ones, to path."""
+    path = Path(path)
+    if name == "empty":
+        path.write_bytes(b"")
+    elif name == "garbled":
+        path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(7, 250)) * 4)
+    elif name in ORDERS:
+        drawn(ORDERS[name]).write(str(path))
+    else:
+        cell_name, edit = EDITS[name]
+        layout, cell = built(cell_name)
+        if edit:
+            edit(layout, cell)
+        layout.write(str(path))
+    return path
+
+
+NAMES = [*EDITS, *ORDERS, "empty", "garbled"]
+
+
+# tables
+
+def toml(table):
+    lines = []
+    for key, value in table.items():
+        if not isinstance(value, dict):
+            lines.append(f"{key} = {literal(value)}")
+    for key, value in table.items():
+        if isinstance(value, dict):
+            lines.append(f"\n[{key}]")
+            lines.extend(f"{name} = {literal(entry)}" for name, entry in value.items())
+    return "\n".join(lines) + "\n"
+
+
+def literal(value):
+    return f'"{value}"' if isinstance(value, str) else repr(value)
+
+
+def changed(section, key, value):
+    with TABLE.open("rb") as handle:
+        table = tomllib.load(handle)
+    table[section][key] = value
+    return toml(table)
+
+
+# name: text of the table
+TABLES = {
+    "comparator": TABLE.read_text(),
+    "input_w_over": changed("input_pair", "w", 4.501),
+    "input_l_under": changed("input_pair", "l", 0.999),
+    "input_fingers": changed("input_pair", "fingers", 9),
+    "input_device": changed("input_pair", "device", "pfet_g5v0d10v5"),
+    "mirror_ratio": changed("tail_mirror", "ratio", 3),
+    "mirror_reference": changed("tail_mirror", "reference", 5),
+    "load_w_under": changed("load_pair", "w", 2.499),
+    "garbled": "[input_pair\ndevice = nfet\n",
+    "no_groups": "bits = 8\n\n[unit]\nsize = 4.0\n",
+    "input_only": "\n".join(TABLE.read_text().split("[tail_mirror]")[:1]),
+}
+
+
+def write_table(name, path):
+    path = Path(path)
+    path.write_text(TABLES[name])
+    return path
+
