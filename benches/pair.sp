@@ -13,6 +13,9 @@ let unbalance = i(vdp) - i(vdn)
 meas dc balance find v(inp) when unbalance=0
 let offset = (balance - 1.5) * 1000
 echo "offset_mv = $&offset"
+* transconductance of either device at balance: the current difference moves by gm for every volt of inp
+let slope = -deriv(unbalance) * 1e6
+meas dc gm_us find slope when unbalance=0
 rusage
 .endc
 .end

@@ -68,23 +68,23 @@ def failed(result, cell="input_pair"):
 
 CLEAN = {
     "input_pair": [
-        "ring      pass  1 closed ring (ptap on vss) round 18 gates",
-        "centroids pass  worst 0.000 um (dn against dp in the row at (-1.590, 0.000) um)",
-        "dummies   pass  2/2 row ends on a dummy tied to vss",
+        "ring      pass  1 closed ring (ptap on vss) round 20 gates",
+        "centroids pass  worst 0.000 um (dn against dp in the row at (-2.290, 0.000) um)",
+        "dummies   pass  2/2 row ends on a dummy turned off by vss",
         "sizes     pass  input_pair: nfet_g5v0d10v5 W/L 4.500/1.000 um, dn 8 and dp 8 fingers",
         "input_pair layout check: PASS",
     ],
     "tail_mirror": [
-        "ring      pass  1 closed ring (ptap on vss) round 14 gates",
-        "centroids pass  worst 0.000 um (ibias against tail in the row at (-2.590, 0.000) um)",
-        "dummies   pass  2/2 row ends on a dummy tied to vss",
+        "ring      pass  1 closed ring (ptap on vss) round 16 gates",
+        "centroids pass  worst 0.000 um (ibias against tail in the row at (-4.290, 0.000) um)",
+        "dummies   pass  2/2 row ends on a dummy turned off by vss",
         "sizes     pass  tail_mirror: nfet_g5v0d10v5 W/L 2.000/2.000 um, ibias 4 and tail 8 fingers",
         "tail_mirror layout check: PASS",
     ],
     "load_pair": [
-        "ring      pass  1 closed ring (ntap on vdd) round 10 gates",
-        "centroids pass  worst 0.000 um (dn against dp in the row at (-5.590, 0.000) um)",
-        "dummies   pass  2/2 row ends on a dummy tied to vdd",
+        "ring      pass  1 closed ring (ntap on vdd) round 12 gates",
+        "centroids pass  worst 0.000 um (dn against dp in the row at (-10.290, 0.000) um)",
+        "dummies   pass  2/2 row ends on a dummy turned off by vdd",
         "sizes     pass  load_pair: pfet_g5v0d10v5 W/L 2.500/5.000 um, dn 4 and dp 4 fingers",
         "load_pair layout check: PASS",
     ],
@@ -114,7 +114,7 @@ def test_moved_cell_reads_the_same(run, name, cell):
 
 
 def test_shift_moves_the_named_row(run):
-    assert "in the row at (-1.585, 0.005) um" in lines(run("shifted"))["centroids"][1]
+    assert "in the row at (-2.285, 0.005) um" in lines(run("shifted"))["centroids"][1]
 
 
 # planted faults, each with the rules that must fail
@@ -130,6 +130,8 @@ FAULTS = {
     # the moved dummy leaves the row's right end to a real finger and forms a row of its own
     "dummy_outside": {"ring", "centroids", "dummies", "sizes"},
     "dummy_missing": {"dummies"},
+    "drains_shorted": {"sizes"},
+    "gates_one_name": {"sizes"},
     "aabb": {"centroids"},
     "pair_uneven": {"centroids", "sizes"},
     # a narrower or longer finger also moves its own centre
@@ -153,15 +155,15 @@ def test_narrow_finger_in_other_groups(run, name, cell):
 
 
 @pytest.mark.parametrize("name, fault", [
-    ("ring_gap", "tap at (-3.275, -1.485) um is not a closed loop, open at (10.965, 7.520) um, "
-                 "18 gates in no closed ptap ring at (-1.090, 2.250) um"),
-    ("ring_slit", "tap at (-3.275, -1.485) um is not a closed loop, open at (10.4655, 7.520) um"),
-    ("ring_implant", "ring at (-3.275, -1.485) um is nsdm tap outside an n-well, 18 gates in a ring of nsdm tap "
-                     "outside an n-well, not a ptap ring at (-1.090, 2.250) um"),
-    ("ring_renamed", "ptap ring at (-3.275, -1.485) um on tail, not vss"),
-    ("ring_joined", "ptap ring at (-3.275, -1.485) um on tail+vss, not vss"),
-    ("ring_missing", "no tap in the block, 18 gates in no closed ptap ring at (-1.090, 2.250) um"),
-    ("dummy_outside", "1 gate in no closed ptap ring at (26.180, 2.250) um"),
+    ("ring_gap", "tap at (-3.975, -1.485) um is not a closed loop, open at (10.965, 7.520) um, "
+                 "20 gates in no closed ptap ring at (-1.790, 2.250) um"),
+    ("ring_slit", "tap at (-3.975, -1.485) um is not a closed loop, open at (10.4655, 7.520) um"),
+    ("ring_implant", "ring at (-3.975, -1.485) um is nsdm tap outside an n-well, 20 gates in a ring of nsdm tap "
+                     "outside an n-well, not a ptap ring at (-1.790, 2.250) um"),
+    ("ring_renamed", "ptap ring at (-3.975, -1.485) um on tail, not vss"),
+    ("ring_joined", "ptap ring at (-3.975, -1.485) um on tail+vss, not vss"),
+    ("ring_missing", "no tap in the block, 20 gates in no closed ptap ring at (-1.790, 2.250) um"),
+    ("dummy_outside", "2 gates in no closed ptap ring at (26.880, 2.250) um, (28.170, 2.250) um"),
 ])
 def test_ring_fault_named(run, name, fault):
     assert fault in failed(run(name))["ring"]
@@ -169,24 +171,24 @@ def test_ring_fault_named(run, name, fault):
 
 def test_ring_on_another_net_takes_its_dummies(run):
     figure = failed(run("ring_renamed"))["dummies"]
-    assert figure.startswith("0/2 row ends on a dummy tied to vss")
-    assert ("left end of the row at (-1.590, 0.000) um has its dummy on tail rather than vss "
-            "at (-1.090, 2.250) um") in figure
+    assert figure.startswith("0/2 row ends on a dummy turned off by vss")
+    assert ("left end of the row at (-2.290, 0.000) um has its dummy on tail rather than vss "
+            "at (-1.790, 2.250) um") in figure
 
 
 def test_missing_dummy_named(run):
     figure = failed(run("dummy_missing"))["dummies"]
-    assert figure == ("1/2 row ends on a dummy tied to vss, right end of the row at (-1.590, 0.000) um "
-                      "has no dummy (a finger on dp, inp, tail) at (20.140, 2.250) um")
+    assert figure == ("1/2 row ends on a dummy turned off by vss, right end of the row at (-2.290, 0.000) um "
+                      "has no dummy (a finger on dn, inn, tail) at (20.140, 2.250) um")
 
 
 def test_missing_dummy_leaves_its_gate_count(run):
-    assert lines(run("dummy_missing"))["ring"] == ("pass", "1 closed ring (ptap on vss) round 17 gates")
+    assert lines(run("dummy_missing"))["ring"] == ("pass", "1 closed ring (ptap on vss) round 18 gates")
 
 
 @pytest.mark.parametrize("name, worst", [
-    ("aabb", "worst 5.160 um (dn against dp in the row at (-1.590, 0.000) um), dn off dp by (5.160, 0.000) um"),
-    ("a_off_1nm", "worst 0.001 um (dn against dp in the row at (-1.590, 0.000) um), dn off dp by (-0.001, 0.000) um"),
+    ("aabb", "worst 5.160 um (dn against dp in the row at (-2.290, 0.000) um), dn off dp by (5.160, 0.000) um"),
+    ("a_off_1nm", "worst 0.001 um (dn against dp in the row at (-2.290, 0.000) um), dn off dp by (-0.001, 0.000) um"),
 ])
 def test_centroid_offset_named(run, name, worst):
     assert failed(run(name))["centroids"] == worst
@@ -210,9 +212,17 @@ def test_resized_finger_named(run, name, fault):
                       "where the rest of the row is 4.500/1.000 um")
 
 
+@pytest.mark.parametrize("name, fault", [
+    ("drains_shorted", "has no common source and two drains of its own (sides on dn+dp, tail and dn+dp, tail)"),
+    ("gates_one_name", "has both gates named inp"),
+])
+def test_pair_wiring_named(run, name, fault):
+    assert f"the pair at (-2.290, 0.000) um {fault}" in failed(run(name))["sizes"]
+
+
 def test_uneven_pair_named(run):
     figure = failed(run("pair_uneven"))["sizes"]
-    assert figure.startswith("dn has 8 fingers and dp 10 in the pair at (-1.590, 0.000) um")
+    assert figure.startswith("dn has 8 fingers and dp 10 in the pair at (-2.290, 0.000) um")
     assert "matches no group of the table" in figure
 
 

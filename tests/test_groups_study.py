@@ -121,22 +121,69 @@ X6 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
 """
 
 
-def test_mirror_hand_counts_both_orientations(tmp_path):
-    path = tmp_path / "tail_mirror.spice"
-    path.write_text(MIRROR.format(w=2))
+@pytest.fixture
+def mirror_files(tmp_path):
+    def write(w=2):
+        mirror, pair = tmp_path / "tail_mirror.spice", tmp_path / "input_pair.spice"
+        mirror.write_text(MIRROR.format(w=w))
+        pair.write_text(PAIR.format(wa=4.5))
+        return mirror, pair
+    return write
+
+
+def test_mirror_hand_counts_both_orientations(tmp_path, mirror_files):
+    mirror, pair = mirror_files()
     table = kit.corners(ROOT / "signoff/comparator.limits.toml")
-    hand = groups.mirror_hand(path, table, tmp_path / "work")
+    hand, drawn, tail = groups.mirror_hand(mirror, pair, table, tmp_path / "work")
     # 4 output fingers over 2, less the output's lower drain voltage
+    assert drawn == 2.0
     assert 1.85 < hand < 2.0
+    assert 0.2 < tail < 1.0
 
 
-def test_mirror_hand_refuses_mixed_fingers(tmp_path):
-    path = tmp_path / "tail_mirror.spice"
-    path.write_text(MIRROR.format(w=3))
+def test_mirror_hand_refuses_mixed_fingers(tmp_path, mirror_files):
+    mirror, pair = mirror_files(w=3)
     with pytest.raises(ModelError, match="not one unit"):
-        groups.mirror_hand(path, {}, tmp_path / "work")
+        groups.mirror_hand(mirror, pair, {}, tmp_path / "work")
 
 
-def test_mirror_netlist_missing(tmp_path):
+def test_mirror_netlist_missing(tmp_path, mirror_files):
+    _, pair = mirror_files()
     with pytest.raises(ModelError, match="no such file"):
-        groups.mirror_hand(tmp_path / "absent.spice", {}, tmp_path / "work")
+        groups.mirror_hand(tmp_path / "absent.spice", pair, {}, tmp_path / "work")
+
+
+@pytest.mark.parametrize("line, words", [
+    ("X9 dp inp tail sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=1", "no transistor of four nodes"),
+    ("X9 dp inp tail vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=1", "no transistor of four nodes"),
+    ("X9 dp inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=1 m=2", "m on"),
+    ("X9 dp inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=1 nf=2", "nf on"),
+    ("X9 dp inp tail vss sky130_fd_pr__nfet_g5v0d10v5 l=1", "no readable w and l"),
+])
+def test_transistor_line_never_skipped(tmp_path, line, words):
+    path = tmp_path / "input_pair.spice"
+    path.write_text(PAIR.format(wa=4.5).replace(".ends", line + "\n.ends"))
+    with pytest.raises(ModelError, match=words):
+        groups.transistors(path)
+
+
+def mirror_run(tmp_path, ratio, tail):
+    run = tmp_path / "run"
+    folder = run / "spec/mirror/tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(f"ratio = {ratio}\ntail_v = {tail}\n")
+    return run
+
+
+@pytest.mark.parametrize("tail_apart, drawn_ratio, agrees", [
+    (0.0, 2, True),
+    (0.0099, 2, True),
+    (-0.0099, 2, True),
+    (0.0101, 2, False),
+    (-0.0101, 2, False),
+    (0.0, 3, False),
+])
+def test_mirror_ratio_holds_tail_and_table(tmp_path, monkeypatch, tail_apart, drawn_ratio, agrees):
+    monkeypatch.setattr(groups, "mirror_hand", lambda *arguments: (1.94, 2.0, 0.5))
+    run = mirror_run(tmp_path, 1.94, 0.5 + tail_apart)
+    assert groups.mirror_ratio(run, tmp_path, {}, tmp_path / "work", drawn_ratio) is agrees

@@ -177,7 +177,7 @@ def test_input_pair_fingers_and_dummies(groups):
     assert found == {
         (("dp", "inp", "tail", "vss"), NFET, 3.0, 0.7): 12,
         (("dn", "inn", "tail", "vss"), NFET, 3.0, 0.7): 12,
-        (("vss", "vss", "vss", "vss"), NFET, 3.0, 0.7): 2,
+        (("tail", "vss", "tail", "vss"), NFET, 3.0, 0.7): 4,
     }
 
 
@@ -187,7 +187,7 @@ def test_tail_mirror_ratio(groups):
     assert found == {
         (("ibias", "ibias", "vss", "vss"), NFET, 1.5, 1.0): 6,
         (("tail", "ibias", "vss", "vss"), NFET, 1.5, 1.0): 18,
-        (("vss", "vss", "vss", "vss"), NFET, 1.5, 1.0): 2,
+        (("vss", "vss", "vss", "vss"), NFET, 1.5, 1.0): 4,
     }
 
 
@@ -197,5 +197,5 @@ def test_load_pair_on_vdd(groups):
     assert found == {
         (("dp", "gp", "vdd", "vdd"), PFET, sizes["w"], sizes["l"]): sizes["fingers"],
         (("dn", "gn", "vdd", "vdd"), PFET, sizes["w"], sizes["l"]): sizes["fingers"],
-        (("vdd", "vdd", "vdd", "vdd"), PFET, sizes["w"], sizes["l"]): 2,
+        (("vdd", "vdd", "vdd", "vdd"), PFET, sizes["w"], sizes["l"]): 4,
     }

@@ -37,7 +37,14 @@ def coincide(row):
 
 def test_abba_orders():
     assert abba(2) == ["A", "B", "B", "A"]
-    assert abba(4) == ["A", "B", "B", "A"] * 2
+    assert abba(4) == ["A", "B", "B", "A", "B", "A", "A", "B"]
+    assert abba(6) == ["A", "B", "B", "A", "B", "A", "A", "B", "A", "B", "B", "A"]
+
+
+@pytest.mark.parametrize("units", [4, 8, 12])
+def test_abba_ends_on_both_devices_for_even_blocks(units):
+    order = abba(units)
+    assert {order[0], order[-1]} == {"A", "B"}
 
 
 @pytest.mark.parametrize("units", [0, 1, 3, 2.0, True, "2"])
@@ -76,10 +83,12 @@ def test_pair_centroids_coincide(fingers):
 def test_pair_order_and_dummies():
     layout = new_layout()
     row = diff_pair(layout, NFET, 4.5, 1.0, 8)
-    assert row.order == ["A", "B", "B", "A", "A", "B", "B", "A"]
+    assert row.order == ["A", "B", "B", "A", "B", "A", "A", "B"]
     assert len(row.ties) == 2
-    assert row.ties[0].right < row.diff.left + 2.0 and row.ties[1].left > row.diff.right - 2.0
-    assert region(row.cell, "poly").count() == 2 * 4 + 2
+    # a dummy unit of two fingers at each end, on the row's own diffusion
+    assert region(row.cell, "diff").count() == 1
+    assert row.ties[0].right < row.diff.left + row.unit_pitch and row.ties[1].left > row.diff.right - row.unit_pitch
+    assert region(row.cell, "poly").count() == 8 + 2
 
 
 def test_pair_drains_of_equal_length():
@@ -132,6 +141,17 @@ def test_mirror_centroids_on_centre(reference, ratios):
     outputs = ["out"] if len(ratios) == 1 else [f"out{index + 1}" for index in range(len(ratios))]
     assert {owner: counts[owner] for owner in outputs} == {owner: reference * ratio for owner, ratio in zip(outputs, ratios)}
     assert coincide(row)
+
+
+@pytest.mark.parametrize("w", [0.42, 0.45, 1.0])
+def test_narrow_mirror_of_three_outputs_draws(w):
+    # the gate track rises above the highest drain track when the row is too narrow to hold them
+    layout = new_layout()
+    row = mirror(layout, NFET, w, 0.5, 4, [1, 1, 2])
+    assert coincide(row)
+    lowest_gate = min(box.bottom for box in row.gates.values())
+    highest_drain = max(box.top for box in row.drains.values())
+    assert lowest_gate > highest_drain
 
 
 def test_mirror_reference_is_a_diode():
@@ -219,3 +239,13 @@ def test_cells_sit_in_one_ring(groups, name, kind):
     assert (taps - implant).is_empty()
     hole = db.Region(db.Polygon(list(next(iter(taps.each())).each_point_hull()))) - taps
     assert (region(cell, "diff") - hole).is_empty()
+
+
+@pytest.mark.parametrize("width", [0.41, 0.415, 0.425, 0.505, 1.0])
+def test_ring_of_odd_width_draws_on_grid(width):
+    layout = new_layout()
+    ring = guard_ring(layout, "ptap", Box(0.0, 0.0, 5.0, 5.0), "vss", width=width)
+    taps = region(ring.cell, "tap")
+    contacts = region(ring.cell, "licon")
+    # every contact at least the end enclosure inside the tap, all round
+    assert (contacts.sized(tech.dbu(tech.rule("tap_enclose_licon_end")) - 1) - taps).is_empty()

@@ -30,6 +30,7 @@ def _ringed(layout, row, name, ports, source_on_ring, kit):
     for child in (row.cell, ring.cell):
         cell.insert(db.CellInstArray(child.cell_index(), db.Trans()))
 
+    # dummy gates to the ring, which turns them off
     left, right = row.ties
     add(cell, "met1", Box(ring.outer.left, left.bottom, left.left, left.top))
     add(cell, "met1", Box(right.right, right.bottom, ring.outer.right, right.top))

@@ -47,9 +47,9 @@ class Finger:
     def nets(self):
         return {self.gate, *self.sides}
 
-    def tied(self):
-        """Gate, source and drain all on one net, so that the finger carries no current."""
-        return len(self.sides) == 2 and len(self.nets()) == 1
+    def idle(self):
+        """Source and drain on one net, so that the finger carries no current whatever its gate."""
+        return len(self.sides) == 2 and self.sides[0] == self.sides[1]
 
 
 @dataclass

@@ -46,10 +46,10 @@ class Row:
         return found.pop() if len(found) == 1 else None
 
     def devices(self, block):
-        """Every finger that is not tied, as devices named by their own side nets and sorted by name."""
+        """Every finger that carries current, as devices named by their own side nets and sorted by name."""
         found = {}
         for finger in self.fingers:
-            if not finger.tied():
+            if not finger.idle():
                 found.setdefault((finger.gate, frozenset(finger.sides)), []).append(finger)
         devices = [Device(gate, sides, fingers) for (gate, sides), fingers in found.items()]
         shared = frozenset.intersection(*(device.sides for device in devices)) if len(devices) > 1 else frozenset()
@@ -121,7 +121,7 @@ def centroids(block, rows):
 # dummies
 
 def dummies(block, rows):
-    """A tied finger on the ring's supply at both ends of every row."""
+    """A dummy at both ends of every row: source and drain on one net, gate on the ring's supply."""
     faults = []
     good = 0
     supplies = set()
@@ -141,12 +141,12 @@ def dummies(block, rows):
 
     if not rows:
         faults.append("no row of gates")
-    figure = f"{good}/{2 * len(rows)} row ends on a dummy tied to {'/'.join(sorted(supplies)) or 'its supply'}"
+    figure = f"{good}/{2 * len(rows)} row ends on a dummy turned off by {'/'.join(sorted(supplies)) or 'its supply'}"
     return Result("dummies", not faults, figure + "".join(f", {fault}" for fault in faults))
 
 
 def end_fault(block, row, finger, supply):
-    if not finger.tied():
+    if not finger.idle():
         nets = ", ".join(sorted({block.name(net) for net in finger.nets()}))
         return f"has no dummy (a finger on {nets})"
     net = finger.gate
@@ -197,6 +197,9 @@ def sizes(block, rows, table):
             if first != second:
                 faults.append(f"{devices[0].name} has {first} fingers and {devices[1].name} {second} "
                               f"in the pair at {place}")
+            fault = pair_wiring(block, devices)
+            if fault:
+                faults.append(f"the pair at {place} {fault}")
 
         counts = " and ".join(f"{device.name} {len(device.fingers)}" for device in devices) or "no device"
         kind = model or "no single kind"
@@ -214,6 +217,19 @@ def sizes(block, rows, table):
         faults.append("no row of gates")
     parts = ["; ".join(matched)] if matched else []
     return Result("sizes", not faults, ", ".join(parts + faults))
+
+
+def pair_wiring(block, devices):
+    """Why two devices do not form a pair (one common source, a drain and a gate name each), or None."""
+    first, second = devices
+    shared = first.sides & second.sides
+    if len(shared) != 1 or first.sides == second.sides:
+        nets = " and ".join(", ".join(sorted(block.name(net) for net in device.sides)) for device in devices)
+        return f"has no common source and two drains of its own (sides on {nets})"
+    names = [block.name(device.gate) for device in devices]
+    if names[0] == names[1]:
+        return f"has both gates named {names[0]}"
+    return None
 
 
 def steps(value):

@@ -73,15 +73,21 @@ def cdac8_rows(design):
 WRITERS = {"mim_unit": mim_unit, "bp_switch": bp_switch, "top_reset": top_reset, "cdac8": cdac8, "cdac8_rows": cdac8_rows}
 
 
+# two fingers of dummy at each end of a row
+DUMMY_FINGERS = 4
+
+
+def _dummies(sizes, model, source, body):
+    """The end dummies of a row: drain on the row's source, gate on the supply that turns them off."""
+    return ["* end dummies"] + _mos("MD", model, source, body, source, body, (sizes["w"], sizes["l"], DUMMY_FINGERS))
+
+
 def _pair(sizes, model, gates, drains, source, body):
-    """A pair's devices finger by finger, then its two end dummies with every terminal on the body."""
     fingers = sizes["fingers"]
     size = (sizes["w"], sizes["l"], fingers)
     lines = _mos("MA", model, drains[0], gates[0], source, body, size)
     lines += _mos("MB", model, drains[1], gates[1], source, body, size)
-    lines += ["* end dummies"]
-    lines += _mos("MD", model, body, body, body, body, (sizes["w"], sizes["l"], 2))
-    return lines
+    return lines + _dummies(sizes, model, source, body)
 
 
 def input_pair(design):
@@ -96,8 +102,7 @@ def tail_mirror(design):
     reference = sizes["reference"]
     body = _mos("MR", model, "ibias", "ibias", "vss", "vss", (sizes["w"], sizes["l"], reference))
     body += _mos("MO", model, "tail", "ibias", "vss", "vss", (sizes["w"], sizes["l"], reference * sizes["ratio"]))
-    body += ["* end dummies"]
-    body += _mos("MD", model, "vss", "vss", "vss", "vss", (sizes["w"], sizes["l"], 2))
+    body += _dummies(sizes, model, "vss", "vss")
     return _subckt("tail_mirror", ["ibias", "tail", "vss"], body)
 
 

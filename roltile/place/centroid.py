@@ -60,10 +60,15 @@ def place(bits, core=17, max_nets=10):
 
 
 def abba(units):
-    """Owners of a pair's row of units: A B B A, repeated for each further two units of each device."""
+    """Owners of a pair's row of units: blocks of A B B A and B A A B in turn.
+
+    Each block holds both centroids on its own centre. Turning every second block round gives the
+    row's two ends to different devices whenever the block count is even, so that the stress at the
+    ends of the diffusion, which the extraction does not carry, falls on both devices alike.
+    """
     if isinstance(units, bool) or not isinstance(units, int) or units < 2 or units % 2:
         raise PlaceError(f"units: {units!r} is not an even number of at least 2 units a device")
-    return ["A", "B", "B", "A"] * (units // 2)
+    return [owner for block in range(units // 2) for owner in (("A", "B", "B", "A") if block % 2 == 0 else ("B", "A", "A", "B"))]
 
 
 def symmetric(counts):

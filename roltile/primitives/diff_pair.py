@@ -11,11 +11,12 @@ def check_device(device):
 
 
 def diff_pair(layout, device, w, l, fingers, name="diff_pair", kit=tech.KIT):
-    """Two equal devices of `fingers` fingers, in two-finger units ordered A B B A, with a tied dummy at each row end.
+    """Two equal devices of `fingers` fingers, in two-finger units ordered A B B A, with a dummy unit at each row end.
 
     Terminals ga and gb are the gates (met2), da and db the drains (met3, routed to equal
-    lengths), s the common source (met1) and dummy the left dummy's plate (met1). The right
-    dummy's plate is row.ties[1], and the caller ties both to the supply.
+    lengths), s the common source (met1), which the dummies' drains join, and dummy the left
+    dummy's gate bar (met1). The right dummy's gate bar is row.ties[1], and the caller ties both
+    to the supply that turns them off.
     """
     check_device(device)
     mos.check(device, w, l, 1, kit)

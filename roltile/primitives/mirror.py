@@ -14,8 +14,8 @@ def mirror(layout, device, w, l, reference, ratios, name="mirror", kit=tech.KIT)
     """A diode-connected reference of `reference` fingers and outputs of integer `ratios` to it, interleaved symmetrically.
 
     Every device is made of two-finger units placed so that its centroid lies on the row's centre,
-    with a tied dummy at each end. Terminals: ref (reference drain and all gates, met3), out or
-    out1, out2, ... (met3), s (common source, met1) and dummy (the left dummy's plate, met1).
+    with a dummy unit at each end. Terminals: ref (reference drain and all gates, met3), out or
+    out1, out2, ... (met3), s (common source, met1) and dummy (the left dummy's gate bar, met1).
     """
     check_device(device)
     mos.check(device, w, l, 1, kit)

@@ -16,6 +16,8 @@ STUB = 0.26
 DRAIN_STUB = 0.37
 # first gate track above the gate bars, clear of the bars' via landings
 GATE_RISE = 0.5
+# gate track over the highest drain track: half a via2 landing, the met2 spacing and half a via1 landing
+DRAIN_CLEAR = 0.5
 
 
 @dataclass
@@ -53,11 +55,15 @@ def _column():
 def draw(layout, kind, width, length, order, gates, name, kit=tech.KIT):
     """Units of two fingers round a shared drain, in `order`, with common sources and a tied dummy at each end.
 
-    Each owner of `order` is one device: its drains join on a met3 track over the row, the tracks
-    set symmetrically about the drain vias so that every owner's drain wiring has the same length.
-    `gates` maps each owner to its gate net; owners of one net share a met2 track above the row.
-    Sources join on the met1 bar below the diffusion. Each dummy is a one-finger device on its own
-    diffusion, its gate, source and drain under one met1 plate, which the caller ties to its supply.
+    Each owner of `order` is one device: its drains join on a met3 track over the row. The tracks
+    lie symmetrically about the drain vias, so that with two owners each owner's drain wiring has
+    the same length. `gates` maps each owner to its gate net; owners of one net share a met2 track
+    above the row. Sources join on the met1 bar below the diffusion.
+
+    Each end of the row carries a dummy unit on the same diffusion at the same pitch, so that the
+    outer fingers of the row see the same diffusion on both sides as the inner ones. A dummy's
+    drain is joined to the source bar, so that it carries no current, and its gate bars are
+    returned as `ties` for the caller to join to the supply that turns them off.
     """
     if not order:
         raise DrawError(f"{name}: order: the row holds no unit")
@@ -65,42 +71,40 @@ def draw(layout, kind, width, length, order, gates, name, kit=tech.KIT):
     if missing:
         raise DrawError(f"{name}: gates: no gate net for {', '.join(map(str, missing))}")
     unit = mos.draw(layout, kind, width, length, 2, name=f"{name}_unit", kit=kit)
-    dummy = mos.draw(layout, kind, width, length, 1, name=f"{name}_dummy", kit=kit)
     cell = layout.create_cell(name)
     router = Router(cell, {"met1": tech.GRID, "met2": tech.GRID, "met3": tech.GRID})
 
     column = _column()
     unit_pitch = round(2 * (length + column), 3)
     xs = [round(index * unit_pitch, 3) for index in range(len(order))]
-    for x in xs:
+    dummy_xs = [round(-unit_pitch, 3), round(len(order) * unit_pitch, 3)]
+    for x in xs + dummy_xs:
         _place(cell, unit.cell, x)
-    right = round(xs[-1] + unit.diff.width, 3)
 
-    # dummies on their own diffusion at the least spacing
-    gap = tech.rule("mv_diff_space")
-    dummy_xs = [round(-gap - dummy.diff.width, 3), round(right + gap, 3)]
+    source = Box(round(dummy_xs[0] + unit.source.left, 3), unit.source.bottom, round(dummy_xs[1] + unit.source.right, 3), unit.source.top)
+    router.obstacle("source", "met1", source)
     ties = []
     for x in dummy_xs:
-        _place(cell, dummy.cell, x)
-        parts = [dummy.gate, dummy.source, *dummy.sources, *dummy.drains]
-        plate = Box(min(part.left for part in parts), min(part.bottom for part in parts),
-                    max(part.right for part in parts), max(part.top for part in parts)).moved(x, 0.0)
-        ties.append(add(cell, "met1", plate))
-        router.obstacle("dummy", "met1", plate)
+        strip = unit.drains[0].moved(x, 0.0)
+        add(cell, "met1", Box(strip.left, source.bottom, strip.right, strip.top))
+        ties.append(unit.gate.moved(x, 0.0))
+        router.obstacle("dummy", "met1", ties[-1])
 
-    # one implant over the whole row, because separate ones leave gaps under the implant spacing
-    diff = Box(dummy_xs[0], 0.0, round(dummy_xs[1] + dummy.diff.width, 3), width)
+    # one implant over the whole row
+    diff = Box(dummy_xs[0], 0.0, round(dummy_xs[1] + unit.diff.width, 3), width)
     add(cell, "nsdm" if kind.startswith("n") else "psdm", diff.grown(tech.rule("implant_enclose_diff")))
     if kind.startswith("n"):
         add(cell, "hvntm", diff.grown(tech.rule("hvntm_enclose_ndiff")))
 
-    source = Box(unit.source.left, unit.source.bottom, round(xs[-1] + unit.source.right, 3), unit.source.top)
-    router.obstacle("source", "met1", source)
-
-    # gate stubs up to one met2 track a gate net
+    # drain tracks symmetric about the drain vias, gate tracks above the row and the highest drain stub
+    owners = list(dict.fromkeys(order))
+    middle = round(unit.drain.bottom + unit.drain.height / 2, 3)
+    count = len(owners)
+    drain_ys = {owner: tech.snap(middle + (count - 1 - 2 * index) * DRAIN_PITCH / 2) for index, owner in enumerate(owners)}
     nets = list(dict.fromkeys(gates[owner] for owner in order))
-    bar_top = unit.gate.top
-    track_ys = {net: round(bar_top + GATE_RISE + index * GATE_PITCH, 3) for index, net in enumerate(nets)}
+    lowest = max(unit.gate.top + GATE_RISE, max(drain_ys.values()) + DRAIN_CLEAR)
+    track_ys = {net: tech.snap(lowest + index * GATE_PITCH) for index, net in enumerate(nets)}
+
     bars, strips = [], []
     for owner, x in zip(order, xs):
         bar = unit.gate.moved(x, 0.0)
@@ -120,11 +124,6 @@ def draw(layout, kind, width, length, order, gates, name, kit=tech.KIT):
             half = GATE_TRACK / 2
             gate_tracks[net] = router.box(net, "met2", Box(round(left - half, 3), round(y - half, 3), round(end + half, 3), round(y + half, 3)))
 
-        # drain stubs from the unit's via1 to the owner's met3 track, tracks symmetric about the vias
-        owners = list(dict.fromkeys(order))
-        middle = round(unit.drain.bottom + unit.drain.height / 2, 3)
-        count = len(owners)
-        drain_ys = {owner: tech.snap(middle + (count - 1 - 2 * index) * DRAIN_PITCH / 2) for index, owner in enumerate(owners)}
         drain_tracks = {}
         half = DRAIN_TRACK / 2
         for owner in owners:

@@ -1,13 +1,12 @@
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
 root = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(root))
 
-from roltile import kit, spice  # noqa: E402
+from roltile import design, kit, spice  # noqa: E402
 from roltile.model import gradient, sampling  # noqa: E402
 from roltile.model.transfer import ModelError  # noqa: E402
 
@@ -18,23 +17,32 @@ SAMPLES = 40
 AVT_NMOS = 8.2
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 RATIO_BOUND = 0.005
+TAIL_BOUND = 0.01
 REFERENCE_UA = 10.0
+VCM = 1.5
 
-POINT = """* one finger at the reference's gate voltage, its drain on the gate and on the output's voltage
+POINT = """* the tail node of the pair at vcm, and one mirror finger at the reference's gate voltage with its
+* drain on the gate and on the tail
 {header}
 Iref 0 gate {current}u
 {reference}
+Vcm cm 0 {vcm}
+Vdrain pair_drain 0 {{vdd - 1.5}}
+{pair}
+Itail tail 0 {current}u
 Eg probe_gate 0 gate 0 1
 Ed diode_drain 0 gate 0 1
 Xdiode diode_drain probe_gate 0 0 {model} w={w} l={l}
-Vheld held_drain 0 {held}
+Eh held_drain 0 tail 0 1
 Xheld held_drain probe_gate 0 0 {model} w={w} l={l}
 .control
 op
 let vgs = v(gate)
+let tail = v(tail)
 let id_diode = @m.xdiode.m{model}[id]
 let id_held = @m.xheld.m{model}[id]
 echo "vgs = $&vgs"
+echo "tail = $&tail"
 echo "id_diode = $&id_diode"
 echo "id_held = $&id_held"
 .endc
@@ -50,22 +58,25 @@ def transistors(path):
     found = []
     for number, line in gradient.logical_lines(path.read_text()):
         words = line.lower().split()
-        if not words[0].startswith("x"):
+        fets = [word for word in words if word.startswith("sky130_fd_pr__") and "fet" in word]
+        if not words[0].startswith("x") or not fets:
             continue
+        where = f"{path.name} line {number}"
         split = next((index for index, word in enumerate(words) if "=" in word), len(words))
-        if split != 6:
-            continue
-        model = words[5]
-        if not model.startswith("sky130_fd_pr__") or "fet" not in model:
-            continue
+        if split != 6 or words[5] not in fets:
+            raise ModelError(f"{where}: {line!r} is no transistor of four nodes and a model")
         try:
             parameters = dict(word.split("=", 1) for word in words[6:])
             w, l = gradient.spice_number(parameters["w"]), gradient.spice_number(parameters["l"])
         except (KeyError, ValueError):
-            raise ModelError(f"{path.name} line {number}: no readable w and l in {line!r}") from None
+            raise ModelError(f"{where}: no readable w and l in {line!r}") from None
+        # every finger is its own instance in the project's netlists
+        many = sorted(set(parameters) & {"m", "mult", "nf"})
+        if many:
+            raise ModelError(f"{where}: {', '.join(many)} on {line!r}, where one instance is one finger")
         if not (math.isfinite(w) and math.isfinite(l) and w > 0 and l > 0):
-            raise ModelError(f"{path.name} line {number}: w = {w}, l = {l} is no size")
-        found.append((*words[1:5], model, w, l))
+            raise ModelError(f"{where}: w = {w}, l = {l} is no size")
+        found.append((*words[1:5], words[5], w, l))
     if not found:
         raise ModelError(f"{path}: no transistor")
     return found
@@ -109,34 +120,41 @@ def pair_offset(run, netlist):
     return inside
 
 
-def held_voltage(deck, source):
-    found = re.findall(rf"^{source}\s+\S+\s+0\s+(\S+)\s*$", deck.read_text(), re.M | re.I)
-    if len(found) != 1:
-        raise ModelError(f"{deck}: no single plain value of {source}")
-    return gradient.spice_number(found[0])
+def unit_size(fingers, what):
+    sizes = set(fingers)
+    if len(sizes) != 1:
+        raise ModelError(f"{what}: fingers of sizes {sorted(sizes)}, not one unit")
+    return next(iter(sizes))
 
 
-def mirror_hand(netlist, table, work):
-    """The drawn width ratio times one finger's current at the output's voltage over that at the reference's."""
-    devices = transistors(netlist)
+def mirror_hand(mirror_netlist, pair_netlist, table, work):
+    """The drawn width ratio times one finger's current at the tail over that at the reference's gate voltage.
+
+    The tail is where one device of the pair at vcm carries 10 uA. Returns the ratio, the drawn
+    ratio and the tail voltage.
+    """
+    devices = transistors(mirror_netlist)
     # extraction names either side of a finger its drain
     reference = [(w, l) for drain, gate, source, body, model, w, l in devices if gate == "ibias" and {drain, source} == {"ibias", "vss"}]
     output = [(w, l) for drain, gate, source, body, model, w, l in devices if gate == "ibias" and {drain, source} == {"tail", "vss"}]
     if not reference or not output:
-        raise ModelError(f"{netlist}: no reference or no output device on ibias")
-    sizes = set(reference) | set(output)
-    if len(sizes) != 1:
-        raise ModelError(f"{netlist}: the mirror's fingers are of sizes {sorted(sizes)}, not one unit")
-    (w, l), = sizes
+        raise ModelError(f"{mirror_netlist}: no reference or no output device on ibias")
+    w, l = unit_size(reference + output, mirror_netlist)
     drawn = sum(size[0] for size in output) / sum(size[0] for size in reference)
-    held = held_voltage(root / "benches/mirror.sp", "Vtail")
-    deck = POINT.format(header=kit.header("tt", table), current=REFERENCE_UA, model=NFET, w=w, l=l, held=held,
-                        reference="\n".join(f"Xref{index} gate gate 0 0 {NFET} w={w} l={l}" for index in range(len(reference))))
-    point = spice.figures(spice.run(deck, work / "mirror"), ["vgs", "id_diode", "id_held"])
+    pair = [(w, l) for drain, gate, source, body, model, w, l in transistors(pair_netlist) if gate == "inp"]
+    if not pair:
+        raise ModelError(f"{pair_netlist}: no device on inp")
+    pair_w, pair_l = unit_size(pair, pair_netlist)
+
+    deck = POINT.format(header=kit.header("tt", table), current=REFERENCE_UA, model=NFET, w=w, l=l, vcm=VCM,
+                        reference="\n".join(f"Xref{index} gate gate 0 0 {NFET} w={w} l={l}" for index in range(len(reference))),
+                        pair="\n".join(f"Xpair{index} pair_drain cm tail 0 {NFET} w={pair_w} l={pair_l}" for index in range(len(pair))))
+    point = spice.figures(spice.run(deck, work / "mirror"), ["vgs", "tail", "id_diode", "id_held"])
     correction = point["id_held"] / point["id_diode"]
-    print(f"mirror ratio at tt: drawn {len(output)}/{len(reference)} fingers of {w:g}/{l:g} um = {drawn:.3f}; "
-          f"one finger at the reference's {point['vgs']:.4f} V carries {correction:.4f} times as much at {held:g} V as at its gate voltage")
-    return drawn * correction
+    print(f"mirror ratio at tt: drawn {len(output)}/{len(reference)} fingers of {w:g}/{l:g} um = {drawn:.3f}; the pair's "
+          f"{len(pair)} fingers of {pair_w:g}/{pair_l:g} um at {REFERENCE_UA:g} uA put the tail at {point['tail']:.4f} V, where one "
+          f"mirror finger carries {correction:.4f} times its current at the reference's {point['vgs']:.4f} V")
+    return drawn * correction, drawn, point["tail"]
 
 
 def ratio_agrees(hand, bench, bound=RATIO_BOUND):
@@ -148,8 +166,14 @@ def ratio_agrees(hand, bench, bound=RATIO_BOUND):
     return abs(apart) <= bound
 
 
-def mirror_ratio(run, netlist, table, work):
-    return ratio_agrees(mirror_hand(netlist, table, work), nominal_figure(run, "mirror", "ratio"))
+def mirror_ratio(run, netlists, table, work, drawn_ratio):
+    hand, drawn, tail = mirror_hand(netlists / "tail_mirror.spice", netlists / "input_pair.spice", table, work)
+    figures = {name: nominal_figure(run, "mirror", name) for name in ("ratio", "tail_v")}
+    agree = ratio_agrees(hand, figures["ratio"])
+    apart = figures["tail_v"] - tail
+    print(f"  tail: hand {tail:.4f} V, bench {figures['tail_v']:.4f} V, apart {apart * 1000:+.1f} mV (bound {TAIL_BOUND * 1000:g} mV)")
+    print(f"  drawn ratio {drawn:.3f}, design table {drawn_ratio}")
+    return agree and abs(apart) <= TAIL_BOUND and math.isclose(drawn, drawn_ratio, rel_tol=1e-9)
 
 
 def main(argv=None):
@@ -159,8 +183,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     table = kit.corners(root / "signoff/comparator.limits.toml")
     netlists = args.run / "netlists"
+    drawn_ratio = design.comparator(root / "designs/comparator.toml")["tail_mirror"]["ratio"]
     results = [pair_offset(args.run, netlists / "input_pair.spice"),
-               mirror_ratio(args.run, netlists / "tail_mirror.spice", table, args.work)]
+               mirror_ratio(args.run, netlists, table, args.work, drawn_ratio)]
     print(f"second calculations of the comparator's groups: {'all agree' if all(results) else 'DISAGREE'}")
     return 0 if all(results) else 1
 
@@ -168,6 +193,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ModelError, spice.SpiceError, kit.KitError, gradient.GradientError, OSError, ValueError) as error:
+    except (ModelError, spice.SpiceError, kit.KitError, gradient.GradientError, design.DesignError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(2)

@@ -41,8 +41,12 @@ def replace(layout, cell, name, shape):
     held.insert(shape)
 
 
+# fingers of the dummy unit at each end of a row
+DUMMY = 2
+
+
 def gates(layout, cell):
-    """Gate boxes of a flattened cell, left to right; the first and last are the dummies."""
+    """Gate boxes of a flattened cell, left to right; the first two and the last two are the dummies."""
     found = (region(layout, cell, "diff") & region(layout, cell, "poly")).merged()
     return sorted((polygon.bbox() for polygon in found.each()), key=lambda box: (box.left, box.bottom))
 
@@ -116,10 +120,10 @@ def remove_ring(layout, cell):
 
 
 def dummies(layout, cell):
+    """The row cell and its two dummy units, the outermost instances of its unit cell."""
     row = layout.cell(f"{cell.name}_row")
-    dummy = layout.cell(f"{cell.name}_row_dummy").cell_index()
-    return row, sorted((instance for instance in row.each_inst() if instance.cell_index == dummy),
-                       key=lambda instance: instance.trans.disp.x)
+    found = sorted(row.each_inst(), key=lambda instance: instance.trans.disp.x)
+    return row, [found[0], found[-1]]
 
 
 def move_dummy_out(layout, cell):
@@ -136,13 +140,27 @@ def remove_dummy(layout, cell):
     found[-1].delete()
 
 
+# wiring edits
+
+def short_drains(layout, cell):
+    """A met3 bar across both drain tracks at their right ends."""
+    cell.flatten(True)
+    first, second = pin(layout, cell, "met3", "dp"), pin(layout, cell, "met3", "dn")
+    shapes(layout, cell, "met3").insert(db.Box(first.right - 400, min(first.bottom, second.bottom), first.right, max(first.top, second.top)))
+
+
+def same_gate_names(layout, cell):
+    cell.flatten(True)
+    label(layout, cell, "met2", "inn").text_string = "inp"
+
+
 # finger edits
 
 def narrow_finger(depth):
     """The first finger of A made narrower by cutting its diffusion back from the top."""
     def edit(layout, cell):
         cell.flatten(True)
-        finger = gates(layout, cell)[1]
+        finger = gates(layout, cell)[DUMMY]
         notch = db.Region(db.Box(finger.left, finger.top - depth, finger.right, finger.top))
         replace(layout, cell, "diff", region(layout, cell, "diff") - notch)
     return edit
@@ -152,7 +170,7 @@ def longer_finger(step):
     """The first finger of A made longer by widening its poly to the right."""
     def edit(layout, cell):
         cell.flatten(True)
-        finger = gates(layout, cell)[1]
+        finger = gates(layout, cell)[DUMMY]
         poly = region(layout, cell, "poly")
         extent = poly.interacting(db.Region(finger)).bbox()
         shapes(layout, cell, "poly").insert(db.Box(finger.right, extent.bottom, finger.right + step, finger.top + 1000))
@@ -163,7 +181,7 @@ def shift_fingers(owned, dx):
     """The poly fingers of the given owners moved along the row, their gate bars left in place."""
     def edit(layout, cell):
         cell.flatten(True)
-        fingers = gates(layout, cell)[1:-1]
+        fingers = gates(layout, cell)[DUMMY:-DUMMY]
         marked = [finger for finger, owner in zip(fingers, owners(cell.name)) if owner in owned]
         held = shapes(layout, cell, "poly")
         for shape in list(held.each()):
@@ -230,6 +248,8 @@ EDITS = {
     "ring_missing": ("input_pair", remove_ring),
     "dummy_outside": ("input_pair", move_dummy_out),
     "dummy_missing": ("input_pair", remove_dummy),
+    "drains_shorted": ("input_pair", short_drains),
+    "gates_one_name": ("input_pair", same_gate_names),
     "finger_narrow": ("input_pair", narrow_finger(500)),
     "finger_narrow_1nm": ("input_pair", narrow_finger(1)),
     "finger_long_1nm": ("input_pair", longer_finger(1)),
