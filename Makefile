@@ -58,6 +58,7 @@ studies:
 	$(PYTHON) studies/reference_bench/run.py reference
 	$(PYTHON) studies/reference_bench/run.py parasitic --plot studies/reference_bench/parasitic.png
 	$(PYTHON) studies/reference_bench/run.py mismatch --samples 500
+	$(PYTHON) studies/diffusion_edge/run.py
 
 # build times of the array and the time of its sign-off run, as figures
 bench: gds

@@ -140,13 +140,13 @@ The signed-off array was driven as a SAR drives it, sampling through the reset g
      - Releasing the reset gate leaves a pedestal that depends on ``vrst``, −1.35 mV at 0 V to +3.55 mV at 2.9 V at ``ff_hot``, and no bench printed it.
      - medium
      - The ``reset`` bench prints the pedestal at each level from 0 to 3.0 V, its span and its bow in LSB after an endpoint fit.
-     - ``reset`` bench figures at all five corners, and the pedestal's hand calculation in the study "Second calculations of the 8-bit array's figures"; the tile's ``linearity`` and ``transfer`` benches.
+     - ``reset`` bench figures at all five corners, and the pedestal's hand calculation in the study "Second calculations of the blocks' figures"; the tile's ``linearity`` and ``transfer`` benches.
      - yes for the array: with the larger gate the pedestal runs from −1.72 mV at 0 V to +4.80 mV at 3.0 V at ``ff_hot``, a span of 0.56 LSB, and its bow is at most 0.115 LSB (``ff_cold``); the tile benches are not built
    * - 17
      - Sign-off gives seeds 1 to 40 at every corner, so the datasheet's "200 samples" were 40 draws.
      - low
      - The datasheet quotes 40 draws.
-     - The datasheet of the 8-bit array (Performance and Benches) and the report "Second calculations of the 8-bit array's figures" say 40 draws at each corner.
+     - The datasheet of the 8-bit array (Performance and Benches) and the report "Second calculations of the blocks' figures" say 40 draws at each corner.
      - yes
    * - 18
      - The gradient gate took a bit's missing wiring to ``top`` as 0 fF. With every bit-to-``top`` capacitor removed from the netlist it printed 0.000 LSB and PASS, and a test held that as correct.

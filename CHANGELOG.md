@@ -1,5 +1,17 @@
 # Changelog
 
+## Unreleased: release 2, the comparator
+
+| Part | Contents |
+|---|---|
+| Library | the differential pair (`diff_pair`, two-finger units in blocks of A B B A and B A A B in turn), the current mirror (`mirror`, symmetric interleave) and the guard ring (`guard_ring`, ptap or ntap) in `roltile/primitives/`, on the row drawer `mos_row.py` with a dummy unit at each end of the row's own diffusion, and the placer's `abba` and `symmetric` orders |
+| Cells | the comparator's `input_pair`, `tail_mirror` and `load_pair`, each in its guard ring, sized in `designs/comparator.toml` |
+| Checks | the layout checker's `ring`, `centroids`, `dummies` and `sizes` rules for the comparator's groups (`roltile/check/devices.py`, `ring.py`, `pair.py`) |
+| Benches | `pair` (offset and transconductance), `mirror` (ratio, feeding the input pair) and `loads` (current mismatch) on the extracted cells |
+| Sign-off | `signoff/comparator.toml`: the three cells, their project rows at the five corners and the faults `pair_resized` (LVS) and `guard_ring_deleted` (the checker's ring rule) |
+| Studies | second calculations of the pair's offset sigma and the mirror's ratio (`studies/second_calculations/groups.py`), and the stress at the ends of the diffusion (`studies/diffusion_edge`) |
+| Documents | `doc/primitives.md` with the cells' pictures |
+
 ## 1.0.0: release 1, the 8-bit capacitor DAC
 
 The array `cdac8` and the library that draws it, signed off with nothing of `cdac8` open.

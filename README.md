@@ -4,6 +4,8 @@ roltile is a Python library on `klayout.db` that draws matched analog layout on 
 
 Release 1 (version 1.0.0) holds the devices, the whole 8-bit array (`cdac8`) with its placer, router and layout checker, its linearity, transfer, settling, sampling (`reset`) and switch-timing (`switching`) benches on the extracted netlist, driven as a SAR drives the array, the gradient gate, and the transfer relations of the array as code, with the studies behind them. The array is signed off at the five corners of the specification and at four crossed corners of the project's own, and its datasheet is `doc/cdac8.md`. CI runs `signoff run signoff/cdac8.toml --release`, which must end in `SIGNOFF PASS` with nothing of `cdac8` open. The comparator and the tile are not done yet, and every open item is listed in `signoff/pending`. `CHANGELOG.md` lists what each release holds.
 
+Release 2 has begun with the library's differential pair, current mirror and guard ring, and the comparator's three matched groups drawn with them (`input_pair`, `tail_mirror` and `load_pair`), each signed off as a cell by `signoff run signoff/comparator.toml`. That run ends in `SIGNOFF OPEN` until the comparator and its offset bench exist. The primitives, the cells and their figures are described in `doc/primitives.md`.
+
 ## Release 1
 
 The figures of release 1 come from one sign-off run of the array. To make them again on a machine set up as below:
@@ -21,7 +23,7 @@ On a fresh machine with the EDA tools and the sky130A PDK under `$PDK_ROOT`:
     python3 -m pip install -e ".[test]"
     make check
 
-`make` builds every GDS into `build/gds/` and every schematic into `build/cells/`. `make studies` runs the reference-bench study in full, with 500 mismatch samples, and redraws its plot, which needs `python3 -m pip install -e ".[studies]"`. The other studies are run by the commands that their reports name. `doc/cdac8_figures.py` and `doc/placement.py` need the same extra. `make check` builds the GDS, compares the committed schematics and generated decks with their sources, runs the tests, the layout checker and the gradient gate on the built arrays (`make gradient`) and the 40-sample form of the mismatch study, runs `signoff run` on every configuration, with `--release` on the released ones, and prints the seconds of every bench run, runs the second calculations of the array's figures and prints `signoff/pending`. `make bench` prints the time to build the array's GDS and its schematic and the time of its sign-off run. `make cells` rewrites `cells/` after a design table has changed. CI runs `.ci/run`, which installs what it uses and calls `make check`.
+`make` builds every GDS into `build/gds/` and every schematic into `build/cells/`. `make studies` runs the reference-bench study in full, with 500 mismatch samples, and redraws its plot, which needs `python3 -m pip install -e ".[studies]"`. It also runs the study of the stress at the ends of the diffusion. The other studies are run by the commands that their reports name. `doc/cdac8_figures.py`, `doc/placement.py` and `doc/primitives_figures.py` need the same extra. `make check` builds the GDS, compares the committed schematics and generated decks with their sources, runs the tests, the layout checker on the built array and on the comparator's groups, the gradient gate on the built arrays (`make gradient`) and the 40-sample form of the mismatch study, runs `signoff run` on every configuration, with `--release` on the released ones, and prints the seconds of every bench run, runs the second calculations of the array's figures and of the comparator's groups, and prints `signoff/pending`. `make bench` prints the time to build the array's GDS and its schematic and the time of its sign-off run. `make cells` rewrites `cells/` after a design table has changed. CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
 ## Tools
 
@@ -39,7 +41,7 @@ On a fresh machine with the EDA tools and the sky130A PDK under `$PDK_ROOT`:
 
 | Folder | Contents |
 |---|---|
-| `roltile/` | rule values (`tech.py`), device generators (`devices/`), the common-centroid placer and row-order baseline (`place/`), the track router and shielded track (`route/`), the capacitor array (`primitives/`), cell and block generators (`blocks/`), schematic writers (`netlist/`), the layout checker (`check/`), transfer relations, endpoint DNL and INL, sampling statistics, the bench figures of the array and the gradient gate (`model/`), bench run times (`runtimes.py`), model loading and kit parameters (`kit.py`) |
+| `roltile/` | rule values (`tech.py`), device generators (`devices/`), the common-centroid placer and row-order baseline (`place/`), the track router and shielded track (`route/`), the capacitor array, differential pair, current mirror and guard ring (`primitives/`), cell and block generators (`blocks/`), schematic writers (`netlist/`), the layout checker (`check/`), transfer relations, endpoint DNL and INL, sampling statistics, the bench figures of the array and the gradient gate (`model/`), bench run times (`runtimes.py`), model loading and kit parameters (`kit.py`) |
 | `designs/` | design tables, one a block |
 | `cells/` | schematics generated from the design tables, each naming its generator in its first line |
 | `benches/` | ngspice testbenches that `signoff` runs on the extracted netlists, their generators and the array's post script |

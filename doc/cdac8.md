@@ -92,7 +92,7 @@ The settling bench gives each array its own `vref` source and integrates its cur
 | after 0 V, both trials | 3.51 | 3.83 | 3.84 | 3.21 | 3.22 | 3.17 | 3.85 | 3.84 | 3.84 |
 | MSB step, 0 to 128 | 8.48 | 9.55 | 9.56 | 7.51 | 7.51 | 7.46 | 9.58 | 9.57 | 9.57 |
 
-After 0 V the trial that raises bit 6 also lifts the top plate, so bit 7's plate, held at `vref`, returns charge to `vref`, and the sequence draws far less than after 3.0 V. The capacitor relations on the extracted netlist give 10.19 pC and 2.44 pC for the two first trials at tt, against the bench's 10.25 pC and 2.57 pC (study "Second calculations of the 8-bit array's figures").
+After 0 V the trial that raises bit 6 also lifts the top plate, so bit 7's plate, held at `vref`, returns charge to `vref`, and the sequence draws far less than after 3.0 V. The capacitor relations on the extracted netlist give 10.19 pC and 2.44 pC for the two first trials at tt, against the bench's 10.25 pC and 2.57 pC (study "Second calculations of the blocks' figures").
 
 ## Benches
 
@@ -110,7 +110,7 @@ The top plate is read 0.1 ns before each next edge. The linearity bench takes ea
 
 Every array bench except `switching` also prints the top plate's highest voltage over the run and its margin below `vdd` + 0.3 V, where the reset gate's PMOS drain diode would start to leak the top plate's charge. The project's rows `headroom_linearity` (every draw), `headroom_linearity_nominal`, `headroom_transfer`, `headroom_reset` and `headroom_settling` require a margin of at least 0 at every corner. The least is 0.257 V, at `fs_hot_x` in the nominal linearity run. At the five corners of the specification it is 0.260 V, at `ss_cold`, where the first trial after sampling 3.0 V lifts the top plate to 3.040 V on a 3.0 V supply.
 
-In the sign-off run of `.ci/run` on a clean clone of commit 0530ea4 with 8 cores, the 251 runs took 1143.6 s of ngspice time (`python3 -m roltile.runtimes build/signoff/cdac8/spec`, which `make check` prints after each sign-off run) and 215 s of wall time. A linearity run took 1.83 s on average, a settling run 7.2 s and a reset run, with its 40 arrays, 76.9 s. The crossed corners' 24 runs took 336.6 s of the total (study "Crossed corners of the 8-bit array"). The figures were compared with hand calculations in the study "Second calculations of the 8-bit array's figures" (`python3 studies/second_calculations/run.py`, also in `make check`).
+In the sign-off run of `.ci/run` on a clean clone of commit 0530ea4 with 8 cores, the 251 runs took 1143.6 s of ngspice time (`python3 -m roltile.runtimes build/signoff/cdac8/spec`, which `make check` prints after each sign-off run) and 215 s of wall time. A linearity run took 1.83 s on average, a settling run 7.2 s and a reset run, with its 40 arrays, 76.9 s. The crossed corners' 24 runs took 336.6 s of the total (study "Crossed corners of the 8-bit array"). The figures were compared with hand calculations in the study "Second calculations of the blocks' figures" (`python3 studies/second_calculations/run.py`, also in `make check`).
 
 ## Gradient
 

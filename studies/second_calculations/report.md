@@ -1,6 +1,6 @@
-# Second calculations of the 8-bit array's figures
+# Second calculations of the blocks' figures
 
-The `cdac8` benches give their figures from transient runs of the extracted array in `signoff run signoff/cdac8.toml`. This study sets each kind of figure against a hand calculation from the extracted netlist and the sign-off rows, or against a second method in the same run, so that a factor of 2, a swapped edge or a wrong sign in a bench or its post script would show.
+The `cdac8` benches give their figures from transient runs of the extracted array in `signoff run signoff/cdac8.toml`, and the benches of the comparator's groups from DC runs of the extracted cells in `signoff run signoff/comparator.toml`. This study sets each kind of figure against a hand calculation from the extracted netlist and the sign-off rows, or against a second method in the same run, so that a factor of 2, a swapped edge or a wrong sign in a bench or its post script would show. The sections up to "Not run" cover the array, and the sections from "Input pair offset" on cover the comparator's groups.
 
     python3 studies/second_calculations/run.py
 
@@ -107,3 +107,36 @@ The script requires them within 0.01 LSB. Over the 40 draws at each of the five 
 ## Not run
 
 The gain error was compared at tt only, the settling at tt and `ss_hot` only, and the loop at one sample. The charge from `vref` was compared at tt for the first trial of the `high` and `low` arrays only, and the pedestal at 2.9 V and tt only. The reset gate's capacitance was taken from its own bench at 0 V and was not recomputed over the top plate's swing.
+
+## Input pair offset
+
+    python3 studies/second_calculations/groups.py
+
+The script reads the sign-off run of the comparator's groups (`build/signoff/comparator`, or the folder that `--run` names) and the design table, and runs one ngspice operating point in `build/second_calculations/groups/mirror` (`--work` names another folder). It exits 1 when a comparison falls outside its bound and 2 when an input is missing or unreadable, or when a transistor line of the extracted netlists cannot be read. `make check` runs it after the sign-off runs. The figures below are from `make signoff` on commit f45cbd8.
+
+The extracted `input_pair` gives each device a gate area of 36 um2 (eight fingers of 4.5 by 1.0 um). With the kit's 8.2 mV·um for `nfet_g5v0d10v5`, a pair's offset sigma is 8.2·√2/√36 = 1.933 mV. The estimate is the sample sigma of `offset_mv` over the 40 tt draws of the `pair` bench, with its two-sided 95 % interval.
+
+| Quantity | Value (mV) |
+|---|---|
+| Sample sigma, 40 draws at tt | 2.173 |
+| 95 % interval | 1.780 to 2.791 |
+| 8.2·√2/√(WL) | 1.933, inside |
+
+A bench figure off by a factor of 2 either way would put the prediction outside the interval. A gate area off by a factor of 2 is caught only when doubled (1.37 mV, outside). Halved, it predicts 2.73 mV, which lies just inside the interval of these draws.
+
+## Tail mirror ratio
+
+The extracted `tail_mirror` holds 4 reference and 8 output fingers of 2.0 by 2.0 um, so the drawn ratio is 2, which the script also holds against the design table. The `mirror` bench feeds the input pair from the output, so the output works at the pair's tail voltage. The hand calculation finds that voltage from one operating point of one pair device (the eight `inp` fingers of the extracted `input_pair`, with their gate at 1.5 V, drain at `vdd` − 1.5 V and 10 uA drawn from the source). The correction for the drain voltages is the current of one mirror finger at the reference's gate voltage with its drain at that tail voltage, over that with its drain on its gate, in the same operating point of the kit's model at tt.
+
+| Quantity | Hand | Bench | Apart | Bound |
+|---|---|---|---|---|
+| Tail voltage | 0.5045 V | 0.5058 V (`tail_v`) | +1.3 mV | 10 mV |
+| Reference gate voltage at 10 uA, four fingers | 1.0095 V | | | |
+| One finger's current at the tail over that on its gate | 0.9705 | | | |
+| Ratio, drawn times the correction | 1.9410 | 1.9412 (`mirror_ratio`) | −0.01 % | 0.5 % |
+
+The hand calculation takes 10 uA in the pair device, where the bench's device carries half the mirror's output, 9.7 uA, which leaves the bench's tail 1.3 mV higher. The comparison catches a bench that measures the wrong current or drives the wrong node: the reference's current over the output's gives 0.52, a factor of 2 gives 0.97 or 3.88, and an output held at the reference's gate voltage gives 2.00, each outside the bound.
+
+## Not run for the groups
+
+The pair's sigma is compared at tt only, and the mirror's ratio and tail voltage at tt only. The loads' current mismatch has no second calculation. The stress at the ends of the diffusion, which the extraction leaves out, is measured in the study "Stress at the ends of the diffusion".
