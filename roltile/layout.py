@@ -67,6 +67,15 @@ class Box:
         return f"Box({self.left}, {self.bottom}, {self.right}, {self.top})"
 
 
+def extent(cell):
+    """The cell's outline, rounded outwards to the grid."""
+    box = cell.bbox()
+    step = tech.dbu(tech.GRID)
+    left, bottom = box.left // step * step, box.bottom // step * step
+    right, top = -(-box.right // step) * step, -(-box.top // step) * step
+    return Box(*(round(value * tech.DBU, 3) for value in (left, bottom, right, top)))
+
+
 def add(cell, name, box):
     cell.shapes(layer(cell.layout(), name)).insert(box.dbox())
     return box

@@ -1,4 +1,6 @@
 import importlib.util
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -47,3 +49,27 @@ def gds(table, tmp_path_factory):
         cells[name] = (read, read.cell(name))
     return cells
 
+
+def run_checker(root, table, gds):
+    """The layout checker on one GDS, as CI runs it."""
+    return subprocess.run([sys.executable, "-m", "roltile.check", str(table), str(gds)],
+                          cwd=root, capture_output=True, text=True, timeout=120)
+
+
+def checker_lines(result):
+    """Pass or fail of each rule, by name, and the figure after it."""
+    found = {}
+    for line in result.stdout.splitlines()[:-1]:
+        name, verdict, figure = line.split(None, 2)
+        found[name] = (verdict, figure)
+    return found
+
+
+def assert_cannot_run(result, *words):
+    """The checker stopped with exit 2 and one error line that holds every word."""
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1
+    assert result.stderr.startswith("error: ")
+    for word in words:
+        assert word in result.stderr

@@ -5,7 +5,10 @@ from fractions import Fraction
 import klayout.db as db
 import pytest
 
+from conftest import assert_cannot_run
+from conftest import checker_lines as lines
 from conftest import load_script
+from conftest import run_checker as check
 from roltile import build, design
 from roltile.check import array as checked_array
 from roltile.check import cuts
@@ -26,20 +29,6 @@ def drawings(cases):
 def layouts(drawings, tmp_path_factory):
     folder = tmp_path_factory.mktemp("checker")
     return {name: drawings.write(name, folder / f"{name}.gds") for name in drawings.NAMES}
-
-
-def check(root, table, gds):
-    return subprocess.run([sys.executable, "-m", "roltile.check", str(table), str(gds)],
-                          cwd=root, capture_output=True, text=True, timeout=120)
-
-
-def lines(result):
-    """Pass or fail of each check, by name, and the figure after it."""
-    found = {}
-    for line in result.stdout.splitlines()[:-1]:
-        name, verdict, figure = line.split(None, 2)
-        found[name] = (verdict, figure)
-    return found
 
 
 @pytest.fixture(scope="session")
@@ -317,15 +306,6 @@ def test_column_stray_within_limit(run):
 
 
 # cannot run
-
-def assert_cannot_run(result, *words):
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert result.stdout == ""
-    assert len(result.stderr.splitlines()) == 1
-    assert result.stderr.startswith("error: ")
-    for word in words:
-        assert word in result.stderr
-
 
 @pytest.mark.parametrize("name, words", [
     ("empty", ["empty file"]),

@@ -1,10 +1,10 @@
-import subprocess
-import sys
-
 import klayout.db as db
 import pytest
 
+from conftest import assert_cannot_run
+from conftest import checker_lines as lines
 from conftest import load_script
+from conftest import run_checker as check
 from roltile.check import pair
 from roltile.check.devices import Finger
 
@@ -27,20 +27,6 @@ def tables(root, drawings, tmp_path_factory):
     folder = tmp_path_factory.mktemp("group_tables")
     found = {name: drawings.write_table(name, folder / f"{name}.toml") for name in drawings.TABLES}
     found["comparator"] = root / "designs" / "comparator.toml"
-    return found
-
-
-def check(root, table, gds):
-    return subprocess.run([sys.executable, "-m", "roltile.check", str(table), str(gds)],
-                          cwd=root, capture_output=True, text=True, timeout=120)
-
-
-def lines(result):
-    """Pass or fail of each rule, by name, and the figure after it."""
-    found = {}
-    for line in result.stdout.splitlines()[:-1]:
-        name, verdict, figure = line.split(None, 2)
-        found[name] = (verdict, figure)
     return found
 
 
@@ -251,15 +237,6 @@ def test_other_groups_unaffected(run, table, cell):
 
 
 # cannot run
-
-def assert_cannot_run(result, *words):
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert result.stdout == ""
-    assert len(result.stderr.splitlines()) == 1
-    assert result.stderr.startswith("error: ")
-    for word in words:
-        assert word in result.stderr
-
 
 @pytest.mark.parametrize("name, words", [
     ("empty", ["empty file"]),

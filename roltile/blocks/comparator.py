@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from roltile import tech
-from roltile.layout import Box, add, add_port, take_ports
+from roltile.layout import Box, add, add_port, extent, take_ports
 from roltile.primitives.diff_pair import diff_pair
 from roltile.primitives.guard_ring import guard_ring
 from roltile.primitives.mirror import mirror
@@ -11,20 +11,12 @@ MARGIN = 0.8
 RINGS = {"n": ("ptap", "vss"), "p": ("ntap", "vdd")}
 
 
-def _extent(cell):
-    box = cell.bbox()
-    step = tech.dbu(tech.GRID)
-    left, bottom = box.left // step * step, box.bottom // step * step
-    right, top = -(-box.right // step) * step, -(-box.top // step) * step
-    return Box(*(round(value * tech.DBU, 3) for value in (left, bottom, right, top)))
-
-
 def _ringed(layout, row, name, ports, source_on_ring, kit):
     """The row in its guard ring, dummies and (for a supply source) the source bar joined to the ring, ports labelled."""
     cell = layout.create_cell(name)
     kind, supply = RINGS[row.kind[0]]
     terminals = take_ports(row.cell)
-    hole = _extent(row.cell).grown(MARGIN)
+    hole = extent(row.cell).grown(MARGIN)
     ring = guard_ring(layout, kind, hole, supply, name=f"{name}_ring", kit=kit)
     take_ports(ring.cell)
     for child in (row.cell, ring.cell):
@@ -41,7 +33,7 @@ def _ringed(layout, row, name, ports, source_on_ring, kit):
         metal, box = terminals[terminal]
         add_port(cell, metal, port, box)
     add_port(cell, "met1", supply, ring.bands[0])
-    add(cell, "hvi", _extent(cell).grown(1.0))
+    add(cell, "hvi", extent(cell).grown(1.0))
     return cell
 
 

@@ -5,7 +5,7 @@ import klayout.db as db
 
 from roltile import tech
 from roltile.devices import mos, tap
-from roltile.layout import Box, DrawError, add, add_port
+from roltile.layout import Box, DrawError, add, add_port, extent
 
 # diffusion to the facing tap, so that nsdm and psdm keep nsdm.1 apart
 TAP_GAP = 0.63
@@ -117,17 +117,8 @@ def _drain_strap(cell, col):
     return strap
 
 
-def _hvi(cell, extent):
-    add(cell, "hvi", extent.grown(1.0))
-
-
-def _extent(cell):
-    """The cell's outline, rounded outwards to the grid."""
-    box = cell.bbox()
-    step = tech.dbu(tech.GRID)
-    left, bottom = box.left // step * step, box.bottom // step * step
-    right, top = -(-box.right // step) * step, -(-box.top // step) * step
-    return Box(*(round(value * tech.DBU, 3) for value in (left, bottom, right, top)))
+def _hvi(cell, outline):
+    add(cell, "hvi", outline.grown(1.0))
 
 
 def _gate_bar(col):
@@ -185,7 +176,7 @@ def bp_switch(layout, design, name="bp_switch", kit=tech.KIT):
     add_port(cell, "met1", "vss", Box(pre.ptap.left, pre.ptap.bottom, out.ptap.right, pre.ptap.top))
     add_port(cell, "met1", "vdd", pre.ntap)
     add_port(cell, "met1", "vref", out.ntap)
-    _hvi(cell, _extent(cell))
+    _hvi(cell, extent(cell))
     return cell
 
 
@@ -207,5 +198,5 @@ def top_reset(layout, design, name="top_reset", kit=tech.KIT):
     add_port(cell, "met1", "rst_n", col.pmos_gate)
     add_port(cell, "met1", "vss", col.ptap)
     add_port(cell, "met1", "vdd", col.ntap)
-    _hvi(cell, _extent(cell))
+    _hvi(cell, extent(cell))
     return cell

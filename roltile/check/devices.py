@@ -4,7 +4,7 @@ from fractions import Fraction
 import klayout.db as db
 
 from roltile import tech
-from roltile.check.extract import CUTS, CheckError, read as read_layout
+from roltile.check.extract import CheckError, extract_labelled, metal_layers, read as read_layout
 from roltile.check.rules import um
 
 # poly, source and drain diffusion and tap reach li through licon
@@ -97,17 +97,9 @@ class Block:
         self.top = top
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
-        self.layers = {}
-        for name in ("diff", "poly", "tap", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3",
-                     "met4", "capm"):
-            self.layers[name] = self.l2n.make_polygon_layer(self.index(name), name)
+        self.layers = metal_layers(self.l2n, self.index, ("diff", "poly", "tap", "licon"))
         self.layers["sd"] = self.layers["diff"] - self.layers["poly"]
         self.l2n.register(self.layers["sd"], "sd")
-        via3, capm = self.layers["via3"], self.layers["capm"]
-        self.layers["via3_on"] = via3 & capm
-        self.layers["via3_off"] = via3 - capm
-        self.l2n.register(self.layers["via3_on"], "via3_on")
-        self.l2n.register(self.layers["via3_off"], "via3_off")
 
         self.texts = []
         for metal in tech.METALS:
@@ -121,22 +113,7 @@ class Block:
         for name in FRONT:
             self.l2n.connect(self.layers[name], self.layers["licon"])
         self.l2n.connect(self.layers["licon"], self.layers["li"])
-        for lower, cut, upper in CUTS:
-            self.l2n.connect(self.layers[cut])
-            self.l2n.connect(self.layers[lower], self.layers[cut])
-            self.l2n.connect(self.layers[cut], self.layers[upper])
-        for metal, texts in self.texts:
-            self.l2n.connect(self.layers[metal], texts)
-
-        self.l2n.extract_netlist()
-        self.circuit = self.l2n.netlist().circuit_by_name(top.name)
-        self._labels = {}
-        for net in self.circuit.each_net():
-            names = set()
-            for _, texts in self.texts:
-                index = self.l2n.layer_index(texts)
-                names.update(text.string for text in self.l2n.texts_of_net(net, index, True).each())
-            self._labels[net.cluster_id] = frozenset(names)
+        self.circuit, self._labels = extract_labelled(self.l2n, self.layers, self.texts, top.name)
 
         self.flat = {name: self.region(name) for name in ("diff", "poly", "tap", *IMPLANTS)}
         self.flat["sd"] = (self.flat["diff"] - self.flat["poly"]).merged()

@@ -57,6 +57,41 @@ def read(path):
     return layout, top
 
 
+def metal_layers(l2n, index, names=()):
+    """Polygon layers of li up to met4 and capm, and any more names, with via3 split by capm into its two kinds."""
+    layers = {}
+    for name in (*names, "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "capm"):
+        layers[name] = l2n.make_polygon_layer(index(name), name)
+    layers["via3_on"] = layers["via3"] & layers["capm"]
+    layers["via3_off"] = layers["via3"] - layers["capm"]
+    l2n.register(layers["via3_on"], "via3_on")
+    l2n.register(layers["via3_off"], "via3_off")
+    return layers
+
+
+def extract_labelled(l2n, layers, texts, name):
+    """Joins the metals through their cuts and the labels to their metals, extracts, and names the nets.
+
+    Returns the top circuit and each net's set of label strings by cluster id.
+    """
+    for lower, cut, upper in CUTS:
+        l2n.connect(layers[cut])
+        l2n.connect(layers[lower], layers[cut])
+        l2n.connect(layers[cut], layers[upper])
+    for metal, text_layer in texts:
+        l2n.connect(layers[metal], text_layer)
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(name)
+    labels = {}
+    for net in circuit.each_net():
+        names = set()
+        for _, text_layer in texts:
+            index = l2n.layer_index(text_layer)
+            names.update(text.string for text in l2n.texts_of_net(net, index, True).each())
+        labels[net.cluster_id] = frozenset(names)
+    return circuit, labels
+
+
 class Extraction:
     """Nets of the flattened block, with the labels that name them."""
 
@@ -65,14 +100,7 @@ class Extraction:
         self.top = top
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
-        self.layers = {}
-        for name in ("li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "capm"):
-            self.layers[name] = self.l2n.make_polygon_layer(self.index(name), name)
-        via3, capm = self.layers["via3"], self.layers["capm"]
-        self.layers["via3_on"] = via3 & capm
-        self.layers["via3_off"] = via3 - capm
-        self.l2n.register(self.layers["via3_on"], "via3_on")
-        self.l2n.register(self.layers["via3_off"], "via3_off")
+        self.layers = metal_layers(self.l2n, self.index)
 
         self.texts = {}
         for metal in tech.METALS:
@@ -82,22 +110,7 @@ class Extraction:
 
         for name in CONDUCTORS:
             self.l2n.connect(self.layers[name])
-        for lower, cut, upper in CUTS:
-            self.l2n.connect(self.layers[cut])
-            self.l2n.connect(self.layers[lower], self.layers[cut])
-            self.l2n.connect(self.layers[cut], self.layers[upper])
-        for metal, texts in self.texts.values():
-            self.l2n.connect(self.layers[metal], texts)
-
-        self.l2n.extract_netlist()
-        self.circuit = self.l2n.netlist().circuit_by_name(top.name)
-        self._labels = {}
-        for net in self.circuit.each_net():
-            names = set()
-            for _, texts in self.texts.values():
-                index = self.l2n.layer_index(texts)
-                names.update(text.string for text in self.l2n.texts_of_net(net, index, True).each())
-            self._labels[net.cluster_id] = frozenset(names)
+        self.circuit, self._labels = extract_labelled(self.l2n, self.layers, list(self.texts.values()), top.name)
 
     def index(self, name):
         return self.layout.layer(*tech.LAYERS[name])
