@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the findings of the design review of the plan, made before design work and carried into the plan, the two cases of a second review filed later, and the cases found when the signed-off array was driven as a SAR drives it. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that cover exists in the project yet. The figures in the first review's failing cases and fixes are those of the design review of the plan, not of runs in this project. Figures from this project's runs name their command.
+The table holds the findings of the design review of the plan, made before design work and carried into the plan, the two cases of a second review filed later, the cases found when the signed-off array was driven as a SAR drives it, and those found in the comparator's matched groups. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and whether that cover exists in the project yet. The figures in the first review's failing cases and fixes are those of the design review of the plan, not of runs in this project. Figures from this project's runs name their command.
 
 First review
 ------------
@@ -166,3 +166,55 @@ The signed-off array was driven as a SAR drives it, sampling through the reset g
      - A plate on no port net is a layout fault, exit 1, naming the site. A new ``vias`` check counts each unit's distinct cuts: one ``via2`` on every bit unit's plate, and as many ``via3`` as more than half the units of its kind hold, because the array's units are drawn as several cells that differ in the place of their ``via2``. A cut that misses a metal on either side fails. Exit 2 stays for a missing or garbled input.
      - ``test_via2_past_the_end_of_the_next_line``, ``test_via2_moved_onto_the_next_line``, ``test_dummy_cut_from_the_mesh``, ``test_unit_cuts_against_the_array`` (one ``via3`` removed, 44 removed, one and 44 stacked on another, one lifted off the strap, one added, one ``via2`` added), ``test_a_fault_on_most_bit_plates_names_those_plates`` and ``test_a_mirrored_block_fails_rather_than_passes_unread`` in ``tests/test_check.py``, each on a damaged copy of the built ``cdac8``.
      - yes, except that a ``via3`` fault shared by more than half the units passes the ``vias`` check, and no case covers it
+
+Review of the comparator's groups
+---------------------------------
+
+The three matched groups were signed off as cells and then probed as a designer reads them, with the drawn distances of each finger to the ends of its diffusion put back into the netlist, and with damaged copies of the cells, the extracted netlists and the sign-off run. The figures below are from the commands named, run in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Covered yet
+   * - 21
+     - The end dummies sat on their own diffusion, so both outer fingers of each row belonged to one device and sat 0.29 um from the end of the diffusion. The kit's models shift a finger's threshold there, Magic does not extract the distance, and the input pair carried a systematic offset of 2.66 mV that no row could see. The load pair's current was 1.65 % apart and the mirror's ratio 1.1 % low.
+     - high
+     - A dummy unit of two fingers at each end of the row's own diffusion, and the pair's blocks of A B B A and B A A B in turn, so that the two ends belong to different devices. The input pair then shows 0.00 mV, the load pair −0.20 % and the mirror a ratio 0.08 % low.
+     - The study "Stress at the ends of the diffusion" (``python3 studies/diffusion_edge/run.py``), run on the trees before and after the fix, and the layout checker's ``ends`` rule (row 26).
+     - yes, at tt without mismatch; the study is not part of CI, and the load pair, with two units a device, keeps device A at both ends
+   * - 22
+     - The layout checker passed a pair with its two drains shorted, and one with both gates labelled ``inp``.
+     - medium
+     - A pair must have one common source, a drain each and gates of two names.
+     - ``test_pair_wiring_named`` and ``test_fault_fails`` in ``tests/test_check_groups.py``.
+     - yes, except that a pair with its drain labels swapped still passes the checker, and only LVS fails it
+   * - 23
+     - The ``mirror`` bench held the output at 0.5 V at every corner, where the tail node sits at 0.42 V at ``ss_cold``, so it read 1.935 where the mirror gives 1.916 in the comparator.
+     - medium
+     - The bench feeds the input pair from the mirror, so that the output works at each corner's own tail voltage, and prints that voltage.
+     - Row ``mirror_ratio`` of ``signoff run signoff/comparator.toml``, and the tail voltage's second calculation in the study "Second calculations of the blocks' figures" at tt, ``ss_cold`` and ``ff_hot`` within 2 mV, where a fixed 0.5 V is 84 mV off at ``ss_cold``.
+     - yes: 1.9162 at ``ss_cold``, against its least 1.9
+   * - 24
+     - The second calculations of the groups skipped a transistor line that they could not read, and counted a line with ``m`` or ``nf`` as one finger.
+     - medium
+     - Such a line stops the script with exit 2.
+     - ``test_transistor_line_never_skipped`` in ``tests/test_groups_study.py``.
+     - yes
+   * - 25
+     - The guard ring at a width such as 0.415 um, and a mirror of several outputs at a width under 1 um, failed with a message on grid or spacing that named no parameter.
+     - low
+     - The ring's contacts are placed on the grid at any width, and the mirror's gate track rises above its highest drain track.
+     - ``test_ring_of_odd_width_draws_on_grid`` and ``test_narrow_mirror_of_three_outputs_draws`` in ``tests/test_primitives.py``.
+     - yes; a size that the router still cannot wire names the row and two nets, not the parameter
+   * - 26
+     - The layout checker passed the layouts of row 21 (dummies on their own diffusion, pair blocks all A B B A), and cells with a port label removed, a label on two nets, or a mirror's output labelled ``vss``.
+     - medium
+     - A rule ``ends``: every row on one diffusion with its dummies, and a pair of 8 or more fingers a device with its devices at the same distances from the ends. A rule ``ports``: every label on one net, and in a cell named after a group every terminal labelled, a pair on five labels, and no mirror drain on a supply.
+     - ``test_ends_fault_named``, ``test_one_block_pair_named_but_passes``, ``test_ports_fault_named``, ``test_mirror_output_on_the_supply_fails`` and ``test_fault_fails`` in ``tests/test_check_groups.py``; ``python3 -m roltile.check`` on the GDS of commit 4135bcd fails the ``ends`` rule for all three cells.
+     - yes, except that a 4-finger pair is passed with its imbalance named, and a mirror's devices are not held to like distances from the ends

@@ -8,7 +8,7 @@ from conftest import run_checker as check
 from roltile.check import pair
 from roltile.check.devices import Finger
 
-RULES = ["ring", "centroids", "dummies", "sizes"]
+RULES = ["ring", "centroids", "dummies", "sizes", "ends", "ports"]
 
 
 @pytest.fixture(scope="session")
@@ -58,6 +58,8 @@ CLEAN = {
         "centroids pass  worst 0.000 um (dn against dp in the row at (-2.290, 0.000) um)",
         "dummies   pass  2/2 row ends on a dummy turned off by vss",
         "sizes     pass  input_pair: nfet_g5v0d10v5 W/L 4.500/1.000 um, dn 8 and dp 8 fingers",
+        "ends      pass  1/1 rows on one diffusion, 1/1 pairs alike at the ends",
+        "ports     pass  6 labels on 6 nets, every terminal of input_pair labelled apart",
         "input_pair layout check: PASS",
     ],
     "tail_mirror": [
@@ -65,6 +67,8 @@ CLEAN = {
         "centroids pass  worst 0.000 um (ibias against tail in the row at (-4.290, 0.000) um)",
         "dummies   pass  2/2 row ends on a dummy turned off by vss",
         "sizes     pass  tail_mirror: nfet_g5v0d10v5 W/L 2.000/2.000 um, ibias 4 and tail 8 fingers",
+        "ends      pass  1/1 rows on one diffusion, 0/0 pairs alike at the ends",
+        "ports     pass  3 labels on 3 nets, every terminal of tail_mirror labelled apart",
         "tail_mirror layout check: PASS",
     ],
     "load_pair": [
@@ -72,6 +76,9 @@ CLEAN = {
         "centroids pass  worst 0.000 um (dn against dp in the row at (-10.290, 0.000) um)",
         "dummies   pass  2/2 row ends on a dummy turned off by vdd",
         "sizes     pass  load_pair: pfet_g5v0d10v5 W/L 2.500/5.000 um, dn 4 and dp 4 fingers",
+        "ends      pass  1/1 rows on one diffusion, 0/1 pairs alike at the ends, the pair at (-10.290, 0.000) um of 4 fingers "
+        "a device cannot balance its ends",
+        "ports     pass  5 labels on 5 nets, every terminal of load_pair labelled apart",
         "load_pair layout check: PASS",
     ],
 }
@@ -110,21 +117,26 @@ FAULTS = {
     "ring_slit": {"ring"},
     "ring_implant": {"ring"},
     # the dummies are tied to the ring, so they leave the supply with it
-    "ring_renamed": {"ring", "dummies"},
+    "ring_renamed": {"ring", "dummies", "ports"},
     "ring_joined": {"ring", "dummies"},
     "ring_missing": {"ring", "dummies"},
     # the moved dummy leaves the row's right end to a real finger and forms a row of its own
-    "dummy_outside": {"ring", "centroids", "dummies", "sizes"},
-    "dummy_missing": {"dummies"},
-    "drains_shorted": {"sizes"},
-    "gates_one_name": {"sizes"},
+    "dummy_outside": {"ring", "centroids", "dummies", "sizes", "ends", "ports"},
+    "dummy_missing": {"dummies", "ends"},
+    "drains_shorted": {"sizes", "ports"},
+    "gates_one_name": {"sizes", "ports"},
+    "diffusion_split": {"ends"},
+    "tail_named_inp": {"ports"},
+    "tail_unlabelled": {"ports"},
+    # A A B B A A B B is alike at both ends, A B B A A B B A has centroids together
     "aabb": {"centroids"},
-    "pair_uneven": {"centroids", "sizes"},
+    "abba_repeated": {"ends"},
+    "pair_uneven": {"centroids", "sizes", "ends"},
     # a narrower or longer finger also moves its own centre
     "finger_narrow": {"centroids", "sizes"},
     "finger_narrow_1nm": {"centroids", "sizes"},
-    "finger_long_1nm": {"centroids", "sizes"},
-    "a_off_1nm": {"centroids"},
+    "finger_long_1nm": {"centroids", "sizes", "ends"},
+    "a_off_1nm": {"centroids", "ends"},
 }
 
 
@@ -181,10 +193,40 @@ def test_centroid_offset_named(run, name, worst):
 
 
 def test_centroids_equal_after_a_common_shift(run):
-    # every finger of both devices moved by the same 1 nm keeps the centroids together
-    result = run("all_off_1nm")
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert lines(result)["centroids"][1].startswith("worst 0.000 um")
+    # every finger of both devices moved by the same 1 nm keeps the centroids together, but not the
+    # distances to the ends of the diffusion, which did not move
+    figures = failed(run("all_off_1nm"))
+    assert list(figures) == ["ends"]
+    assert lines(run("all_off_1nm"))["centroids"][1].startswith("worst 0.000 um")
+
+
+@pytest.mark.parametrize("name, fault", [
+    ("diffusion_split", "the row at (-2.290, 0.000) um lies on 3 diffusions"),
+    ("abba_repeated", "the pair at (-2.290, 0.000) um sits unlike at the ends of its diffusion: dn has a finger "
+                      "5.450 and 19.640 um from them where dp has 2.870 and 22.220 um"),
+    ("dummy_missing", "the pair at (-2.290, 0.000) um sits unlike at the ends of its diffusion"),
+])
+def test_ends_fault_named(run, name, fault):
+    assert fault in failed(run(name))["ends"]
+
+
+def test_one_block_pair_named_but_passes(run):
+    assert "of 4 fingers a device cannot balance its ends" in lines(run("load_pair"))["ends"][1]
+
+
+@pytest.mark.parametrize("name, fault", [
+    ("tail_named_inp", "label inp on 2 nets"),
+    ("tail_unlabelled", "1 terminal net of the row at (-2.290, 0.000) um without a label"),
+    ("gates_one_name", "has 4 labels on its gates, drains and source where it needs 5"),
+])
+def test_ports_fault_named(run, name, fault):
+    assert fault in failed(run(name))["ports"]
+
+
+def test_mirror_output_on_the_supply_fails(run):
+    figures = failed(run("mirror_output_vss"), "tail_mirror")
+    assert list(figures) == ["ports"]
+    assert "label vss on 2 nets" in figures["ports"] and "has a drain labelled vss" in figures["ports"]
 
 
 @pytest.mark.parametrize("name, fault", [

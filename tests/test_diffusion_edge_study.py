@@ -61,3 +61,20 @@ def test_unringed_gate_refused(gds, tmp_path):
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(Exception, match="no such file"):
         study.netlist("input_pair", tmp_path / "input_pair.gds", True)
+
+
+def test_compare_with_an_extraction(gds, tmp_path):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    text = study.netlist("input_pair", gds / "input_pair.gds", False)
+    # the extraction may name either side of a finger its drain
+    swapped = "\n".join(re.sub(r"^(X\d+) (\S+) (\S+) (\S+) ", r"\1 \4 \3 \2 ", line) for line in text.splitlines())
+    (folder / "input_pair.spice").write_text(swapped + "\n")
+    assert study.compare("input_pair", gds / "input_pair.gds", folder)
+    (folder / "input_pair.spice").write_text(swapped.replace("w=4.5", "w=4.4", 1) + "\n")
+    assert not study.compare("input_pair", gds / "input_pair.gds", folder)
+
+
+def test_compare_needs_the_extraction(gds, tmp_path):
+    with pytest.raises(ModelError, match="no such file"):
+        study.compare("input_pair", gds / "input_pair.gds", tmp_path)

@@ -134,11 +134,20 @@ def mirror_files(tmp_path):
 def test_mirror_hand_counts_both_orientations(tmp_path, mirror_files):
     mirror, pair = mirror_files()
     table = kit.corners(ROOT / "signoff/comparator.limits.toml")
-    hand, drawn, tail = groups.mirror_hand(mirror, pair, table, tmp_path / "work")
+    hand, drawn, reference, tail = groups.mirror_hand(mirror, pair, table, tmp_path / "work")
     # 4 output fingers over 2, less the output's lower drain voltage
-    assert drawn == 2.0
+    assert (drawn, reference) == (2.0, 2)
     assert 1.85 < hand < 2.0
     assert 0.2 < tail < 1.0
+
+
+def test_mirror_hand_tail_falls_with_the_pair_current(tmp_path, mirror_files):
+    mirror, pair = mirror_files()
+    table = kit.corners(ROOT / "signoff/comparator.limits.toml")
+    low = groups.mirror_hand(mirror, pair, table, tmp_path / "low", "tt", 1.0)[3]
+    high = groups.mirror_hand(mirror, pair, table, tmp_path / "high", "tt", 4.0)[3]
+    # four times the current in the pair device needs more gate voltage, so its source sits lower
+    assert high < low
 
 
 def test_mirror_hand_refuses_mixed_fingers(tmp_path, mirror_files):
@@ -154,11 +163,13 @@ def test_mirror_netlist_missing(tmp_path, mirror_files):
 
 
 @pytest.mark.parametrize("line, words", [
-    ("X9 dp inp tail sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=1", "no transistor of four nodes"),
-    ("X9 dp inp tail vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=1", "no transistor of four nodes"),
+    ("X9 dp inp tail sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=1", "no instance of four nodes"),
+    ("X9 dp inp tail vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=1", "no instance of four nodes"),
     ("X9 dp inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=1 m=2", "m on"),
     ("X9 dp inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=1 nf=2", "nf on"),
     ("X9 dp inp tail vss sky130_fd_pr__nfet_g5v0d10v5 l=1", "no readable w and l"),
+    ("M9 dp inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=1", "no instance of four nodes"),
+    ("X9 dp inp tail vss nfet_g5v0d10v5 w=4.5 l=1", "no instance of four nodes"),
 ])
 def test_transistor_line_never_skipped(tmp_path, line, words):
     path = tmp_path / "input_pair.spice"
@@ -167,23 +178,40 @@ def test_transistor_line_never_skipped(tmp_path, line, words):
         groups.transistors(path)
 
 
-def mirror_run(tmp_path, ratio, tail):
+def mirror_run(tmp_path, ratio, tails):
     run = tmp_path / "run"
-    folder = run / "spec/mirror/tt"
-    folder.mkdir(parents=True)
-    (folder / "run.log").write_text(f"ratio = {ratio}\ntail_v = {tail}\n")
+    for corner, tail in tails.items():
+        folder = run / "spec/mirror" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"ratio = {ratio}\ntail_v = {tail}\n")
     return run
 
 
-@pytest.mark.parametrize("tail_apart, drawn_ratio, agrees", [
-    (0.0, 2, True),
-    (0.0099, 2, True),
-    (-0.0099, 2, True),
-    (0.0101, 2, False),
-    (-0.0101, 2, False),
-    (0.0, 3, False),
+@pytest.mark.parametrize("corner", groups.CORNERS)
+@pytest.mark.parametrize("tail_apart, sizes, agrees", [
+    (0.0, {"reference": 4, "ratio": 2}, True),
+    (0.0019, {"reference": 4, "ratio": 2}, True),
+    (-0.0019, {"reference": 4, "ratio": 2}, True),
+    (0.0021, {"reference": 4, "ratio": 2}, False),
+    (-0.0021, {"reference": 4, "ratio": 2}, False),
+    (0.0, {"reference": 4, "ratio": 3}, False),
+    (0.0, {"reference": 2, "ratio": 2}, False),
 ])
-def test_mirror_ratio_holds_tail_and_table(tmp_path, monkeypatch, tail_apart, drawn_ratio, agrees):
-    monkeypatch.setattr(groups, "mirror_hand", lambda *arguments: (1.94, 2.0, 0.5))
-    run = mirror_run(tmp_path, 1.94, 0.5 + tail_apart)
-    assert groups.mirror_ratio(run, tmp_path, {}, tmp_path / "work", drawn_ratio) is agrees
+def test_mirror_ratio_holds_tail_and_table(tmp_path, monkeypatch, corner, tail_apart, sizes, agrees):
+    monkeypatch.setattr(groups, "mirror_hand", lambda *arguments: (1.94, 2.0, 4, 0.5))
+    tails = {name: 0.5 + (tail_apart if name == corner else 0.0) for name in groups.CORNERS}
+    run = mirror_run(tmp_path, 1.94, tails)
+    assert groups.mirror_ratio(run, tmp_path, {}, tmp_path / "work", sizes) is agrees
+
+
+def test_mirror_ratio_needs_every_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(groups, "mirror_hand", lambda *arguments: (1.94, 2.0, 4, 0.5))
+    run = mirror_run(tmp_path, 1.94, {"tt": 0.5, "ss_cold": 0.5})
+    with pytest.raises(ModelError, match="ff_hot"):
+        groups.mirror_ratio(run, tmp_path, {}, tmp_path / "work", {"reference": 4, "ratio": 2})
+
+
+def test_pair_area_refuses_another_model(tmp_path):
+    _, path = pair_run(tmp_path, [], PAIR.format(wa=4.5).replace("X0 dp inp tail vss sky130_fd_pr__nfet", "X0 dp inp tail vss sky130_fd_pr__pfet"))
+    with pytest.raises(ModelError, match="where the pair's sigma is that of"):
+        groups.pair_area(path)

@@ -38,13 +38,20 @@ def coincide(row):
 def test_abba_orders():
     assert abba(2) == ["A", "B", "B", "A"]
     assert abba(4) == ["A", "B", "B", "A", "B", "A", "A", "B"]
-    assert abba(6) == ["A", "B", "B", "A", "B", "A", "A", "B", "A", "B", "B", "A"]
+    assert abba(6) == list("BABAAABBBABA")
 
 
-@pytest.mark.parametrize("units", [4, 8, 12])
-def test_abba_ends_on_both_devices_for_even_blocks(units):
+@pytest.mark.parametrize("units", [4, 6, 8, 10, 12, 14, 16])
+def test_abba_antisymmetric_with_centroids_together(units):
     order = abba(units)
-    assert {order[0], order[-1]} == {"A", "B"}
+    assert order.count("A") == order.count("B") == units
+    assert all((order[index] == "A") == (order[-1 - index] == "B") for index in range(len(order)))
+    assert sum(index for index, owner in enumerate(order) if owner == "A") == sum(index for index, owner in enumerate(order) if owner == "B")
+
+
+def test_abba_of_two_units_keeps_a_at_both_ends():
+    order = abba(2)
+    assert order[0] == order[-1] == "A"
 
 
 @pytest.mark.parametrize("units", [0, 1, 3, 2.0, True, "2"])

@@ -1,5 +1,5 @@
 from roltile import design
-from roltile.check import devices, pair, ring
+from roltile.check import devices, ends, pair, ports, ring
 from roltile.check.array import find
 from roltile.check.expect import Expect, read as read_expect
 from roltile.check.extract import CheckError, Extraction, read as read_layout
@@ -25,7 +25,7 @@ def check_groups(design_path, gds_path):
     block = devices.read(gds_path)
     found = pair.rows(block)
     return block.top.name, [ring.rings(block), pair.centroids(block, found), pair.dummies(block, found),
-                      pair.sizes(block, found, table)]
+                            pair.sizes(block, found, table), ends.ends(block, found), ports.ports(block, found, table)]
 
 
 def run(design_path, gds_path):

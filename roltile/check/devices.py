@@ -117,6 +117,7 @@ class Block:
 
         self.flat = {name: self.region(name) for name in ("diff", "poly", "tap", *IMPLANTS)}
         self.flat["sd"] = (self.flat["diff"] - self.flat["poly"]).merged()
+        self.diffusions = list(self.flat["diff"].each())
         self.loops = [self.loop(polygon) for polygon in self.flat["tap"].merged().each()]
         self.fingers = [self.finger(polygon) for polygon in (self.flat["diff"] & self.flat["poly"]).merged().each()]
         for finger in self.fingers:

@@ -60,15 +60,47 @@ def place(bits, core=17, max_nets=10):
 
 
 def abba(units):
-    """Owners of a pair's row of units: blocks of A B B A and B A A B in turn.
+    """Owners of a pair's row of 2·units units, each device's centroid on the row's centre.
 
-    Each block holds both centroids on its own centre. Turning every second block round gives the
-    row's two ends to different devices whenever the block count is even, so that the stress at the
-    ends of the diffusion, which the extraction does not carry, falls on both devices alike.
+    Where it can, the row is antisymmetric: the unit at a given distance from one end belongs to A
+    exactly when the unit at that distance from the other end belongs to B, so that the stress at
+    the ends of the diffusion, which the extraction does not carry, falls on both devices alike.
+    Blocks of A B B A and B A A B in turn give that for an even number of blocks. An odd number of
+    blocks from three up takes the first antisymmetric order found with equal centroids. Two units
+    a device cannot have one, and keep A B B A with A at both ends.
     """
     if isinstance(units, bool) or not isinstance(units, int) or units < 2 or units % 2:
         raise PlaceError(f"units: {units!r} is not an even number of at least 2 units a device")
-    return [owner for block in range(units // 2) for owner in (("A", "B", "B", "A") if block % 2 == 0 else ("B", "A", "A", "B"))]
+    blocks = units // 2
+    if blocks == 1 or blocks % 2 == 0:
+        return [owner for block in range(blocks) for owner in (("A", "B", "B", "A") if block % 2 == 0 else ("B", "A", "A", "B"))]
+
+    # A takes one unit of each mirror pair (l, 2·units − 1 − l); taking the far one adds 2·units − 1 − 2l
+    # to A's sum, which must grow by units²/2 from the near ones' for the centroids to meet
+    gains = [2 * units - 1 - 2 * near for near in range(units)]
+    chosen = _subset(gains, units * units // 2)
+    order = [None] * (2 * units)
+    for near, gain in enumerate(gains):
+        far = 2 * units - 1 - near
+        order[near], order[far] = ("B", "A") if near in chosen else ("A", "B")
+    return order
+
+
+def _subset(values, total):
+    """Indices of the first subset of values, largest first, that adds up to total."""
+    def search(start, left):
+        if left == 0:
+            return []
+        for index in range(start, len(values)):
+            if values[index] <= left:
+                found = search(index + 1, left - values[index])
+                if found is not None:
+                    return [index] + found
+        return None
+    found = search(0, total)
+    if found is None:
+        raise PlaceError(f"no subset of {values} adds up to {total}")
+    return set(found)
 
 
 def symmetric(counts):

@@ -58,6 +58,30 @@ def netlist(name, gds, edge):
     return "\n".join(lines + [f".ends {name}"]) + "\n"
 
 
+def transistors(text):
+    """Each transistor of a netlist as (source and drain, gate, body, model, w, l), sorted."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        parameters = dict(word.split("=", 1) for word in words if "=" in word)
+        first, gate, second, body, model = words[1:6]
+        found.append((tuple(sorted((first, second))), gate, body, model, float(parameters["w"]), float(parameters["l"])))
+    return sorted(found)
+
+
+def compare(name, gds, extracted):
+    """Whether the netlist read from the GDS holds the same transistors as the extraction in folder extracted."""
+    path = extracted / f"{name}.spice"
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    mine, theirs = transistors(netlist(name, gds, False)), transistors(path.read_text())
+    print(f"{name}: {len(mine)} transistors read from the GDS, {len(theirs)} in {path.name}: "
+          f"{'the same' if mine == theirs else 'DIFFERENT'}")
+    return mine == theirs
+
+
 def run(gds_folder, work, table):
     """Each cell's figure at tt without and with the distances to the diffusion's ends."""
     found = {}
@@ -79,7 +103,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 studies/diffusion_edge/run.py")
     parser.add_argument("--gds", type=Path, default=root / "build/gds")
     parser.add_argument("--work", type=Path, default=WORK)
+    parser.add_argument("--extracted", type=Path, help="a folder of extracted netlists, such as build/signoff/comparator/netlists, "
+                        "to hold the netlists read from the GDS against")
     args = parser.parse_args(argv)
+    if args.extracted and not all([compare(name, args.gds / f"{name}.gds", args.extracted) for name in BENCHES]):
+        return 1
     table = kit.corners(root / "signoff/comparator.limits.toml")
     found = run(args.gds, args.work, table)
     print(f"{'cell':<12} {'figure':<14} {'plain':>10} {'edge':>10} {'shift':>10}")
@@ -92,6 +120,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ModelError, CheckError, spice.SpiceError, kit.KitError, OSError) as error:
+    except (ModelError, CheckError, spice.SpiceError, kit.KitError, OSError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(2)

@@ -16,8 +16,11 @@ SAMPLES = 40
 # sigma of Vt times the square root of the gate area, nfet_g5v0d10v5
 AVT_NMOS = 8.2
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+MODELS = (NFET, "sky130_fd_pr__pfet_g5v0d10v5")
 RATIO_BOUND = 0.005
-TAIL_BOUND = 0.01
+TAIL_BOUND = 0.002
+# the mirror at its typical corner and at the lowest and highest tail voltages
+CORNERS = ("tt", "ss_cold", "ff_hot")
 REFERENCE_UA = 10.0
 VCM = 1.5
 
@@ -29,7 +32,7 @@ Iref 0 gate {current}u
 Vcm cm 0 {vcm}
 Vdrain pair_drain 0 {{vdd - 1.5}}
 {pair}
-Itail tail 0 {current}u
+Itail tail 0 {pair_current}u
 Eg probe_gate 0 gate 0 1
 Ed diode_drain 0 gate 0 1
 Xdiode diode_drain probe_gate 0 0 {model} w={w} l={l}
@@ -58,13 +61,13 @@ def transistors(path):
     found = []
     for number, line in gradient.logical_lines(path.read_text()):
         words = line.lower().split()
-        fets = [word for word in words if word.startswith("sky130_fd_pr__") and "fet" in word]
-        if not words[0].startswith("x") or not fets:
+        # any m line, and any x line that names a fet, is a transistor that must be read
+        if not (words[0].startswith("m") or (words[0].startswith("x") and any("fet" in word for word in words[1:]))):
             continue
         where = f"{path.name} line {number}"
         split = next((index for index, word in enumerate(words) if "=" in word), len(words))
-        if split != 6 or words[5] not in fets:
-            raise ModelError(f"{where}: {line!r} is no transistor of four nodes and a model")
+        if not words[0].startswith("x") or split != 6 or words[5] not in MODELS:
+            raise ModelError(f"{where}: {line!r} is no instance of four nodes and a model of {', '.join(MODELS)}")
         try:
             parameters = dict(word.split("=", 1) for word in words[6:])
             w, l = gradient.spice_number(parameters["w"]), gradient.spice_number(parameters["l"])
@@ -104,6 +107,8 @@ def pair_area(netlist):
     areas = {}
     for drain, gate, source, body, model, w, l in transistors(netlist):
         if gate in ("inp", "inn"):
+            if model != NFET:
+                raise ModelError(f"{netlist}: a device on {gate} is {model}, where the pair's sigma is that of {NFET}")
             areas[gate] = areas.get(gate, 0.0) + w * l
     if set(areas) != {"inp", "inn"} or not math.isclose(areas["inp"], areas["inn"], rel_tol=1e-9):
         raise ModelError(f"{netlist}: the pair's gate areas are {areas}, not two equal devices")
@@ -127,11 +132,12 @@ def unit_size(fingers, what):
     return next(iter(sizes))
 
 
-def mirror_hand(mirror_netlist, pair_netlist, table, work):
+def mirror_hand(mirror_netlist, pair_netlist, table, work, corner="tt", ratio=None):
     """The drawn width ratio times one finger's current at the tail over that at the reference's gate voltage.
 
-    The tail is where one device of the pair at vcm carries 10 uA. Returns the ratio, the drawn
-    ratio and the tail voltage.
+    The tail is where one device of the pair at vcm carries half the mirror's output, taken from the
+    bench's ratio when given and from the drawn ratio otherwise. Returns the ratio, the drawn ratio,
+    the reference's finger count and the tail voltage.
     """
     devices = transistors(mirror_netlist)
     # extraction names either side of a finger its drain
@@ -146,15 +152,19 @@ def mirror_hand(mirror_netlist, pair_netlist, table, work):
         raise ModelError(f"{pair_netlist}: no device on inp")
     pair_w, pair_l = unit_size(pair, pair_netlist)
 
-    deck = POINT.format(header=kit.header("tt", table), current=REFERENCE_UA, model=NFET, w=w, l=l, vcm=VCM,
+    pair_current = REFERENCE_UA * (drawn if ratio is None else ratio) / 2
+    deck = POINT.format(header=kit.header(corner, table), current=REFERENCE_UA, pair_current=f"{pair_current:.6g}", model=NFET,
+                        w=w, l=l, vcm=VCM,
                         reference="\n".join(f"Xref{index} gate gate 0 0 {NFET} w={w} l={l}" for index in range(len(reference))),
                         pair="\n".join(f"Xpair{index} pair_drain cm tail 0 {NFET} w={pair_w} l={pair_l}" for index in range(len(pair))))
-    point = spice.figures(spice.run(deck, work / "mirror"), ["vgs", "tail", "id_diode", "id_held"])
+    point = spice.figures(spice.run(deck, work / f"mirror_{corner}"), ["vgs", "tail", "id_diode", "id_held"])
+    if not point["id_diode"] > 0:
+        raise ModelError(f"mirror at {corner}: the diode finger carries {point['id_diode']} A")
     correction = point["id_held"] / point["id_diode"]
-    print(f"mirror ratio at tt: drawn {len(output)}/{len(reference)} fingers of {w:g}/{l:g} um = {drawn:.3f}; the pair's "
-          f"{len(pair)} fingers of {pair_w:g}/{pair_l:g} um at {REFERENCE_UA:g} uA put the tail at {point['tail']:.4f} V, where one "
+    print(f"mirror ratio at {corner}: drawn {len(output)}/{len(reference)} fingers of {w:g}/{l:g} um = {drawn:.3f}; the pair's "
+          f"{len(pair)} fingers of {pair_w:g}/{pair_l:g} um at {pair_current:.3f} uA put the tail at {point['tail']:.4f} V, where one "
           f"mirror finger carries {correction:.4f} times its current at the reference's {point['vgs']:.4f} V")
-    return drawn * correction, drawn, point["tail"]
+    return drawn * correction, drawn, len(reference), point["tail"]
 
 
 def ratio_agrees(hand, bench, bound=RATIO_BOUND):
@@ -166,14 +176,20 @@ def ratio_agrees(hand, bench, bound=RATIO_BOUND):
     return abs(apart) <= bound
 
 
-def mirror_ratio(run, netlists, table, work, drawn_ratio):
-    hand, drawn, tail = mirror_hand(netlists / "tail_mirror.spice", netlists / "input_pair.spice", table, work)
-    figures = {name: nominal_figure(run, "mirror", name) for name in ("ratio", "tail_v")}
-    agree = ratio_agrees(hand, figures["ratio"])
-    apart = figures["tail_v"] - tail
-    print(f"  tail: hand {tail:.4f} V, bench {figures['tail_v']:.4f} V, apart {apart * 1000:+.1f} mV (bound {TAIL_BOUND * 1000:g} mV)")
-    print(f"  drawn ratio {drawn:.3f}, design table {drawn_ratio}")
-    return agree and abs(apart) <= TAIL_BOUND and math.isclose(drawn, drawn_ratio, rel_tol=1e-9)
+def mirror_ratio(run, netlists, table, work, sizes):
+    """The bench's ratio and tail voltage against the hand figures at each corner of CORNERS."""
+    results = []
+    for corner in CORNERS:
+        figures = {name: nominal_figure(run, "mirror", name, corner) for name in ("ratio", "tail_v")}
+        hand, drawn, reference, tail = mirror_hand(netlists / "tail_mirror.spice", netlists / "input_pair.spice", table, work,
+                                                   corner, figures["ratio"])
+        agree = ratio_agrees(hand, figures["ratio"])
+        apart = figures["tail_v"] - tail
+        print(f"  tail: hand {tail:.4f} V, bench {figures['tail_v']:.4f} V, apart {apart * 1000:+.1f} mV (bound {TAIL_BOUND * 1000:g} mV)")
+        results.append(agree and abs(apart) <= TAIL_BOUND)
+    table_agrees = math.isclose(drawn, sizes["ratio"], rel_tol=1e-9) and reference == sizes["reference"]
+    print(f"  drawn: {reference} reference fingers and ratio {drawn:.3f}; design table {sizes['reference']} and {sizes['ratio']}")
+    return all(results) and table_agrees
 
 
 def main(argv=None):
@@ -183,9 +199,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     table = kit.corners(root / "signoff/comparator.limits.toml")
     netlists = args.run / "netlists"
-    drawn_ratio = design.comparator(root / "designs/comparator.toml")["tail_mirror"]["ratio"]
+    sizes = design.comparator(root / "designs/comparator.toml")["tail_mirror"]
     results = [pair_offset(args.run, netlists / "input_pair.spice"),
-               mirror_ratio(args.run, netlists, table, args.work, drawn_ratio)]
+               mirror_ratio(args.run, netlists, table, args.work, sizes)]
     print(f"second calculations of the comparator's groups: {'all agree' if all(results) else 'DISAGREE'}")
     return 0 if all(results) else 1
 
@@ -193,6 +209,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ModelError, spice.SpiceError, kit.KitError, gradient.GradientError, design.DesignError, OSError, ValueError) as error:
+    except (ModelError, spice.SpiceError, kit.KitError, gradient.GradientError, design.DesignError, OSError, ValueError,
+            ZeroDivisionError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(2)

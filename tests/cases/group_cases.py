@@ -154,6 +154,30 @@ def same_gate_names(layout, cell):
     label(layout, cell, "met2", "inn").text_string = "inp"
 
 
+def relabel(metal, old, new):
+    """One port label renamed, or removed when new is None."""
+    def edit(layout, cell):
+        cell.flatten(True)
+        found = label(layout, cell, metal, old)
+        if new is None:
+            shapes(layout, cell, f"{metal}.label").erase(found)
+        else:
+            found.text_string = new
+    return edit
+
+
+def split_diffusion(layout, cell):
+    """The diffusion cut through the source columns beside both dummy units, so that they stand apart."""
+    cell.flatten(True)
+    found = gates(layout, cell)
+    diff = region(layout, cell, "diff")
+    cuts = db.Region()
+    for left, right in ((found[DUMMY - 1], found[DUMMY]), (found[-DUMMY - 1], found[-DUMMY])):
+        middle = (left.right + right.left) // 2
+        cuts.insert(db.Box(middle - 25, left.bottom, middle + 25, left.top))
+    replace(layout, cell, "diff", diff - cuts)
+
+
 # finger edits
 
 def narrow_finger(depth):
@@ -226,6 +250,8 @@ def drawn(order, name="input_pair"):
 # rows drawn in their own order of units
 ORDERS = {
     "aabb": ["A", "A", "B", "B"] * 2,
+    # blocks all A B B A, so that A holds both ends
+    "abba_repeated": ["A", "B", "B", "A"] * 2,
     # one more unit of A at the right end
     "pair_uneven": ["A", "B", "B", "A"] * 2 + ["A"],
 }
@@ -249,6 +275,10 @@ EDITS = {
     "dummy_outside": ("input_pair", move_dummy_out),
     "dummy_missing": ("input_pair", remove_dummy),
     "drains_shorted": ("input_pair", short_drains),
+    "diffusion_split": ("input_pair", split_diffusion),
+    "tail_named_inp": ("input_pair", relabel("met1", "tail", "inp")),
+    "tail_unlabelled": ("input_pair", relabel("met1", "tail", None)),
+    "mirror_output_vss": ("tail_mirror", relabel("met3", "tail", "vss")),
     "gates_one_name": ("input_pair", same_gate_names),
     "finger_narrow": ("input_pair", narrow_finger(500)),
     "finger_narrow_1nm": ("input_pair", narrow_finger(1)),

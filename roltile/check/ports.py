@@ -1,0 +1,45 @@
+from roltile.check.ring import SUPPLIES
+from roltile.check.rules import Result, listed, plural
+
+
+def ports(block, rows, table):
+    """Every label on one net; in a cell named after a group, every terminal of its devices labelled apart.
+
+    A pair's two gates, two drains and source carry five labels, and a mirror's reference and
+    outputs labels other than the ring's supply.
+    """
+    faults = []
+    nets = {}
+    for net in block.circuit.each_net():
+        for name in block.labels(net.cluster_id):
+            nets.setdefault(name, set()).add(net.cluster_id)
+    for name, held in sorted(nets.items()):
+        if len(held) > 1:
+            faults.append(f"label {name} on {len(held)} nets")
+
+    named = block.top.name in table
+    if named:
+        for row in rows:
+            place = row.place()
+            devices = row.devices(block)
+            terminals = {device.gate for device in devices} | {net for device in devices for net in device.sides}
+            unlabelled = [net for net in terminals if not block.labels(net)]
+            if unlabelled:
+                faults.append(f"{plural(len(unlabelled), 'terminal net')} of the row at {place} without a label")
+                continue
+            names = {net: block.name(net) for net in terminals}
+            if len(devices) == 2 and devices[0].gate != devices[1].gate and len(set(names.values())) != 5:
+                faults.append(f"the pair at {place} has {len(set(names.values()))} labels on its gates, drains and "
+                              f"source where it needs 5 ({listed(sorted(set(names.values())))})")
+            if len(devices) > 1 and all(device.gate == devices[0].gate for device in devices):
+                source = row.loop.net if row.loop else None
+                drains = {names[net] for device in devices for net in device.sides if net != source}
+                supplied = sorted(drains & set(SUPPLIES.values()))
+                if supplied:
+                    faults.append(f"the mirror at {place} has a drain labelled {', '.join(supplied)}")
+
+    labels = sum(1 for held in nets.values() for _ in held)
+    figure = f"{plural(len(nets), 'label')} on {plural(labels, 'net')}"
+    if named and not faults:
+        figure += f", every terminal of {block.top.name} labelled apart"
+    return Result("ports", not faults, figure + "".join(f", {fault}" for fault in faults))

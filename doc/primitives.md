@@ -16,7 +16,7 @@ Every row carries a dummy unit of two fingers at each end, on the row's own diff
 | `fingers` | fingers of each device, a multiple of 4 |
 | `name` | name of the row cell |
 
-The units of device A and device B are placed in blocks of A B B A, and every second block is turned round to B A A B (A B B A B A A B for 8 fingers a device). The centroids of A and B coincide in every block. With an even number of blocks the two ends of the row belong to different devices, so the stress at the ends of the diffusion falls on both alike. With the blocks all in the order A B B A, both ends belong to A, and the input pair's extracted netlist with the drawn distances to the ends shows a systematic offset of 0.40 mV, against 0.00 mV in the turned order (study "Stress at the ends of the diffusion"). A multiple of 4 fingers is needed because each unit holds two fingers round its drain, and a block of two units a device is the least that can take the order A B B A. A pair of one block, such as the load pair, has device A at both ends.
+The units of device A and device B are placed in blocks of A B B A, and every second block is turned round to B A A B (A B B A B A A B for 8 fingers a device). The centroids of A and B coincide in every block, and the row is antisymmetric: wherever A has a unit at some distance from one end, B has one at that distance from the other end, so the stress at the ends of the diffusion falls on both devices alike. An odd number of blocks from three up (12, 20, ... fingers) takes the first antisymmetric order with equal centroids that the placer finds, B A B A A A B B B A B A for 12 fingers. With the blocks all in the order A B B A, both ends belong to A, and the input pair's netlist read from its GDS with the drawn distances to the ends shows a systematic offset of 0.40 mV, against 0.00 mV in the turned order (study "Stress at the ends of the diffusion"). A multiple of 4 fingers is needed because each unit holds two fingers round its drain, and a block of two units a device is the least that can take the order A B B A. A pair of 4 fingers a device, such as the load pair, has no antisymmetric order and keeps device A at both ends.
 
 | Terminal | Layer | Net |
 |---|---|---|
@@ -98,7 +98,7 @@ The cells are signed off by `signoff run signoff/comparator.toml`, which runs DR
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | `pair_offset`, sigma of 40 draws (mV) | at most 2.44 | 2.173 | 2.169 | 2.185 | 2.169 | 2.185 |
-| `mirror_ratio` | 1.9 to 2.1 | 1.9413 | 1.9162 | 1.9549 | 1.9338 | 1.9693 |
+| `mirror_ratio` | 1.9 to 2.1 | 1.9412 | 1.9162 | 1.9549 | 1.9338 | 1.9693 |
 | `mirror_spread`, sigma over mean of 40 draws | at most 0.033 | 0.0237 | 0.0287 | 0.0186 | 0.0295 | 0.0192 |
 | `load_mismatch`, sigma of 40 draws (%) | at most 1.2 | 0.867 | 0.998 | 0.721 | 1.032 | 0.746 |
 
@@ -106,7 +106,7 @@ The figures are from `make signoff` on commit f45cbd8, which ran `signoff run si
 
 The pair is sized for an offset sigma of 2.0 mV (8.2 mV·um·√2/√(36 um2) = 1.93 mV). The 40 draws give 2.17 mV at tt, and the 95 % interval of that estimate (1.78 to 2.79 mV) holds the 1.93 mV (study "Second calculations of the blocks' figures", section Input pair offset). A pair whose sigma is 2.0 mV gives a 40-draw estimate under 2.0·√(58.12/39) = 2.44 mV with a probability of 97.5 %, so the row holds the draws to 2.44 mV. The comparator's own `offset` row holds the whole comparator to 3 mV. The offset hardly moves with the corner, because it comes from the threshold mismatch. The mirror's ratio stays 1.5 to 4.2 % under its drawn 2 because the output works at the tail voltage, 0.42 V at `ss_cold` and 0.51 V at tt, against the reference's gate voltage of about 1.0 V. At tt the loads' current mismatch of 0.867 % of 10 uA, over the pair's 180 uS (the mean of `gm_us` over the 40 tt draws of that run), stands for 0.48 mV at the comparator's input.
 
-Magic's extraction carries no distance from a finger to the ends of its diffusion, so none of these figures holds the stress there. With the drawn distances put back, the input pair shows no systematic offset, the load pair a current mismatch of −0.20 % and the mirror a ratio 0.08 % lower (study "Stress at the ends of the diffusion").
+Magic's extraction carries no distance from a finger to the ends of its diffusion, so none of these figures holds the stress there. With the drawn distances put back, the input pair shows no systematic offset, the load pair a current mismatch of −0.20 % and the mirror a ratio 0.09 % lower (study "Stress at the ends of the diffusion").
 
 ## Layout checker
 
@@ -118,7 +118,9 @@ Magic's extraction carries no distance from a finger to the ends of its diffusio
 | `centroids` | in every row, each device (the fingers that share a gate net and a pair of source and drain nets) has its centroid exactly on that of every other device of the row |
 | `dummies` | both ends of every row are a dummy: a finger whose source and drain are one net, so that it carries no current, and whose gate lies on the ring's supply, which turns it off |
 | `sizes` | every finger of a row has the width and length that most of the row holds, the two devices of a pair have the same finger count, one common source, a drain each and gates of two names, and the row matches one group of the table in device, w, l and finger counts (the mirror by its diode-connected reference and its ratio); a cell named after a group must draw that group |
+| `ends` | every row, end dummies included, lies on one diffusion, and the two devices of a pair of 8 or more fingers a device have the same set of distances to the ends of that diffusion, exactly; a pair of 4 fingers a device, which cannot balance its ends, is named and passes |
+| `ports` | every label names one net; in a cell named after a group, every gate, source and drain of its devices carries a label, a pair's gates, drains and source carry five labels, and no drain of a mirror is labelled as a supply |
 
 The checker prints one line a rule and ends with `CELL layout check: PASS` or `FAIL`. It exits 0 when every rule passes, 1 when one fails, and 2 when it cannot judge: a missing, empty or unreadable GDS, a GDS without gates or labels, or a table that is missing, unreadable or holds none of the groups. A table with `[array]` is sent to the capacitor-array checks instead.
 
-The rules do not look at the metals of a ring beyond the tap's own net, so a ring whose met1 is broken, or whose tap is contacted at one point only, passes. A row only has to match some group of the table, unless the cell is named after a group. Only the outermost finger at each end must be a dummy, so a row with one dummy finger an end passes. Which gate drives which drain is not compared with the port names, so a pair whose drain labels are swapped passes, and only LVS fails it. Two rows inside one ring at overlapping heights are read as one row.
+The rules do not look at the metals of a ring beyond the tap's own net, so a ring whose met1 is broken, or whose tap is contacted at one point only, passes. A row only has to match some group of the table, unless the cell is named after a group. Only the outermost finger at each end must be a dummy, so a row with one dummy finger an end passes, and an idle finger (source and drain on one net) inside the row counts in no device. Which gate drives which drain is not compared with the port names, so a pair whose drain labels are swapped passes, and only LVS fails it. A mirror's devices are not held to like distances from the ends. Two rows inside one ring at overlapping heights are read as one row.

@@ -112,7 +112,7 @@ The gain error was compared at tt only, the settling at tt and `ss_hot` only, an
 
     python3 studies/second_calculations/groups.py
 
-The script reads the sign-off run of the comparator's groups (`build/signoff/comparator`, or the folder that `--run` names) and the design table, and runs one ngspice operating point in `build/second_calculations/groups/mirror` (`--work` names another folder). It exits 1 when a comparison falls outside its bound and 2 when an input is missing or unreadable, or when a transistor line of the extracted netlists cannot be read. `make check` runs it after the sign-off runs. The figures below are from `make signoff` on commit f45cbd8.
+The script reads the sign-off run of the comparator's groups (`build/signoff/comparator`, or the folder that `--run` names) and the design table, and runs one ngspice operating point in `build/second_calculations/groups/mirror` (`--work` names another folder). It exits 1 when a comparison falls outside its bound and 2 when an input is missing or unreadable, or when a transistor line of the extracted netlists (any `M` line, and any `X` line that names a FET) is not a plain instance of one of the two 5 V models with its w and l. `make check` runs it after the sign-off runs. The figures below are from `make signoff` on commit f45cbd8.
 
 The extracted `input_pair` gives each device a gate area of 36 um2 (eight fingers of 4.5 by 1.0 um). With the kit's 8.2 mV·um for `nfet_g5v0d10v5`, a pair's offset sigma is 8.2·√2/√36 = 1.933 mV. The estimate is the sample sigma of `offset_mv` over the 40 tt draws of the `pair` bench, with its two-sided 95 % interval.
 
@@ -126,17 +126,16 @@ A bench figure off by a factor of 2 either way would put the prediction outside 
 
 ## Tail mirror ratio
 
-The extracted `tail_mirror` holds 4 reference and 8 output fingers of 2.0 by 2.0 um, so the drawn ratio is 2, which the script also holds against the design table. The `mirror` bench feeds the input pair from the output, so the output works at the pair's tail voltage. The hand calculation finds that voltage from one operating point of one pair device (the eight `inp` fingers of the extracted `input_pair`, with their gate at 1.5 V, drain at `vdd` − 1.5 V and 10 uA drawn from the source). The correction for the drain voltages is the current of one mirror finger at the reference's gate voltage with its drain at that tail voltage, over that with its drain on its gate, in the same operating point of the kit's model at tt.
+The extracted `tail_mirror` holds 4 reference and 8 output fingers of 2.0 by 2.0 um, so the drawn ratio is 2, and the script holds both counts against the design table. The `mirror` bench feeds the input pair from the output, so the output works at the pair's tail voltage. The second calculation builds that operating point from single devices of the kit's model, apart from the extracted cells: the eight `inp` fingers of the extracted `input_pair` as one device with its gate at 1.5 V, its drain at `vdd` − 1.5 V and half the bench's output current drawn from its source, and four reference fingers as a diode at 10 uA. The correction for the drain voltages is the current of one mirror finger at the reference's gate voltage with its drain at that tail voltage, over that with its drain on its gate. It is run at tt, at `ss_cold`, where the tail is lowest, and at `ff_hot`, where it is highest.
 
-| Quantity | Hand | Bench | Apart | Bound |
-|---|---|---|---|---|
-| Tail voltage | 0.5045 V | 0.5058 V (`tail_v`) | +1.3 mV | 10 mV |
-| Reference gate voltage at 10 uA, four fingers | 1.0095 V | | | |
-| One finger's current at the tail over that on its gate | 0.9705 | | | |
-| Ratio, drawn times the correction | 1.9410 | 1.9412 (`mirror_ratio`) | −0.01 % | 0.5 % |
+| Corner | Reference gate (V) | Tail, hand (V) | Tail, `tail_v` (V) | Correction | Ratio, hand | `mirror_ratio` |
+|---|---|---|---|---|---|---|
+| tt | 1.0095 | 0.5058 | 0.5058 | 0.9706 | 1.9412 | 1.9412 |
+| ss_cold | 1.0861 | 0.4164 | 0.4164 | 0.9581 | 1.9162 | 1.9162 |
+| ff_hot | 0.9078 | 0.6251 | 0.6251 | 0.9846 | 1.9692 | 1.9693 |
 
-The hand calculation takes 10 uA in the pair device, where the bench's device carries half the mirror's output, 9.7 uA, which leaves the bench's tail 1.3 mV higher. The comparison catches a bench that measures the wrong current or drives the wrong node: the reference's current over the output's gives 0.52, a factor of 2 gives 0.97 or 3.88, and an output held at the reference's gate voltage gives 2.00, each outside the bound.
+The script requires the tail voltages within 2 mV and the ratios within 0.5 %. The two agree to the fourth decimal because both simulate the same devices and the extraction adds only capacitance, which a DC run does not see, so the comparison checks the bench's circuit and its arithmetic rather than the model. It catches a bench that measures the wrong current or drives the wrong node: the reference's current over the output's gives 0.52, a factor of 2 gives 0.97 or 3.88, and an output held at a fixed 0.5 V, as the bench first did, is 84 mV from the tail at `ss_cold` and gives 1.935 against 1.916 there.
 
 ## Not run for the groups
 
-The pair's sigma is compared at tt only, and the mirror's ratio and tail voltage at tt only. The loads' current mismatch has no second calculation. The stress at the ends of the diffusion, which the extraction leaves out, is measured in the study "Stress at the ends of the diffusion".
+The pair's sigma is compared at tt only, and the mirror's ratio and tail voltage at tt, `ss_cold` and `ff_hot` only. The loads' current mismatch has no second calculation. The stress at the ends of the diffusion, which the extraction leaves out, is measured in the study "Stress at the ends of the diffusion".
