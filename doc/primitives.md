@@ -102,7 +102,7 @@ The cells are signed off by `signoff run signoff/comparator.toml`, which runs DR
 | `mirror_spread`, sigma over mean of 40 draws | at most 0.033 | 0.0237 | 0.0287 | 0.0186 | 0.0295 | 0.0192 |
 | `load_mismatch`, sigma of 40 draws (%) | at most 1.2 | 0.867 | 0.998 | 0.721 | 1.032 | 0.746 |
 
-The figures are from `make signoff` on commit f45cbd8, which ran `signoff run signoff/comparator.toml` to `SIGNOFF OPEN` with only the comparator's `offset` row open, the three cells clean in DRC, LVS and extraction, and both planted faults caught. The cells' areas in that run are 350.4 um2 (`input_pair`), 349.4 um2 (`tail_mirror`) and 674.8 um2 (`load_pair`), each to the edge of its `hvi`. The 605 bench runs took 209 s of ngspice time.
+The figures are from `make signoff` on commit f45cbd8, which ran `signoff run signoff/comparator.toml` to `SIGNOFF OPEN` with only the comparator's `offset` row open, the three cells clean in DRC, LVS and extraction, and both planted faults caught. The cells' areas in that run are 350.4 um2 (`input_pair`), 349.4 um2 (`tail_mirror`) and 674.8 um2 (`load_pair`), each to the edge of its `hvi`. The 605 bench runs took 209 s of ngspice time. `.ci/run` on a clean clone of commit 770b11f gave the same figures to the last digit, with 166 s of ngspice time for the 605 runs and 315 s for the whole of CI.
 
 The pair is sized for an offset sigma of 2.0 mV (8.2 mV·um·√2/√(36 um2) = 1.93 mV). The 40 draws give 2.17 mV at tt, and the 95 % interval of that estimate (1.78 to 2.79 mV) holds the 1.93 mV (study "Second calculations of the blocks' figures", section Input pair offset). A pair whose sigma is 2.0 mV gives a 40-draw estimate under 2.0·√(58.12/39) = 2.44 mV with a probability of 97.5 %, so the row holds the draws to 2.44 mV. The comparator's own `offset` row holds the whole comparator to 3 mV. The offset hardly moves with the corner, because it comes from the threshold mismatch. The mirror's ratio stays 1.5 to 4.2 % under its drawn 2 because the output works at the tail voltage, 0.42 V at `ss_cold` and 0.51 V at tt, against the reference's gate voltage of about 1.0 V. At tt the loads' current mismatch of 0.867 % of 10 uA, over the pair's 180 uS (the mean of `gm_us` over the 40 tt draws of that run), stands for 0.48 mV at the comparator's input.
 
