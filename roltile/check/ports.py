@@ -38,7 +38,7 @@ def ports(block, rows, table):
                 if supplied:
                     faults.append(f"the mirror at {place} has a drain labelled {', '.join(supplied)}")
 
-    labels = sum(1 for held in nets.values() for _ in held)
+    labels = sum(len(held) for held in nets.values())
     figure = f"{plural(len(nets), 'label')} on {plural(labels, 'net')}"
     if named and not faults:
         figure += f", every terminal of {block.top.name} labelled apart"

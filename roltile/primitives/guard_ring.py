@@ -60,7 +60,7 @@ def guard_ring(layout, kind, hole, net, name="guard_ring", width=tap.HEIGHT, kit
         add(cell, "nwell", outer.grown(tech.rule("nwell_enclose_mv_ntap")))
 
     # contacts along the middle of each band
-    # on the grid, so an odd width leaves the extra step on the outer side
+    # on the grid, so an odd width leaves one grid step more on one side of the contacts than the other
     inset = round(math.floor((width - contact) / 2 / tech.GRID + 1e-6) * tech.GRID, 3)
     li_end = tech.rule("li_enclose_licon_end")
     mcon = tech.rule("mcon_size")

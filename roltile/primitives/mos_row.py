@@ -53,7 +53,7 @@ def _column():
 
 
 def draw(layout, kind, width, length, order, gates, name, kit=tech.KIT):
-    """Units of two fingers round a shared drain, in `order`, with common sources and a tied dummy at each end.
+    """Units of two fingers round a shared drain, in `order`, with common sources and a dummy unit at each end.
 
     Each owner of `order` is one device: its drains join on a met3 track over the row. The tracks
     lie symmetrically about the drain vias, so that with two owners each owner's drain wiring has

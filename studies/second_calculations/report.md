@@ -112,7 +112,7 @@ The gain error was compared at tt only, the settling at tt and `ss_hot` only, an
 
     python3 studies/second_calculations/groups.py
 
-The script reads the sign-off run of the comparator's groups (`build/signoff/comparator`, or the folder that `--run` names) and the design table, and runs one ngspice operating point in `build/second_calculations/groups/mirror` (`--work` names another folder). It exits 1 when a comparison falls outside its bound and 2 when an input is missing or unreadable, or when a transistor line of the extracted netlists (any `M` line, and any `X` line that names a FET) is not a plain instance of one of the two 5 V models with its w and l. `make check` runs it after the sign-off runs. The figures below are from `make signoff` on commit f45cbd8.
+The script reads the sign-off run of the comparator's groups (`build/signoff/comparator`, or the folder that `--run` names) and the design table, and runs one ngspice operating point in `build/second_calculations/groups/mirror` (`--work` names another folder). It exits 1 when a comparison falls outside its bound and 2 when an input is missing or unreadable, or when a transistor line of the extracted netlists (any `M` line, and any `X` line that names a FET) is not a plain instance of one of the two 5 V models with its w and l. `make check` runs it after the sign-off runs. The figures below are from the script of commit 770b11f on the run of `make signoff` at commit f45cbd8, whose figures the CI run of 770b11f repeated to the last digit.
 
 The extracted `input_pair` gives each device a gate area of 36 um2 (eight fingers of 4.5 by 1.0 um). With the kit's 8.2 mV·um for `nfet_g5v0d10v5`, a pair's offset sigma is 8.2·√2/√36 = 1.933 mV. The estimate is the sample sigma of `offset_mv` over the 40 tt draws of the `pair` bench, with its two-sided 95 % interval.
 
