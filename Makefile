@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := signoff/cdac8.toml signoff/comparator.toml
-GROUPS := input_pair tail_mirror load_pair
+GROUPS := input_pair tail_mirror load_pair latch_pair cross_pmos cross_nmos latch_pmos latch_nmos reset_nmos reset_pmos comparator
 # released configurations run with the release bars, so that nothing of theirs may open again
 RELEASED := signoff/cdac8.toml
 

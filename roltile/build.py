@@ -18,11 +18,19 @@ CELLS = {
     "cdac8_rows": lambda layout, table, kit: cdac.cdac8(layout, table, name="cdac8_rows", kit=kit, placer=rows.place),
 }
 
-# the comparator's matched groups, each in its guard ring
+# the comparator's cells, each in its guard ring
 COMPARATOR_CELLS = {
     "input_pair": lambda layout, table, kit: comparator.input_pair(layout, table, kit=kit),
     "tail_mirror": lambda layout, table, kit: comparator.tail_mirror(layout, table, kit=kit),
     "load_pair": lambda layout, table, kit: comparator.load_pair(layout, table, kit=kit),
+    "latch_pair": lambda layout, table, kit: comparator.latch_pair(layout, table, kit=kit),
+    "cross_pmos": lambda layout, table, kit: comparator.cross_pmos(layout, table, kit=kit),
+    "cross_nmos": lambda layout, table, kit: comparator.cross_nmos(layout, table, kit=kit),
+    "latch_pmos": lambda layout, table, kit: comparator.latch_pmos(layout, table, kit=kit),
+    "latch_nmos": lambda layout, table, kit: comparator.latch_nmos(layout, table, kit=kit),
+    "reset_nmos": lambda layout, table, kit: comparator.reset_nmos(layout, table, kit=kit),
+    "reset_pmos": lambda layout, table, kit: comparator.reset_pmos(layout, table, kit=kit),
+    "comparator": lambda layout, table, kit: comparator.comparator(layout, table, kit=kit),
 }
 
 

@@ -173,10 +173,37 @@ def _group(table, name, counts):
     return sizes
 
 
+def _row(table, name, owners):
+    """A row of single devices: its sizes and the order of its two-finger units, each a known owner."""
+    sizes = _group(table, name, ())
+    order = section(table, name).get("order")
+    if not isinstance(order, list) or not order:
+        raise DesignError(f"{name}.order: {order!r} is not a list of units")
+    unknown = [owner for owner in order if owner not in owners]
+    if unknown:
+        raise DesignError(f"{name}.order: {unknown[0]!r} is none of {', '.join(owners)}")
+    absent = [owner for owner in owners if owner not in order]
+    if absent:
+        raise DesignError(f"{name}.order: no unit for {absent[0]!r}")
+    sizes["order"] = list(order)
+    return sizes
+
+
+# the owners of the latch's device rows, as the circuit in roltile.blocks.comparator names them
+LATCH_OWNERS = ("tail", "reset_a", "reset_b", "out_a", "out_b", "clk_inv", "prst_inv")
+
+
 def comparator(path="designs/comparator.toml"):
     table = load(path)
     return {
         "input_pair": _group(table, "input_pair", ("fingers",)),
         "tail_mirror": _group(table, "tail_mirror", ("reference", "ratio")),
         "load_pair": _group(table, "load_pair", ("fingers",)),
+        "latch_pair": _group(table, "latch_pair", ("fingers",)),
+        "cross_pmos": _group(table, "cross_pmos", ("fingers",)),
+        "cross_nmos": _group(table, "cross_nmos", ("fingers",)),
+        "latch_pmos": _row(table, "latch_pmos", LATCH_OWNERS),
+        "latch_nmos": _row(table, "latch_nmos", LATCH_OWNERS),
+        "reset_nmos": _group(table, "reset_nmos", ("units",)),
+        "reset_pmos": _group(table, "reset_pmos", ("units",)),
     }

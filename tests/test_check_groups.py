@@ -5,7 +5,7 @@ from conftest import assert_cannot_run
 from conftest import checker_lines as lines
 from conftest import load_script
 from conftest import run_checker as check
-from roltile.check import pair
+from roltile.check import pair, ports, ring
 from roltile.check.devices import Finger
 
 RULES = ["ring", "centroids", "dummies", "sizes", "ends", "ports"]
@@ -54,7 +54,8 @@ def failed(result, cell="input_pair"):
 
 CLEAN = {
     "input_pair": [
-        "ring      pass  1 closed ring (ptap on vss) round 20 gates",
+        "ring      pass  1 closed ring (ptap on vss) round 20 gates, 4/4 ring sides contacted, widest gap 0.270 um of "
+        "licon and 0.230 um of mcon (pitch 0.340 and 0.360 um)",
         "centroids pass  worst 0.000 um (dn against dp in the row at (-2.290, 0.000) um)",
         "dummies   pass  2/2 row ends on a dummy turned off by vss",
         "sizes     pass  input_pair: nfet_g5v0d10v5 W/L 4.500/1.000 um, dn 8 and dp 8 fingers",
@@ -63,7 +64,8 @@ CLEAN = {
         "input_pair layout check: PASS",
     ],
     "tail_mirror": [
-        "ring      pass  1 closed ring (ptap on vss) round 16 gates",
+        "ring      pass  1 closed ring (ptap on vss) round 16 gates, 4/4 ring sides contacted, widest gap 0.170 um of "
+        "licon and 0.205 um of mcon (pitch 0.340 and 0.360 um)",
         "centroids pass  worst 0.000 um (ibias against tail in the row at (-4.290, 0.000) um)",
         "dummies   pass  2/2 row ends on a dummy turned off by vss",
         "sizes     pass  tail_mirror: nfet_g5v0d10v5 W/L 2.000/2.000 um, ibias 4 and tail 8 fingers",
@@ -72,7 +74,8 @@ CLEAN = {
         "tail_mirror layout check: PASS",
     ],
     "load_pair": [
-        "ring      pass  1 closed ring (ntap on vdd) round 12 gates",
+        "ring      pass  1 closed ring (ntap on vdd) round 12 gates, 4/4 ring sides contacted, widest gap 0.170 um of "
+        "licon and 0.190 um of mcon (pitch 0.340 and 0.360 um)",
         "centroids pass  worst 0.000 um (dn against dp in the row at (-10.290, 0.000) um)",
         "dummies   pass  2/2 row ends on a dummy turned off by vdd",
         "sizes     pass  load_pair: pfet_g5v0d10v5 W/L 2.500/5.000 um, dn 4 and dp 4 fingers",
@@ -108,6 +111,178 @@ def test_moved_cell_reads_the_same(run, name, cell):
 
 def test_shift_moves_the_named_row(run):
     assert "in the row at (-2.285, 0.005) um" in lines(run("shifted"))["centroids"][1]
+
+
+# contacts along the sides of the rings
+
+BARE = {
+    "input_pair_top_bare": ("input_pair", "the top side of the ptap ring at (-3.975, -1.485) um has a 28.060 um gap in its "
+                                          "{cut} from (-3.565, 7.315) um to (24.495, 7.315) um"),
+    "input_pair_right_bare": ("input_pair", "the right side of the ptap ring at (-3.975, -1.485) um has a 8.185 um gap in "
+                                            "its {cut} from (24.700, -1.075) um to (24.700, 7.110) um"),
+    "tail_mirror_left_bare": ("tail_mirror", "the left side of the ptap ring at (-5.975, -1.655) um has a 5.255 um gap in "
+                                             "its {cut} from (-5.770, -1.245) um to (-5.770, 4.010) um"),
+    "load_pair_bottom_bare": ("load_pair", "the bottom side of the ntap ring at (-11.915, -1.585) um has a 65.620 um gap "
+                                           "in its {cut} from (-11.505, -1.380) um to (54.115, -1.380) um"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(BARE))
+def test_side_without_contacts_named(run, name):
+    cell, fault = BARE[name]
+    figures = failed(run(name), cell)
+    assert list(figures) == ["ring"]
+    assert "3/4 ring sides contacted" in figures["ring"]
+    assert fault.format(cut="licon") + ", wider than the 0.340 um pitch" in figures["ring"]
+    assert fault.format(cut="mcon") + ", wider than the 0.360 um pitch" in figures["ring"]
+
+
+def test_ring_of_no_rectangle_cannot_be_read_and_fails(run):
+    figures = failed(run("ring_bumped"))
+    assert list(figures) == ["ring"]
+    assert figures["ring"].endswith("ptap ring at (-3.975, -1.485) um is not a rectangle, so its sides cannot be read "
+                                    "for contacts")
+
+
+@pytest.mark.parametrize("name, cell, fault", [
+    ("input_pair_top_licon_missing", "input_pair", "the top side of the ptap ring at (-3.975, -1.485) um has a 0.510 um gap "
+     "in its licon from (10.380, 7.315) um to (10.890, 7.315) um, wider than the 0.340 um pitch"),
+    ("input_pair_left_mcon_missing", "input_pair", "the left side of the ptap ring at (-3.975, -1.485) um has a 0.550 um "
+     "gap in its mcon from (-3.770, 2.920) um to (-3.770, 3.470) um, wider than the 0.360 um pitch"),
+    ("tail_mirror_bottom_licon_missing", "tail_mirror", "the bottom side of the ptap ring at (-5.975, -1.655) um has a "
+     "0.510 um gap in its licon from (13.800, -1.450) um to (14.310, -1.450) um, wider than the 0.340 um pitch"),
+    ("tail_mirror_right_mcon_missing", "tail_mirror", "the right side of the ptap ring at (-5.975, -1.655) um has a "
+     "0.550 um gap in its mcon from (33.540, 1.285) um to (33.540, 1.835) um, wider than the 0.360 um pitch"),
+    ("load_pair_left_licon_missing", "load_pair", "the left side of the ntap ring at (-11.915, -1.585) um has a 0.510 um "
+     "gap in its licon from (-11.710, 1.880) um to (-11.710, 2.390) um, wider than the 0.340 um pitch"),
+    ("load_pair_top_mcon_missing", "load_pair", "the top side of the ntap ring at (-11.915, -1.585) um has a 0.550 um gap "
+     "in its mcon from (21.210, 5.315) um to (21.760, 5.315) um, wider than the 0.360 um pitch"),
+])
+def test_one_missing_contact_named(run, name, cell, fault):
+    figures = failed(run(name), cell)
+    assert list(figures) == ["ring"]
+    # the one gap is the only fault
+    assert figures["ring"].endswith(f"um), {fault}")
+
+
+@pytest.mark.parametrize("name, widest", [("licon_at_pitch", "0.340 um of licon"), ("mcon_at_pitch", "0.360 um of mcon")])
+def test_gap_of_one_pitch_passes(run, name, widest):
+    result = run(name)
+    assert result.returncode == 0, result.stdout + result.stderr
+    verdict, figure = lines(result)["ring"]
+    assert verdict == "pass"
+    assert "4/4 ring sides contacted" in figure and widest in figure
+
+
+@pytest.mark.parametrize("name, fault", [
+    ("licon_past_pitch", "the left side of the ptap ring at (-3.975, -1.485) um has a 0.341 um gap in its licon from "
+                         "(-3.770, 2.760) um to (-3.770, 3.101) um, wider than the 0.340 um pitch"),
+    ("mcon_past_pitch", "the bottom side of the ptap ring at (-3.975, -1.485) um has a 0.361 um gap in its mcon from "
+                        "(10.190, -1.280) um to (10.551, -1.280) um, wider than the 0.360 um pitch"),
+])
+def test_gap_of_one_pitch_and_1nm_fails(run, name, fault):
+    figures = failed(run(name))
+    assert list(figures) == ["ring"]
+    assert figures["ring"].endswith(fault)
+
+
+def test_pitch_from_the_kit_rules():
+    # licon.3 and licon.2, ct.1_a and ct.2
+    assert (ring.pitch("licon"), ring.pitch("mcon")) == (340, 360)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("pieces, start, stop, gap", [
+    ([(100, 270), (440, 610), (1120, 1290)], 0, 1400, (510, 610, 1120)),
+    ([(100, 270), (610, 780), (950, 1120)], 0, 1400, (340, 270, 610)),
+    ([(200, 370), (540, 710)], 0, 1500, (790, 710, 1500)),
+    ([(500, 670), (840, 1010)], 0, 1100, (500, 0, 500)),
+    # overlapping pieces leave no gap between them
+    ([(0, 300), (200, 500), (100, 250)], 0, 500, (0, 0, 0)),
+    ([], 0, 28060, (28060, 0, 28060)),
+])
+def test_widest_gap_whatever_the_order(order, pieces, start, stop, gap):
+    assert ring.widest_gap(pieces[::order], start, stop) == gap
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_widest_side_whatever_the_order(order):
+    gaps = [ring.Gap("ptap ring at (0, 0) um", side, cut, width, (0, 0), (width, 0))
+            for side, cut, width in [("bottom", "licon", 170), ("top", "licon", 341), ("left", "licon", 290),
+                                     ("bottom", "mcon", 190), ("right", "mcon", 245), ("top", "mcon", 230)]]
+    found = ring.widest(gaps[::order])
+    assert (found["licon"].side, found["licon"].width) == ("top", 341)
+    assert (found["mcon"].side, found["mcon"].width) == ("right", 245)
+    assert found["licon"].over and not found["mcon"].over
+
+
+# the comparator's other cells and the whole block
+
+@pytest.mark.parametrize("name, centroids, ports_figure", [
+    ("latch_pair", "worst 0.000 um (dia against dib", "6 labels on 6 nets, every terminal of latch_pair labelled apart"),
+    ("cross_pmos", "worst 0.000 um (xa against xb", "3 labels on 3 nets, every terminal of cross_pmos labelled apart"),
+    ("cross_nmos", "worst 0.000 um (xa against xb", "4 labels on 4 nets, every terminal of cross_nmos labelled apart"),
+    ("latch_pmos", "no matched row, 1 row of single devices not matched", "12 labels on 12 nets"),
+    ("latch_nmos", "no matched row, 1 row of single devices not matched", "12 labels on 12 nets"),
+    ("reset_nmos", "no matched row, 1 row of single devices not matched", "4 labels on 4 nets"),
+    ("reset_pmos", "no matched row, 1 row of single devices not matched", "4 labels on 4 nets"),
+])
+def test_latch_cells_pass(run, name, centroids, ports_figure):
+    result = run(name)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = lines(result)
+    assert list(found) == RULES
+    assert all(verdict == "pass" for verdict, _ in found.values())
+    assert "4/4 ring sides contacted" in found["ring"][1]
+    assert found["centroids"][1].startswith(centroids)
+    assert found["sizes"][1].startswith(f"{name}: ")
+    assert found["ports"][1].startswith(ports_figure)
+    assert result.stdout.splitlines()[-1] == f"{name} layout check: PASS"
+
+
+def test_comparator_passes(run, root):
+    result = run("comparator")
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = lines(result)
+    assert list(found) == RULES
+    assert all(verdict == "pass" for verdict, _ in found.values())
+    assert found["ring"][1].startswith("10 closed rings (ntap on vdd, ptap on vss) round 138 gates, 40/40 ring sides "
+                                       "contacted")
+    assert found["centroids"][1].startswith("worst 0.000 um")
+    assert found["centroids"][1].endswith(", 4 rows of single devices not matched")
+    assert found["dummies"][1] == "20/20 row ends on a dummy turned off by vdd/vss"
+    groups = [part.split(":")[0] for part in found["sizes"][1].split("; ")]
+    assert sorted(groups) == sorted(["input_pair", "tail_mirror", "load_pair", "latch_pair", "cross_pmos", "cross_nmos",
+                                     "latch_pmos", "latch_nmos", "reset_nmos", "reset_pmos"])
+    assert "input_pair: nfet_g5v0d10v5 W/L 4.500/1.000 um, gate inn 8 and gate inp 8 fingers" in found["sizes"][1]
+    assert found["ends"][1].startswith("10/10 rows on one diffusion, 1/5 pairs alike at the ends")
+    assert result.stdout.splitlines()[-1] == "comparator layout check: PASS"
+
+
+def test_comparator_without_the_input_pair_ring_fails(run):
+    result = run("comparator_ring_deleted")
+    figures = failed(result, "comparator")
+    assert "ring" in figures
+    assert any("in no closed ptap ring" in line for line in result.stdout.splitlines())
+    assert "20 gates in no closed ptap ring at (-27.820, 13.185) um" in figures["ring"]
+    assert figures["ring"].startswith("9 closed rings")
+
+
+def test_comparator_with_a_resized_input_finger_fails(run):
+    figures = failed(run("comparator_finger_resized"), "comparator")
+    assert "sizes" in figures
+    assert ("1 finger of W/L 4.000/1.000 um at (-25.240, 12.935) um where the rest of the row is 4.500/1.000 um"
+            in figures["sizes"])
+
+
+def test_truncated_comparator_cannot_run(run):
+    assert_cannot_run(run("comparator_truncated"), "unreadable GDS")
+
+
+def test_block_draws_every_group(run):
+    figures = failed(run("block_of_one_pair"), "preamp")
+    assert list(figures) == ["sizes"]
+    assert figures["sizes"].endswith("no row of the block preamp draws tail_mirror, load_pair, latch_pair and 6 more")
 
 
 # planted faults, each with the rules that must fail
@@ -181,7 +356,9 @@ def test_missing_dummy_named(run):
 
 
 def test_missing_dummy_leaves_its_gate_count(run):
-    assert lines(run("dummy_missing"))["ring"] == ("pass", "1 closed ring (ptap on vss) round 18 gates")
+    assert lines(run("dummy_missing"))["ring"] == ("pass", "1 closed ring (ptap on vss) round 18 gates, 4/4 ring sides "
+                                                           "contacted, widest gap 0.270 um of licon and 0.230 um of mcon "
+                                                           "(pitch 0.340 and 0.360 um)")
 
 
 @pytest.mark.parametrize("name, worst", [
@@ -396,6 +573,10 @@ def test_table_size_in_steps(value, steps):
 
 
 MIRROR = {"tail_mirror": {"device": "nfet_g5v0d10v5", "w": 2.0, "l": 2.0, "reference": 4, "ratio": 2}}
+SINGLES = {
+    "reset_nmos": {"device": "nfet_g5v0d10v5", "w": 2.0, "l": 0.5, "units": 1},
+    "latch_nmos": {"device": "nfet_g5v0d10v5", "w": 2.0, "l": 0.5, "order": ["tail", "out", "tail", "inv"]},
+}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -404,6 +585,23 @@ def test_mirror_matched_by_its_diode(order, reference, output, group):
     diode = pair.Device("ibias", frozenset({"vss", "ibias"}), [None] * reference)
     out = pair.Device("ibias", frozenset({"vss", "tail"}), [None] * output)
     assert pair.match([diode, out][::order], "nfet_g5v0d10v5", (2000, 2000), MIRROR) == group
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("counts, group", [([2], "reset_nmos"), ([4], None), ([4, 2, 2], "latch_nmos"),
+                                           ([2, 2, 2, 2], None), ([4, 2], None)])
+def test_single_devices_matched_by_their_counts(order, counts, group):
+    devices = [pair.Device(f"g{index}", frozenset({"vss", f"d{index}"}), [None] * count)
+               for index, count in enumerate(counts)]
+    assert pair.match(devices[::order], "nfet_g5v0d10v5", (2000, 500), SINGLES) == group
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("gates, crossed", [(("xb", "xa"), True), (("inp", "inn"), False), (("xa", "xb"), False),
+                                            (("xb", "inn"), False)])
+def test_cross_coupled_pair(order, gates, crossed):
+    devices = [pair.Device(gates[0], frozenset({"vdd", "xa"}), []), pair.Device(gates[1], frozenset({"vdd", "xb"}), [])]
+    assert ports.crossed(devices[::order]) is crossed
 
 
 def test_cell_named_after_another_group_fails(root, layouts, tmp_path):

@@ -154,7 +154,10 @@ def comparator_edited(root, tmp_path, *edits):
 
 def test_comparator_table(root):
     groups = design.comparator(root / "designs" / "comparator.toml")
-    assert set(groups) == {"input_pair", "tail_mirror", "load_pair"}
+    assert set(groups) == {"input_pair", "tail_mirror", "load_pair", "latch_pair", "cross_pmos", "cross_nmos",
+                           "latch_pmos", "latch_nmos", "reset_nmos", "reset_pmos"}
+    assert groups["latch_pair"]["device"] == "pfet_g5v0d10v5"
+    assert set(groups["latch_nmos"]["order"]) == set(design.LATCH_OWNERS)
     assert groups["input_pair"]["device"] == "nfet_g5v0d10v5" and groups["load_pair"]["device"] == "pfet_g5v0d10v5"
     pair = groups["input_pair"]
     # the plan's least area a device, 34 um2
@@ -172,6 +175,10 @@ def test_comparator_table(root):
     ((r"(\[tail_mirror\].*?)^reference = [^\n]*\n", r"\1"), "tail_mirror.reference: missing"),
     ((r"(\[load_pair\].*?)^w = [^\n]*", r'\1w = "2.5"'), "load_pair.w: "),
     ((r"\[input_pair\]", "[input_pair"), "not a valid design table"),
+    ((r"(\[latch_pmos\].*?)^order = [^\n]*", r'\1order = ["tail", "spare"]'), "latch_pmos.order: 'spare'"),
+    ((r"(\[latch_nmos\].*?)^order = [^\n]*", r'\1order = ["tail"]'), "latch_nmos.order: no unit for 'reset_a'"),
+    ((r"(\[latch_nmos\].*?)^order = [^\n]*", r'\1order = "tail"'), "latch_nmos.order: "),
+    ((r"(\[reset_pmos\].*?)^units = [^\n]*", r"\1units = 0"), "reset_pmos.units: "),
 ])
 def test_comparator_table_refused(root, tmp_path, edit, words):
     with pytest.raises(design.DesignError, match=re.escape(words)):

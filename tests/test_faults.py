@@ -54,9 +54,12 @@ COMPARATOR_PATCHES = {"pair_resized": "roltile/primitives/mos_row.py", "guard_ri
 
 def test_every_comparator_fault_names_its_patch(root):
     entries = _comparator_faults(root)
-    assert sorted(entry["name"] for entry in entries) == sorted(COMPARATOR_PATCHES)
+    # each fault is held on its cell and again on the block, under the name with _block
+    assert sorted(entry["name"] for entry in entries) == sorted([*COMPARATOR_PATCHES, *(f"{name}_block" for name in COMPARATOR_PATCHES)])
     for entry in entries:
-        assert entry["patch"] == f"tests/faults/{entry['name']}.patch"
+        assert entry["patch"] == f"tests/faults/{entry['name'].removesuffix('_block')}.patch"
+    blocks = [entry for entry in entries if entry["name"].endswith("_block")]
+    assert all("comparator" in entry.get("fails", "") + entry.get("command", "") for entry in blocks)
 
 
 @pytest.mark.parametrize("name, path", sorted(COMPARATOR_PATCHES.items()))
@@ -71,7 +74,7 @@ def test_comparator_patch_says_so_and_changes_the_primitive(root, tmp_path, name
     assert result.returncode == 0, result.stdout + result.stderr
 
 
-@pytest.mark.parametrize("name", ["input_pair", "tail_mirror", "load_pair"])
+@pytest.mark.parametrize("name", ["input_pair", "tail_mirror", "load_pair", "comparator"])
 def test_clean_groups_pass_the_checker(root, tmp_path, name):
     layout, _ = build.build(name, design.comparator(root / "designs/comparator.toml"))
     layout.write(str(tmp_path / f"{name}.gds"))

@@ -12,7 +12,8 @@ from roltile.netlist import cells
 NFET = mos.MODELS["nfet_g5v0d10v5"]
 PFET = mos.MODELS["pfet_g5v0d10v5"]
 NAMES = ["mim_unit", "bp_switch", "top_reset", "cdac8", "cdac8_rows"]
-COMPARATOR_NAMES = ["input_pair", "tail_mirror", "load_pair"]
+COMPARATOR_NAMES = ["input_pair", "tail_mirror", "load_pair", "latch_pair", "cross_pmos", "cross_nmos",
+                    "latch_pmos", "latch_nmos", "reset_nmos", "reset_pmos", "comparator"]
 PORTS = {
     "mim_unit": ["top", "bot"],
     "bp_switch": ["d", "out", "vref", "vdd", "vss"],
@@ -24,6 +25,14 @@ PORTS.update({
     "input_pair": ["inp", "inn", "dp", "dn", "tail", "vss"],
     "tail_mirror": ["ibias", "tail", "vss"],
     "load_pair": ["gp", "gn", "dp", "dn", "vdd"],
+    "latch_pair": ["dp", "dn", "dia", "dib", "fs", "vdd"],
+    "cross_pmos": ["xa", "xb", "vdd"],
+    "cross_nmos": ["xa", "xb", "ls", "vss"],
+    "latch_pmos": ["fs", "xa", "xb", "outp", "outn", "clkb", "prstb", "dia", "dib", "clk", "prst", "vdd"],
+    "latch_nmos": ["ls", "dia", "dib", "outp", "outn", "clkb", "prstb", "clk", "xa", "xb", "prst", "vss"],
+    "reset_nmos": ["dp", "dn", "prst", "vss"],
+    "reset_pmos": ["dp", "dn", "prstb", "vdd"],
+    "comparator": ["inp", "inn", "clk", "prst", "outp", "outn", "ibias", "vdd", "vss"],
 })
 
 
@@ -199,3 +208,46 @@ def test_load_pair_on_vdd(groups):
         (("dn", "gn", "vdd", "vdd"), PFET, sizes["w"], sizes["l"]): sizes["fingers"],
         (("vdd", "vdd", "vdd", "vdd"), PFET, sizes["w"], sizes["l"]): 4,
     }
+
+
+def test_cross_pairs_gate_on_the_other_drain(groups):
+    sizes = groups["cross_nmos"]
+    found = connections(cells.cross_nmos(groups))
+    assert found == {
+        (("xa", "xb", "ls", "vss"), NFET, sizes["w"], sizes["l"]): sizes["fingers"],
+        (("xb", "xa", "ls", "vss"), NFET, sizes["w"], sizes["l"]): sizes["fingers"],
+        (("ls", "vss", "ls", "vss"), NFET, sizes["w"], sizes["l"]): 4,
+    }
+    sizes = groups["cross_pmos"]
+    found = connections(cells.cross_pmos(groups))
+    assert found[(("xa", "xb", "vdd", "vdd"), PFET, sizes["w"], sizes["l"])] == sizes["fingers"]
+    assert found[(("xb", "xa", "vdd", "vdd"), PFET, sizes["w"], sizes["l"])] == sizes["fingers"]
+
+
+def test_latch_row_fingers_follow_the_order(groups):
+    sizes = dict(groups["latch_pmos"], w=1.5, order=["tail", "tail", "tail", "reset_a", "reset_b", "out_a", "out_b", "clk_inv", "prst_inv"])
+    found = connections(cells.latch_pmos({"latch_pmos": sizes}))
+    assert found[(("fs", "clkb", "vdd", "vdd"), PFET, 1.5, sizes["l"])] == 6
+    assert found[(("xa", "dia", "vdd", "vdd"), PFET, 1.5, sizes["l"])] == 2
+    assert found[(("outn", "xb", "vdd", "vdd"), PFET, 1.5, sizes["l"])] == 2
+    assert found[(("vdd", "vdd", "vdd", "vdd"), PFET, 1.5, sizes["l"])] == 4
+    assert sum(found.values()) == 2 * len(sizes["order"]) + 4
+
+
+def test_reset_switch_between_the_preamplifier_outputs(groups):
+    sizes = dict(groups["reset_nmos"], units=3)
+    found = connections(cells.reset_nmos({"reset_nmos": sizes}))
+    assert found == {
+        (("dn", "prst", "dp", "vss"), NFET, sizes["w"], sizes["l"]): 6,
+        (("dp", "vss", "dp", "vss"), NFET, sizes["w"], sizes["l"]): 4,
+    }
+
+
+def test_comparator_joins_its_cells(groups):
+    text = cells.comparator_block(groups)
+    found = {words[-1]: words[1:-1] for words in instances(text)}
+    assert found["load_pair"] == ["dp", "dn", "dp", "dn", "vdd"]
+    assert found["input_pair"] == ["inp", "inn", "dp", "dn", "tail", "vss"]
+    assert found["latch_pair"] == ["dp", "dn", "dia", "dib", "fs", "vdd"]
+    assert found["reset_pmos"] == ["dp", "dn", "prstb", "vdd"]
+    assert len(found) == 10

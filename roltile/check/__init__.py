@@ -24,8 +24,9 @@ def check_groups(design_path, gds_path):
     table = design.comparator(design_path)
     block = devices.read(gds_path)
     found = pair.rows(block)
-    return block.top.name, [ring.rings(block), pair.centroids(block, found), pair.dummies(block, found),
-                            pair.sizes(block, found, table), ends.ends(block, found), ports.ports(block, found, table)]
+    return block.top.name, [ring.rings(block), pair.centroids(block, found, table), pair.dummies(block, found),
+                            pair.sizes(block, found, table), ends.ends(block, found, table),
+                            ports.ports(block, found, table)]
 
 
 def run(design_path, gds_path):

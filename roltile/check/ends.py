@@ -1,3 +1,4 @@
+from roltile.check.pair import of_singles
 from roltile.check.rules import Result, plural, um
 
 # a pair of two units a device can only be drawn A B B A, with A at both ends
@@ -19,11 +20,12 @@ def distances(block, finger, index):
     return (min(low, high), max(low, high))
 
 
-def ends(block, rows):
+def ends(block, rows, table=None):
     """Every row on one diffusion with its end dummies, and a pair's devices at the same distances from its ends.
 
     The extraction drops the distance of a finger to the ends of its diffusion, so a pair whose
-    devices sit unlike there carries an offset that no simulated figure shows.
+    devices sit unlike there carries an offset that no simulated figure shows. With a table, a row
+    of single devices is held to one diffusion only.
     """
     faults, notes = [], []
     on_one, pairs, balanced = 0, 0, 0
@@ -37,7 +39,7 @@ def ends(block, rows):
         index = held.pop()
         on_one += 1
         devices = row.devices(block)
-        if len(devices) != 2 or devices[0].gate == devices[1].gate:
+        if len(devices) != 2 or devices[0].gate == devices[1].gate or of_singles(block, row, table):
             continue
         pairs += 1
         spans = [sorted(distances(block, finger, index) for finger in device.fingers) for device in devices]

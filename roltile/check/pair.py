@@ -9,6 +9,8 @@ from roltile.check.ring import RINGS, SUPPLIES
 from roltile.check.rules import Result, listed, plural, um
 
 ENDS = {0: ("left", "right"), 1: ("lower", "upper")}
+# a row of single devices draws one unit of two fingers for each entry of its order or each of its units
+UNIT_FINGERS = 2
 
 
 @dataclass
@@ -54,7 +56,8 @@ class Row:
         devices = [Device(gate, sides, fingers) for (gate, sides), fingers in found.items()]
         shared = frozenset.intersection(*(device.sides for device in devices)) if len(devices) > 1 else frozenset()
         for device in devices:
-            own = sorted(block.name(net) for net in device.sides - shared)
+            # in a block the cells' own nets carry no labels, so a device is known there by its gate
+            own = sorted(block.name(net) for net in device.sides - shared if block.labels(net))
             device.name = "/".join(own) if own else f"gate {block.name(device.gate)}"
         return sorted(devices, key=lambda device: (device.name, block.name(device.gate)))
 
@@ -86,13 +89,40 @@ def rows(block):
                                           min(finger.box.left for finger in row.fingers)))
 
 
+def single(group):
+    """Whether a group of the table is a row of single devices rather than a matched group."""
+    return "order" in group or "units" in group
+
+
+def drawn(block, row, table):
+    """The table group that the row draws, or None."""
+    models = {finger.model for finger in row.fingers}
+    model = models.pop() if len(models) == 1 else None
+    size = held([(finger.width, finger.length) for finger in row.fingers])
+    return match(row.devices(block), model, size, table)
+
+
+def of_singles(block, row, table):
+    if table is None:
+        return False
+    group = drawn(block, row, table)
+    return group is not None and single(table[group])
+
+
 # centroids
 
-def centroids(block, rows):
-    """Greatest distance between two devices' centroids in a row, exact in fractions of a database unit."""
+def centroids(block, rows, table=None):
+    """Greatest distance between two devices' centroids in a row, exact in fractions of a database unit.
+
+    With a table, a row of single devices is left out, because its devices are not matched.
+    """
     faults = []
     worst = None
+    singles = 0
     for row in rows:
+        if of_singles(block, row, table):
+            singles += 1
+            continue
         devices = row.devices(block)
         if len(devices) < 2:
             faults.append(f"the row at {row.place()} holds {plural(len(devices), 'device')}, so no centroids to match")
@@ -109,12 +139,17 @@ def centroids(block, rows):
 
     if not rows:
         faults.append("no row of gates")
+    apart = f"{plural(singles, 'row')} of single devices not matched" if singles else None
     if worst is None:
+        if apart and not faults:
+            return Result("centroids", True, f"no matched row, {apart}")
         return Result("centroids", False, ", ".join(faults))
     offset, first, second, row, dx, dy = worst
     figure = f"worst {um(offset)} um ({first.name} against {second.name} in the row at {row.place()})"
     if offset:
         figure += f", {first.name} off {second.name} by ({um(dx)}, {um(dy)}) um"
+    if apart:
+        figure += f", {apart}"
     return Result("centroids", offset == 0 and not faults, figure + "".join(f", {fault}" for fault in faults))
 
 
@@ -163,10 +198,12 @@ def end_fault(block, row, finger, supply):
 def sizes(block, rows, table):
     """Equal fingers and finger counts in every row, and every row one group of the table.
 
-    A block named after a group of the table must draw that group.
+    A cell named after a group of the table must draw that group, and a block named after none
+    must draw every group.
     """
     faults = []
     matched = []
+    groups = set()
     for finger in sorted(block.fingers, key=lambda finger: (finger.box.left, finger.box.bottom)):
         if not finger.rectangle:
             faults.append(f"gate at {centre(finger)} is not a rectangle")
@@ -192,7 +229,9 @@ def sizes(block, rows, table):
             faults.append(f"the row at {place} is of no single device kind")
 
         devices = row.devices(block)
-        if len(devices) == 2 and devices[0].gate != devices[1].gate:
+        group = match(devices, model, size, table)
+        paired = group is None or not single(table[group])
+        if paired and len(devices) == 2 and devices[0].gate != devices[1].gate:
             first, second = (len(device.fingers) for device in devices)
             if first != second:
                 faults.append(f"{devices[0].name} has {first} fingers and {devices[1].name} {second} "
@@ -205,16 +244,20 @@ def sizes(block, rows, table):
         kind = model or "no single kind"
         shown = f"{kind} W/L {um(size[0])}/{um(size[1])} um" if size else kind
         description = f"{shown}, {counts} fingers"
-        group = match(devices, model, size, table)
         if group is None:
             faults.append(f"the row at {place} ({description}) matches no group of the table")
         elif block.top.name in table and group != block.top.name:
             faults.append(f"the row at {place} ({description}) draws {group} in the cell {block.top.name}")
         else:
             matched.append(f"{group}: {description}")
+            groups.add(group)
 
     if not rows:
         faults.append("no row of gates")
+    elif table and block.top.name not in table:
+        missing = [name for name in table if name not in groups]
+        if missing:
+            faults.append(f"no row of the block {block.top.name} draws {listed(missing)}")
     parts = ["; ".join(matched)] if matched else []
     return Result("sizes", not faults, ", ".join(parts + faults))
 
@@ -227,7 +270,8 @@ def pair_wiring(block, devices):
         nets = " and ".join(", ".join(sorted(block.name(net) for net in device.sides)) for device in devices)
         return f"has no common source and two drains of its own (sides on {nets})"
     names = [block.name(device.gate) for device in devices]
-    if names[0] == names[1]:
+    # two unlabelled gates are told apart by their nets, which differ already
+    if names[0] == names[1] and block.labels(first.gate):
         return f"has both gates named {names[0]}"
     return None
 
@@ -239,12 +283,22 @@ def steps(value):
 
 
 def match(devices, model, size, table):
-    """The name of the table group that the row's devices draw, or None."""
-    if model is None or size is None or len(devices) != 2:
+    """The name of the table group that the row's devices draw, or None.
+
+    A row of single devices is matched by its sizes and by the finger count of each device, one
+    device for each owner of its order.
+    """
+    if model is None or size is None or not devices:
         return None
     counts = [len(device.fingers) for device in devices]
     for name, group in table.items():
         if group["device"] != model or (steps(group["w"]), steps(group["l"])) != size:
+            continue
+        if single(group):
+            if sorted(counts) == unit_counts(group):
+                return name
+            continue
+        if len(devices) != 2:
             continue
         if "fingers" in group:
             if devices[0].gate != devices[1].gate and counts == [group["fingers"]] * 2:
@@ -258,3 +312,11 @@ def match(devices, model, size, table):
                 and len(outputs[0].fingers) == group["reference"] * group["ratio"]):
             return name
     return None
+
+
+def unit_counts(group):
+    """Finger counts of the devices of a row of single devices, sorted."""
+    if "order" in group:
+        order = group["order"]
+        return sorted(UNIT_FINGERS * order.count(owner) for owner in set(order))
+    return [UNIT_FINGERS * group["units"]]

@@ -1,3 +1,4 @@
+from roltile.check.pair import of_singles
 from roltile.check.ring import SUPPLIES
 from roltile.check.rules import Result, listed, plural
 
@@ -5,8 +6,8 @@ from roltile.check.rules import Result, listed, plural
 def ports(block, rows, table):
     """Every label on one net; in a cell named after a group, every terminal of its devices labelled apart.
 
-    A pair's two gates, two drains and source carry five labels, and a mirror's reference and
-    outputs labels other than the ring's supply.
+    A pair's two gates, two drains and source carry five labels, or three where each gate lies on
+    the other device's drain, and a mirror's reference and outputs labels other than the ring's supply.
     """
     faults = []
     nets = {}
@@ -28,9 +29,11 @@ def ports(block, rows, table):
                 faults.append(f"{plural(len(unlabelled), 'terminal net')} of the row at {place} without a label")
                 continue
             names = {net: block.name(net) for net in terminals}
-            if len(devices) == 2 and devices[0].gate != devices[1].gate and len(set(names.values())) != 5:
-                faults.append(f"the pair at {place} has {len(set(names.values()))} labels on its gates, drains and "
-                              f"source where it needs 5 ({listed(sorted(set(names.values())))})")
+            if len(devices) == 2 and devices[0].gate != devices[1].gate and not of_singles(block, row, table):
+                wanted = 3 if crossed(devices) else 5
+                if len(set(names.values())) != wanted:
+                    faults.append(f"the pair at {place} has {len(set(names.values()))} labels on its gates, drains and "
+                                  f"source where it needs {wanted} ({listed(sorted(set(names.values())))})")
             if len(devices) > 1 and all(device.gate == devices[0].gate for device in devices):
                 source = row.loop.net if row.loop else None
                 drains = {names[net] for device in devices for net in device.sides if net != source}
@@ -43,3 +46,10 @@ def ports(block, rows, table):
     if named and not faults:
         figure += f", every terminal of {block.top.name} labelled apart"
     return Result("ports", not faults, figure + "".join(f", {fault}" for fault in faults))
+
+
+def crossed(devices):
+    """Whether each device's gate lies on the other's drain, as in a latch's cross-coupled pair."""
+    first, second = devices
+    shared = first.sides & second.sides
+    return first.gate in second.sides - shared and second.gate in first.sides - shared

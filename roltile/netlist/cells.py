@@ -1,4 +1,5 @@
 from roltile import design as tables
+from roltile.blocks import comparator
 from roltile.devices import mim, mos
 
 NFET = mos.MODELS["nfet_g5v0d10v5"]
@@ -112,4 +113,87 @@ def load_pair(design):
     return _subckt("load_pair", ["gp", "gn", "dp", "dn", "vdd"], body)
 
 
-COMPARATOR_WRITERS = {"input_pair": input_pair, "tail_mirror": tail_mirror, "load_pair": load_pair}
+def latch_pair(design):
+    sizes = design["latch_pair"]
+    body = _pair(sizes, mos.MODELS[sizes["device"]], ("dp", "dn"), ("dia", "dib"), "fs", "vdd")
+    return _subckt("latch_pair", ["dp", "dn", "dia", "dib", "fs", "vdd"], body)
+
+
+def cross_pmos(design):
+    sizes = design["cross_pmos"]
+    body = _pair(sizes, mos.MODELS[sizes["device"]], ("xb", "xa"), ("xa", "xb"), "vdd", "vdd")
+    return _subckt("cross_pmos", ["xa", "xb", "vdd"], body)
+
+
+def cross_nmos(design):
+    sizes = design["cross_nmos"]
+    body = _pair(sizes, mos.MODELS[sizes["device"]], ("xb", "xa"), ("xa", "xb"), "ls", "vss")
+    return _subckt("cross_nmos", ["xa", "xb", "ls", "vss"], body)
+
+
+def _latch_row(name, sizes, nets, supply):
+    """A row of single devices on one supply: each owner's fingers are two for each of its units."""
+    model = mos.MODELS[sizes["device"]]
+    body = []
+    for owner, (drain, gate) in nets.items():
+        count = sizes["order"].count(owner)
+        body += [f"* {owner}"] + _mos(f"M{owner.upper()}_", model, drain, gate, supply, supply, (sizes["w"], sizes["l"], 2 * count))
+    body += _dummies(sizes, model, supply, supply)
+    ports = list(dict.fromkeys([drain for drain, _ in nets.values()] + [gate for _, gate in nets.values()]))
+    return _subckt(name, ports + [supply], body)
+
+
+def latch_pmos(design):
+    return _latch_row("latch_pmos", design["latch_pmos"], comparator.LATCH_PMOS, "vdd")
+
+
+def latch_nmos(design):
+    return _latch_row("latch_nmos", design["latch_nmos"], comparator.LATCH_NMOS, "vss")
+
+
+def _reset_switch(name, sizes, gate, body_net):
+    model = mos.MODELS[sizes["device"]]
+    body = _mos("MS", model, "dn", gate, "dp", body_net, (sizes["w"], sizes["l"], 2 * sizes["units"]))
+    body += _dummies(sizes, model, "dp", body_net)
+    return _subckt(name, ["dp", "dn", gate, body_net], body)
+
+
+def reset_nmos(design):
+    return _reset_switch("reset_nmos", design["reset_nmos"], "prst", "vss")
+
+
+def reset_pmos(design):
+    return _reset_switch("reset_pmos", design["reset_pmos"], "prstb", "vdd")
+
+
+def _ports(text):
+    return text.splitlines()[0].split()[2:]
+
+
+def comparator_block(design):
+    """The comparator from its cells: preamplifier, its reset switch and the double-tail latch."""
+    groups = {
+        "input_pair": {"inp": "inp", "inn": "inn", "dp": "dp", "dn": "dn", "tail": "tail", "vss": "vss"},
+        "tail_mirror": {"ibias": "ibias", "tail": "tail", "vss": "vss"},
+        # diode loads: each gate on its own drain
+        "load_pair": {"gp": "dp", "gn": "dn", "dp": "dp", "dn": "dn", "vdd": "vdd"},
+        "reset_nmos": {},
+        "reset_pmos": {},
+        "latch_pair": {},
+        "cross_pmos": {},
+        "cross_nmos": {},
+        "latch_pmos": {},
+        "latch_nmos": {},
+    }
+    body = []
+    for index, (name, nets) in enumerate(groups.items()):
+        ports = _ports(COMPARATOR_WRITERS[name](design))
+        body.append(f"X{index} {' '.join(nets.get(port, port) for port in ports)} {name}")
+    return _subckt("comparator", comparator.PORTS, body)
+
+
+COMPARATOR_WRITERS = {"input_pair": input_pair, "tail_mirror": tail_mirror, "load_pair": load_pair,
+                      "latch_pair": latch_pair, "cross_pmos": cross_pmos, "cross_nmos": cross_nmos,
+                      "latch_pmos": latch_pmos, "latch_nmos": latch_nmos,
+                      "reset_nmos": reset_nmos, "reset_pmos": reset_pmos}
+COMPARATOR_WRITERS["comparator"] = comparator_block

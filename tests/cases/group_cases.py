@@ -119,6 +119,58 @@ def remove_ring(layout, cell):
     held.erase(label(layout, cell, "met1", "vss"))
 
 
+def side_band(layout, cell, side):
+    """One side of the ring, from its outer edge to the hole and as long as the hole's edge."""
+    ring = next(region(layout, cell, "tap").merged().each())
+    outer = ring.bbox()
+    hole = db.Polygon(list(ring.each_point_hole(0))).bbox()
+    return {
+        "bottom": db.Box(hole.left, outer.bottom, hole.right, hole.bottom),
+        "top": db.Box(hole.left, hole.top, hole.right, outer.top),
+        "left": db.Box(outer.left, hole.bottom, hole.left, hole.top),
+        "right": db.Box(hole.right, hole.bottom, outer.right, hole.top),
+    }[side]
+
+
+def side_cuts(layout, cell, cut, side):
+    """The cuts of one kind on one side of the ring, in order along it."""
+    band = db.Region(side_band(layout, cell, side))
+    found = region(layout, cell, cut).overlapping(band)
+    return sorted((polygon.bbox() for polygon in found.each()), key=lambda box: (box.left, box.bottom))
+
+
+def bare_side(side):
+    """Every licon and mcon of one side of the ring removed."""
+    def edit(layout, cell):
+        cell.flatten(True)
+        for cut in ("licon", "mcon"):
+            removed = db.Region()
+            removed.insert(side_cuts(layout, cell, cut, side))
+            replace(layout, cell, cut, region(layout, cell, cut) - removed)
+    return edit
+
+
+def shift_cut(cut, side, step):
+    """The middle cut of one kind on one side of the ring moved along the side, or removed when step is None."""
+    def edit(layout, cell):
+        cell.flatten(True)
+        held = side_cuts(layout, cell, cut, side)
+        middle = held[len(held) // 2]
+        kept = region(layout, cell, cut) - db.Region(middle)
+        if step is not None:
+            kept.insert(middle.moved(step, 0) if side in ("bottom", "top") else middle.moved(0, step))
+        replace(layout, cell, cut, kept)
+    return edit
+
+
+def bump_ring(layout, cell):
+    """A tap bump on the outer edge of the ring's upper side, inside its implant, so that the ring is no rectangle."""
+    cell.flatten(True)
+    outer = region(layout, cell, "tap").bbox()
+    middle = (outer.left + outer.right) // 2
+    shapes(layout, cell, "tap").insert(db.Box(middle, outer.top - 10, middle + GAP, outer.top + 100))
+
+
 def dummies(layout, cell):
     """The row cell and its two dummy units, the outermost instances of its unit cell."""
     row = layout.cell(f"{cell.name}_row")
@@ -215,12 +267,43 @@ def shift_fingers(owned, dx):
     return edit
 
 
+# comparator edits
+
+def placed(layout, cell, name):
+    """Outline of the instance of a cell in the block."""
+    return next(instance for instance in cell.each_inst() if instance.cell.name == name).bbox()
+
+
+def clear_ring(name):
+    def edit(layout, cell):
+        layout.cell(f"{name}_ring").clear()
+    return edit
+
+
+def narrow_placed_finger(name, depth):
+    """The first finger of A of one placed pair made narrower, as narrow_finger does in the pair's own cell."""
+    def edit(layout, cell):
+        outline = placed(layout, cell, name)
+        cell.flatten(True)
+        found = [box for box in gates(layout, cell) if outline.contains(box.center())]
+        finger = found[DUMMY]
+        notch = db.Region(db.Box(finger.left, finger.top - depth, finger.right, finger.top))
+        replace(layout, cell, "diff", region(layout, cell, "diff") - notch)
+    return edit
+
+
 # whole-cell moves
 
 def transformed(trans):
     def edit(layout, cell):
         cell.flatten(True)
         cell.transform(trans)
+    return edit
+
+
+def renamed(name):
+    def edit(layout, cell):
+        cell.name = name
     return edit
 
 
@@ -287,6 +370,33 @@ EDITS = {
     "load_narrow": ("load_pair", narrow_finger(500)),
     "a_off_1nm": ("input_pair", shift_fingers({"A"}, 1)),
     "all_off_1nm": ("input_pair", shift_fingers({"A", "B"}, 1)),
+    "input_pair_top_bare": ("input_pair", bare_side("top")),
+    "input_pair_right_bare": ("input_pair", bare_side("right")),
+    "tail_mirror_left_bare": ("tail_mirror", bare_side("left")),
+    "load_pair_bottom_bare": ("load_pair", bare_side("bottom")),
+    "ring_bumped": ("input_pair", bump_ring),
+    "input_pair_top_licon_missing": ("input_pair", shift_cut("licon", "top", None)),
+    "input_pair_left_mcon_missing": ("input_pair", shift_cut("mcon", "left", None)),
+    "tail_mirror_bottom_licon_missing": ("tail_mirror", shift_cut("licon", "bottom", None)),
+    "tail_mirror_right_mcon_missing": ("tail_mirror", shift_cut("mcon", "right", None)),
+    "load_pair_left_licon_missing": ("load_pair", shift_cut("licon", "left", None)),
+    "load_pair_top_mcon_missing": ("load_pair", shift_cut("mcon", "top", None)),
+    # moved by its own size, the middle cut leaves a gap of exactly one pitch behind it, and moved 1 nm further a gap just past it
+    "licon_at_pitch": ("input_pair", shift_cut("licon", "left", tech.dbu(tech.rule("licon_size")))),
+    "licon_past_pitch": ("input_pair", shift_cut("licon", "left", tech.dbu(tech.rule("licon_size")) + 1)),
+    "mcon_at_pitch": ("input_pair", shift_cut("mcon", "bottom", tech.dbu(tech.rule("mcon_size")))),
+    "mcon_past_pitch": ("input_pair", shift_cut("mcon", "bottom", tech.dbu(tech.rule("mcon_size")) + 1)),
+    "block_of_one_pair": ("input_pair", renamed("preamp")),
+    "latch_pair": ("latch_pair", None),
+    "cross_pmos": ("cross_pmos", None),
+    "cross_nmos": ("cross_nmos", None),
+    "latch_pmos": ("latch_pmos", None),
+    "latch_nmos": ("latch_nmos", None),
+    "reset_nmos": ("reset_nmos", None),
+    "reset_pmos": ("reset_pmos", None),
+    "comparator": ("comparator", None),
+    "comparator_ring_deleted": ("comparator", clear_ring("input_pair")),
+    "comparator_finger_resized": ("comparator", narrow_placed_finger("input_pair", 500)),
     "no_gates": ("input_pair", strip(["poly"])),
     "no_labels": ("input_pair", strip([f"{metal}.{purpose}" for metal in tech.METALS for purpose in ("label", "pin")])),
 }
@@ -299,6 +409,11 @@ def write(name, path):
         path.write_bytes(b"")
     elif name == "garbled":
         path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(7, 250)) * 4)
+    elif name == "comparator_truncated":
+        layout, _ = built("comparator")
+        layout.write(str(path))
+        whole = path.read_bytes()
+        path.write_bytes(whole[:len(whole) // 2])
     elif name in ORDERS:
         drawn(ORDERS[name]).write(str(path))
     else:
@@ -310,7 +425,7 @@ def write(name, path):
     return path
 
 
-NAMES = [*EDITS, *ORDERS, "empty", "garbled"]
+NAMES = [*EDITS, *ORDERS, "empty", "garbled", "comparator_truncated"]
 
 
 # tables

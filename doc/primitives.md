@@ -110,17 +110,19 @@ Magic's extraction carries no distance from a finger to the ends of its diffusio
 
 ## Layout checker
 
-`python3 -m roltile.check designs/comparator.toml build/gds/CELL.gds` reads the GDS of a cell or block and the design table, and judges the matched groups from the drawn shapes alone. It finds every gate as poly over diffusion, reads its width along the gate and its length across it from the sides that touch source and drain diffusion, takes the device kind from the implant, the n-well and `hvi`, and traces the gate and both sides through licon, li and the metals to the port labels. Every tap polygon is a candidate ring. The gates inside one ring's hole form that ring's group, and the gates of a group whose extents across the row overlap form one row. Coordinates are compared in whole nanometres, so a cell moved by 5 nm, mirrored or rotated reads the same.
+`python3 -m roltile.check designs/comparator.toml build/gds/CELL.gds` reads the GDS of a cell or block and the design table, and judges the matched groups from the drawn shapes alone. It finds every gate as poly over diffusion, reads its width along the gate and its length across it from the sides that touch source and drain diffusion, takes the device kind from the implant, the n-well and `hvi`, and traces the gate and both sides through licon, li and the metals to the port labels. Every tap polygon is a candidate ring. The gates inside one ring's hole form that ring's group, and the gates of a group whose extents across the row overlap form one row. A row that draws a section of the table with `order` or `units` (the latch's rows and the reset switches) is a row of single devices, which is not a matched group. Coordinates are compared in whole nanometres, so a cell moved by 5 nm, mirrored or rotated reads the same.
 
 | Rule | Passes when |
 |---|---|
-| `ring` | every tap polygon is one closed loop (exactly one hole), a ptap ring lies on `vss` and an ntap ring on `vdd`, and every gate lies in the hole of a closed ring of its own kind (NMOS in ptap, PMOS in ntap) |
-| `centroids` | in every row, each device (the fingers that share a gate net and a pair of source and drain nets) has its centroid exactly on that of every other device of the row |
+| `ring` | every tap polygon is one closed loop (exactly one hole), a ptap ring lies on `vss` and an ntap ring on `vdd`, every gate lies in the hole of a closed ring of its own kind (NMOS in ptap, PMOS in ntap), and every side of every closed ring is contacted at the kit's pitch |
+| `centroids` | in every row except a row of single devices, each device (the fingers that share a gate net and a pair of source and drain nets) has its centroid exactly on that of every other device of the row |
 | `dummies` | both ends of every row are a dummy: a finger whose source and drain are one net, so that it carries no current, and whose gate lies on the ring's supply, which turns it off |
-| `sizes` | every finger of a row has the width and length that most of the row holds, the two devices of a pair have the same finger count, one common source, a drain each and gates of two names, and the row matches one group of the table in device, w, l and finger counts (the mirror by its diode-connected reference and its ratio); a cell named after a group must draw that group |
+| `sizes` | every finger of a row has the width and length that most of the row holds, the two devices of a pair have the same finger count, one common source, a drain each and gates on two nets of different labels, and the row matches one group of the table in device, w, l and finger counts (the mirror by its diode-connected reference and its ratio, a row of single devices by two fingers a device for each of its entries in `order`, or two for each of `units`); a cell named after a group must draw that group, and a block named after none must draw every group |
 | `ends` | every row, end dummies included, lies on one diffusion, and the two devices of a pair of 8 or more fingers a device have the same set of distances to the ends of that diffusion, exactly; a pair of 4 fingers a device, which cannot balance its ends, is named and passes |
-| `ports` | every label names one net; in a cell named after a group, every gate, source and drain of its devices carries a label, a pair's gates, drains and source carry five labels, and no drain of a mirror is labelled as a supply |
+| `ports` | every label names one net; in a cell named after a group, every gate, source and drain of its devices carries a label, a pair's gates, drains and source carry five labels (three in a cross-coupled pair, whose gates lie on each other's drains), and no drain of a mirror is labelled as a supply |
+
+A closed ring is read as four sides, each as long as the edge of the hole and as wide as the ring, so the corners belong to no side. A licon counts where it lies on the ring's tap under li of the ring's net, and an mcon where it lies on that li under met1. On every side, the widest stretch without a licon, between two neighbouring cuts or from the end of the side to its first cut, must not exceed the 0.34 um pitch at which `guard_ring.py` draws them (licon.3 and licon.2), and the widest stretch without an mcon must not exceed 0.36 um (ct.1_a and ct.2). A failing side is named with its ring, its cut and the ends of the gap.
 
 The checker prints one line a rule and ends with `CELL layout check: PASS` or `FAIL`. It exits 0 when every rule passes, 1 when one fails, and 2 when it cannot judge: a missing, empty or unreadable GDS, a GDS without gates or labels, or a table that is missing, unreadable or holds none of the groups. A table with `[array]` is sent to the capacitor-array checks instead.
 
-The rules do not look at the metals of a ring beyond the tap's own net, so a ring whose met1 is broken, or whose tap is contacted at one point only, passes. A row only has to match some group of the table, unless the cell is named after a group. Only the outermost finger at each end must be a dummy, so a row with one dummy finger an end passes, and an idle finger (source and drain on one net) inside the row counts in no device. Which gate drives which drain is not compared with the port names, so a pair whose drain labels are swapped passes, and only LVS fails it. A mirror's devices are not held to like distances from the ends. Two rows inside one ring at overlapping heights are read as one row.
+The side rule reads the cuts alone, so a ring whose li or met1 is cut through between two contacts passes, and a ring that is not a rectangle fails because its sides cannot be read. A row only has to match some group of the table, unless the cell is named after a group, and a block may draw a group more than once. A row of single devices is matched by its finger counts alone, so its drains and gates are left to LVS. Only the outermost finger at each end must be a dummy, so a row with one dummy finger an end passes, and an idle finger (source and drain on one net) inside the row counts in no device. Which gate drives which drain is not compared with the port names, so a pair whose drain labels are swapped passes, and only LVS fails it. A mirror's devices are not held to like distances from the ends. Two rows inside one ring at overlapping heights are read as one row.
