@@ -32,6 +32,7 @@ check: gds
 	$(MAKE) --no-print-directory signoff
 	$(PYTHON) studies/second_calculations/run.py --netlist build/extracted/cdac8.spice
 	$(PYTHON) studies/second_calculations/groups.py
+	$(PYTHON) studies/second_calculations/comparator.py
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -24,7 +25,7 @@ def figures(bench, folder, vdd):
     elif bench == "decision":
         found = comparator_benches.decision(text, vdd)
     else:
-        found = comparator_benches.kickback(text)
+        found = comparator_benches.kickback(text, vdd)
     found["run_s"] = benches.elapsed((folder / "run.log").read_text())
     return found
 
@@ -34,12 +35,18 @@ def main(argv):
         print(f"usage: python3 benches/comparator_post.py {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        found = figures(argv[0], folder, vdd)
-    except KeyError:
+    if "SIGNOFF_VDD" not in os.environ:
         print(f"error: {argv[0]}: SIGNOFF_VDD is not set", file=sys.stderr)
         return 1
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        vdd = math.nan
+    if not (math.isfinite(vdd) and vdd > 0):
+        print(f"error: {argv[0]}: SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a positive supply", file=sys.stderr)
+        return 1
+    try:
+        found = figures(argv[0], folder, vdd)
     except (OSError, ValueError, spice.SpiceError) as error:
         print(f"error: {argv[0]} in {folder}: {error}", file=sys.stderr)
         return 1

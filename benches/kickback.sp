@@ -13,9 +13,9 @@ Rlevel level inp 1e12
 XCarray inp 0 sky130_fd_pr__cap_mim_m3_1 w={unit_low} l={unit_low} m=256
 Cwiring inp 0 95f
 
-* prst falls at 3 ns, clk rises at 7 ns and falls at 10 ns as prst rises again
-Vprst prst 0 pwl(0 {vdd} 2.9n {vdd} 3.1n 0 9.9n 0 10.1n {vdd})
-Vclk clk 0 pwl(0 0 6.9n 0 7.1n {vdd} 9.9n {vdd} 10.1n 0)
+* prst falls at 1 ns, 10 ns before clk rises at 11 ns; clk falls at 21 ns as prst rises again
+Vprst prst 0 pwl(0 {vdd} 0.9n {vdd} 1.1n 0 20.9n 0 21.1n {vdd})
+Vclk clk 0 pwl(0 0 10.9n 0 11.1n {vdd} 20.9n {vdd} 21.1n 0)
 
 Xdut inp inn clk prst outp outn ibias vdd 0 comparator
 
@@ -24,9 +24,9 @@ Xdut inp inn clk prst outp outn ibias vdd 0 comparator
 
 .control
 set wr_singlescale
-tran 0.01n 15n
+tran 0.01n 26n
 linearize
-wrdata kickback.txt v(inp)
+wrdata kickback.txt v(inp) v(clk)
 rusage
 .endc
 .end

@@ -204,6 +204,6 @@ def comparator(path="designs/comparator.toml"):
         "cross_nmos": _group(table, "cross_nmos", ("fingers",)),
         "latch_pmos": _row(table, "latch_pmos", LATCH_OWNERS),
         "latch_nmos": _row(table, "latch_nmos", LATCH_OWNERS),
-        "reset_nmos": _group(table, "reset_nmos", ("units",)),
-        "reset_pmos": _group(table, "reset_pmos", ("units",)),
+        "reset_nmos": _group(table, "reset_nmos", ("fingers",)),
+        "reset_pmos": _group(table, "reset_pmos", ("fingers",)),
     }

@@ -224,8 +224,8 @@ def test_widest_side_whatever_the_order(order):
     ("cross_nmos", "worst 0.000 um (xa against xb", "4 labels on 4 nets, every terminal of cross_nmos labelled apart"),
     ("latch_pmos", "no matched row, 1 row of single devices not matched", "12 labels on 12 nets"),
     ("latch_nmos", "no matched row, 1 row of single devices not matched", "12 labels on 12 nets"),
-    ("reset_nmos", "no matched row, 1 row of single devices not matched", "4 labels on 4 nets"),
-    ("reset_pmos", "no matched row, 1 row of single devices not matched", "4 labels on 4 nets"),
+    ("reset_nmos", "worst 0.000 um (dn against dp", "4 labels on 4 nets, every terminal of reset_nmos labelled apart"),
+    ("reset_pmos", "worst 0.000 um (dn against dp", "4 labels on 4 nets, every terminal of reset_pmos labelled apart"),
 ])
 def test_latch_cells_pass(run, name, centroids, ports_figure):
     result = run(name)
@@ -246,10 +246,10 @@ def test_comparator_passes(run, root):
     found = lines(result)
     assert list(found) == RULES
     assert all(verdict == "pass" for verdict, _ in found.values())
-    assert found["ring"][1].startswith("10 closed rings (ntap on vdd, ptap on vss) round 138 gates, 40/40 ring sides "
+    assert found["ring"][1].startswith("10 closed rings (ntap on vdd, ptap on vss) round 164 gates, 40/40 ring sides "
                                        "contacted")
     assert found["centroids"][1].startswith("worst 0.000 um")
-    assert found["centroids"][1].endswith(", 4 rows of single devices not matched")
+    assert found["centroids"][1].endswith(", 2 rows of single devices not matched")
     assert found["dummies"][1] == "20/20 row ends on a dummy turned off by vdd/vss"
     groups = [part.split(":")[0] for part in found["sizes"][1].split("; ")]
     assert sorted(groups) == sorted(["input_pair", "tail_mirror", "load_pair", "latch_pair", "cross_pmos", "cross_nmos",
@@ -613,3 +613,25 @@ def test_cell_named_after_another_group_fails(root, layouts, tmp_path):
     figures = failed(check(root, root / "designs" / "comparator.toml", renamed))
     assert list(figures) == ["sizes"]
     assert "draws load_pair in the cell input_pair" in figures["sizes"]
+
+
+SWITCH = {"reset_nmos": {"device": "nfet_g5v0d10v5", "w": 2.0, "l": 0.5, "fingers": 4}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("sides, counts, group", [
+    (({"mid", "dp"}, {"mid", "dn"}), (4, 4), "reset_nmos"),
+    (({"mid", "dp"}, {"mid", "dn"}), (4, 2), None),
+    (({"mid", "dp"}, {"mid", "dp"}), (4, 4), None),
+    (({"mid", "dp"}, {"vss", "dn"}), (4, 4), None),
+])
+def test_switch_in_series_matched_as_a_pair(order, sides, counts, group):
+    devices = [pair.Device("prst", frozenset(side), [None] * count) for side, count in zip(sides, counts)]
+    assert pair.match(devices[::order], "nfet_g5v0d10v5", (2000, 500), SWITCH) == group
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_diode_and_output_on_one_gate_are_no_switch(order):
+    diode = pair.Device("ibias", frozenset({"vss", "ibias"}), [None] * 4)
+    out = pair.Device("ibias", frozenset({"vss", "tail"}), [None] * 4)
+    assert not pair.series([diode, out][::order])

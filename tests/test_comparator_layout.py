@@ -1,11 +1,12 @@
 import copy
 import re
 
+import klayout.db as db
 import pytest
 
 from roltile import build, design, tech
 from roltile.blocks import comparator
-from roltile.layout import DrawError, extent, new_layout
+from roltile.layout import Box, DrawError, add, extent, new_layout
 from roltile.netlist import cells as schematics
 
 NEW_CELLS = ["latch_pair", "cross_pmos", "cross_nmos", "latch_pmos", "latch_nmos", "reset_nmos", "reset_pmos"]
@@ -79,8 +80,8 @@ def test_block_lanes_hold_every_net_between_cells(groups):
 
 @pytest.mark.parametrize("changes", [
     {"latch_pair": {"l": 1.0}, "cross_pmos": {"w": 1.0, "l": 0.5}, "cross_nmos": {"w": 1.0, "l": 0.5}},
-    {"latch_nmos": {"w": 3.0, "order": ["prst_inv", "out_b", "tail", "clk_inv", "reset_a", "out_a", "reset_b"]},
-     "reset_nmos": {"units": 3}, "reset_pmos": {"w": 0.5}, "cross_nmos": {"fingers": 8}},
+    {"latch_nmos": {"w": 3.0, "order": ["reset_b", "reset_a", "prst_inv", "clk_inv", "tail", "out_b", "out_a"]},
+     "reset_nmos": {"fingers": 8}, "reset_pmos": {"w": 0.5}, "cross_nmos": {"fingers": 8}},
 ])
 def test_block_draws_other_sizes(groups, changes):
     table = copy.deepcopy(groups)
@@ -95,8 +96,10 @@ def test_block_draws_other_sizes(groups, changes):
     ("latch_pair", "fingers", 6, "latch_pair: fingers: 6 "),
     ("latch_nmos", "w", 0.3, "latch_nmos: w: 0.3 "),
     ("cross_pmos", "l", 0.45, "cross_pmos: l: 0.45 "),
-    ("reset_pmos", "units", 0, "reset_pmos: units: 0 "),
+    ("reset_pmos", "fingers", 6, "reset_pmos: fingers: 6 "),
     ("latch_pmos", "order", ["tail", "nokit"], "latch_pmos: order: 'nokit' "),
+    ("latch_nmos", "order", ["prst_inv", "out_b", "tail", "clk_inv", "reset_a", "out_a", "reset_b"],
+     "latch_nmos: order: prst_inv, out_b, tail, clk_inv, reset_a, out_a, reset_b does not bring "),
 ])
 def test_block_names_a_size_it_cannot_draw(groups, group, key, value, words):
     table = copy.deepcopy(groups)
@@ -107,14 +110,34 @@ def test_block_names_a_size_it_cannot_draw(groups, group, key, value, words):
 
 def test_table_names_a_size_of_a_new_cell(root, tmp_path):
     text = (root / "designs" / "comparator.toml").read_text()
-    text, count = re.subn(r"(\[reset_nmos\].*?)^units = [^\n]*", r"\1units = 1.5", text, flags=re.M | re.S)
+    text, count = re.subn(r"(\[reset_nmos\].*?)^fingers = [^\n]*", r"\1fingers = 1.5", text, flags=re.M | re.S)
     assert count == 1
     path = tmp_path / "comparator.toml"
     path.write_text(text)
-    with pytest.raises(design.DesignError, match=re.escape("reset_nmos.units: ")):
+    with pytest.raises(design.DesignError, match=re.escape("reset_nmos.fingers: ")):
         design.comparator(path)
 
 
 def test_block_refuses_another_kit(groups):
     with pytest.raises(tech.TechError, match="nokit"):
         comparator.comparator(new_layout(), groups, kit="nokit")
+
+
+class Obstacles:
+    def __init__(self):
+        self.found = []
+
+    def obstacle(self, net, metal, box):
+        self.found.append((net, metal, box))
+
+
+def test_met1_out_to_the_cell_edge_is_the_supply_without_its_ring():
+    layout = new_layout()
+    cell = layout.create_cell("strapped")
+    band = Box(0.0, 0.0, 10.0, 0.5)
+    for box in (band, Box(0.0, 3.0, 10.0, 3.5), Box(8.0, 1.5, 10.0, 1.8), Box(4.0, 1.5, 6.0, 1.8)):
+        add(cell, "met1", box)
+    router = Obstacles()
+    comparator._obstacles(router, cell, [("vdd", "met1", band)], prefix="strapped")
+    nets = sorted(net for net, metal, _ in router.found if metal == "met1")
+    assert nets == ["strapped:inside", "vdd", "vdd", "vdd"]

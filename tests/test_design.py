@@ -178,7 +178,7 @@ def test_comparator_table(root):
     ((r"(\[latch_pmos\].*?)^order = [^\n]*", r'\1order = ["tail", "spare"]'), "latch_pmos.order: 'spare'"),
     ((r"(\[latch_nmos\].*?)^order = [^\n]*", r'\1order = ["tail"]'), "latch_nmos.order: no unit for 'reset_a'"),
     ((r"(\[latch_nmos\].*?)^order = [^\n]*", r'\1order = "tail"'), "latch_nmos.order: "),
-    ((r"(\[reset_pmos\].*?)^units = [^\n]*", r"\1units = 0"), "reset_pmos.units: "),
+    ((r"(\[reset_pmos\].*?)^fingers = [^\n]*", r"\1fingers = 0"), "reset_pmos.fingers: "),
 ])
 def test_comparator_table_refused(root, tmp_path, edit, words):
     with pytest.raises(design.DesignError, match=re.escape(words)):

@@ -234,12 +234,13 @@ def test_latch_row_fingers_follow_the_order(groups):
     assert sum(found.values()) == 2 * len(sizes["order"]) + 4
 
 
-def test_reset_switch_between_the_preamplifier_outputs(groups):
-    sizes = dict(groups["reset_nmos"], units=3)
+def test_reset_switch_is_a_pair_in_series(groups):
+    sizes = dict(groups["reset_nmos"], fingers=8)
     found = connections(cells.reset_nmos({"reset_nmos": sizes}))
     assert found == {
-        (("dn", "prst", "dp", "vss"), NFET, sizes["w"], sizes["l"]): 6,
-        (("dp", "vss", "dp", "vss"), NFET, sizes["w"], sizes["l"]): 4,
+        (("dp", "prst", "mid", "vss"), NFET, sizes["w"], sizes["l"]): 8,
+        (("dn", "prst", "mid", "vss"), NFET, sizes["w"], sizes["l"]): 8,
+        (("mid", "vss", "mid", "vss"), NFET, sizes["w"], sizes["l"]): 4,
     }
 
 

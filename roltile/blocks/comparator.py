@@ -1,10 +1,12 @@
 import klayout.db as db
 
 from roltile import tech
+from roltile.devices import mos
 from roltile.layout import Box, DrawError, add, add_port, cut_row, extent, take_ports
 from roltile.primitives import mos_row
 from roltile.primitives.diff_pair import check_device, diff_pair
 from roltile.primitives.guard_ring import guard_ring
+from roltile.place.centroid import abba
 from roltile.primitives.mirror import mirror
 from roltile.route.router import Router, RouteError
 
@@ -27,6 +29,12 @@ LATCH_NMOS = {
     "clk_inv": ("clkb", "clk"),
     "prst_inv": ("prstb", "prst"),
 }
+# the latch rows' tracks by groups: the reset pair, the single devices, the output pair
+LATCH_GROUPS = {
+    "latch_pmos": (("out_a", "out_b"), ("tail", "clk_inv", "prst_inv"), ("reset_a", "reset_b")),
+    "latch_nmos": (("reset_a", "reset_b"), ("tail", "clk_inv", "prst_inv"), ("out_a", "out_b")),
+}
+GUARD = "guard"
 
 # ports of the block, as the plan's table has them
 PORTS = ["inp", "inn", "clk", "prst", "outp", "outn", "ibias", "vdd", "vss"]
@@ -106,6 +114,8 @@ def _obstacles(router, cell, named, trans=db.Trans(), prefix=None):
     """
     layout = cell.layout()
     unknown = f"{prefix or cell.name}:inside"
+    supply = next((net for net, layer, _ in named if net in SUPPLIES and layer == "met1"), None)
+    edge = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["met1"]))).transformed(trans).bbox()
     for metal in ("met1", "met2", "met3"):
         shapes = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS[metal]))).transformed(trans)
         merged = shapes.merged()
@@ -113,33 +123,76 @@ def _obstacles(router, cell, named, trans=db.Trans(), prefix=None):
         for polygon in shapes.each():
             piece = db.Region(polygon)
             net = next((net for region, net in owners if not region.interacting(piece).is_empty()), unknown)
-            router.obstacle(net, metal, _box(polygon.bbox()))
+            # met1 out to the cell's edge is the ring's or joined to it, even where the ring is not drawn
+            box = polygon.bbox()
+            if net == unknown and supply and metal == "met1" and (
+                    box.left == edge.left or box.right == edge.right or box.bottom == edge.bottom or box.top == edge.top):
+                net = supply
+            router.obstacle(net, metal, _box(box))
 
 
-def _join(row, drains, gates, name):
+def _join(row, drains, gates, name, pair=(), guard=None):
     """Each drain track joined to the gate track of the same net, by a met3 jog left of the row.
 
     `drains` maps each owner to its drain net and `gates` each gate track to its net. The jog of
     the highest drain stands nearest the row, so that no drain's reach crosses another jog, and
     the right end of every track stays free for the block's wiring.
+
+    The two owners in `pair` take their jogs side by side beyond the others, between two met3
+    lines on the gate track `guard`, so that each jog has the other and the supply beside it. Their
+    drains drop to met2 before the first jog and pass under the jogs nearer the row.
     """
     named = [(net, "met3", row.drains[owner]) for owner, net in drains.items()]
     named += [(net, "met2", row.gates[track]) for track, net in gates.items()]
+    if guard:
+        named.append((guard, "met2", row.gates[guard]))
     router = Router(row.cell, {"met1": tech.GRID, "met2": tech.GRID, "met3": tech.GRID})
     _obstacles(router, row.cell, named)
 
-    joined = sorted(((owner, net) for owner, net in drains.items() if net in gates.values()), key=lambda entry: -row.drains[entry[0]].bottom)
+    joined = sorted(((owner, net) for owner, net in drains.items() if net in gates.values() and owner not in pair),
+                    key=lambda entry: -row.drains[entry[0]].bottom)
     start = min(box.left for box in row.drains.values())
+    columns = [tech.snap(start - JOG_CLEAR - index * JOG_PITCH) for index in range(len(joined) + 5)]
+    if pair:
+        drop, columns = columns[0], columns[1:]
     try:
-        for index, (owner, net) in enumerate(joined):
+        for (owner, net), x in zip(joined, columns):
             drain = row.drains[owner]
             gate = row.gates[next(track for track, other in gates.items() if other == net)]
-            x = tech.snap(start - JOG_CLEAR - index * JOG_PITCH)
             y = round((drain.bottom + drain.top) / 2, 3)
             top = round((gate.bottom + gate.top) / 2, 3)
             router.path(net, "met3", [(round(drain.left + JOG_WIDTH / 2, 3), y), (x, y), (x, top)], JOG_WIDTH)
             router.path(net, "met2", [(round(gate.left + gate.height / 2, 3), top), (x, top)], gate.height)
             router.via(net, "via2", x, top)
+        if not pair:
+            return
+
+        inner, first, second, outer = columns[len(joined):len(joined) + 4]
+        heights = []
+        for owner, x in zip(pair, (first, second)):
+            net = drains[owner]
+            drain = row.drains[owner]
+            gate = row.gates[next(track for track, other in gates.items() if other == net)]
+            y = round((drain.bottom + drain.top) / 2, 3)
+            top = round((gate.bottom + gate.top) / 2, 3)
+            router.path(net, "met3", [(round(drain.left + JOG_WIDTH / 2, 3), y), (drop, y)], JOG_WIDTH)
+            router.via(net, "via2", drop, y)
+            router.path(net, "met2", [(drop, y), (x, y)], gate.height)
+            router.via(net, "via2", x, y)
+            router.path(net, "met3", [(x, y), (x, top)], JOG_WIDTH)
+            router.path(net, "met2", [(round(gate.left + gate.height / 2, 3), top), (x, top)], gate.height)
+            router.via(net, "via2", x, top)
+            heights += [y, top]
+
+        # supply lines either side of the pair's jogs, tied to the guard track under them
+        tie = row.gates[guard]
+        y = round((tie.bottom + tie.top) / 2, 3)
+        low, high = round(min(heights) - JOG_PITCH / 2, 3), round(max(heights) + JOG_PITCH / 2, 3)
+        for x in (inner, outer):
+            router.path(guard, "met3", [(x, low), (x, high)], JOG_WIDTH)
+        router.path(guard, "met2", [(round(tie.left + tie.height / 2, 3), y), (outer, y)], tie.height)
+        for x in (inner, outer):
+            router.via(guard, "via2", x, y)
     except RouteError as error:
         raise DrawError(f"{name}: {error}") from error
 
@@ -168,46 +221,77 @@ def cross_nmos(layout, table, name="cross_nmos", kit=tech.KIT):
     return _cross(layout, table["cross_nmos"], name, "ls", kit)
 
 
-def _latch_row(layout, sizes, nets, name, kit):
+def _latch_row(layout, sizes, nets, groups, name, kit):
     """Single devices with their sources on the ring, each owner's drain labelled with its net.
 
-    A net that is both a drain and a gate of the row is joined inside the cell and labelled on its drain.
+    The tracks run in the groups of LATCH_GROUPS, top to bottom for the drains and bottom to top
+    for the gates, so the order must bring each group's first unit after the last group's. An idle
+    unit ahead of each group, its drain and gate on the supply, puts a supply track between the
+    groups, so that the two tracks of each pair have the same neighbours. A net that is both a
+    drain and a gate of the row is joined inside the cell and labelled on its drain.
     """
     check_device(sizes["device"])
     order = sizes["order"]
     unknown = [owner for owner in order if owner not in nets]
     if unknown:
         raise DrawError(f"order: {unknown[0]!r} is none of {', '.join(nets)}")
-    row = mos_row.draw(layout, sizes["device"], sizes["w"], sizes["l"], order, {owner: nets[owner][1] for owner in order}, f"{name}_row", kit)
-    drains = {owner: nets[owner][0] for owner in row.drains}
-    _join(row, drains, {net: net for net in row.gates}, name)
+    group = {owner: index for index, members in enumerate(groups) for owner in members}
+    firsts = [group[owner] for owner in dict.fromkeys(order)]
+    if firsts != sorted(firsts):
+        raise DrawError(f"order: {', '.join(order)} does not bring {' then '.join('/'.join(members) for members in groups)}")
+
+    drawn, gates = [], {}
+    for owner in order:
+        guard = f"{GUARD}{group[owner]}"
+        if guard not in gates:
+            drawn.append(guard)
+            gates[guard] = guard
+        drawn.append(owner)
+        gates[owner] = nets[owner][1]
+    guard = f"{GUARD}{len(groups)}"
+    drawn.append(guard)
+    gates[guard] = guard
+    row = mos_row.draw(layout, sizes["device"], sizes["w"], sizes["l"], drawn, gates, f"{name}_row", kit)
+    for (owner, strip), (_, bar) in zip(row.drain_strips, row.gate_bars):
+        if owner.startswith(GUARD):
+            add(row.cell, "met1", Box(strip.left, row.source.bottom, strip.right, bar.bottom))
+
+    drains = {owner: nets[owner][0] for owner in row.drains if not owner.startswith(GUARD)}
+    tracks = {net: net for net in row.gates if not net.startswith(GUARD)}
+    pair = [owner for members in groups if len(members) == 2 for owner in members if drains[owner] in tracks]
+    _join(row, drains, tracks, name, pair, f"{GUARD}0")
     for owner, net in drains.items():
         add_port(row.cell, "met3", net, row.drains[owner])
-    for net, box in row.gates.items():
+    for net in tracks:
         if net not in drains.values():
-            add_port(row.cell, "met2", net, box)
-    return _ringed(layout, row, name, {net: net for net in [*drains.values(), *row.gates]}, True, kit)
+            add_port(row.cell, "met2", net, row.gates[net])
+    return _ringed(layout, row, name, {net: net for net in [*drains.values(), *tracks]}, True, kit)
 
 
 def latch_pmos(layout, table, name="latch_pmos", kit=tech.KIT):
-    return _latch_row(layout, table["latch_pmos"], LATCH_PMOS, name, kit)
+    return _latch_row(layout, table["latch_pmos"], LATCH_PMOS, LATCH_GROUPS["latch_pmos"], name, kit)
 
 
 def latch_nmos(layout, table, name="latch_nmos", kit=tech.KIT):
-    return _latch_row(layout, table["latch_nmos"], LATCH_NMOS, name, kit)
+    return _latch_row(layout, table["latch_nmos"], LATCH_NMOS, LATCH_GROUPS["latch_nmos"], name, kit)
 
 
 def _reset(layout, sizes, gate, name, kit):
-    """Two-finger units of one switch from dp (the source bar) to dn (the drain track)."""
+    """The switch from dp to dn as two equal devices in series, A B B A about their common source.
+
+    Both gates share one track. Drawn as a pair, the switch and its end dummies load dp and dn
+    alike, so that its charge at the release of prst leaves no difference between them.
+    """
     check_device(sizes["device"])
-    units = sizes["units"]
-    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
-        raise DrawError(f"units: {units!r} is not a whole number of at least 1")
-    row = mos_row.draw(layout, sizes["device"], sizes["w"], sizes["l"], ["switch"] * units, {"switch": gate}, f"{name}_row", kit)
+    mos.check(sizes["device"], sizes["w"], sizes["l"], 1, kit)
+    fingers = sizes["fingers"]
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 4 or fingers % 4:
+        raise DrawError(f"fingers: {fingers!r} is not a multiple of 4, so the two-finger units of each device cannot take the order A B B A")
+    row = mos_row.draw(layout, sizes["device"], sizes["w"], sizes["l"], abba(fingers // 2), {"A": gate, "B": gate}, f"{name}_row", kit)
     add_port(row.cell, "met2", gate, row.gates[gate])
-    add_port(row.cell, "met3", "dn", row.drains["switch"])
-    add_port(row.cell, "met1", "dp", row.source)
-    return _ringed(layout, row, name, {gate: gate, "dn": "dn", "dp": "dp"}, False, kit)
+    add_port(row.cell, "met3", "dp", row.drains["A"])
+    add_port(row.cell, "met3", "dn", row.drains["B"])
+    return _ringed(layout, row, name, {gate: gate, "dp": "dp", "dn": "dn"}, False, kit)
 
 
 def reset_nmos(layout, table, name="reset_nmos", kit=tech.KIT):
@@ -221,11 +305,14 @@ def reset_pmos(layout, table, name="reset_pmos", kit=tech.KIT):
 # the block's cells, top to bottom in each column; the left column is flush with the channel,
 # the right one is mirrored so that every cell's terminals end on the channel side. The load pair
 # lies across both columns and the channel, and the dp and dn lanes rise straight onto its tracks.
+# The tail mirror, the widest cell, lies under the left column and reaches under the channel, so
+# that the ibias and tail lanes drop straight onto its tracks.
 COLUMNS = (
-    ("latch_pair", "reset_pmos", "reset_nmos", "input_pair", "tail_mirror"),
+    ("latch_pair", "reset_pmos", "reset_nmos", "input_pair"),
     ("latch_pmos", "cross_pmos", "cross_nmos", "latch_nmos"),
 )
 ABOVE = "load_pair"
+BELOW = "tail_mirror"
 CELLS = {
     "input_pair": input_pair, "tail_mirror": tail_mirror, "load_pair": load_pair,
     "latch_pair": latch_pair, "cross_pmos": cross_pmos, "cross_nmos": cross_nmos,
@@ -235,13 +322,15 @@ CELLS = {
 NETS = {"load_pair": {"gp": "dp", "gn": "dn"}}
 SUPPLIES = ("vss", "vdd")
 
-# the preferred order of the channel's met4 lanes, left to right, None a free track. The left
-# column's nets take lanes in this order on the left, the right column's on the right, and a net
-# of both columns has one of each, joined by a met3 jumper, so that no reach of one column passes
-# a lane of the other. The free track keeps the prst lane off dn, which alone would take its kick
-# when the preamplifier's reset opens.
-LANES = ("ibias", "tail", "inp", "inn", "dp", "dn", None, "prst", "prstb", "fs", "dia", "dib",
-         "clkb", "outp", "outn", "clk", "ls", "xa", "xb")
+# the channel's met4 lanes, left to right, one a net, SHIELD a vss lane. Each pair lies side by
+# side between two shields, so that both its lanes have the same neighbours and every reach that
+# passes one passes the other. The left column's own nets lie on the left, the right column's on
+# the right and the nets of both in the middle, so that no reach passes a lane of the other
+# column's own nets.
+SHIELD = None
+LANES = ("ibias", "tail", SHIELD, "inp", "inn", SHIELD, "dp", "dn", SHIELD, "dia", "dib", SHIELD, "prst", "prstb", "fs",
+         "clkb", "clk", "ls", SHIELD, "xa", "xb", SHIELD, "outp", "outn", SHIELD)
+PAIRS = (("inp", "inn"), ("dp", "dn"), ("dia", "dib"), ("xa", "xb"), ("outp", "outn"))
 LANE_WIDTH = 0.4
 LANE_PITCH = 0.7
 # the outer lanes lie over the hvi margins of the columns, clear of the rings
@@ -257,11 +346,16 @@ REACH = 0.3
 REACH_LANDING = (0.37, 0.3)
 SOURCE_VIA = 0.3
 SOURCE_DROP = 0.35
-# least length of a track of the cell above beyond the lanes that rise onto it
+# shield lines beside a pair's reaches start this far beyond the ends of the cell's tracks, clear of
+# the guard tracks of a latch row
+SHIELD_GAP = 0.3
+# met2 spacing
+SPACE = 0.14
+# least length of a track of the cell above or below beyond the lanes that reach it
 TRACK_END = 0.3
 # supply lanes over each column's cells, the nearer one this far in from the channel
 SUPPLY_INSET = 1.6
-# met3 jumpers and supply straps across the channel are searched in these steps
+# supply straps across the channel are searched in these steps
 STEP = 0.05
 STRAP_INSET = 0.3
 
@@ -274,35 +368,51 @@ def _middle(box):
     return round((box.bottom + box.top) / 2, 3)
 
 
-def _columns(cell, children, channel_right, above):
+def _tracks(ports, lane_xs, key):
+    """The least and greatest x of the lanes that reach a cell above or below, and the common ends of its tracks."""
+    tracks = [box for net, _, box in ports if net not in SUPPLIES]
+    xs = [lane_xs[net] for net, _, _ in ports if net not in SUPPLIES]
+    low, high = tech.dbu(min(xs) - TRACK_END), tech.dbu(max(xs) + TRACK_END)
+    left, right = tech.dbu(max(box.left for box in tracks)), tech.dbu(min(box.right for box in tracks))
+    if high - low > right - left:
+        raise DrawError(f"{key}: its tracks are shorter than the {max(xs) - min(xs):g} um between its lanes")
+    return low, high, left, right
+
+
+def _columns(cell, children, channel_right, spans):
     """Each cell's side and transformation, the columns stacked from the bottom with no gap.
 
     Every cell's hvi reaches 1 um beyond its ring or n-well, so abutted cells keep 2 um between
-    their wells and rings. The cell above is flush with the left column as far as its tracks
-    still reach over its lanes; `above` holds the lanes' least and greatest x and the common
-    left and right ends of its tracks.
+    their wells and rings. The cell below takes the left column's place at the bottom, its track
+    ends just beyond its lanes; the cell above is flush with the left column as far as its tracks
+    still reach over its lanes. `spans` holds each of them the least and greatest x of its lanes
+    and the common left and right ends of its tracks.
     """
     placed = {}
+    low, high, left, right = spans[BELOW]
+    box = children[BELOW].bbox()
+    trans = db.Trans(high - right, -box.bottom)
+    cell.insert(db.CellInstArray(children[BELOW].cell_index(), trans))
+    placed[BELOW] = (None, trans)
+
     tops = []
     for side, column in enumerate(COLUMNS):
-        y = 0
+        y = box.transformed(trans).top if side == 0 else 0
         for key in reversed(column):
-            box = children[key].bbox()
+            bounds = children[key].bbox()
             if side == 0:
-                trans = db.Trans(-box.right, y - box.bottom)
+                shift = db.Trans(-bounds.right, y - bounds.bottom)
             else:
-                trans = db.Trans(db.Trans.M90, tech.dbu(channel_right) + box.right, y - box.bottom)
-            cell.insert(db.CellInstArray(children[key].cell_index(), trans))
-            placed[key] = (side, trans)
-            y = box.transformed(trans).top
+                shift = db.Trans(db.Trans.M90, tech.dbu(channel_right) + bounds.right, y - bounds.bottom)
+            cell.insert(db.CellInstArray(children[key].cell_index(), shift))
+            placed[key] = (side, shift)
+            y = bounds.transformed(shift).top
         tops.append(y)
+
+    low, high, left, right = spans[ABOVE]
     box = children[ABOVE].bbox()
-    tracks = [tech.dbu(value) for value in above[2:]]
-    low, high = tech.dbu(above[0] - TRACK_END), tech.dbu(above[1] + TRACK_END)
-    if high - low > tracks[1] - tracks[0]:
-        raise DrawError(f"{ABOVE}: its tracks are shorter than the {above[1] - above[0]:g} um between its lanes")
-    left = min(children[key].bbox().transformed(placed[key][1]).left for key in COLUMNS[0])
-    shift = min(max(left - box.left, high - tracks[1]), low - tracks[0])
+    edge = min(children[key].bbox().transformed(placed[key][1]).left for key in COLUMNS[0])
+    shift = min(max(edge - box.left, high - right), low - left)
     trans = db.Trans(shift, max(tops) - box.bottom)
     cell.insert(db.CellInstArray(children[ABOVE].cell_index(), trans))
     placed[ABOVE] = (None, trans)
@@ -394,9 +504,9 @@ def _across(router, net, ends, heights):
     return y
 
 
-def _lane(router, net, x, ys):
+def _lane(router, net, x, low, high):
     half = LANE_WIDTH / 2
-    return router.box(net, "met4", Box(round(x - half, 3), round(min(ys) - 0.3, 3), round(x + half, 3), round(max(ys) + 0.3, 3)))
+    return router.box(net, "met4", Box(round(x - half, 3), round(low - 0.3, 3), round(x + half, 3), round(high + 0.3, 3)))
 
 
 def _cell(layout, table, key, kit):
@@ -410,28 +520,28 @@ def comparator(layout, table, name="comparator", kit=tech.KIT):
     """The preamplifier, its reset switches and the double-tail latch, each cell placed once and wired on met4 lanes."""
     tech.check_kit(kit)
     cell = layout.create_cell(name)
-    children = {key: _cell(layout, table, key, kit) for key in (*COLUMNS[0], *COLUMNS[1], ABOVE)}
+    children = {key: _cell(layout, table, key, kit) for key in (*COLUMNS[0], *COLUMNS[1], ABOVE, BELOW)}
     ports = {key: [(NETS.get(key, {}).get(port, port), metal, box) for port, (metal, box) in take_ports(child).items()]
              for key, child in children.items()}
 
-    # lanes: the left column's nets, then the right column's
-    lane_xs = {}
-    x = -LANE_INSET
-    for side, column in enumerate(COLUMNS):
-        nets = {net for key in column for net, _, _ in ports[key]} - set(SUPPLIES)
-        kept = [net for net in LANES if net is None or net in nets]
-        while kept and kept[-1] is None:
-            kept.pop()
-        for net in kept:
-            if net:
-                lane_xs[side, net] = round(x, 3)
-            x += LANE_PITCH
-    channel_right = round(x - LANE_PITCH + LANE_INSET, 3)
-    tracks = [box for net, _, box in ports[ABOVE] if net not in SUPPLIES]
-    rising = {net: (0, net) if (0, net) in lane_xs else (1, net) for net, _, _ in ports[ABOVE] if net not in SUPPLIES}
-    xs = [lane_xs[lane] for lane in rising.values()]
-    above = (min(xs), max(xs), max(box.left for box in tracks), min(box.right for box in tracks))
-    placed = _columns(cell, children, channel_right, above)
+    # one lane a net, a shield only between two lanes of nets
+    used = {net for found in ports.values() for net, _, _ in found} - set(SUPPLIES)
+    kept = []
+    for net in LANES:
+        if net is SHIELD and (not kept or kept[-1] is SHIELD):
+            continue
+        if net is SHIELD or net in used:
+            kept.append(net)
+    lane_xs, shields = {}, []
+    for index, net in enumerate(kept):
+        x = round(index * LANE_PITCH - LANE_INSET, 3)
+        if net is SHIELD:
+            shields.append(x)
+        else:
+            lane_xs[net] = x
+    channel_right = round((len(kept) - 1) * LANE_PITCH, 3)
+    spans = {key: _tracks(ports[key], lane_xs, key) for key in (ABOVE, BELOW)}
+    placed = _columns(cell, children, channel_right, spans)
 
     # the cells' terminals in the block's coordinates, and every shape of theirs an obstacle
     router = Router(cell, {metal: tech.GRID for metal in ("met1", "met2", "met3", "met4")})
@@ -443,8 +553,8 @@ def comparator(layout, table, name="comparator", kit=tech.KIT):
     top = round(max(child.bbox().transformed(placed[key][1]).top for key, child in children.items()) * tech.DBU, 3)
 
     try:
-        # reaches of the columns' cells, and stacks straight onto the tracks of the cell above
-        stacks = {lane: [] for lane in lane_xs}
+        # reaches of the columns' cells, and stacks straight onto the tracks of the cells above and below
+        stacks = {net: [] for net in lane_xs}
         for key, found in terminals.items():
             side = placed[key][0]
             band = next(box for net, _, box in found if net in SUPPLIES)
@@ -454,23 +564,48 @@ def comparator(layout, table, name="comparator", kit=tech.KIT):
                 if net in SUPPLIES:
                     continue
                 if side is None:
-                    stacks[rising[net]].append((_middle(box), ("via3",) if metal == "met3" else ("via2", "via3")))
+                    stacks[net].append((_middle(box), ("via3",) if metal == "met3" else ("via2", "via3")))
                 else:
-                    stacks[side, net].append(_reach(router, net, metal, box, lane_xs[side, net], toward, hole))
-        heights = {lane: _stacks(router, lane[1], lane_xs[lane], found) for lane, found in stacks.items()}
+                    stacks[net].append(_reach(router, net, metal, box, lane_xs[net], toward, hole))
+        heights = {net: _stacks(router, net, lane_xs[net], found) for net, found in stacks.items()}
 
-        # a jumper for each net of both columns, searched from the middle of its stacks outwards
-        for net in [net for side, net in lane_xs if side == 0 and (1, net) in lane_xs]:
-            ys = heights[0, net] + heights[1, net]
-            middle = tech.snap((min(ys) + max(ys)) / 2)
-            count = int(top / STEP)
-            tries = [round(middle + sign * step * STEP, 3) for step in range(count) for sign in (1, -1)]
-            tries = [y for y in tries if STRAP_INSET <= y <= top - STRAP_INSET]
-            if _across(router, net, [(lane_xs[0, net], heights[0, net]), (lane_xs[1, net], heights[1, net])], tries) is None:
-                raise DrawError(f"{name}: no room for the {net} jumper across the channel")
-        lanes = {lane: _lane(router, lane[1], lane_xs[lane], ys) for lane, ys in heights.items()}
+        # a line on the ring's supply one track beyond each side of a pair's reaches, from the
+        # tracks' ends out to the pair's farther lane, so that the two reaches have the same
+        # neighbours all the way
+        for key, found in terminals.items():
+            side = placed[key][0]
+            if side is None:
+                continue
+            supply, _, band = next(entry for entry in found if entry[0] in SUPPLIES)
+            toward = 1 if side == 0 else -1
+            hole = round(band.right - band.height if toward > 0 else band.left + band.height, 3)
+            ring = round(band.right - band.height / 2 if toward > 0 else band.left + band.height / 2, 3)
+            boxes = {net: (metal, box) for net, metal, box in found}
+            for pair in PAIRS:
+                if not all(net in boxes for net in pair):
+                    continue
+                metal = boxes[pair[0]][0]
+                upper, lower = sorted((boxes[net][1] for net in pair), key=lambda box: -box.bottom)
+                pitch = round(_middle(upper) - _middle(lower), 3)
+                start = round((upper.right if toward > 0 else upper.left) + toward * SHIELD_GAP, 3)
+                far = max(lane_xs[net] for net in pair) if toward > 0 else min(lane_xs[net] for net in pair)
+                lines = (round(_middle(upper) + pitch, 3), round(_middle(lower) - pitch, 3))
+                # in a short cell another track can lie where a line would go; both lines are then left out
+                others = [box for net, _, box in found if net not in SUPPLIES and net not in pair]
+                if any(abs(y - _middle(box)) < (REACH + box.height) / 2 + SPACE for y in lines for box in others):
+                    continue
+                for y in lines:
+                    # beside drain tracks the line stays on met3 as far as their step down to met2
+                    points = [(start, y)]
+                    if metal == "met3":
+                        step = round(hole - toward * MARGIN / 2, 3)
+                        router.path(supply, "met3", [(round(start + toward * upper.height / 2, 3), y), (step, y)], upper.height)
+                        router.via(supply, "via2", step, y, lower=_around(step, y, *REACH_LANDING), upper=_around(step, y, upper.height, upper.height))
+                        points = [(step, y)]
+                    router.path(supply, "met2", points + [(far, y)], REACH)
+                    router.via(supply, "via", ring, y)
 
-        # supply lanes over the columns, a stack on the bottom band of every ring of their kind, and
+        # supply lanes over the columns, a stack on the bottom band of every ring under them, and
         # straps across the channel: vss from the bottom up, vdd from the top down
         supplies = {}
         for side, outward in ((0, -1), (1, 1)):
@@ -478,24 +613,43 @@ def comparator(layout, table, name="comparator", kit=tech.KIT):
             for index, net in enumerate(SUPPLIES):
                 x = round(edge + outward * (SUPPLY_INSET + index * LANE_PITCH), 3)
                 ties = []
-                for key, (where, _) in placed.items():
+                for key in placed:
                     for other, _, band in terminals[key]:
-                        if other == net and where in (side, None):
+                        if other == net and band.left + 0.16 <= x <= band.right - 0.16:
                             y = _middle(band)
                             router.via(net, "via", x, y, lower=Box(round(x - 0.16, 3), band.bottom, round(x + 0.16, 3), band.top))
                             ties.append((y, ("via2", "via3")))
                 supplies[side, net] = (x, _stacks(router, net, x, ties))
         count = int((top - 2 * STRAP_INSET) / STEP) + 1
+        straps = {}
         for net, tries in (("vss", [round(STRAP_INSET + step * STEP, 3) for step in range(count)]),
                            ("vdd", [round(top - STRAP_INSET - step * STEP, 3) for step in range(count)])):
-            if _across(router, net, [supplies[0, net], supplies[1, net]], tries) is None:
+            straps[net] = _across(router, net, [supplies[0, net], supplies[1, net]], tries)
+            if straps[net] is None:
                 raise DrawError(f"{name}: no room for the {net} strap across the channel")
+        lanes = {}
         for (side, net), (x, ys) in supplies.items():
-            lanes[side, net] = _lane(router, net, x, ys)
+            lanes[side, net] = _lane(router, net, x, min(ys), max(ys))
+
+        # the lanes: both of a pair over the same heights, each shield from the vss strap up
+        # beside its neighbours
+        spans = {net: (min(ys), max(ys)) for net, ys in heights.items()}
+        for pair in PAIRS:
+            if all(net in spans for net in pair):
+                both = (min(spans[net][0] for net in pair), max(spans[net][1] for net in pair))
+                spans.update({net: both for net in pair})
+        for net, (low, high) in spans.items():
+            lanes[None, net] = _lane(router, net, lane_xs[net], low, high)
+        for x in shields:
+            beside = [spans[net][1] for net, other in lane_xs.items() if abs(other - x) < LANE_PITCH + 0.01]
+            router.via("vss", "via3", x, straps["vss"], lower=_around(x, straps["vss"], LANE_WIDTH, LANE_WIDTH),
+                       upper=_around(x, straps["vss"], LANE_WIDTH, 0.6))
+            _lane(router, "vss", x, straps["vss"], max(beside))
     except RouteError as error:
         raise DrawError(f"{name}: {error}") from error
 
     for net in PORTS:
-        add_port(cell, "met4", net, lanes[0, net] if (0, net) in lanes else lanes[1, net])
+        lane = (None, net) if (None, net) in lanes else next(key for key in lanes if key[1] == net)
+        add_port(cell, "met4", net, lanes[lane])
     add(cell, "hvi", extent(cell))
     return cell

@@ -301,7 +301,8 @@ def match(devices, model, size, table):
         if len(devices) != 2:
             continue
         if "fingers" in group:
-            if devices[0].gate != devices[1].gate and counts == [group["fingers"]] * 2:
+            # a pair, or a switch of two devices in series on one gate, each to its own drain
+            if counts == [group["fingers"]] * 2 and (devices[0].gate != devices[1].gate or series(devices)):
                 return name
             continue
         if devices[0].gate != devices[1].gate:
@@ -312,6 +313,13 @@ def match(devices, model, size, table):
                 and len(outputs[0].fingers) == group["reference"] * group["ratio"]):
             return name
     return None
+
+
+def series(devices):
+    """Whether two devices on one gate share one side and keep the other apart, as a switch in series does."""
+    first, second = devices
+    shared = first.sides & second.sides
+    return first.gate == second.gate and len(shared) == 1 and first.sides != second.sides and not (first.diode or second.diode)
 
 
 def unit_counts(group):

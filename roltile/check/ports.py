@@ -1,4 +1,4 @@
-from roltile.check.pair import of_singles
+from roltile.check.pair import of_singles, series
 from roltile.check.ring import SUPPLIES
 from roltile.check.rules import Result, listed, plural
 
@@ -25,6 +25,9 @@ def ports(block, rows, table):
             devices = row.devices(block)
             terminals = {device.gate for device in devices} | {net for device in devices for net in device.sides}
             unlabelled = [net for net in terminals if not block.labels(net)]
+            # the inner node of a switch in series is no terminal of the cell
+            if len(devices) == 2 and series(devices):
+                unlabelled = [net for net in unlabelled if net not in devices[0].sides & devices[1].sides]
             if unlabelled:
                 faults.append(f"{plural(len(unlabelled), 'terminal net')} of the row at {place} without a label")
                 continue

@@ -132,9 +132,19 @@ def input_capacitance(text):
     return {"cin_max_ff": found[f"cin_{largest}_ff"], "cin_max_at_v": LEVELS[largest]}
 
 
-def kickback(text, vref=VREF, bits=BITS):
-    """kickback_lsb, the largest excursion of inp from its first value, in LSB of vref / 2^bits. Columns: time, inp."""
-    rows = waveform(text, 2)
+def kickback(text, vdd, vref=VREF, bits=BITS):
+    """kickback_lsb, the largest excursion of inp from its first value over a whole clock, in LSB of vref / 2^bits.
+
+    Columns: time, inp, clk. The waveform must hold the clock's rise and its fall after it, so
+    that a run that stopped early cannot pass on the part it holds.
+    """
+    vdd = _vdd(vdd)
+    rows = waveform(text, 3)
+    rises = crossings(rows, 2, vdd / 2, True)
+    if not rises:
+        raise ModelError("the clock never rises, so the waveform holds no decision")
+    if not [time for time in crossings(rows, 2, vdd / 2, False) if time > rises[0]]:
+        raise ModelError(f"the waveform ends at {rows[-1][0] * 1e9:.3f} ns, before the clock falls")
     start = rows[0][1]
     up = max(row[1] for row in rows) - start
     down = start - min(row[1] for row in rows)

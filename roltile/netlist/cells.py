@@ -152,9 +152,12 @@ def latch_nmos(design):
 
 
 def _reset_switch(name, sizes, gate, body_net):
+    """Two equal devices in series from dp to dn about an inner source, with the end dummies on it."""
     model = mos.MODELS[sizes["device"]]
-    body = _mos("MS", model, "dn", gate, "dp", body_net, (sizes["w"], sizes["l"], 2 * sizes["units"]))
-    body += _dummies(sizes, model, "dp", body_net)
+    size = (sizes["w"], sizes["l"], sizes["fingers"])
+    body = _mos("MA", model, "dp", gate, "mid", body_net, size)
+    body += _mos("MB", model, "dn", gate, "mid", body_net, size)
+    body += _dummies(sizes, model, "mid", body_net)
     return _subckt(name, ["dp", "dn", gate, body_net], body)
 
 
