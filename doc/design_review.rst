@@ -27,7 +27,7 @@ First review
      - high
      - A 4.0 um unit (34.4 fF typical, 29.3 fF at cap low), a pair sized for 2.0 mV, a tile parasitic budget that counts the comparator, and tile linearity taken at the decision point.
      - Tile ``transfer`` and ``linearity`` benches, and a test of the loop code with a voltage-dependent load.
-     - the unit (``mim_unit``, 34.4 fF on its schematic at tt from ``signoff sim signoff/cdac8.toml unit --schematic``) and the loop test (``tests/test_transfer.py``, where a parasitic of 100 fF that grows by 50 % a volt puts the one-hot loop 0.78 LSB from the settled codes of a 6-bit array); the tile benches are not built
+     - the unit (``mim_unit``, 34.4 fF on its schematic at tt from ``signoff sim signoff/cdac8.toml unit --schematic``) and the loop test (``tests/test_transfer.py``, where a parasitic of 100 fF that grows by 50 % a volt puts the one-hot loop 0.78 LSB from the settled codes of a 6-bit array); the comparator's pair is sized for 2.0 mV (36 um² a device) and its input capacitance is 47.6 to 123.6 fF over 0 to 3.0 V at tt, ``ss_cold`` and ``ff_hot`` (row ``input_cap`` and the datasheet of the comparator); the tile benches are not built
    * - 3
      - About 850 ngspice runs at 5 to 15 s each with the models loaded by ``.lib`` exceed an hour on 2 cores.
      - high
@@ -51,7 +51,7 @@ First review
      - medium
      - Kickback in LSB is Q/(``vref``·C_u), so the 0.1 LSB target allows 8.8 fC at cap low, and the bench loads the input with the array at cap low.
      - ``kickback`` stretch row at all five corners.
-     - no, the comparator is not built
+     - yes: 0.020 to 0.032 LSB over the five corners, one decision without mismatch at each
    * - 7
      - With bit 0's single unit on an even core, its centroid cannot meet the centre, and the checker had been loosened for it.
      - medium
@@ -101,7 +101,7 @@ Second review
      - high
      - The ``decision`` bench steps its input from 0.75 V of overdrive to 5.9 mV of the opposite sign a stated time before ``clk``, requires the right decision for both signs, and the datasheet publishes that time as the least wait.
      - The ``decision`` bench of the comparator.
-     - no, the comparator is not built
+     - yes: the right decision for both signs at every corner with 14 ns from the code change to ``clk`` (row ``least_wait``, 13.90 ns)
 
 Review of the signed-off array
 ------------------------------
@@ -182,39 +182,103 @@ The three matched groups were signed off as cells and then probed as a designer 
      - Fix
      - Covered by
      - Covered yet
-   * - 21
+   * - G1
      - The end dummies sat on their own diffusion, so both outer fingers of each row belonged to one device and sat 0.29 um from the end of the diffusion. The kit's models shift a finger's threshold there, Magic does not extract the distance, and the input pair carried a systematic offset of 2.66 mV that no row could see. The load pair's current was 1.65 % apart and the mirror's ratio 1.1 % low.
      - high
      - A dummy unit of two fingers at each end of the row's own diffusion, and the pair's blocks of A B B A and B A A B in turn, so that the two ends belong to different devices. The input pair then shows 0.00 mV, the load pair −0.20 % and the mirror a ratio 0.08 % low.
-     - The study "Stress at the ends of the diffusion" (``python3 studies/diffusion_edge/run.py``), run on the trees before and after the fix, and the layout checker's ``ends`` rule (row 26).
+     - The study "Stress at the ends of the diffusion" (``python3 studies/diffusion_edge/run.py``), run on the trees before and after the fix, and the layout checker's ``ends`` rule (row G6).
      - yes, at tt without mismatch; the study is not part of CI, and the load pair, with two units a device, keeps device A at both ends
-   * - 22
+   * - G2
      - The layout checker passed a pair with its two drains shorted, and one with both gates labelled ``inp``.
      - medium
      - A pair must have one common source, a drain each and gates of two names.
      - ``test_pair_wiring_named`` and ``test_fault_fails`` in ``tests/test_check_groups.py``.
      - yes, except that a pair with its drain labels swapped still passes the checker, and only LVS fails it
-   * - 23
+   * - G3
      - The ``mirror`` bench held the output at 0.5 V at every corner, where the tail node sits at 0.42 V at ``ss_cold``, so it read 1.935 where the mirror gives 1.916 in the comparator.
      - medium
      - The bench feeds the input pair from the mirror, so that the output works at each corner's own tail voltage, and prints that voltage.
      - Row ``mirror_ratio`` of ``signoff run signoff/comparator.toml``, and the tail voltage's second calculation in the study "Second calculations of the blocks' figures" at tt, ``ss_cold`` and ``ff_hot`` within 2 mV, where a fixed 0.5 V is 84 mV off at ``ss_cold``.
      - yes: 1.9162 at ``ss_cold``, against its least 1.9
-   * - 24
+   * - G4
      - The second calculations of the groups skipped a transistor line that they could not read, and counted a line with ``m`` or ``nf`` as one finger.
      - medium
      - Such a line stops the script with exit 2.
      - ``test_transistor_line_never_skipped`` in ``tests/test_groups_study.py``.
      - yes
-   * - 25
+   * - G5
      - The guard ring at a width such as 0.415 um, and a mirror of several outputs at a width under 1 um, failed with a message on grid or spacing that named no parameter.
      - low
      - The ring's contacts are placed on the grid at any width, and the mirror's gate track rises above its highest drain track.
      - ``test_ring_of_odd_width_draws_on_grid`` and ``test_narrow_mirror_of_three_outputs_draws`` in ``tests/test_primitives.py``.
      - yes; a size that the router still cannot wire names the row and two nets, not the parameter
-   * - 26
-     - The layout checker passed the layouts of row 21 (dummies on their own diffusion, pair blocks all A B B A), and cells with a port label removed, a label on two nets, or a mirror's output labelled ``vss``.
+   * - G6
+     - The layout checker passed the layouts of row G1 (dummies on their own diffusion, pair blocks all A B B A), and cells with a port label removed, a label on two nets, or a mirror's output labelled ``vss``.
      - medium
      - A rule ``ends``: every row on one diffusion with its dummies, and a pair of 8 or more fingers a device with its devices at the same distances from the ends. A rule ``ports``: every label on one net, and in a cell named after a group every terminal labelled, a pair on five labels, and no mirror drain on a supply.
      - ``test_ends_fault_named``, ``test_one_block_pair_named_but_passes``, ``test_ports_fault_named``, ``test_mirror_output_on_the_supply_fails`` and ``test_fault_fails`` in ``tests/test_check_groups.py``; ``python3 -m roltile.check`` on the GDS of commit 4135bcd fails the ``ends`` rule for all three cells.
      - yes, except that a 4-finger pair is passed with its imbalance named, and a mirror's devices are not held to like distances from the ends
+
+Review of the comparator's cells and the tile's plan
+----------------------------------------------------
+
+The preamplifier built from the three signed-off cells was probed before the block was drawn, and the plan's rows 21 to 28 carry what that review found. The figures under "Covered yet" are from ``signoff run signoff/comparator.toml`` on the extracted block unless another command is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Covered yet
+   * - 21
+     - The preamplifier has a DC gain of 4.8 to 5.7 over the corners, and the pair and the loads take 2.25 mV of the 3 mV at the input, so the latch may have only about 9 mV of sigma at its own input.
+     - high
+     - The latch's first stage is a PMOS pair of 32 um² a device, 3.0 mV at its input from the kit's 12 mV·um. On the extraction the preamplifier had not settled when ``clk`` rose 6 ns after ``prst`` fell, and the second stage's cross-coupled pairs took more of the offset than the first stage, so ``prst`` now falls 10 ns before ``clk`` and the first stage's tail is one unit, for more gain ahead of the second stage.
+     - Locked row ``offset`` at all five corners with 40 draws, row ``preamp_gain`` (at least 4) at all five corners, and the offset's second calculation in the study "Second calculations of the blocks' figures".
+     - yes: sigma of 2.62 to 2.99 mV over the five corners against 3 mV, 2.99 mV at ``ss_hot``, and a gain of 4.80 (``ff_hot``) to 5.71 (``ss_cold``); the second calculation (2.06 mV at tt against 2.82 mV) leaves out the second stage and is listed as a miss
+   * - 22
+     - After 0.75 V of overdrive the preamplifier's outputs take 16 to 22 ns to change sign, so the least wait would be about 40 ns.
+     - high
+     - A switch of two equal devices in series across ``dp`` and ``dn`` (``reset_nmos``, ``reset_pmos``) is closed while ``prst`` is high, from the code change until 10 ns before ``clk`` rises.
+     - Row ``least_wait`` (at most 15 ns) on the ``decision`` bench's stated wait at every corner, with the right decision for both signs.
+     - yes: 13.90 ns at every corner, with the right decision in both cases
+   * - 23
+     - The preamplifier's outputs sit at 1.38 V at ``ss_cold`` and 2.19 V at ``ff_hot``, where an NMOS first stage would have about 0.3 V of overdrive at ``ss_cold``.
+     - medium
+     - The first stage is a PMOS pair, whose overdrive is largest at ``ss_cold`` and least at ``ff_hot``.
+     - Stretch row ``decision_time`` at every corner.
+     - yes: 6.03 ns at ``ss_cold``; the row misses its 8 ns target at ``ss_hot`` (8.09 ns) and ``ff_hot`` (8.96 ns), where the outputs sit highest
+   * - 24
+     - The comparator's input charge and the reset gate's pedestal follow the sampled input, which the decision-point linearity bench never sees.
+     - high
+     - ``inp`` is held at ``vcm`` while sampling and joined to the top plate after the gate opens, and the tile's INL adds a sampled term.
+     - The tile's ``inl`` row with its sampled term.
+     - no, the tile is not built; the comparator's input capacitance is reported at five levels for it (row ``input_cap`` and the datasheet)
+   * - 25
+     - Through the reset gate each code at the decision point settles with about 9 ns of time constant at ``ss_cold``.
+     - high
+     - At least 100 ns a code, no step over 128 LSB, and a read that asserts the top plate within 0.01 LSB of ``vcm``.
+     - The tile's ``linearity`` bench and its headroom rows.
+     - no, the tile is not built
+   * - 26
+     - The plan's simulation budget is already spent by ``cdac8`` and the comparator's groups.
+     - medium
+     - The budget is stated in measured seconds a bench, and the tile's offset is found by a search of about ten decisions.
+     - The seconds of every bench, printed by CI.
+     - yes for the comparator: ``make check`` prints the seconds of every bench run; the 200 offset runs took 9,680 s of ngspice time, 48.4 s each on average
+   * - 27
+     - A signal on the array's ``vss`` reaches the top plate at half its size, and no bench with one node a rail can see the latch's ground bounce.
+     - medium
+     - The switch row's and the comparator's grounds run apart and meet at the ``vss`` pin, and the tile's decision is run once with wire resistance.
+     - The tile's ground-bounce run.
+     - no, the tile is not built
+   * - 28
+     - A guard ring with the contacts of one whole side removed passed the layout checker, DRC and LVS on all three cells.
+     - medium
+     - The checker holds the contacts along every side of every ring at the kit's contact pitch.
+     - ``test_side_without_contacts_named`` and ``test_one_missing_contact_named`` in ``tests/test_check_groups.py``, and ``python3 -m roltile.check designs/comparator.toml build/gds/comparator.gds`` in ``make check``.
+     - yes: each of the three cells fails with one side bare and with one contact missing, and the block's 10 rings pass with 40 of 40 sides contacted

@@ -1,4 +1,4 @@
-"""Writes doc/input_pair.png, doc/tail_mirror.png and doc/load_pair.png from build/gds; needs the studies extra."""
+"""Writes doc/input_pair.png, doc/tail_mirror.png, doc/load_pair.png and doc/comparator.png from build/gds; needs the studies extra."""
 import argparse
 import sys
 from pathlib import Path
@@ -15,7 +15,9 @@ from matplotlib.patches import Patch, Polygon  # noqa: E402
 
 from roltile import tech  # noqa: E402
 
-CELLS = ("input_pair", "tail_mirror", "load_pair")
+CELLS = ("input_pair", "tail_mirror", "load_pair", "comparator")
+# the block is routed on met4 and drawn larger
+SIZES = {"comparator": (10.0, 7.6)}
 # drawing order, bottom first: layer, face colour, opacity
 LAYERS = (
     ("nwell", "#c8e6c9", 0.6),
@@ -26,14 +28,15 @@ LAYERS = (
     ("met2", "#8e24aa", 0.35),
     ("met3", "#f9a825", 0.45),
 )
+BLOCK_LAYERS = LAYERS + (("met4", "#546e7a", 0.3),)
 
 
-def draw(gds, png):
+def draw(gds, png, size=(9.0, 3.6), layers=LAYERS):
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
-    figure, axes = plt.subplots(figsize=(9.0, 3.6))
-    for name, colour, alpha in LAYERS:
+    figure, axes = plt.subplots(figsize=size)
+    for name, colour, alpha in layers:
         region = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged()
         for polygon in region.each():
             points = [(point.x * tech.DBU, point.y * tech.DBU) for point in polygon.to_simple_polygon().each_point()]
@@ -51,7 +54,7 @@ def draw(gds, png):
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title(f"{top.name}, from {gds.relative_to(root) if gds.is_relative_to(root) else gds.name}", fontsize=9)
-    axes.legend(handles=[Patch(facecolor=colour, alpha=alpha, label=name) for name, colour, alpha in LAYERS],
+    axes.legend(handles=[Patch(facecolor=colour, alpha=alpha, label=name) for name, colour, alpha in layers],
                 fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     figure.tight_layout()
     figure.savefig(png, dpi=130, metadata={"Software": None})
@@ -68,7 +71,10 @@ def main(argv=None):
         if not gds.is_file():
             print(f"error: {gds} is missing; run make gds", file=sys.stderr)
             return 1
-        draw(gds.resolve(), Path(args.out) / f"{name}.png")
+        if name in SIZES:
+            draw(gds.resolve(), Path(args.out) / f"{name}.png", SIZES[name], BLOCK_LAYERS)
+        else:
+            draw(gds.resolve(), Path(args.out) / f"{name}.png")
     return 0
 
 

@@ -4,7 +4,7 @@ roltile is a Python library on `klayout.db` that draws matched analog layout on 
 
 Release 1 (version 1.0.0) holds the devices, the whole 8-bit array (`cdac8`) with its placer, router and layout checker, its linearity, transfer, settling, sampling (`reset`) and switch-timing (`switching`) benches on the extracted netlist, driven as a SAR drives the array, the gradient gate, and the transfer relations of the array as code, with the studies behind them. The array is signed off at the five corners of the specification and at four crossed corners of the project's own, and its datasheet is `doc/cdac8.md`. CI runs `signoff run signoff/cdac8.toml --release`, which must end in `SIGNOFF PASS` with nothing of `cdac8` open. The comparator and the tile are not done yet, and every open item is listed in `signoff/pending`. `CHANGELOG.md` lists what each release holds.
 
-Release 2 has begun with the library's differential pair, current mirror and guard ring, and the comparator's three matched groups drawn with them (`input_pair`, `tail_mirror` and `load_pair`), each signed off as a cell by `signoff run signoff/comparator.toml`. That run ends in `SIGNOFF OPEN` until the comparator and its offset bench exist. The primitives, the cells and their figures are described in `doc/primitives.md`.
+Release 2 holds the library's differential pair, current mirror and guard ring, the comparator's ten cells drawn with them, and the comparator itself (`comparator`): the preamplifier with its reset switch on `prst` and a double-tail latch, with its `offset`, `decision`, `kickback`, `preamp` and `inputcap` benches on the extracted block. The block and its cells are signed off by `signoff run signoff/comparator.toml`, with the locked offset row met at every corner. The noise study, the crossed corners and the tile remain open, and `signoff/pending` lists them. The primitives and the first three cells are described in `doc/primitives.md`, and the comparator's datasheet is `doc/comparator.md`. The comparator's figures come from one sign-off run, and `python3 doc/comparator_figures.py` prints its tables from `build/signoff/comparator`.
 
 ## Release 1
 
@@ -23,7 +23,7 @@ On a fresh machine with the EDA tools and the sky130A PDK under `$PDK_ROOT`:
     python3 -m pip install -e ".[test]"
     make check
 
-`make` builds every GDS into `build/gds/` and every schematic into `build/cells/`. `make studies` runs the reference-bench study in full, with 500 mismatch samples, and redraws its plot, which needs `python3 -m pip install -e ".[studies]"`. It also runs the study of the stress at the ends of the diffusion. The other studies are run by the commands that their reports name. `doc/cdac8_figures.py`, `doc/placement.py` and `doc/primitives_figures.py` need the same extra. `make check` builds the GDS, compares the committed schematics and generated decks with their sources, runs the tests, the layout checker on the built array and on the comparator's groups, the gradient gate on the built arrays (`make gradient`) and the 40-sample form of the mismatch study, runs `signoff run` on every configuration, with `--release` on the released ones, and prints the seconds of every bench run, runs the second calculations of the array's figures and of the comparator's groups, and prints `signoff/pending`. `make bench` prints the time to build the array's GDS and its schematic and the time of its sign-off run. `make cells` rewrites `cells/` after a design table has changed. CI runs `.ci/run`, which installs what it uses and calls `make check`.
+`make` builds every GDS into `build/gds/` and every schematic into `build/cells/`. `make studies` runs the reference-bench study in full, with 500 mismatch samples, and redraws its plot, which needs `python3 -m pip install -e ".[studies]"`. It also runs the study of the stress at the ends of the diffusion. The other studies are run by the commands that their reports name. `doc/cdac8_figures.py`, `doc/placement.py` and `doc/primitives_figures.py` need the same extra; `doc/comparator_figures.py` does not. `make check` builds the GDS, compares the committed schematics and generated decks with their sources, runs the tests, the layout checker on the built array and on the comparator and its cells, the gradient gate on the built arrays (`make gradient`) and the 40-sample form of the mismatch study, runs `signoff run` on every configuration, with `--release` on the released ones, and prints the seconds of every bench run, runs the second calculations of the array's figures, of the comparator's groups and of the comparator, and prints `signoff/pending`. `make bench` prints the time to build the array's GDS and its schematic and the time of its sign-off run. `make cells` rewrites `cells/` after a design table has changed. CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
 ## Tools
 
