@@ -7,10 +7,13 @@ from pathlib import Path
 
 root = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(root))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from roltile import kit, spice  # noqa: E402
 from roltile.model import benches, comparator_benches, gradient, sampling  # noqa: E402
 from roltile.model.transfer import ModelError  # noqa: E402
+
+from groups import transistor  # noqa: E402
 
 RUN = root / "build/signoff/comparator"
 WORK = root / "build/second_calculations/comparator"
@@ -100,21 +103,8 @@ def read_netlist(path):
                 raise ModelError(f"{where}: {line!r} is no capacitance")
             capacitors.append((words[1], words[2], value))
         elif words[0].startswith("m") or (words[0].startswith("x") and any("fet" in word for word in words[1:])):
-            split = next((index for index, word in enumerate(words) if "=" in word), len(words))
-            if not words[0].startswith("x") or split != 6 or words[5] not in (NFET, PFET):
-                raise ModelError(f"{where}: {line!r} is no instance of four nodes and a model of {NFET} or {PFET}")
-            try:
-                parameters = dict(word.split("=", 1) for word in words[6:])
-                w, l = gradient.spice_number(parameters["w"]), gradient.spice_number(parameters["l"])
-            except (KeyError, ValueError):
-                raise ModelError(f"{where}: no readable w and l in {line!r}") from None
-            many = sorted(set(parameters) & {"m", "mult", "nf"})
-            if many:
-                raise ModelError(f"{where}: {', '.join(many)} on {line!r}, where one instance is one finger")
-            if not (math.isfinite(w) and math.isfinite(l) and w > 0 and l > 0):
-                raise ModelError(f"{where}: w = {w}, l = {l} is no size")
-            drain, gate, source, _ = words[1:5]
-            devices.append(Device(words[0], drain, gate, source, words[5], w, l))
+            drain, gate, source, _, model, w, l = transistor(words, line, where, (NFET, PFET))
+            devices.append(Device(words[0], drain, gate, source, model, w, l))
     if ports is None:
         raise ModelError(f"{path}: no .subckt comparator")
     missing = [port for port in PORTS if port not in ports]

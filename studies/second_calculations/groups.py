@@ -53,6 +53,25 @@ echo "id_held = $&id_held"
 """
 
 
+def transistor(words, line, where, models=MODELS):
+    """(drain, gate, source, body, model, w, l) of one transistor line of an extracted netlist."""
+    split = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    if not words[0].startswith("x") or split != 6 or words[5] not in models:
+        raise ModelError(f"{where}: {line!r} is no instance of four nodes and a model of {', '.join(models)}")
+    try:
+        parameters = dict(word.split("=", 1) for word in words[6:])
+        w, l = gradient.spice_number(parameters["w"]), gradient.spice_number(parameters["l"])
+    except (KeyError, ValueError):
+        raise ModelError(f"{where}: no readable w and l in {line!r}") from None
+    # every finger is its own instance in the project's netlists
+    many = sorted(set(parameters) & {"m", "mult", "nf"})
+    if many:
+        raise ModelError(f"{where}: {', '.join(many)} on {line!r}, where one instance is one finger")
+    if not (math.isfinite(w) and math.isfinite(l) and w > 0 and l > 0):
+        raise ModelError(f"{where}: w = {w}, l = {l} is no size")
+    return (*words[1:5], words[5], w, l)
+
+
 def transistors(path):
     """(drain, gate, source, body, model, w, l) of every transistor of an extracted netlist."""
     path = Path(path)
@@ -64,22 +83,7 @@ def transistors(path):
         # any m line, and any x line that names a fet, is a transistor that must be read
         if not (words[0].startswith("m") or (words[0].startswith("x") and any("fet" in word for word in words[1:]))):
             continue
-        where = f"{path.name} line {number}"
-        split = next((index for index, word in enumerate(words) if "=" in word), len(words))
-        if not words[0].startswith("x") or split != 6 or words[5] not in MODELS:
-            raise ModelError(f"{where}: {line!r} is no instance of four nodes and a model of {', '.join(MODELS)}")
-        try:
-            parameters = dict(word.split("=", 1) for word in words[6:])
-            w, l = gradient.spice_number(parameters["w"]), gradient.spice_number(parameters["l"])
-        except (KeyError, ValueError):
-            raise ModelError(f"{where}: no readable w and l in {line!r}") from None
-        # every finger is its own instance in the project's netlists
-        many = sorted(set(parameters) & {"m", "mult", "nf"})
-        if many:
-            raise ModelError(f"{where}: {', '.join(many)} on {line!r}, where one instance is one finger")
-        if not (math.isfinite(w) and math.isfinite(l) and w > 0 and l > 0):
-            raise ModelError(f"{where}: w = {w}, l = {l} is no size")
-        found.append((*words[1:5], words[5], w, l))
+        found.append(transistor(words, line, f"{path.name} line {number}"))
     if not found:
         raise ModelError(f"{path}: no transistor")
     return found
