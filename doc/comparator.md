@@ -45,7 +45,7 @@ Every group is drawn from `designs/comparator.toml`. Widths are per finger and e
 | `latch_pmos` | pfet | 2.0 | 0.5 | 2 or 4 | first-stage tail (2), pull-ups of `xa` and `xb` on `dia` and `dib` (4), output, clock and `prst` inverters (2) |
 | `latch_nmos` | nfet | 1.0 | 0.5 | 2 | first-stage resets, second-stage tail, output, clock and `prst` inverters |
 
-The layout is 81.8 by 66.5 um (5,434 um²). The cells stand in two columns about a channel of met4 lanes, with `load_pair` across the top and `tail_mirror` under the left column. Each pair of lanes (`inp` and `inn`, `dp` and `dn`, `dia` and `dib`, `xa` and `xb`, `outp` and `outn`) runs side by side between two `vss` shields, and each pair's reaches from the cells to the lanes have the same length and neighbours.
+The layout is 81.8 by 66.5 um (5,434 um², `comparator.area_um2` of the sign-off run below). The cells stand in two columns about a channel of met4 lanes, with `load_pair` across the top and `tail_mirror` under the left column. Each pair of lanes (`inp` and `inn`, `dp` and `dn`, `dia` and `dib`, `xa` and `xb`, `outp` and `outn`) runs side by side between two `vss` shields, so that both lanes of a pair have the same neighbours.
 
 ![comparator layout](comparator.png)
 
@@ -74,7 +74,7 @@ The kickback bench loads `inp` with 256 of the kit's MIM units at cap low and 95
 
 ## Input capacitance
 
-The input capacitance at `inp` is taken from an AC run at 1 MHz with `prst` and `clk` low, so the preamplifier amplifies and its Miller charge is counted, at five levels of `inp` with `inn` at 1.5 V. The tile uses these figures for its parasitic budget.
+The input capacitance at `inp` is taken from an AC run at 1 MHz with `prst` and `clk` low, so the preamplifier amplifies and its Miller charge is counted, at five levels of `inp` with `inn` at 1.5 V, by the `inputcap` bench of the same sign-off run, and the table is printed by `python3 doc/comparator_figures.py` with the one above. The tile uses these figures for its parasitic budget.
 
 | Input capacitance (fF) | 0 V | 0.75 V | 1.5 V | 2.25 V | 3 V |
 |---|---|---|---|---|---|
