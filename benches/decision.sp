@@ -2,7 +2,6 @@
 .param vcm=1.5 over=0.75 small=5.9m wait=14 release=10 high=10 change={20 + high}
 
 Vdd vdd 0 {vdd}
-Ibias vdd ibias 10u
 Vinn inn 0 {vcm}
 
 * the saturated trial's clock rises at 20 ns and stays high for high; the code changes at change as clk falls and
@@ -14,9 +13,11 @@ Vprst prst 0 pwl(0 {vdd} 1.9n {vdd} 2.1n 0 {(change - 0.1) * 1n} 0 {(change + 0.
 
 * from above vcm to below it, and the other way
 Vinpa inpa 0 pwl(0 {vcm + over} {(change - 0.1) * 1n} {vcm + over} {(change + 0.1) * 1n} {vcm - small})
-Xfall inpa inn clk prst outpa outna ibias vdd 0 comparator
+Xfall inpa inn clk prst outpa outna ibiasa vdd 0 comparator
+Ibiasa vdd ibiasa 10u
 Vinpb inpb 0 pwl(0 {vcm - over} {(change - 0.1) * 1n} {vcm - over} {(change + 0.1) * 1n} {vcm + small})
-Xrise inpb inn clk prst outpb outnb ibias vdd 0 comparator
+Xrise inpb inn clk prst outpb outnb ibiasb vdd 0 comparator
+Ibiasb vdd ibiasb 10u
 
 * as in the offset bench, the gear method and the KLU solver keep the latch's edges from stopping on a timestep too small
 .option method=gear klu
