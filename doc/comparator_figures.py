@@ -27,7 +27,7 @@ TABLE = [
     ("Offset, largest of 40 draws (mV)", "offset", "largest", "{:+.2f}"),
     ("Decision time at 5.9 mV after 0.75 V (ns)", "decision_time", "one", "{:.2f}"),
     ("Least wait after a code change (ns)", "least_wait", "one", "{:.2f}"),
-    ("Kickback onto the top plate (LSB)", "kickback", "one", "{:.4f}"),
+    ("Kickback at 5.9 mV onto 256 grounded MIM units (LSB)", "kickback", "one", "{:.4f}"),
     ("Preamplifier gain", "preamp_gain", "one", "{:.2f}"),
     ("Input capacitance, largest level (fF)", "input_cap", "one", "{:.1f}"),
 ]

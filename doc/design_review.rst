@@ -51,7 +51,7 @@ First review
      - medium
      - Kickback in LSB is Q/(``vref``·C_u), so the 0.1 LSB target allows 8.8 fC at cap low, and the bench loads the input with the array at cap low.
      - ``kickback`` stretch row at all five corners.
-     - yes: 0.020 to 0.032 LSB over the five corners, one decision without mismatch at each
+     - yes on the bench's load of 256 grounded MIM units and 95 fF at 5.9 mV: 0.020 to 0.032 LSB over the five corners, one decision without mismatch at each; the array's own top plate, driven through its bit switches, is not run
    * - 7
      - With bit 0's single unit on an even core, its centroid cannot meet the centre, and the checker had been loosened for it.
      - medium

@@ -26,7 +26,7 @@ VCM = 1.5
 REFERENCE_UA = 10.0
 # the decision bench's input after its saturated trial
 SMALL_MV = 5.9
-# the kickback bench's load: 256 MIM units at the cap-low 1.78 fF/um2 on 4.055 um sides, and the top plate's wiring
+# the kickback bench's load: 256 grounded MIM units at the cap-low 1.78 fF/um2 on 4.055 um sides, and 95 fF of wiring
 UNITS = 256
 UNIT_FF = 1.78 * 4.055 ** 2
 WIRING_FF = 95.0

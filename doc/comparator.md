@@ -62,7 +62,7 @@ Figures from `signoff run signoff/comparator.toml` on the extracted block (`para
 | Offset, largest of 40 draws (mV) | – | +6.51 | +6.81 | +6.61 | +6.21 | +6.31 |
 | Decision time at 5.9 mV after 0.75 V (ns) | ≤ 8 (target) | 7.43 | 6.03 | 8.09 | 7.18 | 8.96 |
 | Least wait after a code change (ns) | ≤ 15 | 13.90 | 13.90 | 13.90 | 13.90 | 13.90 |
-| Kickback onto the top plate (LSB) | ≤ 0.25 (target) | 0.0255 | 0.0202 | 0.0286 | 0.0236 | 0.0323 |
+| Kickback at 5.9 mV onto 256 grounded MIM units (LSB) | ≤ 0.25 (target) | 0.0255 | 0.0202 | 0.0286 | 0.0236 | 0.0323 |
 | Preamplifier gain | ≥ 4 | 5.30 | 5.71 | 4.87 | 5.61 | 4.80 |
 | Input capacitance, largest level (fF) | ≤ 253 (target) | 120.5 | 123.6 | – | – | 107.6 |
 
@@ -70,7 +70,7 @@ The offset bench ramps `inp` through `inn` by 0.1 mV a clock over ±10 mV, with 
 
 The decision bench makes one trial at 0.75 V of overdrive, changes the input to 5.9 mV of the other sign as `clk` falls, and clocks again 14 ns later, for both signs. Both cases decide right at every corner, and the decision time is the slower case from the 50 % point of `clk` to the output at `vdd`/2. It misses its 8 ns target at `ss_hot` and `ff_hot`, where the preamplifier's outputs sit highest and the PMOS first stage has the least overdrive. The least wait is held by the project's row `least_wait` at 15 ns or less.
 
-The kickback bench loads `inp` with 256 of the kit's MIM units at cap low and 95 fF of wiring, as the array's top plate at code 128, and takes the largest excursion of `inp` over one `prst` release and one decision, in LSB of 3.0 V/256. The preamplifier's gain is that of `dp` − `dn` over `inp` − `inn` at 1.5 V, from a DC sweep.
+The kickback bench holds `inp` 5.9 mV above `inn` on 256 of the kit's MIM units at cap low, whose bottom plates are grounded, and 95 fF of wiring, and takes the largest excursion of `inp` over one `prst` release and one decision, in LSB of 3.0 V/256. It does not run the array's own top plate, whose bottom plates reach `vref` and `vss` through the bit switches, nor an input larger than 5.9 mV. The preamplifier's gain is that of `dp` − `dn` over `inp` − `inn` at 1.5 V, from a DC sweep.
 
 ## Input capacitance
 

@@ -148,11 +148,11 @@ The script reads the sign-off run of the comparator (`build/signoff/comparator`,
 
 | Figure at tt | Hand | Bench | Ratio or interval | Verdict |
 |---|---|---|---|---|
-| Kickback, largest excursion of `inp` (mV) | +0.3002 | +0.2989 | 0.996 (0.6 to 1.6) | agrees |
+| Kickback at 5.9 mV onto 256 grounded MIM units, largest excursion of `inp` (mV) | +0.3002 | +0.2989 | 0.996 (0.6 to 1.6) | agrees |
 | Offset sigma (mV) | 2.063 | 2.820, 40 draws | 95 % interval 2.310 to 3.621 | listed miss |
 | Decision time (ns) | 4.234 | 7.433 | 1.755 (0.6 to 1.6) | listed miss |
 
-The kickback is the charge that the input pair's gate overlap and the extracted wiring pass to `inp` from `dp`, `dn` and `tail`, as the probed nets move on the `prst` and clock edges, over the top plate's 7.70 pF (256 units of 29.27 fF, 95 fF of wiring and the comparator's own 111.7 fF). A coupling of the wrong sign or a load off by a factor of 2 puts the ratio outside its bound.
+The kickback is the charge that the input pair's gate overlap and the extracted wiring pass to `inp` from `dp`, `dn` and `tail`, as the probed nets move on the `prst` and clock edges, over the bench's load of 7.70 pF (256 units of 29.27 fF with their bottom plates grounded, 95 fF of wiring and the comparator's own 111.7 fF). As in the bench, the array's own top plate, whose bottom plates are driven through the bit switches, and inputs larger than 5.9 mV are not covered. A coupling of the wrong sign or a load off by a factor of 2 puts the ratio outside its bound.
 
 The offset's hand figure is the root sum square of three shares at the input: the input pair's 1.933 mV from 8.2 mV·um over 36 um², the loads' 2.400 mV times their transconductance over the pair's (0.446 mV), and the latch pair's 3.000 mV from 12 mV·um over 32 um² over the preamplifier's gain of 5.299 (0.566 mV). The 40 draws lie above it. The model leaves out the second stage, and runs on the extracted netlist with the mismatch of single groups turned off (exploration runs, not kept in the repository, see the comparator's datasheet) found the cross-coupled pairs at 2.16 mV and the pull-ups at 1.15 mV, far above the 0.17 mV that the model gives the pull-ups through a first-stage gain of 9.25. The comparison is therefore listed as a miss until the model counts the second stage.
 
