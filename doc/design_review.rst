@@ -251,7 +251,7 @@ The preamplifier built from the three signed-off cells was probed before the blo
      - medium
      - The first stage is a PMOS pair, whose overdrive is largest at ``ss_cold`` and least at ``ff_hot``.
      - Stretch row ``decision_time`` at every corner.
-     - yes: 6.03 ns at ``ss_cold``; the row misses its 8 ns target at ``ss_hot`` (8.09 ns) and ``ff_hot`` (8.96 ns), where the outputs sit highest
+     - yes: 3.89 ns at ``ss_cold`` to 5.54 ns at ``ff_hot``, within the 8 ns target at every corner
    * - 24
      - The comparator's input charge and the reset gate's pedestal follow the sampled input, which the decision-point linearity bench never sees.
      - high
@@ -282,3 +282,9 @@ The preamplifier built from the three signed-off cells was probed before the blo
      - The checker holds the contacts along every side of every ring at the kit's contact pitch.
      - ``test_side_without_contacts_named`` and ``test_one_missing_contact_named`` in ``tests/test_check_groups.py``, and ``python3 -m roltile.check designs/comparator.toml build/gds/comparator.gds`` in ``make check``.
      - yes: each of the three cells fails with one side bare and with one contact missing, and the block's 10 rings pass with 40 of 40 sides contacted
+   * - C1
+     - The ``decision`` bench fed both comparators from one 10 uA source, so its decision times were a half-biased block's.
+     - medium
+     - A source for each comparator.
+     - ``tests/test_decks.py`` and the decision time's second calculation.
+     - yes

@@ -418,3 +418,8 @@ def test_the_script_exits_2_on_a_missing_run(tmp_path):
 ])
 def test_only_a_listed_miss_may_disagree(results, status):
     assert study.verdict(results, {"decision": "a reason", "offset": "another"}) == status
+
+
+def test_a_decision_time_outside_its_bound_fails_the_script():
+    assert "decision" not in study.MISSES
+    assert study.verdict({"decision": False, "offset": True, "kickback": True}) == 1

@@ -35,8 +35,6 @@ KICKBACK_RATIO = (0.6, 1.6)
 SWEEP_STEP = 0.01
 # comparisons whose disagreement is known and listed; they print, and fail nothing
 MISSES = {
-    "decision": "the model leaves out the second stage's fall to its metastable point at its tail's current and the "
-                "clock and output inverters",
     "offset": "the model leaves out the second stage's cross-coupled pairs and pull-ups, and the preamplifier's "
               "settling within the release",
 }

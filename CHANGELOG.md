@@ -7,7 +7,7 @@
 | Library | the differential pair (`diff_pair`, two-finger units in blocks of A B B A and B A A B in turn), the current mirror (`mirror`, symmetric interleave) and the guard ring (`guard_ring`, ptap or ntap) in `roltile/primitives/`, on the row drawer `mos_row.py` with a dummy unit at each end of the row's own diffusion, and the placer's `abba` and `symmetric` orders |
 | Cells | the comparator's `input_pair`, `tail_mirror` and `load_pair`, and its latch's `latch_pair`, `cross_pmos`, `cross_nmos`, `latch_pmos` and `latch_nmos` and the preamplifier's reset switch `reset_nmos` and `reset_pmos`, each in its guard ring, sized in `designs/comparator.toml` |
 | Block | `comparator`: the preamplifier with its reset switch on `prst` and a double-tail latch with a PMOS first stage, in two columns about a met4 lane channel |
-| Checks | the layout checker's `ring`, `centroids`, `dummies` and `sizes` rules for the comparator's groups (`roltile/check/devices.py`, `ring.py`, `pair.py`), the ring's contacts along each side, the series switch as a pair, and its run on the block |
+| Checks | the layout checker's `ring`, `centroids`, `dummies` and `sizes` rules for the comparator's groups (`roltile/check/devices.py`, `ring.py`, `pair.py`), the ring's contacts along each side, the series switch as a pair, and its run on the block; the bench decks' bias check, every comparator on a 10 uA source of its own (`roltile/model/decks.py`) |
 | Benches | `pair` (offset and transconductance), `mirror` (ratio, feeding the input pair) and `loads` (current mismatch) on the extracted cells; `offset`, `decision`, `kickback`, `preamp` and `inputcap` on the extracted block, with their post code (`benches/comparator_post.py`, `roltile/model/comparator_benches.py`) |
 | Sign-off | `signoff/comparator.toml`: the ten cells and the block, the locked `offset` row, the project rows of the cells, `preamp_gain` and `least_wait` at the five corners, and the faults `pair_resized` (LVS) and `guard_ring_deleted` (the checker's ring rule), each held on `input_pair` and on the block |
 | Studies | second calculations of the pair's offset sigma and the mirror's ratio (`studies/second_calculations/groups.py`), of the comparator's offset, decision time and kickback (`studies/second_calculations/comparator.py`), and the stress at the ends of the diffusion (`studies/diffusion_edge`) |

@@ -53,14 +53,14 @@ The picture is drawn by `python3 doc/primitives_figures.py` from `build/gds/comp
 
 ## Performance
 
-Figures from `signoff run signoff/comparator.toml` on the extracted block (`parasitics = "c"`) at the five corners of the specification, on the tree of the commit that added this datasheet, with `ibias` at 10 uA and `inn` at 1.5 V. The offset is taken over 40 mismatch draws at each corner, with the same seeds (1 to 40) at every corner. The other figures are from one run without mismatch at each corner. The table is printed by `python3 doc/comparator_figures.py` from that run.
+Figures from `signoff run signoff/comparator.toml` on the extracted block (`parasitics = "c"`) at the five corners of the specification, on the tree of commit 2f87678, with `ibias` at 10 uA into each comparator and `inn` at 1.5 V. The offset is taken over 40 mismatch draws at each corner, with the same seeds (1 to 40) at every corner. The other figures are from one run without mismatch at each corner. The table is printed by `python3 doc/comparator_figures.py` from that run.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Offset sigma, 40 draws (mV) | ≤ 3 | 2.82 | 2.88 | 2.99 | 2.62 | 2.83 |
 | Offset mean, 40 draws (mV) | – | +0.27 | +0.23 | +0.34 | +0.17 | +0.35 |
 | Offset, largest of 40 draws (mV) | – | +6.51 | +6.81 | +6.61 | +6.21 | +6.31 |
-| Decision time at 5.9 mV after 0.75 V (ns) | ≤ 8 (target) | 7.43 | 6.03 | 8.09 | 7.18 | 8.96 |
+| Decision time at 5.9 mV after 0.75 V (ns) | ≤ 8 (target) | 4.65 | 3.89 | 5.28 | 4.35 | 5.54 |
 | Least wait after a code change (ns) | ≤ 15 | 13.90 | 13.90 | 13.90 | 13.90 | 13.90 |
 | Kickback at 5.9 mV onto 256 grounded MIM units (LSB) | ≤ 0.25 (target) | 0.0255 | 0.0202 | 0.0286 | 0.0236 | 0.0323 |
 | Preamplifier gain | ≥ 4 | 5.30 | 5.71 | 4.87 | 5.61 | 4.80 |
@@ -68,7 +68,7 @@ Figures from `signoff run signoff/comparator.toml` on the extracted block (`para
 
 The offset bench ramps `inp` through `inn` by 0.1 mV a clock over ±10 mV, with `prst` and `clk` in the sequence of the timing table, and takes the offset where the decisions change sign, signed. Without mismatch the offset is +0.51 mV at `ss_hot` (`signoff sim signoff/comparator.toml offset --corner ss_hot --samples 0`), the systematic part that the layout leaves. The sigma at `ss_hot` lies 0.01 mV under the limit, so the row has no margin to spare at that corner.
 
-The decision bench makes one trial at 0.75 V of overdrive, changes the input to 5.9 mV of the other sign as `clk` falls, and clocks again 14 ns later, for both signs. Both cases decide right at every corner, and the decision time is the slower case from the 50 % point of `clk` to the output at `vdd`/2. It misses its 8 ns target at `ss_hot` and `ff_hot`, where the preamplifier's outputs sit highest and the PMOS first stage has the least overdrive. The least wait is held by the project's row `least_wait` at 15 ns or less.
+The decision bench makes one trial at 0.75 V of overdrive, changes the input to 5.9 mV of the other sign as `clk` falls, and clocks again 14 ns later, for both signs. Both cases decide right at every corner, and the decision time is the slower case from the 50 % point of `clk` to the output at `vdd`/2. The least wait is held by the project's row `least_wait` at 15 ns or less.
 
 The kickback bench holds `inp` 5.9 mV above `inn` on 256 of the kit's MIM units at cap low, whose bottom plates are grounded, and 95 fF of wiring, and takes the largest excursion of `inp` over one `prst` release and one decision, in LSB of 3.0 V/256. It does not run the array's own top plate, whose bottom plates reach `vref` and `vss` through the bit switches, nor an input larger than 5.9 mV. The preamplifier's gain is that of `dp` − `dn` over `inp` − `inn` at 1.5 V, from a DC sweep.
 
@@ -86,7 +86,7 @@ The input capacitance at `inp` is taken from an AC run at 1 MHz with `prst` and 
 
 The comparator is signed off with the offset row met at every corner, and that figure was reached as follows. With `prst` released 6 ns before `clk` and a first-stage tail of two units, the sigma was 2.39 to 3.17 mV, over the limit at `ss_hot`. Runs on the extracted netlist with the mismatch of single groups turned off (exploration runs at tt, not kept in the repository) gave the input pair 1.83 mV and the latch pair 0.71 mV over 12 draws, and the second stage's cross-coupled pairs 2.16 mV, the pull-ups 1.15 mV and the switch 0.05 mV over 8, against 2.90 mV with every group's mismatch over the same 12 draws. With a 10 ns release and the tail's width halved in the extracted netlist, the 12 draws gave 2.43 mV, and the block drawn that way gives the figures above. The cross-coupled pairs (8 um² a device) remain the largest share after the input pair, and a larger second stage or more gain ahead of it is the next step where margin is wanted.
 
-The second calculations of the offset and of the decision time do not agree with the benches (study "Second calculations of the blocks' figures", section Comparator), and both are listed there as misses. The kickback's agrees.
+The second calculation of the offset does not agree with the bench (study "Second calculations of the blocks' figures", section Comparator), and it is listed there as a miss. Those of the decision time and the kickback agree.
 
 The decision time and the kickback are from one run without mismatch at each corner. The input noise is not yet measured, and the shortest benches are not yet run at crossed corners (`signoff/pending`).
 

@@ -144,18 +144,18 @@ The pair's sigma is compared at tt only, and the mirror's ratio and tail voltage
 
     python3 studies/second_calculations/comparator.py
 
-The script reads the sign-off run of the comparator (`build/signoff/comparator`, or the folder that `--run` names), its extracted netlist and the kit's mismatch coefficients, and runs two ngspice decks at tt in `build/second_calculations/comparator` (`--work` names another folder): the sign-off run's own kickback deck with the internal nets written out, and an operating point of the block at its latch's metastable point with `dia` and `dib` held by a swept source. It exits 2 when an input is missing or unreadable and 1 when a comparison that is not a listed miss falls outside its bound. `make check` runs it after the sign-off runs. The figures below are from the script on the sign-off run of the tree that added the comparator's datasheet.
+The script reads the sign-off run of the comparator (`build/signoff/comparator`, or the folder that `--run` names), its extracted netlist and the kit's mismatch coefficients, and runs two ngspice decks at tt in `build/second_calculations/comparator` (`--work` names another folder): the sign-off run's own kickback deck with the internal nets written out, and an operating point of the block at its latch's metastable point with `dia` and `dib` held by a swept source. It exits 2 when an input is missing or unreadable and 1 when a comparison that is not a listed miss falls outside its bound. `make check` runs it after the sign-off runs. The figures below are from the script on the sign-off run of the tree of commit 2f87678.
 
 | Figure at tt | Hand | Bench | Ratio or interval | Verdict |
 |---|---|---|---|---|
 | Kickback at 5.9 mV onto 256 grounded MIM units, largest excursion of `inp` (mV) | +0.3002 | +0.2989 | 0.996 (0.6 to 1.6) | agrees |
 | Offset sigma (mV) | 2.063 | 2.820, 40 draws | 95 % interval 2.310 to 3.621 | listed miss |
-| Decision time (ns) | 4.234 | 7.433 | 1.755 (0.6 to 1.6) | listed miss |
+| Decision time (ns) | 4.234 | 4.655 | 1.099 (0.6 to 1.6) | agrees |
 
 The kickback is the charge that the input pair's gate overlap and the extracted wiring pass to `inp` from `dp`, `dn` and `tail`, as the probed nets move on the `prst` and clock edges, over the bench's load of 7.70 pF (256 units of 29.27 fF with their bottom plates grounded, 95 fF of wiring and the comparator's own 111.7 fF). As in the bench, the array's own top plate, whose bottom plates are driven through the bit switches, and inputs larger than 5.9 mV are not covered. A coupling of the wrong sign or a load off by a factor of 2 puts the ratio outside its bound.
 
 The offset's hand figure is the root sum square of three shares at the input: the input pair's 1.933 mV from 8.2 mV·um over 36 um², the loads' 2.400 mV times their transconductance over the pair's (0.446 mV), and the latch pair's 3.000 mV from 12 mV·um over 32 um² over the preamplifier's gain of 5.299 (0.566 mV). The 40 draws lie above it. The model leaves out the second stage, and runs on the extracted netlist with the mismatch of single groups turned off (exploration runs, not kept in the repository, see the comparator's datasheet) found the cross-coupled pairs at 2.16 mV and the pull-ups at 1.15 mV, far above the 0.17 mV that the model gives the pull-ups through a first-stage gain of 9.25. The comparison is therefore listed as a miss until the model counts the second stage.
 
-The decision time's hand figure is the first stage's integration of `dia` from its level at the clock edge to the point where `xa` has come halfway to the metastable point (41.80 fF times 1.753 V at 19.21 uA, 3.816 ns), and the second stage's regeneration with 137.36 fF over 572 uS from the handed-over difference to `vdd`/2 (0.418 ns). It leaves out the fall of `xa` and `xb` to the metastable point at the second stage's tail current (92 uA a side at that point) and the delays of the clock and output inverters, and the bench takes 1.755 times as long. The comparison is listed as a miss.
+The decision time's hand figure is the first stage's integration of `dia` from its level at the clock edge to the point where `xa` has come halfway to the metastable point (41.80 fF times 1.753 V at 19.21 uA, 3.816 ns), and the second stage's regeneration with 137.36 fF over 572 uS from the handed-over difference to `vdd`/2 (0.418 ns). It leaves out the fall of `xa` and `xb` to the metastable point at the second stage's tail current (92 uA a side at that point) and the delays of the clock and output inverters, and the bench takes 1.099 times as long.
 
 Not run for the comparator: the figures at corners other than tt, and the input capacitance and the preamplifier's gain, which the benches measure directly.
