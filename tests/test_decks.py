@@ -118,6 +118,11 @@ def test_continued_lines_are_joined_and_the_control_block_is_left_out():
     assert comparator_bias(text, PORTS) == {"xa": ("bias", pytest.approx(10.0))}
 
 
+def test_the_lines_of_a_subcircuit_in_the_deck_are_left_out():
+    text = deck(".subckt probe bias", "Iinner vdd bias 10u", "Rinner bias 0 1", ".ends", instance("a", "bias"), "Ibias vdd bias 10u")
+    assert comparator_bias(text, PORTS) == {"xa": ("bias", pytest.approx(10.0))}
+
+
 def test_parameters_after_the_subcircuit_are_not_nodes():
     assert comparator_bias(deck(instance("a", "bias") + " extra=1", "Ibias vdd bias 10u"), PORTS)["xa"][0] == "bias"
 

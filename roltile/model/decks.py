@@ -17,15 +17,15 @@ def subcircuit_ports(text, name):
 
 
 def elements(text):
-    """Element lines of a deck as lists of lower-case words, with the lines of its .control block left out."""
-    found, control = [], False
+    """Top-level element lines of a deck as lists of lower-case words, without its .control block and subcircuits."""
+    found, inside = [], None
     for number, line in logical_lines(text):
         words = line.lower().split()
-        if words[0] == ".control":
-            control = True
-        elif words[0] == ".endc":
-            control = False
-        elif not control and not words[0].startswith("."):
+        if words[0] in (".control", ".subckt"):
+            inside = words[0]
+        elif (inside, words[0]) in ((".control", ".endc"), (".subckt", ".ends")):
+            inside = None
+        elif inside is None and not words[0].startswith("."):
             found.append((number, words))
     return found
 
