@@ -30,10 +30,12 @@ def test_the_ports_are_read_from_the_committed_schematic():
 def test_every_comparator_of_every_bench_has_its_own_bias():
     checked = set()
     for path in sorted((ROOT / "benches").glob("*.sp")):
-        text = path.read_text()
-        if not any(line.split()[-1:] == ["comparator"] for line in text.splitlines() if line[:1] in "xX"):
-            continue
-        found = comparator_bias(text, committed_ports())
+        try:
+            found = comparator_bias(path.read_text(), committed_ports())
+        except ModelError as error:
+            if str(error) == "no instance of comparator":
+                continue
+            raise
         assert all(current == pytest.approx(10.0) for _, current in found.values()), path.name
         assert len({node for node, _ in found.values()}) == len(found), path.name
         checked.add(path.stem)
@@ -127,7 +129,7 @@ def test_parameters_after_the_subcircuit_are_not_nodes():
     assert comparator_bias(deck(instance("a", "bias") + " extra=1", "Ibias vdd bias 10u"), PORTS)["xa"][0] == "bias"
 
 
-# the kit's number reader takes no unit after the scale, so 10uA is refused rather than guessed at
+# the project's number reader takes no unit after the scale, so 10uA is refused rather than guessed at
 @pytest.mark.parametrize("source, words", [("Ibias vdd bias pwl(0 0 1n 10u)", "no DC value"),
                                            ("Ibias vdd bias 10uA", "no DC value"),
                                            ("Ibias vdd bias {ib}", "no DC value"),
